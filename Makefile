@@ -19,9 +19,10 @@ setup: build/venv/.done
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK: $(PDK_ROOT)/sky130A"; exit 1; }
 
-build/venv/.done: requirements.txt
+build/venv/.done: requirements.txt pyproject.toml
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q -r requirements.txt
+	build/venv/bin/pip install -q -e .
 	touch $@
 
 # Netlist each leaf schematic as a subcircuit

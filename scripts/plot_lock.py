@@ -9,11 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import loop  # noqa: E402
-import measure  # noqa: E402
-import ngspice  # noqa: E402
+from txpll import closedloop as loop  # noqa: E402
+from txpll import measure, ngspice  # noqa: E402
 
 
 def main(folder, output):

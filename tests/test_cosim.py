@@ -1,17 +1,15 @@
 # Modulator co-simulation tests
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from txpll import ngspice
+from txpll.cosim import CosimError, modulator
+from txpll.model.mash import output
 
-from benches import ngspice  # noqa: E402
-from benches.cosim import CosimError, modulator  # noqa: E402
-from model.mash import output  # noqa: E402
+ROOT = ngspice.ROOT
 
 FOLDER = ROOT / "build" / "mash" / "cosim"
 MODELS = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -63,7 +61,7 @@ def test_ratio_through_kit_buffers():
     lines = modulator(FOLDER, N_INT, K_FRAC, "ref", RATIO)
 
     print("running ngspice over %d reference cycles" % CYCLES)
-    ngspice.run(deck(lines), FOLDER, "cosim")
+    ngspice.run(deck(lines), FOLDER, "cosim", cpu_limit_s=300)
     waves = ngspice.read_wrdata(FOLDER / "waves.txt", ["ref"] + BUFFERED)
     time = waves["time"]
 

@@ -1,14 +1,9 @@
 # Divider bench measurement tests
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import divider  # noqa: E402
-import measure  # noqa: E402
+from txpll import divider, measure
 
 
 def launch(indices, period, latency, jitter=None):

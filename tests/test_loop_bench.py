@@ -1,14 +1,10 @@
 # Closed-loop bench measurement tests
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import loop  # noqa: E402
-import measure  # noqa: E402
+from txpll import closedloop as loop
+from txpll import measure
 
 
 def clock(edges, stop, step=5e-12, width=2e-9):

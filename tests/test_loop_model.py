@@ -1,10 +1,7 @@
 # Loop model tests
-import importlib.util
 import math
 import os
-import sys
 from dataclasses import replace
-from pathlib import Path
 
 for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
@@ -13,20 +10,12 @@ import control  # noqa: E402
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from model import loop  # noqa: E402
+from txpll import behavioural  # noqa: E402
+from txpll.model import loop  # noqa: E402
 
 PLAN = loop.LoopParameters()
 
 
-def bench():
-    path = ROOT / "benches" / "dev" / "loop_behavioural.py"
-    spec = importlib.util.spec_from_file_location("loop_behavioural", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def node_analysis(p, frequency):
@@ -227,7 +216,7 @@ def test_peak_deviation_keeps_sign_and_order():
 
 
 def test_bench_divider_tables():
-    following, terminal = bench().divider_tables()
+    following, terminal = behavioural.divider_tables()
     state = lambda count, ratio: sum(int(following[bit][count + 16 * ratio]) << bit for bit in range(4))
     assert state(5, 9) == 4
     assert state(2, 14) == 1
@@ -237,7 +226,7 @@ def test_bench_divider_tables():
 
 
 def test_bench_first_division_lands_on_its_edge():
-    module = bench()
+    module = behavioural
     p = replace(PLAN, n=8, k=254)
     for preset, error in ((p.v_lock - 0.05, 1e-9), (p.v_lock + 0.05, -1e-9)):
         phase, count = module.first_division(p, preset, error)

@@ -2,20 +2,16 @@
 import functools
 import shutil
 import subprocess
-import sys
 import time
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import signal
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from txpll import mash_rtl
+from txpll.model.mash import MODULUS, PIPELINE, mash, output, stage
 
-import mash_rtl  # noqa: E402
-from model.mash import MODULUS, PIPELINE, mash, output, stage  # noqa: E402
+ROOT = mash_rtl.ROOT
 
 BUILD = ROOT / "build" / "mash"
 RTL = ROOT / "rtl" / "txpll_mash.sv"

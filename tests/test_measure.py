@@ -1,14 +1,9 @@
 # Waveform measurement tests
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import measure  # noqa: E402
-import ngspice  # noqa: E402
+from txpll import measure, ngspice
 
 
 def square(frequency, duty, stop, step=1e-12, delay=0.0):
@@ -87,4 +82,16 @@ def test_environment_needs_signoff(monkeypatch):
 def test_ngspice_failure_is_an_error(tmp_path):
     deck = "broken deck\nR1 a 0 1k\nX1 a nosuchcell\n.tran 1n 2n\n.end\n"
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(deck, tmp_path, "broken")
+        ngspice.run(deck, tmp_path, "broken", cpu_limit_s=60)
+
+
+def test_ngspice_run_over_its_cpu_limit_fails(tmp_path):
+    deck = ("long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
+            ".control\ntran 1p 100u\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError, match="CPU limit"):
+        ngspice.run(deck, tmp_path, "long", cpu_limit_s=2)
+
+
+def test_ngspice_run_needs_a_positive_limit(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("empty\n.end\n", tmp_path, "empty", cpu_limit_s=0)

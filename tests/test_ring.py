@@ -1,15 +1,11 @@
 # Ring bench measurement tests
 import csv
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from txpll import measure, ring
 
-import measure  # noqa: E402
-import ring  # noqa: E402
 
 CONTROLS = [0.4, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.35]
 

@@ -1,10 +1,8 @@
 # Sampled loop model
-import importlib.util
 import math
 import numbers
 import os
 from dataclasses import dataclass
-from pathlib import Path
 
 # Keep BLAS on one thread. Its idle workers spin through every small expm and
 # multiply the CPU time of a simulation several times on a loaded machine.
@@ -15,6 +13,8 @@ import control  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy.linalg import expm  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
+
+from txpll.model import mash  # noqa: E402
 
 MODULUS = 509
 N_RANGE = (8, 10)
@@ -201,12 +201,6 @@ def modulator_output(k, count):
     """Ratio offsets y after each reference falling edge, from the HK-MASH reference model."""
     if k == 0:
         return np.zeros(count, dtype=np.int64)
-    path = Path(__file__).with_name("mash.py")
-    if not path.is_file():
-        raise FileNotFoundError("k = %d needs the modulator model %s" % (k, path))
-    spec = importlib.util.spec_from_file_location("mash", path)
-    mash = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mash)
     return np.asarray(mash.output(k, count), dtype=np.int64)
 
 

@@ -1,7 +1,11 @@
 # ngspice runs for the benches
+import math
 import os
 import re
+import resource
+import signal
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -59,21 +63,40 @@ def deck_head(title, header, netlist):
             ".include %s" % stdcells()]
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, cpu_limit_s):
     """Write DECK to FOLDER/NAME.sp, run ngspice in batch mode and return its output.
 
-    The run fails on a non-zero exit, on any error line and on a measure that did
-    not complete, because a failed measure keeps an old value.
+    CPU_LIMIT_S bounds the run's own CPU time, so a stuck operating point or a
+    step-size collapse fails the bench within that time rather than at the
+    sign-off's time-out. The wall-clock limit is three times as long, for a
+    loaded machine. The run fails on a non-zero exit, on any error line and on
+    a measure that did not complete, because a failed measure keeps an old value.
     """
+    if not cpu_limit_s > 0:
+        raise SimulationError("%s: CPU limit %r s must be positive" % (name, cpu_limit_s))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / (name + ".sp")
     path.write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
+    limit = int(math.ceil(cpu_limit_s))
+
+    def bound():
+        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 5))
+
+    before = cpu_seconds()
+    print("ngspice %s: started, CPU limit %d s" % (name, limit), file=sys.stderr, flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, preexec_fn=bound, timeout=3 * limit + 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError("%s: no result within %d s of wall-clock time" % (name, error.timeout))
+    cpu = cpu_seconds() - before
+    print("ngspice %s: finished in %.1f CPU-s" % (name, cpu), file=sys.stderr, flush=True)
     log = result.stdout + result.stderr
     (folder / (name + ".log")).write_text(log)
+    if result.returncode == -signal.SIGXCPU or (result.returncode == -signal.SIGKILL and cpu >= limit):
+        raise SimulationError("%s: stopped at its CPU limit of %d s" % (name, limit))
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exit %d\n%s" % (name, result.returncode, tail(log)))
     bad = [line for line in log.splitlines() if FATAL.search(line) and not benign(line)]
@@ -83,6 +106,12 @@ def run(deck, folder, name):
         failed = [line for line in log.splitlines() if "failed" in line.lower()]
         raise SimulationError("%s: measure failed: %s" % (name, "; ".join(failed[:5])))
     return log
+
+
+def cpu_seconds():
+    """User and system CPU time of every finished child of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def benign(line):

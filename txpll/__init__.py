@@ -1,0 +1,1 @@
+# trueprime-txpll benches, measurements and loop model

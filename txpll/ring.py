@@ -1,0 +1,234 @@
+# Ring oscillator tuning bench
+import csv
+import sys
+
+import numpy as np
+
+from txpll import measure, ngspice
+
+VREG = 1.35
+WINDOW_LOW = 0.40
+WINDOW_HEADROOM = 0.45
+CENTRE = 0.80
+BANDS = 8
+REACH_EXTRA_PCT = 2.0
+CURRENT_BAND = 4
+STOP_S = 26e-9
+SETTLE_S = 10e-9
+MAX_STEP_S = 10e-12
+LEAST_CYCLES = 5
+RAMP_V = 0.05
+RAMP_START_S = 8e-9
+RAMP_S = 16e-9
+CSV_NAME = "ring_tuning.csv"
+
+# Stand-in for the divider, prescaler and buffer inputs on out, with its wire
+LOAD = ["xlp{1}{0} lo{1}{0} out{0} vdd{0} vdd{0} sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 "
+        "ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967",
+        "xln{1}{0} lo{1}{0} out{0} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 "
+        "ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193",
+        "cnext{1}{0} lo{1}{0} 0 5f"]
+WIRE_F = 10e-15
+
+
+def control_points(vdd):
+    """Both window edges, the centre with a neighbour on each side, and points between."""
+    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
+    points = {low, 0.60, 0.70, CENTRE, 0.90, 1.00, 1.20, high}
+    return sorted(round(point, 4) for point in points if low <= point <= high)
+
+
+def band_levels(band, vdd):
+    return [vdd * ((band >> bit) & 1) for bit in range(3)]
+
+
+def ring_lines(suffix, vdd, band, control):
+    """One ring on its own supplies, with the load stand-in on out."""
+    lines = [
+        "vdd{0} vdd{0} 0 %g" % vdd,
+        "vreg{0} vregs{0} 0 %g" % VREG,
+        "rreg{0} vregs{0} vreg{0} 0.1",
+        "creg{0} vreg{0} 0 20p",
+        "ven{0} ens{0} 0 pwl(0 0 1n 0 1.05n %g)" % vdd,
+        "ren{0} ens{0} en{0} 1k",
+    ]
+    for bit, level in enumerate(band_levels(band, vdd)):
+        lines.append("vband%d{0} bands%d{0} 0 %g" % (bit, bit, level))
+        lines.append("rband%d{0} bands%d{0} band%d{0} 1k" % (bit, bit, bit))
+    lines.append("vctrl{0} vctrl{0} 0 %s" % control)
+    lines.append("xring{0} vdd{0} vreg{0} 0 en{0} vctrl{0} band0{0} band1{0} band2{0} out{0} txpll_vco")
+    lines.append("cwire{0} out{0} 0 %g" % WIRE_F)
+    lines = [line.format(suffix) for line in lines]
+    for index in range(3):
+        lines.extend(line.format(suffix, index) for line in LOAD)
+    return lines
+
+
+def sweep_deck(header, netlist, vdd, points):
+    lines = ["* ring tuning sweep", ".include %s" % header, ".include %s" % netlist]
+    lines.extend(ring_lines("", vdd, 0, "dc %g" % CENTRE))
+    lines.append(".control")
+    for band in range(BANDS):
+        for index, control in enumerate(points):
+            lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(band_levels(band, vdd)))
+            lines.append("alter vctrl dc=%g" % control)
+            lines.append("tran %g %g 0 %g" % (MAX_STEP_S, STOP_S, MAX_STEP_S))
+            lines.append("wrdata point_%d_%d.txt v(out) i(vreg)" % (band, index))
+            lines.append("destroy all")
+    lines.extend([".endc", ".end", ""])
+    return "\n".join(lines)
+
+
+def ramp_deck(header, netlist, vdd):
+    """Two rings at the current band, v(ctrl) ramping up through 0.80 V on one and down on the other."""
+    stop = RAMP_START_S + RAMP_S
+    lines = ["* ring control input ramps", ".include %s" % header, ".include %s" % netlist]
+    for suffix, sign in (("_up", 1), ("_down", -1)):
+        first, last = CENTRE - sign * RAMP_V, CENTRE + sign * RAMP_V
+        ramp = "pwl(0 %g %g %g %g %g)" % (first, RAMP_START_S, first, stop, last)
+        lines.extend(ring_lines(suffix, vdd, CURRENT_BAND, ramp))
+    lines.append(".control")
+    lines.append("tran %g %g 0 %g" % (MAX_STEP_S, stop, MAX_STEP_S))
+    lines.append("wrdata ramp.txt v(out_up) i(vctrl_up) v(out_down) i(vctrl_down)")
+    lines.extend([".endc", ".end", ""])
+    return "\n".join(lines)
+
+
+def whole_cycles(time, wave, level, start, stop):
+    """First and last rising edges of WAVE between START and STOP."""
+    edges = measure.crossings(time, wave, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < LEAST_CYCLES + 1:
+        raise measure.MeasureError("%d rising edges between %g and %g s" % (edges.size, start, stop))
+    return edges[0], edges[-1]
+
+
+def input_capacitance(waves, level):
+    """Control-input capacitance from the mean current of an up ramp and a down ramp.
+
+    Taking the difference removes leakage and the mean of the ring's kickback, which are
+    common to both ramps.
+    """
+    slope = 2 * RAMP_V / RAMP_S
+    currents = {}
+    for suffix in ("_up", "_down"):
+        time, out = waves["time"], waves["out" + suffix]
+        first, last = whole_cycles(time, out, level, RAMP_START_S + 1e-9, RAMP_START_S + RAMP_S)
+        currents[suffix] = -measure.window_mean(time, waves["ictrl" + suffix], first, last)
+    return (currents["_up"] - currents["_down"]) / (2 * slope)
+
+
+def check_table(table, centre=CENTRE):
+    if sorted(table) != list(range(BANDS)):
+        raise measure.MeasureError("table holds bands %s, need 0..%d" % (sorted(table), BANDS - 1))
+    for band, (controls, freqs) in table.items():
+        controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
+        if controls.shape != freqs.shape or controls.size < 5:
+            raise measure.MeasureError("band %d: need five or more points" % band)
+        if not np.all(np.diff(controls) > 0):
+            raise measure.MeasureError("band %d: control voltages must rise" % band)
+        if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+            raise measure.MeasureError("band %d: frequency missing or not positive" % band)
+        index = np.flatnonzero(np.isclose(controls, centre))
+        if index.size != 1 or index[0] in (0, controls.size - 1):
+            raise measure.MeasureError("band %d: %.2f V must be an inner point" % (band, centre))
+
+
+def tuning_figures(table, centre=CENTRE):
+    """Range, overlap, gain and reach of a band table {band: (controls in V, frequencies in Hz)}.
+
+    Overlap of bands b and b+1 is 100 * (highest f of b - lowest f of b+1) / lowest f of b+1,
+    so a gap is negative. Reach margin on each side of a band's centre frequency f0 that has a
+    neighbour is its reach minus half the step to that neighbour's centre frequency minus 2%,
+    all in percent of f0.
+    """
+    check_table(table, centre)
+    figures = {}
+    lows, highs, centres, slopes = [], [], [], []
+    for band in range(BANDS):
+        controls, freqs = (np.asarray(values, float) for values in table[band])
+        middle = int(np.flatnonzero(np.isclose(controls, centre))[0])
+        lows.append(freqs.min())
+        highs.append(freqs.max())
+        centres.append(freqs[middle])
+        slopes.extend(np.diff(freqs) / np.diff(controls))
+        figures["kvco_b%d" % band] = ((freqs[middle + 1] - freqs[middle - 1])
+                                      / (controls[middle + 1] - controls[middle - 1]) / 1e6)
+    figures["f_min_mhz"] = lows[0] / 1e6
+    figures["f_max_mhz"] = highs[-1] / 1e6
+    figures["overlap_min_pct"] = min(100 * (highs[band] - lows[band + 1]) / lows[band + 1]
+                                     for band in range(BANDS - 1))
+    figures["kvco_min_mhz_per_v"] = min(slopes) / 1e6
+    figures["kvco_max_mhz_per_v"] = max(slopes) / 1e6
+    margins = []
+    for band in range(BANDS):
+        f0 = centres[band]
+        if band + 1 < BANDS:
+            step = abs(centres[band + 1] - f0)
+            margins.append(100 * (highs[band] - f0 - step / 2) / f0 - REACH_EXTRA_PCT)
+        if band > 0:
+            step = abs(f0 - centres[band - 1])
+            margins.append(100 * (f0 - lows[band] - step / 2) / f0 - REACH_EXTRA_PCT)
+    figures["reach_margin_pct"] = min(margins)
+    for band in range(BANDS):
+        figures["f_b%d_mhz" % band] = centres[band] / 1e6
+    return figures
+
+
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "freq_mhz"])
+        for band in sorted(table):
+            for control, freq in zip(*table[band]):
+                writer.writerow([band, "%.4f" % control, "%.3f" % (freq / 1e6)])
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    level = vdd / 2
+    points = control_points(vdd)
+    print("ring: corner %s, %g V, %g C, v(ctrl) %s V" % (corner["name"], vdd, corner["temp"],
+                                                        ", ".join("%.2f" % point for point in points)))
+
+    # Sweep every band over the window
+    ngspice.run(sweep_deck(header, netlist, vdd, points), folder, "ring_sweep", cpu_limit_s=600)
+    table = {}
+    current = None
+    for band in range(BANDS):
+        freqs = []
+        for index, control in enumerate(points):
+            waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"])
+            freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SETTLE_S,
+                                           least_cycles=LEAST_CYCLES))
+            if band == CURRENT_BAND and np.isclose(control, CENTRE):
+                first, last = whole_cycles(waves["time"], waves["out"], level, SETTLE_S, STOP_S)
+                current = -measure.window_mean(waves["time"], waves["ireg"], first, last)
+        table[band] = (points, freqs)
+        print("ring: band %d  %s MHz" % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs)))
+    write_table(folder / CSV_NAME, table)
+    figures = tuning_figures(table)
+
+    # Read the control input on ramps through the centre
+    ngspice.run(ramp_deck(header, netlist, vdd), folder, "ring_ramp", cpu_limit_s=300)
+    waves = ngspice.read_wrdata(folder / "ramp.txt", ["out_up", "ictrl_up", "out_down", "ictrl_down"])
+    capacitance = input_capacitance(waves, level)
+    if not capacitance > 0:
+        raise measure.MeasureError("control input reads %g F" % capacitance)
+    figures["cin_ff"] = capacitance * 1e15
+    if current is None or not current > 0:
+        raise measure.MeasureError("no vreg current at band %d" % CURRENT_BAND)
+    figures["ivreg_ma"] = current * 1e3
+
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
+
+
+def run():
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        print("ring: %s" % error, file=sys.stderr)
+        sys.exit(1)
