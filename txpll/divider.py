@@ -30,6 +30,10 @@ GAP_S = 0.4e-9
 MARGIN_S = 0.3e-9
 LEVEL = 0.9
 
+# CPU allowance of one ngspice run, about twice what a slow corner took
+CPU_BASE_S = 120
+CPU_PER_WORD_S = 6
+
 
 def debruijn(symbols, order=2):
     """De Bruijn sequence over SYMBOLS, closed by repeating its first ORDER - 1 symbols."""
@@ -173,7 +177,7 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
 
 def simulate(name, folder, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False):
     text = deck("%s divider run" % name, header, netlist, vdd, period, change_times, words, stop, probes, prescaler)
-    ngspice.run(text, folder, name, cpu_limit_s=600)
+    ngspice.run(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
     waves = ngspice.read_wrdata(folder / ("%s.txt" % name), probes)
     if waves["time"][-1] < 0.99 * stop:
         raise ngspice.SimulationError("%s stopped at %g s of %g s" % (name, waves["time"][-1], stop))
