@@ -1,0 +1,61 @@
+# Block data for the loop model
+import json
+import math
+from dataclasses import asdict, dataclass, field
+
+
+@dataclass
+class BlockData:
+    """What the block benches measured at one corner, in SI units.
+
+    bands maps each band code to (control voltages, frequencies) over the pump
+    window. icp_up and icp_down hold the pump's output current for codes 1..63
+    (index 0 is code 1) at v(ctrl) 0.80 V. The filter values are fitted to its
+    AC impedance, and c3 excludes the ring's control input (cin). The ring's
+    free-running phase noise is l_ring(f) = 10 log10(white / f^2 + flicker / f^3)
+    dBc/Hz at offset f, from its impulse sensitivity and .noise. The pump's
+    output noise is pump_white (1 + pump_corner / f) A^2/Hz while it conducts.
+    """
+
+    corner: str
+    vdd: float
+    temp: float
+    bands: dict
+    cin: float
+    icp_up: list
+    icp_down: list
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    pfd_delay: float
+    reset_pulse: float
+    ring_white: float
+    ring_flicker: float
+    pump_white: float
+    pump_corner: float
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.bands = {int(band): (list(map(float, points[0])), list(map(float, points[1])))
+                      for band, points in self.bands.items()}
+        if sorted(self.bands) != list(range(8)):
+            raise ValueError("band table holds bands %s, need 0..7" % sorted(self.bands))
+        for name in ("icp_up", "icp_down"):
+            if len(getattr(self, name)) != 63:
+                raise ValueError("%s holds %d codes, need 63" % (name, len(getattr(self, name))))
+        for name in ("vdd", "cin", "r1", "c1", "c2", "r3", "c3", "pfd_delay", "reset_pulse",
+                     "ring_white", "ring_flicker", "pump_white", "pump_corner"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ValueError("%s = %r is not a finite non-negative number" % (name, value))
+
+    def save(self, path):
+        with open(path, "w") as handle:
+            json.dump(asdict(self), handle, indent=1)
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            return cls(**json.load(handle))
