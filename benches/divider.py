@@ -1,4 +1,7 @@
 # Multi-modulus divider bench
-from txpll import divider
+from txpll import divider, ngspice
 
-divider.run()
+try:
+    divider.run()
+finally:
+    ngspice.print_cpu_time()

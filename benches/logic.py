@@ -1,4 +1,7 @@
 # Logic bench
-from txpll import logic
+from txpll import logic, ngspice
 
-logic.main()
+try:
+    logic.main()
+finally:
+    ngspice.print_cpu_time()

@@ -1,4 +1,7 @@
 # Ring oscillator tuning bench
-from txpll import ring
+from txpll import ngspice, ring
 
-ring.run()
+try:
+    ring.run()
+finally:
+    ngspice.print_cpu_time()

@@ -114,6 +114,12 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_cpu_time():
+    """Print the CPU time of this bench run, its own and its children's, as the figure cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print("cpu_s = %.1f" % (own.ru_utime + own.ru_stime + cpu_seconds()), flush=True)
+
+
 def benign(line):
     lower = line.lower()
     return ("warning" in lower and "error" not in lower) or "errors: 0" in lower

@@ -1,0 +1,31 @@
+# Bench CPU report tests
+from txpll import cpureport
+
+
+def write_log(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_each_run_and_the_sum(tmp_path, capsys):
+    write_log(tmp_path, "ring", "tt", "ring: band 0\ncpu_s = 90.0\n")
+    write_log(tmp_path, "loop", "ss_hot", "cpu_s = 12.0\nlater\ncpu_s = 1560.0\n")
+    rows = cpureport.bench_times(tmp_path)
+    assert rows == [("loop", "ss_hot", 1560.0), ("ring", "tt", 90.0)]
+    assert cpureport.main(tmp_path, 3600.0) == 0
+    out = capsys.readouterr().out
+    assert "27.5" in out
+    assert "60.0" in out
+    assert "over 25 CPU-minutes" in out
+
+
+def test_a_log_without_the_figure_is_shown(tmp_path, capsys):
+    write_log(tmp_path, "divider", "tt", "divider: stopped\n")
+    assert cpureport.bench_times(tmp_path) == [("divider", "tt", None)]
+    cpureport.main(tmp_path)
+    assert "no figure" in capsys.readouterr().out
+
+
+def test_no_logs_is_an_error(tmp_path):
+    assert cpureport.main(tmp_path) == 1
