@@ -63,11 +63,12 @@ divider-stream: setup all
 plots: lock
 	$(PYTHON) scripts/plot_tuning.py
 
+# Run the tests, then the whole sign-off, and print each bench run's CPU time and the pending list
 test: setup all
 	$(PYTHON) -m pytest -v tests
-	signoff run signoff/txpll.toml
-	@echo "== pending"
-	@cat signoff/pending
+	@status=0; signoff run signoff/txpll.toml || status=$$?; times > build/signoff_times.txt; \
+		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll build/signoff_times.txt; \
+		echo "== pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

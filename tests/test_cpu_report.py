@@ -1,4 +1,6 @@
 # Bench CPU report tests
+import pytest
+
 from txpll import cpureport
 
 
@@ -29,3 +31,14 @@ def test_a_log_without_the_figure_is_shown(tmp_path, capsys):
 
 def test_no_logs_is_an_error(tmp_path):
     assert cpureport.main(tmp_path) == 1
+
+
+def test_shell_times_adds_the_children():
+    assert cpureport.shell_times("0m0.10s 0m0.02s\n61m30.50s 1m2.25s\n") == 3690.5 + 62.25
+
+
+def test_shell_times_refuses_garbled_output():
+    with pytest.raises(ValueError):
+        cpureport.shell_times("0m0.10s 0m0.02s\n")
+    with pytest.raises(ValueError):
+        cpureport.shell_times("0m0.10s 0m0.02s\n61:30 1m2s\n")

@@ -17,6 +17,20 @@ def bench_times(folder):
     return rows
 
 
+def shell_times(text):
+    """CPU seconds of a shell's children from the output of its times builtin (user + system)."""
+    lines = text.strip().splitlines()
+    if len(lines) != 2:
+        raise ValueError("times output needs two lines, got %d" % len(lines))
+    total = 0.0
+    for field in lines[1].split():
+        match = re.fullmatch(r"(\d+)m([0-9.]+)s", field)
+        if not match:
+            raise ValueError("unreadable times field %r" % field)
+        total += 60 * int(match.group(1)) + float(match.group(2))
+    return total
+
+
 def main(folder, whole_cpu_s=None):
     rows = bench_times(folder)
     if not rows:
@@ -42,5 +56,5 @@ def main(folder, whole_cpu_s=None):
 
 
 if __name__ == "__main__":
-    whole = float(sys.argv[2]) if len(sys.argv) > 2 else None
+    whole = shell_times(Path(sys.argv[2]).read_text()) if len(sys.argv) > 2 else None
     sys.exit(main(sys.argv[1], whole))
