@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TOOLS := ngspice xschem iverilog verilator signoff
 
-.PHONY: all setup netlists rtl lock plots test divider-stream clean
+.PHONY: all setup netlists rtl ctrl lock plots test divider-stream clean
 
-all: netlists rtl
+all: netlists rtl ctrl
 
 # Check the tools and make the Python environment
 setup: build/venv/.done
@@ -45,6 +45,15 @@ $(MASH_HARNESS): rtl/txpll_mash.sv tests/mash/harness.cpp
 	verilator --cc --exe --build -j 1 --public-flat-rw -O3 \
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
 		-Mdir build/mash/obj --top-module txpll_mash -o harness $^
+
+# Lint and synthesise the controller
+CTRL_RTL := $(patsubst %,rtl/txpll_%.sv,sync gray_count regs mash pre_count trim lock_detect monitor seq ctrl)
+
+ctrl: build/ctrl/txpll_ctrl.v
+
+build/ctrl/txpll_ctrl.v: $(CTRL_RTL) scripts/synth_ctrl.sh
+	verilator --lint-only -Wall --top-module txpll_ctrl $(CTRL_RTL)
+	sh scripts/synth_ctrl.sh build/ctrl
 
 # Run the transistor loop at the typical corner and draw its lock transient
 lock: setup all

@@ -1,0 +1,40 @@
+// Two-flop synchroniser
+`timescale 1ns/1ps
+
+module txpll_sync #(
+  parameter int WIDTH = 1,
+  parameter bit FALLING = 1'b0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] first;
+
+  generate
+    if (FALLING) begin : falling
+      always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+          first <= '0;
+          q     <= '0;
+        end else begin
+          first <= d;
+          q     <= first;
+        end
+      end
+    end else begin : rising
+      always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+          first <= '0;
+          q     <= '0;
+        end else begin
+          first <= d;
+          q     <= first;
+        end
+      end
+    end
+  endgenerate
+
+endmodule

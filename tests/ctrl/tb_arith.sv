@@ -1,0 +1,200 @@
+// Controller arithmetic testbench
+`timescale 1ns/1ps
+
+module tb_arith;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start_fraction = 1'b0;
+  logic        start_product = 1'b0;
+  logic        start_divide = 1'b0;
+  logic [3:0]  n_int = 4'd9;
+  logic [8:0]  k_frac = '0;
+  logic [9:0]  divisor = 10'd1;
+  logic        busy;
+  logic [12:0] quotient;
+
+  logic        locked = 1'b0;
+  logic        window_end = 1'b0;
+  logic [2:0]  rise_step = '0;
+  logic [12:0] fraction = '0;
+  logic [17:0] mon_count;
+  logic        mon_pass, mon_fail;
+
+  txpll_trim trim (.*);
+
+  txpll_monitor monitor (
+    .ref_clk(ref_clk),
+    .rst_n(rst_n),
+    .enabled(1'b1),
+    .locked(locked),
+    .window_end(window_end),
+    .rise_step(rise_step),
+    .n_int(n_int),
+    .fraction(fraction),
+    .k_nonzero(k_frac != '0),
+    .mon_count(mon_count),
+    .mon_pass(mon_pass),
+    .mon_fail(mon_fail)
+  );
+
+  always #5 ref_clk = ~ref_clk;
+
+  int passed = 0;
+  int failed = 0;
+  int cases;
+  int errors;
+
+  task automatic tally(input string name);
+    if (errors == 0) begin
+      passed++;
+      $display("ok   %s (%0d cases)", name, cases);
+    end else begin
+      failed++;
+      $display("FAIL %s (%0d of %0d cases wrong)", name, errors, cases);
+    end
+  endtask
+
+  // Pulse one start input and wait until the result is ready
+  task automatic run(input int which);
+    @(negedge ref_clk);
+    start_fraction = which == 0;
+    start_product = which == 1;
+    start_divide = which == 2;
+    @(negedge ref_clk);
+    {start_fraction, start_product, start_divide} = '0;
+    while (busy) @(negedge ref_clk);
+  endtask
+
+  // Plain formulas
+  function automatic longint ratio_target(input int n, input int k);
+    return 509 * n + k;
+  endfunction
+
+  function automatic int trim_code(input int delta, input int n, input int k);
+    longint numerator = 2 * 182 * ratio_target(n, k) + 509 * delta;
+    longint denominator = 2 * 509 * delta;
+    int code = int'(numerator / denominator);
+    return code >= 1 && code <= 63 ? code : -1;
+  endfunction
+
+  function automatic int engine_code(input logic [12:0] q);
+    return q >= 1 && q <= 126 ? int'((q + 1) >> 1) : -1;
+  endfunction
+
+  function automatic logic monitor_pass(input longint count, input int n, input int k);
+    longint error = 509 * count - 8192 * ratio_target(n, k);
+    return error <= 6 * 509 && error >= -6 * 509;
+  endfunction
+
+  int n_values [3] = '{8, 9, 10};
+  int k_values [6] = '{0, 1, 6, 254, 300, 508};
+  int delta_values [12] = '{1, 2, 28, 29, 46, 51, 52, 102, 203, 400, 700, 1023};
+  longint expected;
+  int k;
+
+  initial begin
+    #12 rst_n = 1'b1;
+
+    // Fraction floor(8192 k / 509) for every k
+    cases = 0;
+    errors = 0;
+    for (int value = 0; value <= 508; value++) begin
+      k_frac = 9'(value);
+      run(0);
+      cases++;
+      if (quotient != 13'((8192 * value) / 509)) errors++;
+    end
+    tally("fraction for every k");
+
+    // Trim quotient and code against the formula
+    cases = 0;
+    errors = 0;
+    foreach (n_values[i]) begin
+      foreach (k_values[j]) begin
+        if (n_values[i] == 10 && k_values[j] > 0) continue;
+        n_int = 4'(n_values[i]);
+        k_frac = 9'(k_values[j]);
+        for (int delta = 1; delta <= 140; delta++) begin
+          divisor = 10'(delta);
+          run(1);
+          run(2);
+          cases++;
+          expected = (2 * 182 * ratio_target(n_values[i], k_values[j])) / (509 * delta);
+          if (engine_code(quotient) != trim_code(delta, n_values[i], k_values[j])
+              || (expected <= 126 && quotient != 13'(expected))) begin
+            errors++;
+            if (errors < 5) $display("  N %0d k %0d delta %0d: quotient %0d, formula %0d",
+                                     n_values[i], k_values[j], delta, quotient, expected);
+          end
+        end
+        foreach (delta_values[m]) begin
+          divisor = 10'(delta_values[m]);
+          run(1);
+          run(2);
+          cases++;
+          if (engine_code(quotient) != trim_code(delta_values[m], n_values[i], k_values[j])) errors++;
+        end
+      end
+    end
+    tally("trim code against round(182 (509 N + k) / (509 delta))");
+
+    // Monitor verdict on counts about the expected value
+    cases = 0;
+    errors = 0;
+    locked = 1'b1;
+    foreach (n_values[i]) begin
+      for (int step = 0; step < 40; step++) begin
+        k = step == 0 ? 0 : (step * 13) % 509;
+        if (n_values[i] == 10 && k > 0) continue;
+        n_int = 4'(n_values[i]);
+        k_frac = 9'(k);
+        run(0);
+        fraction = quotient;
+        expected = 8192 * ratio_target(n_values[i], k) / 509;
+        for (longint count = expected - 9; count <= expected + 9; count++) begin
+          @(negedge ref_clk);
+          monitor.count = 18'(count);
+          window_end = 1'b1;
+          @(negedge ref_clk);
+          window_end = 1'b0;
+          @(negedge ref_clk);
+          cases++;
+          if (mon_count != 18'(count) || mon_pass != monitor_pass(count, n_values[i], k)
+              || mon_fail == mon_pass) begin
+            errors++;
+            if (errors < 5) $display("  N %0d k %0d count %0d: pass %b fail %b", n_values[i], k, count, mon_pass, mon_fail);
+          end
+        end
+      end
+    end
+    tally("monitor verdict against |509 c - 8192 (509 N + k)| <= 6 x 509");
+
+    // Monitor window accumulated from steps
+    cases = 1;
+    errors = 0;
+    locked = 1'b0;
+    @(negedge ref_clk);
+    locked = 1'b1;
+    rise_step = 3'd3;
+    repeat (100) @(negedge ref_clk);
+    window_end = 1'b1;
+    @(negedge ref_clk);
+    window_end = 1'b0;
+    rise_step = '0;
+
+    // The window holds the steps of its 100 cycles and of the closing one
+    if (mon_count != 18'd303) errors++;
+    @(negedge ref_clk);
+    if (!mon_fail) errors++;
+    locked = 1'b0;
+    @(negedge ref_clk);
+    @(negedge ref_clk);
+    if (mon_pass || mon_fail) errors++;
+    tally("monitor sums its steps and clears on loss of lock");
+
+    $display("ctrl arithmetic: %0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
