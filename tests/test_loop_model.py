@@ -16,14 +16,12 @@ from txpll.model import loop  # noqa: E402
 PLAN = loop.LoopParameters()
 
 
-
-
 def node_analysis(p, frequency):
     """Open-loop gain from the filter's node admittances, written out independently of the model."""
     s = 2j * np.pi * frequency
     admittance = s * p.c2 + 1 / (p.r1 + 1 / (s * p.c1)) + 1 / (p.r3 + 1 / (s * p.c3))
     vctrl_per_amp = 1 / admittance / (1 + s * p.r3 * p.c3)
-    gain = p.icp / (2 * np.pi) * vctrl_per_amp * (2 * np.pi * p.kvco / s) / p.n
+    gain = p.icp / (2 * np.pi) * vctrl_per_amp * (2 * np.pi * p.kvco / s) / p.ratio
     return gain * np.exp(-s * p.period / 2)
 
 
@@ -58,6 +56,39 @@ def test_plan_loop_against_node_analysis():
         if plan_pm is not None:
             assert pm == pytest.approx(plan_pm, abs=0.5)
             assert fc == pytest.approx(2.0e6, rel=0.02)
+
+
+def test_positive_phase_error_places_divider_late():
+    p = replace(PLAN, n=9, k=0)
+    for error in (1e-9, -1e-9):
+        run = loop.simulate(p, 0.0, error, 30)
+        first = run.div_edges[0] - run.ref_edges[0]
+        print("phase error %+.1f ns: first divider edge %+.3f ns from the reference edge, detector reads %+.3f ns"
+              % (error * 1e9, first * 1e9, run.phase_error[0] * 1e9))
+        assert np.sign(first) == np.sign(error)
+        assert run.phase_error[0] == pytest.approx(first, abs=1e-15)
+        assert abs(first) == pytest.approx(1e-9, rel=0.1)
+
+    # a late divider edge is answered by up, which raises v(ctrl)
+    late = loop.simulate(p, 0.0, 1e-9, 30)
+    assert late.vctrl[0] > p.v_lock
+
+
+def test_fractional_ratio_lowers_loop_gain():
+    whole = replace(PLAN, n=9, k=0)
+    fraction = replace(PLAN, n=9, k=508)
+    frequencies = np.array([1e5, 1e6, 2e6, 1e7])
+    expected = 9 / (9 + 508 / 509)
+    continuous = np.abs(loop.open_loop_response(fraction, frequencies) / loop.open_loop_response(whole, frequencies))
+    sampled = np.abs(loop.sampled_response(fraction, frequencies) / loop.sampled_response(whole, frequencies))
+    print("open-loop gain at k = 508 against k = 0: %s continuous, %s sampled, expected %.5f"
+          % (np.round(continuous, 5), np.round(sampled, 5), expected))
+    assert expected == pytest.approx(0.90, abs=0.001)
+    assert continuous == pytest.approx(np.full(4, expected), rel=1e-6)
+    assert sampled == pytest.approx(np.full(4, expected), rel=1e-6)
+    low = abs(loop.closed_loop(fraction)(np.exp(2j * np.pi * 1e3 * fraction.period)))
+    assert low == pytest.approx(9 + 508 / 509, rel=1e-3)
+    assert loop.margins(fraction)[0] < 0.95 * loop.margins(whole)[0]
 
 
 def test_margin_rises_with_n():

@@ -100,10 +100,11 @@ def open_loop(p):
     """Continuous open-loop gain without the sampling delay.
 
     The detector and pump give Icp / 2 pi per radian and the ring 2 pi Kvco / s,
-    so the two factors of 2 pi cancel.
+    so the two factors of 2 pi cancel. The divider's mean ratio is the whole
+    N + k/509, which at N = 9, k = 508 lowers the gain by 10% against N alone.
     """
     s = control.tf("s")
-    return p.icp * filter_impedance(p) * p.kvco / (s * p.n)
+    return p.icp * filter_impedance(p) * p.kvco / (s * p.ratio)
 
 
 def open_loop_response(p, frequency, delay=True):
@@ -129,7 +130,7 @@ def sampled_open_loop(p):
     a[3, 2] = 2 * np.pi * p.kvco
     b = np.append(b, 0.0).reshape(4, 1)
     step = expm(a * p.period)
-    output = np.array([[0.0, 0.0, 0.0, 1.0 / p.n]])
+    output = np.array([[0.0, 0.0, 0.0, 1.0 / p.ratio]])
     charge = p.icp / (2 * np.pi * p.f_ref)
     return control.ss(step, step @ b * charge, output, 0.0, dt=p.period)
 
@@ -164,16 +165,16 @@ def margins(p, sampled=False):
 
 
 def closed_loop(p):
-    """Discrete closed loop from reference phase to output phase (N times the divided phase)."""
+    """Discrete closed loop from reference phase to output phase (N + k/509 times the divided phase)."""
     loop = sampled_open_loop(p)
-    return p.n * control.feedback(loop, 1)
+    return p.ratio * control.feedback(loop, 1)
 
 
 def closed_loop_bandwidth(p):
-    """Frequency where the closed loop falls 3 dB below its gain of N."""
+    """Frequency where the closed loop falls 3 dB below its gain of N + k/509."""
     system = closed_loop(p)
     z = lambda f: np.exp(2j * np.pi * f * p.period)
-    drop = lambda f: abs(system(z(f))) / p.n - 1 / math.sqrt(2)
+    drop = lambda f: abs(system(z(f))) / p.ratio - 1 / math.sqrt(2)
     frequencies = np.geomspace(p.f_ref * 1e-4, p.f_ref * 0.49, 400)
     above = np.nonzero(np.array([drop(f) for f in frequencies]) < 0)[0]
     if above.size == 0:
@@ -248,6 +249,9 @@ def simulate(p, vctrl_offset, phase_error, cycles, offsets=None, reset_offset=0)
 
     Every filter node starts at the locked v(ctrl) plus VCTRL_OFFSET, and the first
     divider edge falls PHASE_ERROR after the first reference edge at one period.
+    The phase error is always the divider edge minus the reference edge, so a
+    positive PHASE_ERROR places the divider late and the detector answers with
+    an up pulse.
     The detector is tri-state and the pump gives +-Icp while up or down is set,
     so cycle slips and pull-in are covered as well as small steps. OFFSETS are the
     modulator's ratio offsets after each reference falling edge, taken by the
@@ -318,7 +322,10 @@ def simulate(p, vctrl_offset, phase_error, cycles, offsets=None, reset_offset=0)
 # Measurements shared with the loop benches
 
 def phase_errors(ref_edges, div_edges):
-    """Divider edge minus the nearest reference edge, for each reference edge."""
+    """Divider edge minus the nearest reference edge, for each reference edge.
+
+    A positive error is a late divider edge, which the detector answers with up.
+    """
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
     if ref_edges.size < 1 or div_edges.size < 2:
@@ -372,9 +379,9 @@ def peak_deviation(frequency, target, window):
 def report(p, label):
     fc, pm = margins(p)
     fc_sampled, pm_sampled = margins(p, sampled=True)
-    print("%s N = %d, Icp %.2f uA: fc = %.3f MHz, phase margin %.1f deg with the half-period delay;"
+    print("%s N = %d, k = %d, Icp %.2f uA: fc = %.3f MHz, phase margin %.1f deg with the half-period delay;"
           " sampled fc = %.3f MHz, phase margin %.1f deg; closed-loop -3 dB at %.2f MHz"
-          % (label, p.n, p.icp * 1e6, fc / 1e6, pm, fc_sampled / 1e6, pm_sampled,
+          % (label, p.n, p.k, p.icp * 1e6, fc / 1e6, pm, fc_sampled / 1e6, pm_sampled,
              closed_loop_bandwidth(p) / 1e6))
 
 

@@ -1,0 +1,4 @@
+# Loop model bench
+from txpll import modelbench
+
+modelbench.run()
