@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TOOLS := ngspice xschem iverilog verilator signoff
 
-.PHONY: all setup netlists rtl ctrl lock plots test divider-stream clean
+.PHONY: all setup netlists rtl ctrl lock plots test divider-stream crossings clean
 
 all: netlists rtl ctrl
 
@@ -68,6 +68,17 @@ divider-stream: setup all
 	{ echo "# Written by make divider-stream on the schematic netlists, exit status $$status"; \
 		cat build/divider_stream.log; } > runs/divider_stream.txt; \
 	cat runs/divider_stream.txt; exit $$status
+
+# Run each block's shortest bench at the crossings of the specification's ranges, about 25 CPU-minutes
+CROSSINGS := signoff sim tests/cases/crossings.toml ring divider blocks \
+	--corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2 --out build/signoff/crossings
+
+crossings: setup all
+	@mkdir -p runs
+	status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; \
+	{ echo "# Written by make crossings on the schematic netlists, exit status $$status"; \
+		echo "# $(CROSSINGS)"; cat build/crossings.log; } > runs/crossings.txt; \
+	cat runs/crossings.txt; exit $$status
 
 plots: lock
 	$(PYTHON) scripts/plot_tuning.py

@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 3020 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {reset driver for the two clear gates; sets the reset delay, 1.5/0.15} 3060 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M37
 L=0.15
-W=2.4
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -605,10 +605,10 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l145 sig_type=std_logic lab=u_t}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 2.4/0.15} 60 1190 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M38
 L=0.15
-W=1.15
+W=2.3
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -621,7 +621,7 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l149 sig_type=std_logic lab=u_t}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l150 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 1.15/0.15} 660 1190 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M39
 L=0.15
 W=0.42
@@ -656,7 +656,7 @@ C {devices/lab_pin.sym} 1820 1200 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {pass gate, always on, delay matched to the tap inverter, 1.2/0.15} 1860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M41
 L=0.15
-W=2.4
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -669,10 +669,10 @@ C {devices/lab_pin.sym} 2380 1200 0 0 {name=l161 sig_type=std_logic lab=up_x}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l162 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l163 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 2.4/0.15} 2460 1190 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 2460 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M42
 L=0.15
-W=1.15
+W=2.3
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -685,10 +685,10 @@ C {devices/lab_pin.sym} 2980 1200 0 0 {name=l165 sig_type=std_logic lab=up_x}
 C {devices/lab_pin.sym} 3020 1170 0 1 {name=l166 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 3020 1230 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 1200 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 1.15/0.15} 3060 1190 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 3060 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M43
 L=0.15
-W=2.4
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -701,10 +701,10 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l169 sig_type=std_logic lab=d_t}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l171 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 2.4/0.15} 60 1390 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M44
 L=0.15
-W=1.15
+W=2.3
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -717,7 +717,7 @@ C {devices/lab_pin.sym} 580 1400 0 0 {name=l173 sig_type=std_logic lab=d_t}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l174 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1400 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 1.15/0.15} 660 1390 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 660 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M45
 L=0.15
 W=0.42
@@ -752,7 +752,7 @@ C {devices/lab_pin.sym} 1820 1400 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {pass gate, always on, delay matched to the tap inverter, 1.2/0.15} 1860 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=M47
 L=0.15
-W=2.4
+W=4.8
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -765,10 +765,10 @@ C {devices/lab_pin.sym} 2380 1400 0 0 {name=l185 sig_type=std_logic lab=dn_x}
 C {devices/lab_pin.sym} 2420 1370 0 1 {name=l186 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 1430 0 1 {name=l187 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2420 1400 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 2.4/0.15} 2460 1390 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 2460 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1400 0 0 {name=M48
 L=0.15
-W=1.15
+W=2.3
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -781,7 +781,39 @@ C {devices/lab_pin.sym} 2980 1400 0 0 {name=l189 sig_type=std_logic lab=dn_x}
 C {devices/lab_pin.sym} 3020 1370 0 1 {name=l190 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 3020 1430 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {output driver for the 5 fF pump switch gate and wire, nfet sized to centre the crossing, 1.15/0.15} 3060 1390 0 0 0.2 0.2 {}
+T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 3060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M49
+L=0.35
+W=3
+nf=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+mult=1
+m=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l217 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {dummy of the pump's lvt up switch on dn, 3.0 wide, not 8, as its channel sits at vdd, not v(ctrl) (width from the detector bench), 3.0/0.35} 60 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1600 0 0 {name=M50
+L=0.35
+W=3
+nf=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+mult=1
+m=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l221 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {dummy of the pump's lvt up switch on dnb, 3.0 wide, not 8, as its channel sits at vdd, not v(ctrl) (width from the detector bench), 3.0/0.35} 1260 1590 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 0 1900 0 0 {name=Cw1 gnd=vss value=1f m=1}
 C {devices/lab_pin.sym} 0 1890 0 1 {name=l193 sig_type=std_logic lab=refb}
 T {local wire, about 10 um} 40 1890 0 0 0.2 0.2 {}
