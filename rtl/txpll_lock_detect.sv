@@ -40,7 +40,12 @@ module txpll_lock_detect (
 
   // Add one reference edge and take the divider edges of each sample
   assign difference_next = 5'(difference) + 5'sd1 - $signed({1'b0, div_edges});
-  assign slipped = difference_next > 5'sd1 || difference_next < -5'sd1;
+
+  // Once locked, any change is a slip. Sampled on the falling edge, a locked loop gives
+  // exactly one divider edge a cycle, and one swallowed divider edge moves the
+  // difference by one only, because the detector pulls the lost cycle back.
+  assign slipped = found ? difference_next != 5'sd0
+                         : difference_next > 5'sd1 || difference_next < -5'sd1;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -70,8 +75,12 @@ module txpll_lock_detect (
         if (window_end) begin
           window_good <= 1'b1;
           if (window_good && !slipped) begin
-            if (good_windows == 2'(WINDOWS - 1)) found <= 1'b1;
-            else                                 good_windows <= good_windows + 2'd1;
+            if (good_windows == 2'(WINDOWS - 1)) begin
+              found      <= 1'b1;
+              difference <= '0;
+            end else begin
+              good_windows <= good_windows + 2'd1;
+            end
           end else begin
             good_windows <= '0;
           end

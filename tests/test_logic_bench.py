@@ -1,0 +1,242 @@
+# Logic bench model and measurement tests
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from txpll import calibration, logic, logicbench
+from txpll.analog_model import (FORCE_TAU, AnalogModel, TuningCurve, gain_bands, reach_bands,
+                                synthetic_blocks)
+from txpll.model import loop
+
+NOMINAL = synthetic_blocks(gain_bands(760e6, 0.07, 400e6))
+
+
+def run_cycles(model, cycles, ratio=9):
+    """Step the model alone, every divider edge taking RATIO; return the edge times."""
+    edges = []
+    for cycle in range(cycles):
+        model.reference_edge()
+        while True:
+            edge = model.next_divider_edge()
+            if edge is None:
+                break
+            edges.append(cycle * model.period + edge)
+            model.divider_edge(ratio)
+        model.end_cycle()
+    return edges
+
+
+def test_tuning_curve_of_a_straight_table():
+    curve = TuningCurve([0.4, 0.8, 1.35], [640e6, 800e6, 1020e6], 1.8)
+    assert curve.frequency(0.8) == pytest.approx(800e6, rel=1e-12)
+    assert curve.frequency(0.6) == pytest.approx(720e6, rel=1e-9)
+    assert curve.at(1.0)[1] == pytest.approx(400e6, rel=1e-9)
+    # straight extension beyond the table
+    assert curve.frequency(0.2) == pytest.approx(560e6, rel=1e-9)
+    assert curve.frequency(1.6) == pytest.approx(1120e6, rel=1e-9)
+
+
+def test_tuning_curve_refuses_bad_tables():
+    with pytest.raises(ValueError):
+        TuningCurve([0.8, 0.4], [800e6, 640e6], 1.8)
+    with pytest.raises(ValueError):
+        TuningCurve([0.4, 0.8], [-1.0, 800e6], 1.8)
+    with pytest.raises(ValueError):
+        TuningCurve([0.4], [800e6], 1.8)
+
+
+def test_forced_nodes_settle_with_their_time_constant():
+    model = AnalogModel(NOMINAL)
+    model.set_controls(1, 1, 3, 32)
+    run_cycles(model, 5)
+    expected = 0.60 + 0.20 * math.exp(-5 * model.period / FORCE_TAU)
+    print("v(ctrl) after 50 ns at cal 01: %.6f V, expected %.6f V" % (model.vctrl, expected))
+    assert model.vctrl == pytest.approx(expected, abs=1e-9)
+    assert all(v == pytest.approx(expected, abs=1e-9) for v in model.nodes)
+    model.set_controls(1, 3, 3, 32)
+    run_cycles(model, 200)
+    assert model.vctrl == pytest.approx(1.00, abs=1e-6)
+
+
+def test_divider_edges_follow_the_band_frequency():
+    model = AnalogModel(NOMINAL)
+    model.set_controls(1, 2, 5, 32)
+    frequency = model.curves[5].frequency(0.80)
+    edges = run_cycles(model, 1000)
+    periods = np.diff(edges)
+    print("band 5 at 0.80 V: %.3f MHz, divider period %.4f ns" % (frequency / 1e6, periods.mean() * 1e9))
+    assert periods == pytest.approx(9 / frequency, rel=1e-9)
+    assert len(edges) == pytest.approx(frequency * 1000 * model.period / 9, abs=1)
+
+
+def test_pump_charge_reaches_the_filter_with_its_sign():
+    blocks = NOMINAL
+    capacitance = blocks.c2 + blocks.c1 + blocks.c3 + blocks.cin
+    for up, sign in ((True, 1.0), (False, -1.0)):
+        model = AnalogModel(blocks)
+        model.set_controls(1, 0, 2, 32)
+        model.start_offset = 1e9
+        model.reference_edge()
+        if not up:
+            model.up, model.down = False, True
+        assert model.next_divider_edge() is None
+        nodes = model.nodes
+        charge = blocks.c2 * nodes[0] + blocks.c1 * nodes[1] + (blocks.c3 + blocks.cin) * nodes[2]
+        expected = 0.80 * capacitance + sign * 40e-6 * model.period
+        print("charge after one cycle of %s: %.6e C, expected %.6e C" % ("up" if up else "down", charge, expected))
+        assert charge == pytest.approx(expected, rel=1e-9)
+
+
+def test_closed_loop_matches_the_sampled_model():
+    blocks = replace(NOMINAL, reset_pulse=0.0)
+    band = 3
+    model = AnalogModel(blocks)
+    f0 = model.curves[band].frequency(0.80)
+    p = loop.LoopParameters(icp=40e-6, kvco=400e6, f0=f0, v0=0.80, n=9, k=0, r1=blocks.r1, c1=blocks.c1,
+                            c2=blocks.c2, r3=blocks.r3, c3=blocks.c3 + blocks.cin)
+    step, late = 0.02, 1e-9
+    reference = loop.simulate(p, step, late, 60, offsets=np.zeros(62, dtype=np.int64))
+
+    # start where the sampled model's first reference edge finds it
+    model.set_controls(1, 0, band, 32)
+    start = p.v_lock + step
+    model.set_nodes([start, start, start])
+    frequency = model.frequency()
+    model.phase = frequency * p.period
+    model.start_offset = frequency * late
+    edges = np.array(run_cycles(model, 60)) + p.period
+    count = min(len(edges), len(reference.div_edges)) - 5
+    difference = np.max(np.abs(edges[:count] - reference.div_edges[:count]))
+    print("%d divider edges, largest difference from txpll.model.loop %.3g s" % (count, difference))
+    assert count > 50
+    assert difference < 1e-13
+
+
+def test_search_rule_sweep_finds_short_bands():
+    phases = (0.0, 0.5)
+    good = logicbench.search_rule_spares(reach_bands(700e6, 0.13, 0.02), 1.8, phases)
+    short = logicbench.search_rule_spares(reach_bands(700e6, 0.13, -0.01), 1.8, phases)
+    assert len(good) == len(short) == 2 * 1019
+    assert min(row[4] for row in good) > 0.0
+    assert min(row[4] for row in short) < 0.0
+
+
+def test_prescaler_half_periods():
+    # 1.6 GHz for 1 us is 1600 ring cycles, 100 cycles of pre_clk
+    assert logicbench.half_periods(1600.0) == pytest.approx(200.0)
+
+
+def test_ratio_limits_and_monitor_target():
+    assert len(logicbench.valid_ratios()) == 1019
+    assert logicbench.valid_ratio(10, 0) and not logicbench.valid_ratio(10, 1)
+    assert not logicbench.valid_ratio(7, 508) and not logicbench.valid_ratio(9, 509)
+    assert logicbench.monitor_target(9, 254) == pytest.approx(8192 * 9 + 8192 * 254 / 509)
+
+
+def calibration_timeline(bench, frequencies, low, high, n, k, shift=3):
+    """Log of one calibration as the controller's windows would see it."""
+    edges, phase = {}, 0.0
+    dwells = [(0, 2, 0)]
+
+    def fill(until, rate):
+        nonlocal phase
+        cycle = max(edges) + 1 if edges else 0
+        while cycle <= until:
+            edges[cycle] = math.floor(phase)
+            phase += 2 * rate / 16 * 1e-8
+            cycle += 1
+
+    fill(99, frequencies[0])
+    starts = iter(range(100, 1000, 94))
+
+    def count(band):
+        start = next(starts)
+        dwells.append((start, 2, band))
+        fill(start + 93, frequencies[band])
+        window = start + 30
+        return edges[window + 64 - shift] - edges[window - shift]
+
+    band, _ = calibration.band_search(count, n, k)
+    low_start = max(start for start, _, _ in dwells) + 94
+    dwells.append((low_start, 1, band))
+    fill(low_start + 285, low[band])
+    high_start = low_start + 286
+    dwells.append((high_start, 3, band))
+    fill(high_start + 285, high[band])
+    delta = (edges[high_start + 286 - shift] - edges[high_start + 30 - shift]
+             - edges[low_start + 286 - shift] + edges[low_start + 30 - shift])
+    bench.edges, bench.dwells = edges, dwells
+    return band, calibration.trim_code(delta, n, k)
+
+
+def test_calibration_comparison():
+    frequencies = [760e6 * 1.07**band for band in range(8)]
+    low = [f - 80e6 for f in frequencies]
+    high = [f + 80e6 for f in frequencies]
+    bench = logicbench.Bench(None)
+    bench.n, bench.k = 9, 254
+    band, code = calibration_timeline(bench, frequencies, low, high, 9, 254)
+    print("timeline: band %d, code %s" % (band, code))
+    assert band == 3 and code is not None
+    bench.status = (band << 1) | (code << 4) | 1
+    record = bench.compare_calibration()
+    assert record["match"] and record["shift"] == 3
+
+    # a wrong band, a wrong code and a missing log must all fail
+    for status in ((band - 1) << 1 | code << 4, band << 1 | (code + 1) << 4):
+        bench.status = status | 1
+        assert not bench.compare_calibration()["match"]
+    bench.status = (band << 1) | (code << 4) | 1
+    bench.edges = {cycle: value for cycle, value in bench.edges.items() if cycle > 400}
+    assert not bench.compare_calibration()["match"]
+    bench.dwells = [dwell for dwell in bench.dwells if dwell[1] != 3]
+    assert not bench.compare_calibration()["match"]
+
+
+def test_report_counts_failures_and_crashes():
+    results = [
+        {"name": "one", "checks": [{"label": "a", "ok": True, "detail": ""},
+                                   {"label": "b", "ok": False, "detail": ""}],
+         "figures": {"cycles": [10], "cpu_s": [0.1], "monitor_error": [1.5]}, "crashed": None},
+        {"name": "two", "checks": [], "figures": {"cycles": [5], "cpu_s": [0.1]}, "crashed": "ValueError"},
+    ]
+    failures, crashed, figures = logic.report(results)
+    assert failures == 2 and crashed == ["two"]
+    assert figures["monitor_error"] == [1.5]
+    with pytest.raises(KeyError):
+        logic.report([{"name": "garbled", "checks": []}])
+
+
+def test_signed_worst_in_both_orders():
+    assert logic.signed_worst([-5.0, 3.0]) == -5.0
+    assert logic.signed_worst([3.0, -5.0]) == -5.0
+    assert logic.signed_worst([-3.0, 5.0]) == 5.0
+    with pytest.raises(ValueError):
+        logic.signed_worst([])
+
+
+def test_bench_refuses_missing_tools_and_rtl(monkeypatch, tmp_path):
+    monkeypatch.setattr(logicbench.shutil, "which", lambda name: None)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.sources()
+    monkeypatch.undo()
+    monkeypatch.setattr(logicbench, "project_root", lambda: tmp_path)
+    with pytest.raises(logicbench.BenchError):
+        logicbench.sources()
+
+
+def test_lock_time_refuses_bad_input():
+    with pytest.raises(ValueError):
+        logicbench.lock_time(NOMINAL, 10, 1)
+    with pytest.raises(TypeError):
+        logicbench.lock_time({"bands": {}}, 9, 0)
+
+
+def test_case_files_name_known_kinds():
+    cases = logicbench.plan_cases()
+    names = [case["name"] for case in cases]
+    print("cases: %s" % ", ".join(names))
+    assert {"lock", "monitor", "reset", "impossible", "timeout", "config_error", "enable_low",
+            "search_gap", "trim"} <= {case["kind"] for case in cases}

@@ -1,0 +1,891 @@
+# Controller bench around the analog model
+import json
+import math
+import os
+import random
+import shutil
+import tempfile
+import time
+import tomllib
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from txpll import calibration
+from txpll.analog_model import PRESCALE, AnalogModel, ModelError, TuningCurve
+from txpll.model.blocks import BlockData
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTBENCH = Path("tests") / "logic" / "tb_ctrl.sv"
+RTL = Path("rtl")
+CASES = Path("tests") / "cases" / "logic"
+PLAN_VARIABLE = "TXPLL_LOGIC_PLAN"
+
+MODULUS = calibration.MODULUS
+PERIOD_FS = 10_000_000
+FIRST_EDGE_FS = 5_000_000
+SAMPLE_FS = 1_000
+LOCK_BUDGET_S = 20e-6
+MONITOR_CYCLES = 131072
+MONITOR_UNIT = 8192
+RATE_EDGES = 10 * MODULUS
+RATE_TOLERANCE = 4
+NOMINAL_GAIN = 40e-6 * 400e6 / 9
+GAIN_BUDGET = 0.20
+SEARCH_SETTLE = 30
+SEARCH_COUNT = calibration.SEARCH_CYCLES
+TRIM_COUNT = calibration.TRIM_CYCLES
+COUNT_SHIFTS = (3, 2, 4, 1, 5)
+OUTPUTS = ("en", "band", "icp", "cal", "ratio", "lock", "mon_pass", "mon_fail",
+           "mon_count", "cal_fail", "cfg_err")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def valid_ratio(n, k):
+    return 8 <= n <= 10 and 0 <= k < MODULUS and MODULUS * n + k <= 10 * MODULUS
+
+
+def monitor_target(n, k):
+    return MONITOR_UNIT * (n + k / MODULUS)
+
+
+def half_periods(ring_cycles):
+    """Half periods of pre_clk in RING_CYCLES of the ring."""
+    return ring_cycles / (PRESCALE // 2)
+
+
+class Case:
+    """Checks and figures of one case."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+        self.crashed = None
+
+    def check(self, label, ok, detail=""):
+        self.checks.append({"label": label, "ok": bool(ok), "detail": detail})
+        if not ok:
+            print("FAIL %s: %s %s" % (self.name, label, detail), flush=True)
+
+    def add(self, name, value):
+        self.figures.setdefault(name, []).append(value)
+
+    def summary(self):
+        return {"name": self.name, "checks": self.checks, "figures": self.figures,
+                "crashed": self.crashed}
+
+
+class Bench:
+    """The controller in Icarus with the analog model closing its loops.
+
+    Each reference cycle the bench reads the controller's outputs, steps the
+    model through the cycle and drives every divider edge at the time the
+    model gives, with the ratio that the controller shows at that instant.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        if dut is not None:
+            self.status_port = dut.status
+            self.ratio_port = dut.ratio
+            self.toggle_port = dut.div_toggle
+            self.prescaler_port = dut.pre_to
+            self.edges_port = dut.pre_edges
+        self.cycle = 0
+        self.now = 0
+        self.toggle = 0
+        self.model = None
+        self.n, self.k = 9, 0
+        self.status = 0
+        self.unknown_status = 0
+        self.scale = 1.0
+        self.hidden_edges = 0
+        self.taken = []
+        self.keep_ratios = False
+        self.pre_offset = 0.0
+        self.fast = False
+        self.pre_written = 0.0
+        self.edges = {}
+        self.dwells = []
+        self.releases = []
+        self.calibrations = []
+        self.last_cal = None
+
+    # Status fields
+
+    @property
+    def en(self):
+        return self.status & 1
+
+    @property
+    def band(self):
+        return (self.status >> 1) & 7
+
+    @property
+    def icp(self):
+        return (self.status >> 4) & 63
+
+    @property
+    def cal(self):
+        return (self.status >> 10) & 3
+
+    @property
+    def lock(self):
+        return (self.status >> 12) & 1
+
+    @property
+    def mon_pass(self):
+        return (self.status >> 13) & 1
+
+    @property
+    def mon_fail(self):
+        return (self.status >> 14) & 1
+
+    @property
+    def cal_fail(self):
+        return (self.status >> 15) & 1
+
+    @property
+    def cfg_err(self):
+        return (self.status >> 16) & 1
+
+    def mon_count(self):
+        return int(self.dut.mon_count.value)
+
+    # Time
+
+    async def wait_fs(self, until):
+        delay = until - self.now
+        if delay < 1:
+            delay = 1
+        await Timer(delay, "fs")
+        self.now += delay
+
+    async def start(self):
+        self.cycle = 0
+        self.fast = False
+
+    def time_s(self, cycle):
+        return cycle * PERIOD_FS * 1e-15
+
+    # One reference cycle
+
+    def sample(self):
+        """Read the controller's outputs and pass them to the model."""
+        model = self.model
+        try:
+            self.status = int(self.status_port.value)
+        except ValueError:
+            self.unknown_status += 1
+            self.status = 0
+        if model.phase != self.pre_written:
+            self.pre_written = model.phase
+            self.prescaler_port.value = self.pre_offset + half_periods(model.phase)
+        en = self.status & 1
+        cal = (self.status >> 10) & 3
+        model.set_controls(en, cal, (self.status >> 1) & 7, (self.status >> 4) & 63)
+        if en:
+            self.observe(cal)
+        self.fast = bool(en) and cal == 0
+
+    async def step(self):
+        """One reference cycle, from its rising edge to the next.
+
+        While calibrating, the outputs are read 1 ps after the rising edge, so
+        that the prescaler's edge count is taken at the edge. With the filter
+        released they are read at the first divider edge of the cycle instead,
+        which saves a wake-up a cycle and delays a change of the analog inputs
+        by less than one cycle.
+        """
+        model = self.model
+        base = FIRST_EDGE_FS + self.cycle * PERIOD_FS
+        sampled = not self.fast
+        if sampled:
+            await self.wait_fs(base + SAMPLE_FS)
+            self.sample()
+        model.reference_edge()
+
+        while True:
+            edge = model.next_divider_edge()
+            if edge is None:
+                break
+            await self.wait_fs(base + max(int(round(edge * 1e15)), SAMPLE_FS))
+            if not sampled:
+                self.sample()
+                sampled = True
+                if not model.running:
+                    continue
+            ratio = int(self.ratio_port.value)
+            visible = self.hidden_edges == 0
+            if not visible:
+                self.hidden_edges -= 1
+            model.divider_edge(ratio, self.scale, visible)
+            if visible:
+                self.toggle ^= 1
+                self.toggle_port.value = self.toggle
+            if self.keep_ratios:
+                self.taken.append(ratio)
+        if not sampled:
+            await self.wait_fs(base + PERIOD_FS - SAMPLE_FS)
+            self.sample()
+        model.end_cycle()
+        self.cycle += 1
+
+    async def run(self, cycles, until=None):
+        """Step up to CYCLES cycles; with UNTIL, return the cycle at which it first holds, else None."""
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return self.cycle
+        return None
+
+    # Inputs
+
+    async def write(self, n, k):
+        dut = self.dut
+        dut.wr_n.value = n
+        dut.wr_k.value = k
+        dut.wr_en.value = 1
+        await self.step()
+        dut.wr_en.value = 0
+        if valid_ratio(n, k):
+            self.n, self.k = n, k
+
+    def set_enable(self, value):
+        self.dut.enable.value = value
+
+    async def reset(self, blocks, cycles=4):
+        """Assert rst_n with the analog model rebuilt from BLOCKS, then release it."""
+        dut = self.dut
+        dut.enable.value = 0
+        dut.wr_en.value = 0
+        dut.rst_n.value = 0
+        self.new_model(blocks)
+        self.scale = 1.0
+        self.hidden_edges = 0
+        self.n, self.k = 9, 0
+        self.edges, self.dwells, self.releases, self.calibrations = {}, [], [], []
+        self.last_cal = None
+        await self.run(cycles)
+        dut.rst_n.value = 1
+        await self.run(4)
+
+    def new_model(self, blocks):
+        """Start the analog model again, keeping the prescaler's phase where it stands."""
+        if self.model is not None:
+            self.pre_offset += half_periods(self.model.phase)
+        self.model = AnalogModel(blocks)
+        self.pre_written = 0.0
+
+    def set_phase(self, phase):
+        """Place the first divider edge and the first prescaler edge for a start phase in 0..1."""
+        self.model.start_offset = 1.0 + 8.0 * phase
+        self.pre_offset = math.floor(self.pre_offset) + 1.0 + phase
+
+    # Calibration record
+
+    def observe(self, cal):
+        """Log each cycle's calibration state and prescaler edges, and check each release."""
+        if cal != 0:
+            self.edges[self.cycle] = int(self.edges_port.value)
+        state = (cal, (self.status >> 1) & 7)
+        if not self.dwells or self.dwells[-1][1:] != state:
+            self.dwells.append((self.cycle,) + state)
+        if cal == 0 and self.last_cal not in (None, 0):
+            self.releases.append(self.cycle)
+            self.calibrations.append(self.compare_calibration())
+        self.last_cal = cal
+
+    def band_at(self, cycle):
+        band = None
+        for start, cal, value in self.dwells:
+            if start > cycle:
+                break
+            band = value
+        return band
+
+    def window_count(self, start, length, shift):
+        try:
+            return self.edges[start + length - shift] - self.edges[start - shift]
+        except KeyError:
+            return None
+
+    def compare_calibration(self):
+        """Band and code that txpll.calibration gives for the counts of this calibration."""
+        low = [start for start, cal, _ in self.dwells if cal == 1]
+        high = [start for start, cal, _ in self.dwells if cal == 3]
+        record = {"cycle": self.cycle, "band": self.band, "icp": self.icp, "n": self.n, "k": self.k,
+                  "match": False, "shift": None}
+        if not low or not high or high[-1] < low[-1]:
+            record["detail"] = "no trim windows before release"
+            return record
+        low_start, high_start = low[-1], high[-1]
+        for shift in COUNT_SHIFTS:
+            windows = [low_start - SEARCH_COUNT - i * (SEARCH_SETTLE + SEARCH_COUNT) for i in range(4)][::-1]
+            for used in (windows, windows[1:]):
+                order = [(self.band_at(start), self.window_count(start, SEARCH_COUNT, shift)) for start in used]
+                if any(count is None for _, count in order):
+                    continue
+                queue = list(order)
+
+                def count(band):
+                    if not queue or queue[0][0] != band:
+                        raise LookupError
+                    return queue.pop(0)[1]
+
+                try:
+                    band, _ = calibration.band_search(count, self.n, self.k)
+                except LookupError:
+                    continue
+                if queue:
+                    continue
+                low_count = self.window_count(low_start + SEARCH_SETTLE, TRIM_COUNT, shift)
+                high_count = self.window_count(high_start + SEARCH_SETTLE, TRIM_COUNT, shift)
+                if low_count is None or high_count is None:
+                    continue
+                code = calibration.trim_code(high_count - low_count, self.n, self.k)
+                record.update(python_band=band, python_icp=code, counts=order,
+                              delta=high_count - low_count)
+                if band == self.band and code == self.icp:
+                    record.update(match=True, shift=shift)
+                    return record
+        record.setdefault("detail", "no count alignment gives the RTL's band and code")
+        return record
+
+    def check_calibrations(self, case):
+        for record in self.calibrations:
+            if record["match"]:
+                case.add("count_shift", record["shift"])
+            case.check("calibration at cycle %d matches txpll.calibration" % record["cycle"], record["match"],
+                       "RTL band %d code %d; %s" % (record["band"], record["icp"],
+                                                    {key: record.get(key) for key in
+                                                     ("python_band", "python_icp", "delta", "detail")}))
+        self.calibrations = []
+
+    # Measurements
+
+    async def measure_rate(self, case, label, edges=RATE_EDGES):
+        """Compare the sum of the next EDGES ratios the divider takes with the written N and k."""
+        self.taken = []
+        self.keep_ratios = True
+        ended = await self.run(edges + 20, until=lambda bench: len(bench.taken) >= edges or not bench.lock)
+        self.keep_ratios = False
+        taken = self.taken[:edges]
+        if ended is None or len(taken) < edges or not self.lock:
+            case.check(label + ": lock held over the rate window", False, "%d edges" % len(taken))
+            return
+        expected = edges * (self.n + self.k / MODULUS)
+        error = sum(taken) - expected
+        case.check(label + ": ratios taken match N = %d, k = %d" % (self.n, self.k),
+                   abs(error) <= RATE_TOLERANCE, "sum of %d ratios is %.1f off" % (edges, error))
+
+    async def acquire(self, case, label, budget_s=LOCK_BUDGET_S, start=None):
+        """Run until lock and return the time to lock from START, or None."""
+        start = self.cycle if start is None else start
+        budget = int(round(budget_s / (PERIOD_FS * 1e-15)))
+        found = await self.run(max(budget - (self.cycle - start), 1), until=lambda bench: bench.lock)
+        if found is None:
+            case.check(label + ": lock within %.1f us" % (budget_s * 1e6), False,
+                       "cal %d band %d icp %d cal_fail %d v(ctrl) %.3f V"
+                       % (self.cal, self.band, self.icp, self.cal_fail, self.model.vctrl))
+            return None
+        seconds = self.time_s(found - start)
+        case.check(label + ": lock within %.1f us" % (budget_s * 1e6), True)
+        return seconds
+
+    async def enable_and_lock(self, case, label, blocks, n, k, phase, budget_s=LOCK_BUDGET_S):
+        """Reset, write N and k with enable low, enable, and run to lock."""
+        await self.reset(blocks)
+        self.set_phase(phase)
+        await self.write(n, k)
+        await self.run(2)
+        self.set_enable(1)
+        start = self.cycle
+        seconds = await self.acquire(case, label, budget_s, start)
+        if seconds is not None:
+            case.add("lock_time_us", seconds * 1e6)
+            print("%s: lock %.2f us after enable" % (label, seconds * 1e6), flush=True)
+        return seconds
+
+    async def hold(self, case, label, cycles):
+        lost = await self.run(cycles, until=lambda bench: not bench.lock)
+        case.check(label + ": lock held %d cycles" % cycles, lost is None,
+                   "lost at cycle %s" % lost)
+        return lost is None
+
+    async def force_unlock(self, case, label, push=0.01, budget=2000):
+        """Hold the ring 1% off its frequency until lock falls, then let it go."""
+        self.model.hold = (1.0 + push) * self.model.frequency()
+        dropped = await self.run(budget, until=lambda bench: not bench.lock)
+        self.model.hold = None
+        case.check(label + ": lock dropped with the ring %+.0f%% off" % (push * 100), dropped is not None)
+        return dropped is not None
+
+    async def window(self, case, label):
+        """Wait for the first monitor result after lock and return (count, pass, fail)."""
+        seen = await self.run(MONITOR_CYCLES + 200,
+                              until=lambda bench: bench.mon_pass or bench.mon_fail or not bench.lock)
+        if seen is None or not self.lock:
+            case.check(label + ": monitor window ended in lock", False, "lock %d" % self.lock)
+            return None
+        return self.mon_count(), self.mon_pass, self.mon_fail
+
+
+def project_root():
+    """The working folder when it holds the controller, else the folder of this package.
+
+    A copy of the project (with a planted fault, say) runs this package from
+    its original place, so the controller is taken from where the bench runs.
+    """
+    here = Path.cwd()
+    return here if (here / RTL / "txpll_ctrl.sv").is_file() else ROOT
+
+
+# Cases
+
+def load_blocks(name):
+    path = Path(name)
+    return BlockData.load(path if path.is_absolute() else project_root() / CASES / path)
+
+
+async def case_reset(bench, case, spec):
+    """Count unknown output bits during and after rst_n, with enable low and high."""
+    blocks = load_blocks(spec["blocks"])
+    dut = bench.dut
+    unknown = 0
+
+    def sample(where):
+        nonlocal unknown
+        bits = 0
+        for name in OUTPUTS:
+            text = str(getattr(dut, name).value)
+            bits += sum(1 for character in text if character not in "01")
+        unknown += bits
+        case.check("outputs known %s" % where, bits == 0, "%d unknown bits" % bits)
+
+    for enable in (0, 1):
+        dut.enable.value = enable
+        dut.rst_n.value = 0
+        await bench.wait_fs(bench.now + 1000)
+        sample("1 ps into rst_n, enable %d" % enable)
+        bench.new_model(blocks)
+        await bench.run(3)
+        sample("in rst_n, enable %d" % enable)
+        dut.rst_n.value = 1
+        await bench.run(6)
+        sample("after rst_n, enable %d" % enable)
+        await bench.run(spec["cycles"])
+        sample("%d cycles after rst_n, enable %d" % (spec["cycles"], enable))
+    dut.enable.value = 0
+    await bench.run(4)
+    sample("after enable falls")
+    case.figures["reset_unknowns"] = [unknown]
+    case.check("no unknown status read while stepping", bench.unknown_status == 0,
+               "%d reads" % bench.unknown_status)
+
+
+async def case_lock(bench, case, spec):
+    """Lock at each ratio and start phase, hold, then slip a cycle and push the ring."""
+    blocks = load_blocks(spec["blocks"])
+    for n, k in spec["ratios"]:
+        for index, phase in enumerate(spec["phases"]):
+            label = "N = %d, k = %d, phase %.2f" % (n, k, phase)
+            if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
+                bench.check_calibrations(case)
+                continue
+            await bench.hold(case, label, spec["hold_cycles"])
+            if index == 0 and spec.get("disturb", False):
+                bench.hidden_edges = 1
+                dropped = await bench.run(spec["slip_cycles"], until=lambda b: not b.lock)
+                bench.hidden_edges = 0
+                case.check(label + ": lock dropped after one divider edge removed", dropped is not None)
+                if dropped is not None:
+                    await bench.acquire(case, label + " after the slip")
+                else:
+                    await bench.run(200)
+                if bench.lock and await bench.force_unlock(case, label):
+                    await bench.acquire(case, label + " after the push")
+                case.check(label + ": cal_fail low", not bench.cal_fail)
+            bench.check_calibrations(case)
+
+
+async def case_monitor(bench, case, spec):
+    """Monitor windows in lock, with 200 ppm offsets, and forced unlocks a window apart."""
+    blocks = load_blocks(spec["blocks"])
+    for run in spec["runs"]:
+        n, k = run["ratio"]
+        label = "N = %d, k = %d" % (n, k)
+        if await bench.enable_and_lock(case, label + " written with enable low", blocks, n, k,
+                                       run["phase"]) is None:
+            continue
+        await bench.measure_rate(case, label)
+        unlocks = 0
+        for index, offset_ppm in enumerate(run["offsets_ppm"]):
+            if index:
+                if not await bench.force_unlock(case, label):
+                    break
+                unlocks += 1
+                bench.scale = 1.0 + offset_ppm * 1e-6
+                if await bench.acquire(case, label + " relock %d" % unlocks) is None:
+                    break
+                case.check(label + ": cal_fail low after unlock %d" % unlocks, not bench.cal_fail)
+            result = await bench.window(case, "%s, %+d ppm" % (label, offset_ppm))
+            if result is None:
+                break
+            count, passed, failed = result
+            error = count - monitor_target(n, k)
+            print("%s, %+d ppm: mon_count %d, %+.2f counts, pass %d fail %d"
+                  % (label, offset_ppm, count, error, passed, failed), flush=True)
+            if offset_ppm == 0:
+                case.add("monitor_error", abs(error))
+                case.check("%s: monitor passes in lock" % label, passed and not failed)
+            else:
+                case.add("offset_miss", 0 if failed and not passed else 1)
+                case.add("offset_error", error)
+        bench.scale = 1.0
+        if run.get("final_unlock", False):
+            if await bench.force_unlock(case, label):
+                unlocks += 1
+                if await bench.acquire(case, label + " relock %d" % unlocks) is not None:
+                    await bench.run(200)
+        case.check("%s: %d forced unlocks, cal_fail low" % (label, unlocks), not bench.cal_fail)
+        bench.check_calibrations(case)
+
+
+async def case_search_gap(bench, case, spec):
+    """A 13% band step with the target in the gap above the lower band's reach."""
+    blocks = load_blocks(spec["blocks"])
+    for n, k in spec["ratios"]:
+        label = "N = %d, k = %d" % (n, k)
+        target = 100e6 * (n + k / MODULUS)
+        nearest = min(blocks.bands, key=lambda band: abs(bench_frequency(blocks, band, 0.80) - target))
+        seconds = await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"])
+        if seconds is not None:
+            await bench.hold(case, label, spec["hold_cycles"])
+        first = bench.calibrations[0] if bench.calibrations else {"band": None}
+        case.check(label + ": band %s is the nearest at 0.80 V (%d)" % (first["band"], nearest),
+                   first["band"] == nearest)
+        bench.check_calibrations(case)
+
+
+def bench_frequency(blocks, band, v):
+    volts, frequencies = blocks.bands[band]
+    return TuningCurve(volts, frequencies, blocks.vdd).frequency(v)
+
+
+async def case_trim(bench, case, spec):
+    """Trim at each ring gain, N and prescaler phase, and the loop gain it leaves."""
+    for name in spec["blocks"]:
+        blocks = load_blocks(name)
+        name = Path(name).stem
+        for n, k in spec["ratios"]:
+            for phase in spec["phases"]:
+                label = "%s, N = %d, k = %d, phase %.3f" % (name, n, k, phase)
+                if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
+                    bench.check_calibrations(case)
+                    continue
+                await bench.hold(case, label, spec["hold_cycles"])
+                model = bench.model
+                _, slope = model.curves[bench.band].at(model.vctrl)
+                current = 0.5 * (model.icp_up[bench.icp - 1] + model.icp_down[bench.icp - 1])
+                error = current * slope / (n + k / MODULUS) / NOMINAL_GAIN - 1.0
+                case.add("trim_gain_error_pct", 100.0 * error)
+                case.check(label + ": loop gain within %.0f%% of nominal" % (100 * GAIN_BUDGET),
+                           abs(error) <= GAIN_BUDGET, "%+.1f%%" % (100 * error))
+                print("%s: code %d, Kvco at lock %.0f MHz/V, gain error %+.1f%%"
+                      % (label, bench.icp, slope / 1e6, 100 * error), flush=True)
+                bench.check_calibrations(case)
+
+
+async def case_impossible(bench, case, spec):
+    """Every band far above the target: three tries, then cal_fail with lock low."""
+    blocks = load_blocks(spec["blocks"])
+    n, k = spec["ratio"]
+    await bench.reset(blocks)
+    await bench.write(n, k)
+    bench.set_enable(1)
+    failed = await bench.run(spec["budget_cycles"], until=lambda b: b.cal_fail)
+    case.check("cal_fail set", failed is not None)
+    case.check("exactly three tries before cal_fail", len(bench.releases) == 3,
+               "%d releases of the filter" % len(bench.releases))
+    stayed = await bench.run(spec["after_cycles"], until=lambda b: b.lock or not b.cal_fail or b.cal == 0)
+    case.check("loop stays open with cal_fail and lock low", stayed is None and not bench.lock,
+               "cal %d lock %d cal_fail %d" % (bench.cal, bench.lock, bench.cal_fail))
+    case.check("no fourth try", len(bench.releases) == 3, "%d releases" % len(bench.releases))
+    bench.check_calibrations(case)
+
+    # a valid write clears cal_fail and calibrates again
+    await bench.write(n, k)
+    cleared = await bench.run(10, until=lambda b: not b.cal_fail)
+    case.check("valid write clears cal_fail", cleared is not None)
+
+
+async def case_timeout(bench, case, spec):
+    """The ring lies during the first calibration only, so the first acquisition times out."""
+    blocks = load_blocks(spec["blocks"])
+    n, k = spec["ratio"]
+    await bench.reset(blocks)
+    await bench.write(n, k)
+    bench.model.scale = spec["first_scale"]
+    bench.set_enable(1)
+    released = await bench.run(spec["budget_cycles"], until=lambda b: b.releases)
+    bench.model.scale = 1.0
+    case.check("first calibration releases the filter", released is not None)
+    if released is None:
+        return
+    first_release = bench.releases[0]
+    locked = await bench.run(spec["budget_cycles"], until=lambda b: b.lock or b.cal_fail)
+    case.check("lock after the retry", locked is not None and bench.lock and not bench.cal_fail,
+               "lock %d cal_fail %d" % (bench.lock, bench.cal_fail))
+    case.check("one time-out, then lock on the second try", len(bench.releases) == 2,
+               "%d releases" % len(bench.releases))
+    ends = [start for start, cal, _ in bench.dwells if start > first_release and cal != 0]
+    span = ends[0] - first_release if ends else None
+    case.check("time-out %s cycles after release (1000)" % span,
+               span is not None and abs(span - spec["timeout_cycles"]) <= 2)
+    if bench.lock:
+        await bench.hold(case, "after the retry", spec["hold_cycles"])
+    bench.check_calibrations(case)
+
+
+async def case_config_error(bench, case, spec):
+    """Every class of out-of-range write sets cfg_err and leaves N, k and lock alone."""
+    blocks = load_blocks(spec["blocks"])
+    n, k = spec["ratio"]
+    if await bench.enable_and_lock(case, "N = %d, k = %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+        return
+    await bench.run(200)
+    for wrong_n, wrong_k in spec["writes"]:
+        await bench.write(wrong_n, wrong_k)
+        await bench.run(3)
+        case.check("write N = %d, k = %d sets cfg_err and keeps lock" % (wrong_n, wrong_k),
+                   bench.cfg_err and bench.lock, "cfg_err %d lock %d" % (bench.cfg_err, bench.lock))
+    await bench.measure_rate(case, "after the out-of-range writes")
+
+    # written with enable low, too
+    bench.set_enable(0)
+    await bench.run(20)
+    wrong_n, wrong_k = spec["writes"][0]
+    await bench.write(wrong_n, wrong_k)
+    await bench.run(3)
+    case.check("out-of-range write with enable low sets cfg_err", bench.cfg_err)
+    bench.set_enable(1)
+    await bench.acquire(case, "enable again after the write")
+    await bench.measure_rate(case, "enable again after the write")
+
+    new_n, new_k = spec["valid"]
+    await bench.write(new_n, new_k)
+    await bench.run(3)
+    case.check("valid write clears cfg_err", not bench.cfg_err)
+    start = bench.cycle
+    await bench.run(5)
+    await bench.acquire(case, "after the valid write", start=start)
+    await bench.measure_rate(case, "after the valid write")
+    bench.check_calibrations(case)
+
+
+async def case_enable_low(bench, case, spec):
+    """enable low drops every status output and keeps N and k."""
+    blocks = load_blocks(spec["blocks"])
+    n, k = spec["ratio"]
+    if await bench.enable_and_lock(case, "N = %d, k = %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+        return
+    await bench.run(500)
+    bench.set_enable(0)
+    await bench.run(spec["sync_cycles"])
+    high = await bench.run(spec["low_cycles"],
+                           until=lambda b: b.en or b.lock or b.mon_pass or b.mon_fail or b.cal_fail)
+    case.check("en and every status output low while enable is low", high is None,
+               "status %05x" % bench.status)
+    bench.set_enable(1)
+    await bench.acquire(case, "enable again")
+    await bench.measure_rate(case, "enable again")
+    bench.check_calibrations(case)
+
+
+async def case_lock_time(bench, case, spec):
+    """Time from enable to lock, with start phases drawn from the seed."""
+    blocks = BlockData(**spec["blocks"])
+    phase = random.Random(spec["seed"]).random()
+    seconds = await bench.enable_and_lock(case, "N = %d, k = %d" % (spec["n"], spec["k"]), blocks,
+                                          spec["n"], spec["k"], phase, spec["budget_s"])
+    if seconds is not None:
+        case.figures["lock_time_s"] = [seconds]
+
+
+CASE_KINDS = {
+    "reset": case_reset,
+    "lock": case_lock,
+    "monitor": case_monitor,
+    "search_gap": case_search_gap,
+    "trim": case_trim,
+    "impossible": case_impossible,
+    "timeout": case_timeout,
+    "config_error": case_config_error,
+    "enable_low": case_enable_low,
+    "lock_time": case_lock_time,
+}
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    """Run every case of the plan named by TXPLL_LOGIC_PLAN and write its results."""
+    plan_path = os.environ.get(PLAN_VARIABLE)
+    if not plan_path:
+        raise BenchError("%s is unset" % PLAN_VARIABLE)
+    with open(plan_path) as handle:
+        plan = json.load(handle)
+    bench = Bench(dut)
+    await bench.start()
+    results = []
+    for spec in plan["cases"]:
+        case = Case(spec["name"])
+        started = time.process_time()
+        first_cycle = bench.cycle
+        print("case %s" % spec["name"], flush=True)
+        try:
+            await CASE_KINDS[spec["kind"]](bench, case, spec)
+        except (ModelError, BenchError, ValueError, KeyError, IndexError, TypeError, ZeroDivisionError) as error:
+            case.crashed = "%s: %s" % (type(error).__name__, error)
+            print("CRASH %s: %s" % (spec["name"], traceback.format_exc()), flush=True)
+        case.figures["cpu_s"] = [time.process_time() - started]
+        case.figures["cycles"] = [bench.cycle - first_cycle]
+        results.append(case.summary())
+        with open(plan["results"], "w") as handle:
+            json.dump(results, handle, indent=1)
+        print("case %s: %d checks, %d failed, %.1f s CPU"
+              % (spec["name"], len(case.checks), sum(not c["ok"] for c in case.checks),
+                 case.figures["cpu_s"][0]), flush=True)
+
+
+# Runner
+
+def sources():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog or vvp is not on PATH")
+    root = project_root()
+    rtl, testbench = root / RTL, root / TESTBENCH
+    if not (rtl / "txpll_ctrl.sv").is_file():
+        raise BenchError("no controller %s" % (rtl / "txpll_ctrl.sv"))
+    if not testbench.is_file():
+        raise BenchError("no testbench %s" % testbench)
+    files = sorted(path for path in rtl.glob("txpll_*.sv") if not path.name.endswith("_cosim.sv"))
+    print("controller from %s" % rtl, flush=True)
+    return files + [testbench]
+
+
+def simulate(cases, folder):
+    """Build the controller with its testbench in FOLDER and run CASES; return the results."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build = folder / "sim_build"
+    runner = get_runner("icarus")
+    log = folder / "build.log"
+    try:
+        runner.build(sources=sources(), hdl_toplevel="tb_ctrl", build_dir=build, always=True,
+                     timescale=("1ns", "1fs"), build_args=["-g2012"], log_file=log)
+    except SystemExit as error:
+        raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
+    except RuntimeError as error:
+        raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
+    # name each case's block data in full, since the simulator runs in FOLDER
+    cases = json.loads(json.dumps(cases))
+    for case in cases:
+        blocks = case.get("blocks")
+        if isinstance(blocks, str):
+            case["blocks"] = str(project_root() / CASES / blocks)
+        elif isinstance(blocks, list):
+            case["blocks"] = [str(project_root() / CASES / name) for name in blocks]
+    plan = folder / "plan.json"
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    with open(plan, "w") as handle:
+        json.dump({"cases": cases, "results": str(results)}, handle, indent=1)
+    # Writes go straight to Icarus: every write is made from a timer callback,
+    # and queueing each one for a ReadWrite phase costs a wake-up of its own.
+    environment = {PLAN_VARIABLE: str(plan), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
+                   "COCOTB_LOG_LEVEL": "WARNING", "COCOTB_TRUST_INERTIAL_WRITES": "1"}
+    runner.test(test_module="txpll.logicbench", hdl_toplevel="tb_ctrl", build_dir=build,
+                test_dir=folder, extra_env=environment, results_xml=str(folder / "results.xml"))
+    if not results.is_file():
+        raise BenchError("the simulation wrote no results")
+    with open(results) as handle:
+        found = json.load(handle)
+    if [result["name"] for result in found] != [case["name"] for case in cases]:
+        raise BenchError("the simulation ended after %d of %d cases" % (len(found), len(cases)))
+    return found
+
+
+def lock_time(blocks, n, k, seed=1, folder=None, budget_s=LOCK_BUDGET_S * 5):
+    """Seconds from enable to lock of the RTL sequencer around the model of BLOCKS.
+
+    Raises BenchError when the loop does not lock within BUDGET_S or the run fails.
+    """
+    if not isinstance(blocks, BlockData):
+        raise TypeError("blocks must be a BlockData")
+    if not valid_ratio(n, k):
+        raise ValueError("N = %r, k = %r is not a valid ratio" % (n, k))
+    base = Path(folder) if folder else Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    base.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix="lock_time_", dir=base))
+    data = json.loads(json.dumps(blocks.__dict__))
+    case = {"name": "lock_time", "kind": "lock_time", "blocks": data, "n": n, "k": k,
+            "seed": seed, "budget_s": budget_s}
+    result = simulate([case], work)[0]
+    if result["crashed"]:
+        raise BenchError("lock_time run crashed: %s" % result["crashed"])
+    if "lock_time_s" not in result["figures"]:
+        raise BenchError("no lock within %.0f us at N = %d, k = %d" % (budget_s * 1e6, n, k))
+    shutil.rmtree(work, ignore_errors=True)
+    return result["figures"]["lock_time_s"][0]
+
+
+def plan_cases(names=None):
+    """Cases from tests/cases/logic, in file order, optionally only those named."""
+    cases = []
+    for path in sorted((project_root() / CASES).glob("*.toml")):
+        with open(path, "rb") as handle:
+            spec = tomllib.load(handle)
+        if spec.get("kind") not in CASE_KINDS:
+            continue
+        spec["name"] = path.stem
+        if names is None or spec["name"] in names:
+            cases.append(spec)
+    return cases
+
+
+# Search rule on whole band tables
+
+def valid_ratios():
+    return [(n, k) for n in range(8, 11) for k in range(MODULUS) if valid_ratio(n, k)]
+
+
+def search_rule_spares(bands, vdd, phases):
+    """Apply band_search to every valid (N, k) at each count phase.
+
+    Returns a list of (n, k, phase, band, spare), where spare is how far the
+    chosen band reaches past its target inside the pump window, as a fraction
+    of the band's 0.80 V frequency (negative when it falls short).
+    """
+    curves = {band: TuningCurve(volts, frequencies, vdd) for band, (volts, frequencies) in bands.items()}
+    low, high = 0.40, vdd - 0.45
+    rows = []
+    for n, k in valid_ratios():
+        target = calibration.REFERENCE_HZ * (n + k / MODULUS)
+        for phase in phases:
+            counts = {band: calibration.edge_count(curve.frequency(0.80), calibration.SEARCH_CYCLES, phase)
+                      for band, curve in curves.items()}
+            band, _ = calibration.band_search(counts.__getitem__, n, k)
+            curve = curves[band]
+            spare = min(curve.frequency(high) - target, target - curve.frequency(low)) / curve.frequency(0.80)
+            rows.append((n, k, phase, band, spare))
+    return rows
