@@ -495,7 +495,7 @@ async def case_lock(bench, case, spec):
     blocks = load_blocks(spec["blocks"])
     for n, k in spec["ratios"]:
         for index, phase in enumerate(spec["phases"]):
-            label = "N = %d, k = %d, phase %.2f" % (n, k, phase)
+            label = "N %d, k %d, phase %.2f" % (n, k, phase)
             if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
                 bench.check_calibrations(case)
                 continue
@@ -520,7 +520,7 @@ async def case_monitor(bench, case, spec):
     blocks = load_blocks(spec["blocks"])
     for run in spec["runs"]:
         n, k = run["ratio"]
-        label = "N = %d, k = %d" % (n, k)
+        label = "N %d, k %d" % (n, k)
         if await bench.enable_and_lock(case, label + " written with enable low", blocks, n, k,
                                        run["phase"]) is None:
             continue
@@ -562,7 +562,7 @@ async def case_search_gap(bench, case, spec):
     """A 13% band step with the target in the gap above the lower band's reach."""
     blocks = load_blocks(spec["blocks"])
     for n, k in spec["ratios"]:
-        label = "N = %d, k = %d" % (n, k)
+        label = "N %d, k %d" % (n, k)
         target = 100e6 * (n + k / MODULUS)
         nearest = min(blocks.bands, key=lambda band: abs(bench_frequency(blocks, band, 0.80) - target))
         seconds = await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"])
@@ -586,7 +586,7 @@ async def case_trim(bench, case, spec):
         name = Path(name).stem
         for n, k in spec["ratios"]:
             for phase in spec["phases"]:
-                label = "%s, N = %d, k = %d, phase %.3f" % (name, n, k, phase)
+                label = "%s, N %d, k %d, phase %.3f" % (name, n, k, phase)
                 if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
                     bench.check_calibrations(case)
                     continue
@@ -658,7 +658,7 @@ async def case_config_error(bench, case, spec):
     """Every class of out-of-range write sets cfg_err and leaves N, k and lock alone."""
     blocks = load_blocks(spec["blocks"])
     n, k = spec["ratio"]
-    if await bench.enable_and_lock(case, "N = %d, k = %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+    if await bench.enable_and_lock(case, "N %d, k %d" % (n, k), blocks, n, k, spec["phase"]) is None:
         return
     await bench.run(200)
     for wrong_n, wrong_k in spec["writes"]:
@@ -694,7 +694,7 @@ async def case_enable_low(bench, case, spec):
     """enable low drops every status output and keeps N and k."""
     blocks = load_blocks(spec["blocks"])
     n, k = spec["ratio"]
-    if await bench.enable_and_lock(case, "N = %d, k = %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+    if await bench.enable_and_lock(case, "N %d, k %d" % (n, k), blocks, n, k, spec["phase"]) is None:
         return
     await bench.run(500)
     bench.set_enable(0)
@@ -713,7 +713,7 @@ async def case_lock_time(bench, case, spec):
     """Time from enable to lock, with start phases drawn from the seed."""
     blocks = BlockData(**spec["blocks"])
     phase = random.Random(spec["seed"]).random()
-    seconds = await bench.enable_and_lock(case, "N = %d, k = %d" % (spec["n"], spec["k"]), blocks,
+    seconds = await bench.enable_and_lock(case, "N %d, k %d" % (spec["n"], spec["k"]), blocks,
                                           spec["n"], spec["k"], phase, spec["budget_s"])
     if seconds is not None:
         case.figures["lock_time_s"] = [seconds]
