@@ -38,6 +38,7 @@ SEARCH_SETTLE = 30
 SEARCH_COUNT = calibration.SEARCH_CYCLES
 TRIM_COUNT = calibration.TRIM_CYCLES
 COUNT_SHIFTS = (3, 2, 4, 1, 5)
+TRACE_FIELDS = ("cycle", "en", "cal", "band", "icp", "lock", "vctrl", "frequency")
 OUTPUTS = ("en", "band", "icp", "cal", "ratio", "lock", "mon_pass", "mon_fail",
            "mon_count", "cal_fail", "cfg_err")
 
@@ -116,6 +117,8 @@ class Bench:
         self.releases = []
         self.calibrations = []
         self.last_cal = None
+        self.trace = None
+        self.enabled_at = None
 
     # Status fields
 
@@ -234,8 +237,11 @@ class Bench:
         if not sampled:
             await self.wait_fs(base + PERIOD_FS - SAMPLE_FS)
             self.sample()
-        model.end_cycle()
+        frequency = model.end_cycle()
         self.cycle += 1
+        if self.trace is not None:
+            self.trace.append((self.cycle, self.en, self.cal, self.band, self.icp, self.lock,
+                               model.vctrl, frequency))
 
     async def run(self, cycles, until=None):
         """Step up to CYCLES cycles; with UNTIL, return the cycle at which it first holds, else None."""
@@ -407,6 +413,7 @@ class Bench:
         await self.run(2)
         self.set_enable(1)
         start = self.cycle
+        self.enabled_at = start
         seconds = await self.acquire(case, label, budget_s, start)
         if seconds is not None:
             case.add("lock_time_us", seconds * 1e6)
@@ -710,13 +717,28 @@ async def case_enable_low(bench, case, spec):
 
 
 async def case_lock_time(bench, case, spec):
-    """Time from enable to lock, with start phases drawn from the seed."""
+    """Time from enable to lock, with start phases drawn from the seed.
+
+    With trace_after_s the bench also logs every cycle from enable to that long
+    after lock, as trace_* figures.
+    """
     blocks = BlockData(**spec["blocks"])
     phase = random.Random(spec["seed"]).random()
+    tracing = "trace_after_s" in spec
+    if tracing:
+        bench.trace = []
     seconds = await bench.enable_and_lock(case, "N %d, k %d" % (spec["n"], spec["k"]), blocks,
                                           spec["n"], spec["k"], phase, spec["budget_s"])
     if seconds is not None:
         case.figures["lock_time_s"] = [seconds]
+    if tracing:
+        if seconds is not None:
+            await bench.run(int(round(spec["trace_after_s"] / (PERIOD_FS * 1e-15))))
+        rows = [row for row in bench.trace if row[0] >= bench.enabled_at]
+        bench.trace = None
+        case.figures["trace_enable_cycle"] = [bench.enabled_at]
+        for index, name in enumerate(TRACE_FIELDS):
+            case.figures["trace_" + name] = [row[index] for row in rows]
 
 
 CASE_KINDS = {
@@ -830,6 +852,27 @@ def lock_time(blocks, n, k, seed=1, folder=None, budget_s=LOCK_BUDGET_S * 5):
 
     Raises BenchError when the loop does not lock within BUDGET_S or the run fails.
     """
+    figures = lock_run(blocks, n, k, seed, folder, budget_s)
+    return figures["lock_time_s"][0]
+
+
+def lock_trace(blocks, n, k, seed=1, folder=None, budget_s=LOCK_BUDGET_S * 5, after_s=2e-6):
+    """Lock time as lock_time() gives it, and the cycle-by-cycle record from enable.
+
+    The record runs AFTER_S past lock. It maps time (seconds from enable, at the
+    end of each reference cycle) and the controller's en, cal, band, icp and lock
+    to lists, with v(ctrl) at the end of the cycle (V) and the ring's mean
+    frequency over the cycle (Hz).
+    """
+    figures = lock_run(blocks, n, k, seed, folder, budget_s, {"trace_after_s": after_s})
+    enabled = figures["trace_enable_cycle"][0]
+    trace = {name: figures["trace_" + name] for name in TRACE_FIELDS if name != "cycle"}
+    trace["time"] = [(cycle - enabled) * PERIOD_FS * 1e-15 for cycle in figures["trace_cycle"]]
+    return figures["lock_time_s"][0], trace
+
+
+def lock_run(blocks, n, k, seed, folder, budget_s, extra=None):
+    """Run one lock_time case and return its figures."""
     if not isinstance(blocks, BlockData):
         raise TypeError("blocks must be a BlockData")
     if not valid_ratio(n, k):
@@ -840,13 +883,14 @@ def lock_time(blocks, n, k, seed=1, folder=None, budget_s=LOCK_BUDGET_S * 5):
     data = json.loads(json.dumps(blocks.__dict__))
     case = {"name": "lock_time", "kind": "lock_time", "blocks": data, "n": n, "k": k,
             "seed": seed, "budget_s": budget_s}
+    case.update(extra or {})
     result = simulate([case], work)[0]
     if result["crashed"]:
         raise BenchError("lock_time run crashed: %s" % result["crashed"])
     if "lock_time_s" not in result["figures"]:
         raise BenchError("no lock within %.0f us at N = %d, k = %d" % (budget_s * 1e6, n, k))
     shutil.rmtree(work, ignore_errors=True)
-    return result["figures"]["lock_time_s"][0]
+    return result["figures"]
 
 
 def plan_cases(names=None):
