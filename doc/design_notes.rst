@@ -89,6 +89,21 @@ Phase detector
    * - A reset's end could push charge into a cleared arm node while the clock is high.
      - The reset PMOS sat next to the arm node. Found by reading the schematic, not in simulation.
      - The clock PMOS sits next to the arm node.
+   * - With the pump as its load, up and down were 16 ps apart at tt, 27 ps at ss_hot and 33 ps fast,
+       hot and at 1.71 V, and 36 to 60 ps with v(ctrl) at 1.30 V.
+     - Up and upb drive the pump's lvt 8/0.35 PMOS switches, about 4.7 times the gate area of the NMOS
+       switches on down. Their channels sit at v(ctrl), so the charge moved before the up edge reaches
+       mid-rail grows with v(ctrl).
+     - Output drivers of twice the width, and a 3.0/0.35 lvt PMOS dummy gate on dn and on dnb. The
+       skew is now within 8.2 ps at 0.80 V and within 17.3 ps from 0.45 to 1.30 V at every corner and
+       crossing run.
+   * - Dummy gates the size of the pump's up switch swung the skew to -49 ps.
+     - A dummy with its channel at vdd is inverted from about 1.4 V down, while the real switch at
+       0.80 V inverts only below about 0.4 V, so the dummy carries about three times the charge.
+     - The dummy's width was set on the detector bench, 3.0 um with the wider drivers.
+   * - The reset pulse fell to 140 ps at ff_cold with v(ctrl) at 1.30 V.
+     - The up edge, slowed by the switch's channel charge, shortened the overlap of up and down.
+     - The same wider drivers and dummies (160 ps).
 
 Charge pump
 -----------
@@ -234,3 +249,91 @@ Loop model and behavioural loop
    * - The first divider cycles of the behavioural loop did not match the modulator.
      - The RTL holds ratio 9 from reset until its first falling edge.
      - The model takes the reset ratio as an offset held until that edge.
+   * - The model's loop gain was 10% high at N = 9, k = 508.
+     - The open, sampled and closed loops divided by N, not by N + k/509.
+     - The whole ratio everywhere, with a unit test of the 10% step.
+   * - One missed lock in the sequencer's run voided every model row of its corner.
+     - A bench that exits non-zero voids all its figures, yet a missed lock is a result.
+     - A case that does not lock within 100 us prints 100 us, which fails the lock-time row, and only a
+       crash stops the bench.
+   * - The trimmed gain error read -20.5% at ss_hot and +28% at ff_cold.
+     - It was taken on Icp Kvco, but the pump's unit current follows the resistor corner by design.
+     - The error is taken on Icp R1 Kvco / (N + k/509), which sets the crossover (+8.2% and +8.3%).
+
+Controller
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Setup failed by about 1 ns at the slow corner into the modulator.
+     - Rising-edge N and k registers fed the falling-edge adders in half a cycle.
+     - Falling-edge copies of N and k. A write reaches the modulator one falling edge later.
+   * - The lock detector's falling-edge sample ran through decode, subtraction and compare in 5 ns.
+     - The half-cycle path of the sample.
+     - The divider's edge step is registered straight after the Gray decode.
+   * - The first controller had 1739 cells, over twice the plan's 800.
+     - Snapshot counters, wide subtractors and plain multiplications by 509.
+     - Narrow Gray counters whose steps are summed, and exact comparisons in the count domain
+       (1469 cells, of which the modulator takes 272). Still almost twice the plan.
+   * - A swallowed divider edge did not drop lock.
+     - Sampled on the reference's falling edge, one lost divider edge moves the running difference by
+       one for about seven cycles, while the detector pulls the cycle back, and the loss rule waited for
+       a difference of two.
+     - The difference is zeroed when lock is declared, and any change of it afterwards is a loss of
+       lock. In lock the falling-edge sample sees exactly one divider edge a cycle, so this rule has no
+       false alarm at fractional k (the logic bench holds lock for 10 000 cycles at every k it runs).
+   * - Icarus reported a wide concatenation of output ports as unknown under ``$isunknown``.
+     - A simulator fault.
+     - The reset test checks each output on its own.
+
+Logic bench
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Pre_clk stopped after 112 edges, and the band search drifted to band 6.
+     - The pre_clk process read its end phase from a variable that the model rewrote while edges were
+       still being placed, which gave a negative delay.
+     - The process copies the value when it starts.
+   * - The monitor read 32 counts low at N = 8, k = 254.
+     - Pre_clk came from a half period set once a cycle, which biases the count when the ring's
+       frequency moves from cycle to cycle.
+     - The model writes the prescaler's phase each cycle and the edges are placed by interpolation
+       (0.05 to 0.95 counts now).
+   * - The band-search check found 0.89% of spare reach, not 2%.
+     - The nearer-band choice uses 64-cycle counts, which resolve one count (1.25 to 1.6%).
+     - The check asks for 2% less one count. A table whose bands reach exactly half the step plus 2%
+       overlaps by about 4%, so the reach rule and a 3% overlap cannot both sit at their limits.
+   * - The first synthetic table with a 13% step could not be trimmed.
+     - Its gain was 140 to 190 MHz/V, under the 250 MHz/V the trim's code range allows.
+     - The table has 300 MHz/V about 0.80 V.
+
+Block benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Band 0 at 0.40 V gave four edges at ss_hot.
+     - 16 ns runs were too short for 456 MHz after the settling time.
+     - 20 ns runs.
+   * - The held-node .noise deck found the ring disabled.
+     - The ring's enable ramps from 0 V, which is what the operating point sees.
+     - That deck holds the enable high as a DC level.
+   * - Kicks at a plain 1/30 step of the period aliased onto three phases.
+     - The period guess was off by a few percent.
+     - Kicks 5.618 periods apart.
