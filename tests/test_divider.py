@@ -132,3 +132,22 @@ def test_bit_source_keeps_late_edges_apart():
     assert np.all(np.diff(times) > 0)
     with pytest.raises(measure.MeasureError):
         divider.bit_source(0, [10e-9, 10.01e-9], [5, 6, 5], 1.8)
+
+
+def test_pair_clock_is_ten_percent_above_the_ring():
+    print("divider: pair clock")
+    assert divider.pair_clock(1.954e9) == pytest.approx(2.1494e9)
+    assert divider.pair_clock(1.198e9) == pytest.approx(1.3178e9)
+
+
+@pytest.mark.parametrize("top", [float("nan"), 0.0, -1.5e9, 2e6, 40e9])
+def test_pair_clock_needs_a_running_ring(top):
+    with pytest.raises(measure.MeasureError):
+        divider.pair_clock(top)
+
+
+def test_deck_saves_only_its_probes():
+    text = divider.deck("pairs divider run", "h.spice", "n.spice", 1.8, 1e-9, [], [9], 20e-9,
+                        ["v(clk)", "v(out)", "v(pre)"], True)
+    assert ".save v(clk) v(out) v(pre)" in text
+    assert text.index(".save") < text.index(".tran")

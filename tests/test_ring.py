@@ -150,3 +150,70 @@ def test_table_is_written_for_the_plot(tmp_path):
     assert len(rows) == 8 * len(CONTROLS)
     assert rows[0]["band"] == "0" and float(rows[0]["vctrl_v"]) == pytest.approx(0.4)
     assert float(rows[-1]["freq_mhz"]) == pytest.approx(700 * 1.05 ** 7 + 400 * 0.55, abs=1e-3)
+
+
+def plate_waves(lows, centre=0.7, swing=0.6):
+    """Bank plates swinging about CENTRE, each offset so that its lowest sample is the given value."""
+    time = np.linspace(0.0, 10e-9, 2001)
+    waves = {"time": time}
+    for plate, low in zip(ring.PLATES, lows):
+        waves[plate] = (centre + swing * np.sin(2 * np.pi * 1e9 * time)) - (centre - swing - low)
+    return waves
+
+
+def test_plate_below_ground_reads_as_forward_bias():
+    print("ring: bank forward bias")
+    lows = [0.3] * len(ring.PLATES)
+    lows[4] = -0.25
+    assert ring.forward_bias(plate_waves(lows)) == pytest.approx(0.25, abs=1e-4)
+    assert ring.forward_bias(plate_waves([0.3] * len(ring.PLATES))) == pytest.approx(-0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(-0.1, -0.35), (-0.35, -0.1)])
+def test_worst_junction_is_found_in_either_order(order):
+    lows = [0.2] * len(ring.PLATES)
+    lows[0], lows[-1] = order
+    assert ring.forward_bias(plate_waves(lows)) == pytest.approx(0.35, abs=1e-4)
+
+
+def test_p_side_junction_counts_upward_swing():
+    waves = plate_waves([0.2] * len(ring.PLATES))
+    waves["well"] = np.full_like(waves["time"], 1.35)
+    highest = max(waves[plate].max() for plate in ring.PLATES)
+    junctions = [("bb12", "well"), ("0", "bb12")]
+    assert ring.forward_bias(waves, junctions) == pytest.approx(highest - 1.35, abs=1e-4)
+    assert ring.forward_bias(waves, junctions[::-1]) == pytest.approx(highest - 1.35, abs=1e-4)
+
+
+def test_missing_or_garbled_plate_fails():
+    waves = plate_waves([0.2] * len(ring.PLATES))
+    del waves["bb21"]
+    with pytest.raises(measure.MeasureError):
+        ring.forward_bias(waves)
+    waves = plate_waves([0.2] * len(ring.PLATES))
+    waves["bb32"][10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ring.forward_bias(waves)
+    with pytest.raises(measure.MeasureError):
+        ring.forward_bias(waves, [])
+
+
+def test_start_up_dip_is_left_out_after_settling():
+    waves = plate_waves([0.2] * len(ring.PLATES))
+    waves["bb22"] = np.where(waves["time"] < 2e-9, -0.4, waves["bb22"])
+    assert ring.forward_bias(waves) == pytest.approx(0.4)
+    assert ring.forward_bias(waves, start=3e-9) == pytest.approx(-0.2, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        ring.forward_bias(waves, start=20e-9)
+
+
+def test_sweep_deck_runs_the_bands_and_probes_asked_for():
+    print("ring: sweep deck subsets")
+    full = ring.sweep_deck("h.spice", "n.spice", 1.89, [0.4, 1.44])
+    assert full.count("\ntran ") == 2 * ring.BANDS
+    assert "v(xring.bb32)" in full and "point_7_1.txt" in full
+    top = ring.sweep_deck("h.spice", "n.spice", 1.89, [1.44], bands=[7], plates=False)
+    assert top.count("\ntran ") == 1
+    assert "point_7_0.txt v(out) i(vreg)\n" in top
+    assert "alter vband0 dc=1.89" in top and "alter vband2 dc=1.89" in top
+    assert "xring.bb" not in top

@@ -4,11 +4,11 @@ import sys
 
 import numpy as np
 
-from txpll import measure, ngspice
+from txpll import measure, ngspice, ring
 from txpll.model.mash import output
 
 PAIR_RATIOS = "5-14"
-PAIR_CLOCK_HZ = 1.76e9
+PAIR_MARGIN = 1.1
 REF_HZ = 100e6
 STREAM_N = 8
 STREAM_KS = (1, 254)
@@ -19,7 +19,7 @@ STREAM_CYCLES = 1000
 CHUNK_CYCLES = 700
 SUPPLY_CLOCK_HZ = 1e9
 SUPPLY_RATIO = 10
-LEAD_CYCLES = 60
+LEAD_CYCLES = 40
 EDGE_S = 50e-12
 STEP_S = 25e-12
 
@@ -166,6 +166,7 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
                   "xqd q 0 0 vdd vdd qd sky130_fd_sc_hd__inv_1",
                   "cpre pre 0 5f"]
     lines += [".option method=trap",
+              ".save %s" % " ".join(probes),
               ".tran %g %.12g" % (STEP_S, stop),
               ".control",
               "run",
@@ -235,6 +236,24 @@ def supply(folder, header, netlist, vdd):
     return result
 
 
+def ring_top(folder, header, netlist, vdd):
+    """Frequency in Hz of the ring's highest band at the top of the pump window, from a short ring run."""
+    control = round(vdd - ring.WINDOW_HEADROOM, 4)
+    band = ring.BANDS - 1
+    deck = ring.sweep_deck(header, netlist, vdd, [control], bands=[band], plates=False)
+    ngspice.run(deck, folder, "ring_top", cpu_limit_s=60)
+    waves = ngspice.read_wrdata(folder / ("point_%d_0.txt" % band), ["out", "ireg"])
+    return measure.frequency(waves["time"], waves["out"], vdd / 2, start=ring.SETTLE_S,
+                             least_cycles=ring.LEAST_CYCLES)
+
+
+def pair_clock(top_hz):
+    """Clock of the ordered pairs, PAIR_MARGIN above the ring's highest frequency."""
+    if not (np.isfinite(top_hz) and 0.3e9 < top_hz < 5e9):
+        raise measure.MeasureError("ring top frequency %g Hz is not a running ring" % top_hz)
+    return PAIR_MARGIN * top_hz
+
+
 def main():
     parser = argparse.ArgumentParser(description="Multi-modulus divider bench")
     parser.add_argument("--cycles", type=int, default=STREAM_CYCLES, help="divider cycles per stream run")
@@ -249,9 +268,15 @@ def main():
     print("divider: corner %s, %g V, %g C" % (corner["name"], vdd, corner["temp"]), file=sys.stderr)
     figures = {}
 
-    # ordered pairs at the speed rule
+    # ordered pairs at the speed rule, 1.1 times the ring's top at this corner
     if "pairs" in runs:
-        period = 1 / PAIR_CLOCK_HZ
+        top = ring_top(folder, header, netlist, vdd)
+        clock = pair_clock(top)
+        figures["ring_top_mhz"] = top / 1e6
+        figures["pair_clock_mhz"] = clock / 1e6
+        print("divider: ring top %.0f MHz, pairs clocked at %.0f MHz" % (top / 1e6, clock / 1e6),
+              file=sys.stderr, flush=True)
+        period = 1 / clock
         low, high = (int(text) for text in args.pair_ratios.split("-"))
         if not 4 <= low < high <= 15:
             raise measure.MeasureError("pair ratios %s lie outside 4..15" % args.pair_ratios)

@@ -22,6 +22,13 @@ RAMP_START_S = 8e-9
 RAMP_S = 16e-9
 CSV_NAME = "ring_tuning.csv"
 
+# Bank plates, and every junction on them as (p side, n side). The switch and keeper drains on a
+# plate are both n+ in the substrate, so a plate that swings below vss forward-biases them. The
+# check starts after SETTLE_S because at enable a plate follows its node's first fall from the
+# parked level and dips for about 2 ns before the keeper centres it.
+PLATES = ["bb%d%d" % (stage, bit) for stage in (1, 2, 3) for bit in range(3)]
+JUNCTIONS = [("0", plate) for plate in PLATES]
+
 # Stand-in for the divider, prescaler and buffer inputs on out, with its wire
 LOAD = ["xlp{1}{0} lo{1}{0} out{0} vdd{0} vdd{0} sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 "
         "ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967",
@@ -64,16 +71,23 @@ def ring_lines(suffix, vdd, band, control):
     return lines
 
 
-def sweep_deck(header, netlist, vdd, points):
+def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, plates=True):
+    """One transient per band and control point, each written to point_BAND_INDEX.txt.
+
+    The files hold v(out), i(vreg) and, with PLATES, the voltage of every bank plate.
+    """
+    probes = "v(out) i(vreg)"
+    if plates:
+        probes += "".join(" v(xring.%s)" % plate for plate in PLATES)
     lines = ["* ring tuning sweep", ".include %s" % header, ".include %s" % netlist]
     lines.extend(ring_lines("", vdd, 0, "dc %g" % CENTRE))
     lines.append(".control")
-    for band in range(BANDS):
+    for band in bands:
         for index, control in enumerate(points):
             lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(band_levels(band, vdd)))
             lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (MAX_STEP_S, STOP_S, MAX_STEP_S))
-            lines.append("wrdata point_%d_%d.txt v(out) i(vreg)" % (band, index))
+            lines.append("tran %g %g 0 %g" % (MAX_STEP_S, stop, MAX_STEP_S))
+            lines.append("wrdata point_%d_%d.txt %s" % (band, index, probes))
             lines.append("destroy all")
     lines.extend([".endc", ".end", ""])
     return "\n".join(lines)
@@ -116,6 +130,30 @@ def input_capacitance(waves, level):
         first, last = whole_cycles(time, out, level, RAMP_START_S + 1e-9, RAMP_START_S + RAMP_S)
         currents[suffix] = -measure.window_mean(time, waves["ictrl" + suffix], first, last)
     return (currents["_up"] - currents["_down"]) / (2 * slope)
+
+
+def forward_bias(waves, junctions=JUNCTIONS, start=0.0):
+    """Largest forward bias in volts over JUNCTIONS and every sample from START; node "0" is ground."""
+    if not junctions:
+        raise measure.MeasureError("no junctions to check")
+    keep = np.asarray(waves["time"], float) >= start
+    if not keep.any():
+        raise measure.MeasureError("no samples after %g s" % start)
+    worst = -np.inf
+    for anode, cathode in junctions:
+        sides = []
+        for node in (anode, cathode):
+            if node == "0":
+                sides.append(0.0)
+            elif node not in waves:
+                raise measure.MeasureError("no waveform for junction node %s" % node)
+            else:
+                wave = np.asarray(waves[node], float)
+                if wave.shape != keep.shape or not np.all(np.isfinite(wave)):
+                    raise measure.MeasureError("junction node %s has no valid samples" % node)
+                sides.append(wave[keep])
+        worst = max(worst, float(np.max(sides[0] - sides[1])))
+    return worst
 
 
 def check_table(table, centre=CENTRE):
@@ -197,19 +235,25 @@ def main():
     ngspice.run(sweep_deck(header, netlist, vdd, points), folder, "ring_sweep", cpu_limit_s=600)
     table = {}
     current = None
+    forward = -np.inf
     for band in range(BANDS):
         freqs = []
+        band_forward = -np.inf
         for index, control in enumerate(points):
-            waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"])
+            waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"] + PLATES)
             freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SETTLE_S,
                                            least_cycles=LEAST_CYCLES))
+            band_forward = max(band_forward, forward_bias(waves, start=SETTLE_S))
             if band == CURRENT_BAND and np.isclose(control, CENTRE):
                 first, last = whole_cycles(waves["time"], waves["out"], level, SETTLE_S, STOP_S)
                 current = -measure.window_mean(waves["time"], waves["ireg"], first, last)
         table[band] = (points, freqs)
-        print("ring: band %d  %s MHz" % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs)))
+        forward = max(forward, band_forward)
+        print("ring: band %d  %s MHz, bank forward bias %.0f mV"
+              % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs), band_forward * 1e3), flush=True)
     write_table(folder / CSV_NAME, table)
     figures = tuning_figures(table)
+    figures["bank_forward_mv"] = forward * 1e3
 
     # Read the control input on ramps through the centre
     ngspice.run(ramp_deck(header, netlist, vdd), folder, "ring_ramp", cpu_limit_s=300)

@@ -22,18 +22,18 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l8 sig_type=std_logic lab=nt}
 T {1:1 copy into the NMOS diode} 240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=4 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail diode, 10 uA, low Vdsat} 540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.5 W=32 nf=16 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail diode, 10 uA in two 2 um fingers, low Vdsat} 540 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.5 W=64 nf=32 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {tail, 16 x 10 uA for amplifier bandwidth} 840 60 0 0 0.2 0.2 {}
+T {tail, 16 x 10 uA at half the density: saturated at ss_hot} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M5 L=0.5 W=40 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l18 sig_type=std_logic lab=vss}

@@ -1,11 +1,17 @@
 charge pump development bench
 * run from the repository root: ngspice -b benches/dev/cp_tb.sp
 
-* corner
+* corner, tt by default, swap in the commented lines for ss or ff
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vsup=1.8
-.csparam vsup={vsup}
 .temp 27
+*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+*.param vsup=1.71
+*.temp 125
+*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+*.param vsup=1.89
+*.temp -40
+.csparam vsup={vsup}
 
 .include build/netlist/txpll_cp.spice
 .include build/netlist/txpll_lf.spice
@@ -87,6 +93,19 @@ xk vdd vss en lo hi lo hi vrefk ibcpk ibampk icp0 icp1 icp2 icp3 icp4 icp5 k0 k1
 xf vcpk vc1k vctrlk vss txpll_lf
 .ic v(vcpk)=0.5 v(vc1k)=0.5 v(vctrlk)=0.5
 
+* calibration passes: pump r forced to a level, both nodes held 20 mV above it through ammeters
+vr0 r0s 0 0
+vr1 r1s 0 0
+rr0 r0s r0 50
+rr1 r1s r1 50
+xr vdd vss en lo hi lo hi vrefr ibcpr ibampr icp0 icp1 icp2 icp3 icp4 icp5 r0 r1 vcpr vc1r txpll_cp
+rrefr vrefs vrefr 4k
+iibcpr ibcpr 0 10u
+iibampr ibampr 0 10u
+vpassr vpr 0 0.62
+vmr vpr vcpr 0
+vmr1 vpr vc1r 0
+
 .control
 set noaskquit
 
@@ -98,8 +117,9 @@ foreach code 32 8 63
   let iup = -i(vma)
   let idn = i(vmb)
   echo "code $code"
-  echo "  vcp(V)    iup(uA)    idn(uA)    mismatch(%)"
+  echo "  vcp(V)    iup(uA)    idn(uA)    mismatch(%)    idle error sourcing, sinking (mV)"
   let worst = 0
+  let worst_idle = 0
   let vtop = vsup - 0.4501
   let vv = 0.4001
   while vv < vtop + 0.05
@@ -120,15 +140,34 @@ foreach code 32 8 63
     if abs(m) > worst
       let worst = abs(m)
     end
+
+    * Idle node of pump a sources the down current, that of pump b sinks the up current.
+    let ear = 1
+    let eaf = 1
+    let ebr = 1
+    let ebf = 1
+    meas tran ear find v(xa.vidle) when v(vs)=$&vv rise=1
+    meas tran eaf find v(xa.vidle) when v(vs)=$&vv fall=1
+    meas tran ebr find v(xb.vidle) when v(vs)=$&vv rise=1
+    meas tran ebf find v(xb.vidle) when v(vs)=$&vv fall=1
+    let ea = ((ear + eaf) / 2 - vv) * 1e3
+    let eb = ((ebr + ebf) / 2 - vv) * 1e3
+    if abs(ea) > worst_idle
+      let worst_idle = abs(ea)
+    end
+    if abs(eb) > worst_idle
+      let worst_idle = abs(eb)
+    end
     let uu = u * 1e6
     let dd = d * 1e6
     let vp = floor(vv * 100 + 0.5) / 100
-    if vp = 0.4 or vp = 0.8 or vp = 1.0 or vv = vtop
-      echo "  $&vv    $&uu    $&dd    $&m"
+    if vp = 0.4 or vp = 0.45 or vp = 0.5 or vp = 0.8 or vp = 1.0 or vv = vtop
+      echo "  $&vv    $&uu    $&dd    $&m    $&ea    $&eb"
     end
     let vv = vv + 0.05
   end
   echo "  worst mismatch over 0.40 V to vdd - 0.45 V in 50 mV steps: $&worst %"
+  echo "  worst idle-node error over the same window: $&worst_idle mV"
   if worst > 1
     echo "  LIMIT MISSED: mismatch above 1 %"
   end
@@ -225,6 +264,32 @@ foreach vc 0.4 0.8 $&vtopc
   let qu = qup * 1e15
   let qd = qdn * 1e15
   echo "vcp $vc V: net charge per 200 ps up and down pair $&qb fC, 1 ns up $&qu fC, 1 ns down $&qd fC"
+end
+
+* calibration pass resistance at each level, from the held nodes' currents
+foreach bits 01 10 11
+  if $bits = 01
+    alter vr0 dc = 0
+    alter vr1 dc = $&vsup
+    alter vpassr dc = 0.62
+  end
+  if $bits = 10
+    alter vr0 dc = $&vsup
+    alter vr1 dc = 0
+    alter vpassr dc = 0.82
+  end
+  if $bits = 11
+    alter vr0 dc = $&vsup
+    alter vr1 dc = $&vsup
+    alter vpassr dc = 1.02
+  end
+  op
+  let rcp = (v(vcpr) - v(xr.vidle)) / i(vmr)
+  let rc1 = (v(vc1r) - v(xr.vidle)) / i(vmr1)
+  echo "calibration $bits: pass on vcp $&rcp ohm, on vc1 $&rc1 ohm"
+  if rcp > 1000
+    echo "  LIMIT MISSED: vcp pass above 1 kohm"
+  end
 end
 
 * calibration settling, C1 and C2 of the loop filter

@@ -1,12 +1,21 @@
 * txpll_pfd transient bench
 * Run from the repository root: ngspice -b benches/dev/pfd_tb.sp
 
+* corner, tt by default, swap in the commented lines for ss or ff
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8
+*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+*.temp 125
+*.param vsup=1.71
+*.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+*.temp -40
+*.param vsup=1.89
 .include build/netlist/txpll_pfd.spice
+.include build/netlist/txpll_cp.spice
 
-* detector with its own clock sources and pump-switch loads
+* detector with its own clock sources, loaded by a whole pump at code 32, enabled from the start
+* so that its switch sources sit at their working voltages, with both filter nodes held at 0.8 V
 .subckt pfdcase vdd en up upb dn dnb params: error=0 perdiv=10n highdiv=5n delaydiv=8n
 vref rsrc 0 pulse(0 {vsup} {8n-error/2} 50p 50p {5n-50p} 10n)
 rref rsrc ref 50
@@ -14,14 +23,14 @@ vdiv dsrc 0 pulse(0 {vsup} {delaydiv+error/2} 50p 50p {highdiv-50p} {perdiv})
 rdiv dsrc div 50
 xpfd vdd 0 ref div en up upb dn dnb txpll_pfd
 
-* pump switch gates, pfets on up and upb, nfets on dn and dnb, channels at working voltages
-vsp sp 0 1.3
-vsn sn 0 0.4
-vmid mid 0 0.9
-xsup mid up sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsupb mid upb sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdn mid dn sn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdnb mid dnb sn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrefsrc vrefs 0 0.75
+rvref vrefs vref 4k
+ibcp ib_cp 0 10u
+ibamp ib_amp 0 10u
+vhi hi 0 {vsup}
+vcp vcp 0 0.8
+vc1 vc1 0 0.8
+xcp vdd 0 vdd up upb dn dnb vref ib_cp ib_amp 0 0 0 0 0 hi 0 0 vcp vc1 txpll_cp
 .ends
 
 * supplies and enable, which falls at 58 ns

@@ -40,6 +40,7 @@ xdiode_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1
 
 .control
 save v(vreg) v(vdd) v(en) v(vref) v(out) i(vsupply) i(vcontrol)
+save @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20p 9u 0 20p
 
 * regulated level at the corner supply and at 1.71 V
@@ -56,6 +57,15 @@ meas tran t_over when v(vreg)=band_high fall=last from=1u to=4u
 let settle_rise = t_rise - t_enable
 let settle_over = t_over - t_enable
 print settle_rise settle_over
+
+* tail saturation margin at the corner supply and at 1.71 V, with the ring as load
+meas tran tail_vds avg @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vds] from=3u to=4u
+meas tran tail_vdsat avg @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vdsat] from=3u to=4u
+meas tran tail_vds_low avg @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vds] from=4.6u to=5u
+meas tran tail_vdsat_low avg @m.xreg.xm4.msky130_fd_pr__nfet_01v8[vdsat] from=4.6u to=5u
+let tail_margin = tail_vds - tail_vdsat
+let tail_margin_low = tail_vds_low - tail_vdsat_low
+print tail_margin tail_margin_low
 
 * 10 MHz content of vreg and vdd over 20 periods
 let sin10 = sin(2 * pi * 1e7 * time)
