@@ -58,6 +58,25 @@ Ring oscillator
    * - 100 mV was lost across the enable switch.
      - A 4 um switch.
      - A 10 um switch.
+   * - The band bank's keepers forward-biased their drain junction by 0.54 to 0.61 V at every corner.
+     - A PMOS keeper put a p+ drain in a well on vreg, on a plate that swings about vreg.
+     - NMOS keepers of 0.42/4 um, gated by the band bit, hold each open plate at 0.6 of vreg from a
+       res_high_po divider. The worst forward bias over the sweep is now 144 mV (ss_hot), from closed
+       switches' plates dipping under vss across their on-resistance.
+   * - The first NMOS keepers, at half of vreg, read 351 mV of forward bias.
+     - At enable a plate follows its node's first fall, and in steady state it sat within 50 mV of vss.
+     - Plates at 0.6 of vreg, and the check starts after 10 ns (the settling the frequency uses).
+   * - Bias mirrors at 0.7 um with the same W/L ran the ring 22% fast, and with 12 stage fingers (2:3)
+       to restore the range the ring's L(1 MHz) estimate went from -98.2 to -95.7 dBc/Hz.
+     - The starving devices work as triode resistors set by pbias, and the longer diode's higher
+       threshold lowers pbias. The weaker stages raised the ring's rms sensitivity by 44%, while the
+       bias chain's flicker term did not move.
+     - None kept. The mirrors stay at their first lengths.
+   * - A sub-MHz RC filter on the ring's bias lines cannot be added.
+     - Pbias and nbias carry the control current, so a 300 kHz pole would cost 81 degrees of phase at
+       the 2 MHz crossover.
+     - None. The tuning path's own pole is at 470 MHz.
+
 
 Phase detector
 --------------
@@ -138,6 +157,15 @@ Charge pump
    * - ngspice ignored ``m`` and ``mult`` on res_high_po instances.
      - A limit of the simulator with this model.
      - Resistor arrays are separate instances. The multiplier works on cap_mim_m3_1.
+   * - The buffer's idle node sagged 192 to 317 mV at 0.40 V at ss_hot.
+     - The 4/1 fold diodes sat near 0.65 V, so the PMOS input pair went into triode, and the 3:1 output
+       needed most of the pair's current.
+     - Lvt 16/1 fold devices and a 6:1 output mirror. The worst idle-node error over the window is now
+       33 to 55 mV, for 215 uA more supply current.
+   * - The calibration pass on vcp was 1.37 kOhm at ss_hot at 1.0 V.
+     - Passes of 4 and 8 um.
+     - Passes of 8 and 16 um (684 Ohm).
+
 
 Divider
 -------
@@ -229,6 +257,11 @@ Bias, regulator and output buffer
    * - The buffer's rise was 109 ps at ss.
      - Too narrow an output stage.
      - Output stage 3.6/9 um.
+   * - The regulator's tail had -3.9 mV of margin to saturation at ss_hot.
+     - Its current density was too high.
+     - The same 160 uA at half the density (+39.8 mV). A wider input pair gave 77 mV but only 27.9 dB of
+       supply rejection, because of the feedback divider's pole.
+
 
 Loop model and behavioural loop
 -------------------------------
