@@ -1,4 +1,4 @@
 # Closed-loop transistor bench
-from txpll import closedloop
+from txpll import modelbench
 
-closedloop.main()
+modelbench.run(loop=True)

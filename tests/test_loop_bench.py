@@ -1,10 +1,15 @@
 # Closed-loop bench measurement tests
 
+import math
+
 import numpy as np
 import pytest
 
 from txpll import closedloop as loop
 from txpll import measure
+from txpll.model import loop as model
+
+PERIOD = 10e-9
 
 
 def clock(edges, stop, step=5e-12, width=2e-9):
@@ -15,27 +20,14 @@ def clock(edges, stop, step=5e-12, width=2e-9):
     return time, wave
 
 
-def test_band_nearest_the_target_wins():
-    assert loop.choose_band([700e6, 800e6, 900e6], 860e6) == 2
-    assert loop.choose_band([900e6, 800e6, 700e6], 860e6) == 0
-
-
-def test_trim_code_follows_gain_and_ratio():
-    assert loop.trim_code(400e6, 9) == 32
-    assert loop.trim_code(800e6, 9) == 16
-    assert loop.trim_code(400e6, 8) == 28
-    with pytest.raises(ValueError):
-        loop.trim_code(100e6, 10)
-    with pytest.raises(ValueError):
-        loop.trim_code(-400e6, 9)
-
-
-def test_locked_control_interpolates_and_refuses_outside():
-    assert loop.locked_control([0.6, 0.8, 1.0], [800e6, 880e6, 960e6], 840e6) == pytest.approx(0.7)
-    with pytest.raises(ValueError):
-        loop.locked_control([0.6, 0.8, 1.0], [800e6, 880e6, 960e6], 1e9)
-    with pytest.raises(ValueError):
-        loop.locked_control([0.6, 0.8, 1.0], [960e6, 880e6, 800e6], 840e6)
+def locked_waves(offsets, stop, control=None, supply=None, step=10e-12):
+    """Reference edges every 10 ns from 10 ns, and divider edges displaced by OFFSETS (one per edge)."""
+    reference = np.arange(10e-9, stop - 5e-9, PERIOD)
+    time, ref_wave = clock(reference, stop, step=step)
+    _, div_wave = clock(reference + offsets(reference), stop, step=step)
+    return {"time": time, "ref": ref_wave, "div": div_wave,
+            "vctrl": np.full_like(time, 0.8) if control is None else control(time),
+            "ivdd": np.full_like(time, -5e-3) if supply is None else supply(time)}
 
 
 def test_phase_error_sign_and_size():
@@ -49,6 +41,17 @@ def test_phase_error_sign_and_size():
     assert np.allclose(early, -0.5e-9, atol=1e-11)
 
 
+def test_bench_and_model_agree_on_the_sign_of_a_late_divider():
+    reference = np.arange(10e-9, 400e-9, PERIOD)
+    time, ref_wave = clock(reference, 420e-9)
+    _, div_wave = clock(reference + 1e-9, 420e-9)
+    bench = loop.phase_errors(time, ref_wave, div_wave, 0.9, 0.0)
+    p = model.LoopParameters(n=8, k=0, icp=35e-6, kvco=440e6, f0=800e6, v0=0.8)
+    modelled = model.simulate(p, 0.0, loop.PHASE_ERROR_S, 40)
+    assert bench[0] == pytest.approx(1e-9, abs=2e-11)
+    assert modelled.phase_error[0] == pytest.approx(1e-9, abs=2e-11)
+
+
 def test_slipped_cycle_is_refused():
     reference = np.arange(20e-9, 400e-9, 10e-9)
     divided = np.arange(20e-9, 400e-9, 9e-9)
@@ -60,14 +63,196 @@ def test_slipped_cycle_is_refused():
 
 def test_lock_figures_known_answer():
     stop = 2.5e-6
-    reference = np.arange(10e-9, stop, 10e-9)
-    wobble = np.where(np.arange(reference.size) % 2 == 0, 1e-9, -0.5e-9)
-    time, ref_wave = clock(reference, stop, step=10e-12)
-    _, div_wave = clock(reference + wobble, stop, step=10e-12)
-    control = np.where(time < stop - 0.5e-6, 0.80, 0.81)
-    supply = np.full_like(time, -5e-3)
-    figures = loop.lock_figures({"time": time, "ref": ref_wave, "div": div_wave,
-                                 "vctrl": control, "ivdd": supply}, 1.8)
+    wobble = lambda edges: np.where(np.arange(edges.size) % 2 == 0, 1e-9, -0.5e-9)
+    control = lambda time: np.where(time < stop - 0.5e-6, 0.80, 0.81)
+    figures = loop.lock_figures(locked_waves(wobble, stop, control=control), 1.8)
     assert figures["phase_error_max_ns"] == pytest.approx(0.75, abs=0.02)
     assert figures["vctrl_drift_mv"] == pytest.approx(10.0, abs=0.1)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_divider_edge_past_the_stop_is_not_read_as_a_period_early():
+    stop = 2.5005e-6
+    reference = 10e-9 + np.arange(250) * PERIOD
+    time, ref_wave = clock(reference, stop, step=10e-12)
+    _, div_wave = clock(reference + 1e-9, stop, step=10e-12)
+    waves = {"time": time, "ref": ref_wave, "div": div_wave,
+             "vctrl": np.full_like(time, 0.8), "ivdd": np.full_like(time, -5e-3)}
+    assert reference[-1] > stop - 1e-9
+    figures = loop.lock_figures(waves, 1.8)
+    assert figures["phase_error_max_ns"] == pytest.approx(0.0, abs=0.02)
+    assert figures["phase_error_mean_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_early_transient_stays_out_of_the_lock_window():
+    stop = 2.5e-6
+
+    # 3 ns of error over the first microsecond, 0.2 ns of alternation later
+    def errors(edges):
+        late = np.where(np.arange(edges.size) % 2 == 0, 0.2e-9, -0.2e-9)
+        return np.where(edges < 1e-6, 3e-9 * np.exp(-edges / 0.3e-6), late)
+
+    figures = loop.lock_figures(locked_waves(errors, stop), 1.8)
+    assert figures["phase_error_max_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+@pytest.mark.parametrize("outlier, other", [(-1.2e-9, 0.3e-9), (1.2e-9, -0.3e-9)])
+def test_outlier_of_either_sign_sets_the_lock_figure(outlier, other):
+    stop = 2.5e-6
+    reference = np.arange(10e-9, stop - 5e-9, PERIOD)
+    last = reference[-40]
+    first = reference[-70]
+
+    def errors(edges):
+        values = np.zeros(edges.size)
+        values[np.isclose(edges, last)] = outlier
+        values[np.isclose(edges, first)] = other
+        return values
+
+    figures = loop.lock_figures(locked_waves(errors, stop), 1.8)
+    mean = (outlier + other) / 100
+    assert figures["phase_error_max_ns"] == pytest.approx(abs(outlier - mean) * 1e9, abs=0.02)
+
+
+def test_supply_step_early_stays_out_of_the_power_window():
+    stop = 2.5e-6
+    supply = lambda time: np.where(time < 0.5e-6, -1e-3, -10e-3)
+    figures = loop.lock_figures(locked_waves(lambda edges: np.zeros(edges.size), stop, supply=supply), 1.8)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["ref", "div", "vctrl", "ivdd"])
+def test_nan_in_a_wave_is_refused(name):
+    waves = locked_waves(lambda edges: np.zeros(edges.size), 2.5e-6)
+    waves[name][len(waves[name]) // 2] = math.nan
+    with pytest.raises(measure.MeasureError):
+        loop.lock_figures(waves, 1.8)
+
+
+def test_output_phase_reads_a_slow_ring_as_a_late_divider():
+    ratio = 8.5
+    slow = np.arange(50) * ratio * (1 - 1e-3)
+    fast = np.arange(50) * ratio * (1 + 2e-3)
+    late = loop.output_phase(slow, ratio, PERIOD)
+    early = loop.output_phase(fast, ratio, PERIOD)
+    assert late[10] == pytest.approx(10 * 1e-3 * PERIOD)
+    assert early[10] == pytest.approx(-10 * 2e-3 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        loop.output_phase(np.array([0.0, math.nan, 17.0]), ratio, PERIOD)
+
+
+def test_ring_cycles_interpolate_between_edges():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
+    cycles = loop.ring_cycles(time, wave, 0.9, [2.5e-9, 12.25e-9])
+    assert cycles[1] - cycles[0] == pytest.approx(9.75, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.ring_cycles(time, wave, 0.9, [2.5e-9, 30e-9])
+
+
+def test_settle_index_finds_the_last_excursion():
+    values = np.zeros(300)
+    values[100] = 2e-9
+    assert loop.settle_index(values, 50e-12) == 101
+    values[100] = -2e-9
+    assert loop.settle_index(values, 50e-12) == 101
+    values[290] = 2e-9
+    assert loop.settle_index(values, 50e-12) is None
+
+
+def test_settle_figures_take_the_slower_of_phase_and_vc1():
+    edges = np.arange(200) * PERIOD
+    phase = np.zeros(200)
+    vc1 = np.full(200, 0.8)
+    phase[30] = 2e-9
+    vc1[60] = 0.9
+    figures = loop.settle_figures(edges, phase, vc1, 2e-6)
+    assert figures["settle_us"] == pytest.approx(0.61)
+    assert figures["settle_margin_us"] == pytest.approx(1.39)
+    phase[30], vc1[60], vc1[195] = 0.0, 0.8, 0.9
+    unsettled = loop.settle_figures(edges, phase, vc1, 2e-6)
+    assert unsettled["settle_margin_us"] == pytest.approx(0.0)
+
+
+def model_figures(p, cycles):
+    """Lock, drift and settle figures of a modelled phase step, computed as the bench does."""
+    run = model.simulate(p, 0.0, loop.PHASE_ERROR_S, cycles, reset_offset=1)
+    cycles_at_edges = np.concatenate(([0.0], np.cumsum(run.frequency * p.period)))
+    phase = loop.output_phase(cycles_at_edges, p.ratio, p.period)
+    control = np.concatenate(([run.vctrl[0]], run.vctrl))
+    stop = run.ref_edges[-1]
+    errors = run.phase_error[-100:]
+    figures = loop.settle_figures(run.ref_edges, phase, control, stop)
+    figures["phase_error_max_ns"] = np.max(np.abs(errors - errors.mean())) * 1e9
+    figures["vctrl_drift_mv"] = abs(control[-50:].mean() - control[-100:-50].mean()) * 1e3
+    return figures
+
+
+def test_twenty_degree_loop_fails_the_settle_margin():
+    weak = model.LoopParameters(n=8, k=254, icp=35e-6, kvco=440e6, f0=849.9e6, v0=0.77, c1=9e-12)
+    assert model.margins(weak)[1] == pytest.approx(20, abs=1.5)
+
+    # The lock and drift figures pass on this run, and only the margin catches its tail
+    figures = model_figures(weak, 120)
+    assert figures["phase_error_max_ns"] < 4
+    assert figures["vctrl_drift_mv"] < 5
+    assert figures["settle_margin_us"] < 1
+
+    sound = model.LoopParameters(n=8, k=254, icp=35e-6, kvco=440e6, f0=849.9e6, v0=0.77)
+    assert model_figures(sound, 180)["settle_margin_us"] >= 1
+
+
+def test_response_figures_known_answer():
+    target = 850e6
+    frequency = np.full(200, target)
+    frequency[:30] = target - 4e6
+    settling, peak = loop.response_figures(frequency, target)
+
+    # a 20-cycle mean holding two of the 4 MHz cycles is the first within 0.5 MHz
+    assert settling == pytest.approx(28 * PERIOD)
+    assert peak == pytest.approx(-4e6)
+    frequency[:30] = target + 2e6
+    assert loop.response_figures(frequency, target)[1] == pytest.approx(2e6)
+    frequency[-1] = target + 20e6
+    with pytest.raises(measure.MeasureError):
+        loop.response_figures(frequency, target)
+
+
+def test_model_error_takes_the_larger_relative_error():
+    assert loop.model_error((300e-9, -4e6), (330e-9, -3e6)) == pytest.approx(25.0)
+    assert loop.model_error((300e-9, -4e6), (150e-9, -4.2e6)) == pytest.approx(50.0)
+    assert loop.model_error((300e-9, -4e6), (300e-9, 4e6)) == pytest.approx(200.0)
+    with pytest.raises(measure.MeasureError):
+        loop.model_error((300e-9, math.nan), (300e-9, -4e6))
+
+
+def test_locked_control_on_the_parabola():
+    controls = [0.6, 0.8, 1.0]
+    linear = [800e6, 880e6, 960e6]
+    assert loop.locked_control(controls, linear, 840e6) == pytest.approx((0.7, 400e6))
+    bent = [800e6, 900e6, 960e6]
+    voltage, slope = loop.locked_control(controls, bent, 900e6)
+    assert voltage == pytest.approx(0.8)
+    assert slope == pytest.approx(400e6)
+    with pytest.raises(measure.MeasureError):
+        loop.locked_control(controls, linear, 1e9)
+    with pytest.raises(measure.MeasureError):
+        loop.locked_control(controls, linear[::-1], 840e6)
+    with pytest.raises(measure.MeasureError):
+        loop.locked_control(controls, [800e6, math.nan, 960e6], 840e6)
+
+
+def test_dc_aid_leakage_bound():
+    line, leak, static_phase = loop.dc_aid(1.8, 35e-6)
+    assert line == ".options rshunt=1e+09"
+    assert leak == pytest.approx(1.8e-9)
+    assert static_phase == pytest.approx(3 * 1.8e-9 / 35e-6 * PERIOD)
+
+
+def test_cell_nodes_are_internal_nets_only():
+    nets = loop.cell_nodes("txpll_div_reg")
+    assert "mbuf" in nets and "pb3" in nets
+    assert not {"vdd", "vss", "m", "out", "p0", "r3"} & set(nets)
+    assert len(nets) == len(set(nets))
+    with pytest.raises(loop.LoopError):
+        loop.cell_nodes("nocell")

@@ -1,125 +1,101 @@
 # Closed-loop transistor bench
-import resource
+import dataclasses
+import math
 from pathlib import Path
 
 import numpy as np
 
-from txpll import cosim, measure, ngspice
+from txpll import calibration, cosim, measure, ngspice
 from txpll.model import loop as model
 
 ROOT = ngspice.ROOT
 REFERENCE_HZ = 100e6
 N_INT = 8
 K_FRAC = 254
-PRESET_OFFSET_V = -0.050
 PHASE_ERROR_S = 1e-9
-STOP_S = 1.4e-6
-START_S = 15e-9
+PRESET_OFFSET_V = -0.050
 STEPS_PER_CYCLE = 50
-CONTROL_POINTS = (0.6, 0.8, 1.0)
-NOMINAL_GAIN_HZ_PER_V = 400e6
-NOMINAL_CODE = 32
-NOMINAL_N = 9
+UNIT_CURRENT_A = 1.25e-6
+
+# The modulator reads 9 while in reset, up to the first falling edge of the reference
+RESET_RATIO = 9
+
+# cal[1:0] codes of the pump's calibration levels
+CAL_LEVELS = {1: 0.60, 2: 0.80, 3: 1.00}
+CENTRE_CAL = 2
+
+# DC aid on every node, which leaks at most vdd / RSHUNT_OHM from each
+RSHUNT_OHM = 1e9
+FILTER_NODES = 3
+
+# calibration runs
+CAL_STOP_S = 60e-9
+CAL_MEASURE_S = 30e-9
+
+# divider state, first divider edge and the settling run
+DIVIDER_NETS = ["c1", "c2", "mod1", "mod2", "m0", "p0", "pb0", "p1", "pb1", "p2", "pb2", "p3"]
+DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_div_last"), ("xreg", "txpll_div_reg")]
+STATE_S = 70e-9
+STATE_DELAY_S = 1e-9
+START_S = 40e-9
+EARLIEST_DIVIDER_S = 5e-9
+STOP_S = 2.7e-6
+LOOP_CPU_LIMIT_S = 1400
+
+# settling and lock windows, in reference cycles
+WINDOW_CYCLES = 20
+FINAL_CYCLES = 100
+SETTLE_PHASE_S = 50e-12
+SETTLE_VC1_V = 1e-3
+SUPPLY_WINDOW_S = 1e-6
+DRIFT_WINDOW_S = 0.5e-6
+
+# model comparison, on the 20-cycle mean of the ring frequency
+SETTLE_FREQUENCY_HZ = 0.5e6
+
+LOOP_VECTORS = ["ref", "div", "vc1", "vctrl", "clk", "ivdd"]
+LOOP_PROBES = ["v(ref)", "v(div_clk)", "v(xcore.vc1)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)"]
+
+
+class LoopError(RuntimeError):
+    pass
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def preamble(header, netlist, title, vdd):
-    return "\n".join(ngspice.deck_head(title, header, netlist)
-                     + ["vdd vdd 0 %g" % vdd, "vss vss 0 0", "ven en 0 %g" % vdd])
+def target_frequency(n, k):
+    return REFERENCE_HZ * (n + k / calibration.MODULUS)
 
 
-def ring_copy(name, band, control, vdd):
-    """One ring on its own bias and regulator at a forced control voltage, loaded as in the core.
+def dc_aid(vdd, icp):
+    """Options line of the DC aid and the largest leakage it adds, as (line, amps per node, static phase s)."""
+    leak = vdd / RSHUNT_OHM
+    static_phase = FILTER_NODES * leak / icp / REFERENCE_HZ
+    return ".options rshunt=%g" % RSHUNT_OHM, leak, static_phase
 
-    The buffer and prescaler are the real cells. The divider's clock input is stood in
-    for by one kit inverter of its first cell's input size, which keeps the many copies
-    of this run light.
+
+def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, probes, state=None):
+    """Whole-core deck with static codes, the modulator through d_cosim and the reference through 50 ohm.
+
+    SETTINGS holds band, code and cal. FIRST_EDGE is the reference's first rising
+    edge and PRESET the voltage on every filter node at the start. STATE maps
+    nodes to the voltages they hold at the operating point.
     """
-    lines = ["* ring copy %s: band %d at %.3f V" % (name, band, control)]
-    lines.append("xbias_{0} vdd vss en vref_{0} ibcp_{0} ibamp_{0} ibreg_{0} txpll_bias".format(name))
-    lines.append("xreg_{0} vdd vss en vref_{0} ibreg_{0} vreg_{0} txpll_reg".format(name))
-    lines.append("vbias_cp_{0} vdd ibcp_{0} 0".format(name))
-    lines.append("vbias_amp_{0} vdd ibamp_{0} 0".format(name))
-    lines.append("vctrl_{0} ctrl_{0} 0 %g".format(name) % control)
-    band_nodes = []
-    for index, level in enumerate(bits(band, 3)):
-        lines.append("vband{1}_{0} band{1}_{0} 0 %g".format(name, index) % (level * vdd))
-        band_nodes.append("band%d_%s" % (index, name))
-    lines.append("xvco_{0} vdd vreg_{0} vss en ctrl_{0} {1} out_{0} txpll_vco".format(name, " ".join(band_nodes)))
-    lines.append("xdivin_{0} vdd vss out_{0} divider_input".format(name))
-    lines.append("xpre_{0} vdd vss out_{0} pre_{0} txpll_div16".format(name))
-    lines.append("xbuf_{0} vdd vss out_{0} clk_{0} txpll_buf".format(name))
-    lines.append("cser_{0} clk_{0} vss 50f".format(name))
-    lines.append("cw_{0} out_{0} vss 15f".format(name))
-    return lines
-
-
-DIVIDER_INPUT = """.subckt divider_input vdd vss in
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw out vss 2f
-.ends divider_input"""
-
-
-def ring_frequencies(header, netlist, folder, vdd, points):
-    """Frequency of each (band, control voltage) point on transistors at this corner."""
-    names = ["p%d" % index for index in range(len(points))]
-    deck = [preamble(header, netlist, "* ring points for the loop preset", vdd), DIVIDER_INPUT]
-    for name, (band, control) in zip(names, points):
-        deck.extend(ring_copy(name, band, control, vdd))
-    stop = 30e-9
-    deck.append(".ic %s" % " ".join("v(xvco_%s.n1)=0" % name for name in names))
-    deck.append(".options klu reltol=2e-3")
-    deck.append(".tran 20p %g 0 20p" % stop)
-    deck.append(".control\nrun\nwrdata rings.txt %s\n.endc\n.end\n" % " ".join("v(out_%s)" % name for name in names))
-    ngspice.run("\n".join(deck), folder, "rings", cpu_limit_s=300)
-    waves = ngspice.read_wrdata(Path(folder) / "rings.txt", names)
-    return [measure.frequency(waves["time"], waves[name], vdd / 2, start=stop / 2) for name in names]
-
-
-def choose_band(frequencies, target):
-    """Band whose frequency at 0.80 V is nearest the target."""
-    errors = [abs(frequency - target) for frequency in frequencies]
-    return int(np.argmin(errors))
-
-
-def trim_code(gain_hz_per_v, n_int):
-    """Pump code that holds Icp Kvco / N at its nominal value, clamped to 1..63."""
-    if gain_hz_per_v <= 0:
-        raise ValueError("ring gain must be positive, got %g" % gain_hz_per_v)
-    code = round(NOMINAL_CODE * NOMINAL_GAIN_HZ_PER_V / gain_hz_per_v * n_int / NOMINAL_N)
-    if not 1 <= code <= 63:
-        raise ValueError("trim code %d lies outside 1..63" % code)
-    return code
-
-
-def locked_control(controls, frequencies, target):
-    """Control voltage at which the band reaches the target, by linear interpolation."""
-    controls = np.asarray(controls, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("ring frequency does not rise with control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError("target %.1f MHz lies outside the band" % (target / 1e6))
-    return float(np.interp(target, frequencies, controls))
-
-
-def loop_deck(header, netlist, folder, vdd, band, code, preset, first_edge, stop):
     period = 1.0 / REFERENCE_HZ
-    vco_period = 1.0 / (REFERENCE_HZ * (N_INT + K_FRAC / 509))
-    step = vco_period / STEPS_PER_CYCLE
-    lines = [preamble(header, netlist, "* trueprime-txpll closed loop", vdd)]
+    step = 1.0 / target_frequency(N_INT, K_FRAC) / STEPS_PER_CYCLE
+    aid, _, _ = dc_aid(vdd, max(settings["code"], 1) * UNIT_CURRENT_A)
+    lines = ngspice.deck_head("* trueprime-txpll closed loop", header, netlist)
     lines.append(".include %s" % (ROOT / "spice" / "txpll_core.spice"))
+    lines += ["vdd vdd 0 %g" % vdd, "vss vss 0 0", "ven en 0 %g" % vdd]
 
     # reference through 50 ohm with 50 ps edges
     lines.append("vrefclk refclk 0 pulse(0 %g %g 50p 50p %g %g)" % (vdd, first_edge, period / 2 - 50e-12, period))
     lines.append("rref refclk ref 50")
 
     # static codes from the register block
-    codes = {"band": bits(band, 3), "icp": bits(code, 6), "cal": [0, 0]}
+    codes = {"band": bits(settings["band"], 3), "icp": bits(settings["code"], 6), "cal": bits(settings["cal"], 2)}
     for group, values in codes.items():
         for index, level in enumerate(values):
             lines.append("v%s%d %s%d 0 %g" % (group, index, group, index, level * vdd))
@@ -138,26 +114,119 @@ def loop_deck(header, netlist, folder, vdd, band, code, preset, first_edge, stop
 
     # Start the ring off its metastable point, which it would leave only on numerical noise
     lines.append(".ic v(xcore.xvco.n1)=0")
-    lines.append(".save v(ref) v(div_clk) v(xcore.vctrl) i(vdd)")
+    if state:
+        lines.append(".ic %s" % " ".join("v(%s)=%.4f" % item for item in sorted(state.items())))
 
-    # Loosen reltol and chgtol to fit the run in its CPU budget. Against the defaults this
-    # cuts the time by about 40% and moves divider edges by under 20 ps over 40 ns.
-    lines.append(".options klu reltol=2e-3 chgtol=1e-13")
+    # Shunt every node to ground through 1 Gohm, because the TSPC cells and the detector's
+    # dynamic nodes have no static path. Without it the operating point at ss_hot is found only
+    # by the transient operating point, and with 10 Gohm not within two CPU-minutes.
+    lines.append(aid)
+    lines.append(".save %s" % " ".join(probes))
+
+    # Loosen reltol and chgtol to fit the run in its CPU budget. Against reltol 1e-3 and the
+    # default chgtol this cut 200 ns of loop from 103 to 55 CPU-s and moved divider edges by under 25 ps.
+    lines.append(".options klu method=trap reltol=4e-3 chgtol=1e-13")
     lines.append(".tran %g %g 0 %g" % (step, stop, step))
-    lines.append(".control\nrun\nwrdata loop.txt v(ref) v(div_clk) v(xcore.vctrl) i(vdd)\n.endc\n.end\n")
+    lines.append(".control\nrun\nwrdata core.txt %s\n.endc\n.end\n" % " ".join(probes))
     return "\n".join(lines)
+
+
+def run_core(header, netlist, folder, name, vdd, settings, stop, first_edge, preset, probes, cpu_limit_s,
+             state=None):
+    folder = Path(folder) / name
+    deck = core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, probes, state)
+    ngspice.run(deck, folder, name, cpu_limit_s=cpu_limit_s)
+    return ngspice.read_wrdata(folder / "core.txt", probes)
+
+
+def core_frequency(header, netlist, folder, vdd, band, cal, cpu_limit_s):
+    """Ring frequency of the whole core with both filter nodes held by the pump's calibration level."""
+    level = CAL_LEVELS[cal]
+    settings = {"band": band, "code": 32, "cal": cal}
+    name = "band%d_cal%d" % (band, cal)
+    waves = run_core(header, netlist, folder, name, vdd, settings, CAL_STOP_S, 2e-9, level,
+                     ["v(clk_out)", "v(xcore.vctrl)"], cpu_limit_s)
+    time = waves["time"]
+    frequency = measure.frequency(time, waves["v(clk_out)"], vdd / 2, start=CAL_MEASURE_S)
+    held = measure.window_mean(time, waves["v(xcore.vctrl)"], CAL_MEASURE_S, time[-1])
+    print("band %d, cal %d: v(ctrl) %.4f V, %.2f MHz" % (band, cal, held, frequency / 1e6), flush=True)
+    return frequency, held
+
+
+def locked_control(controls, frequencies, target):
+    """Control voltage at which the ring reaches TARGET, on the parabola through three points."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.size != 3 or frequencies.size != 3:
+        raise measure.MeasureError("need three control points, got %d" % controls.size)
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasureError("control points must be finite")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("ring frequency does not rise with control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasureError("target %.2f MHz lies outside %.2f..%.2f MHz"
+                                   % (target / 1e6, frequencies[0] / 1e6, frequencies[-1] / 1e6))
+    curve = np.polyfit(controls, frequencies, 2)
+    roots = np.roots(curve - np.array([0.0, 0.0, target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-12 and controls[0] - 1e-9 <= root.real <= controls[-1] + 1e-9]
+    if len(inside) != 1:
+        raise measure.MeasureError("no single control voltage reaches %.2f MHz" % (target / 1e6))
+    voltage = inside[0]
+    slope = np.polyval(np.polyder(curve), voltage)
+    return float(voltage), float(slope)
+
+
+def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s):
+    """Band, pump code, lock voltage and ring gain of the whole core, found as the controller does."""
+    target = target_frequency(n, k)
+    frequencies = {}
+
+    # Count a band once, because the last step of the search may return to a band already counted
+    def count(band):
+        if band not in frequencies:
+            frequencies[band] = core_frequency(header, netlist, folder, vdd, band, CENTRE_CAL, cpu_limit_s)
+        return calibration.edge_count(frequencies[band][0], calibration.SEARCH_CYCLES)
+
+    # search the band at 0.80 V
+    band, counted = calibration.band_search(count, n, k)
+    print("band search counts %s against %.2f: band %d"
+          % (", ".join("%d:%d" % pair for pair in counted), calibration.target_count(n, k) / calibration.MODULUS, band),
+          flush=True)
+
+    # measure the band at 0.60 and 1.00 V for the trim
+    points = {CENTRE_CAL: frequencies[band]}
+    for cal in (1, 3):
+        points[cal] = core_frequency(header, netlist, folder, vdd, band, cal, cpu_limit_s)
+    delta = (calibration.edge_count(points[3][0], calibration.TRIM_CYCLES)
+             - calibration.edge_count(points[1][0], calibration.TRIM_CYCLES))
+    code = calibration.trim_code(delta, n, k)
+    if code is None:
+        raise LoopError("trim fails: count difference %d gives no code in 1..63" % delta)
+
+    controls = [points[cal][1] for cal in (1, 2, 3)]
+    tuning = [points[cal][0] for cal in (1, 2, 3)]
+    lock_v, slope = locked_control(controls, tuning, target)
+    return {"band": band, "code": code, "delta": delta, "controls": controls, "tuning": tuning,
+            "vctrl_lock_v": lock_v, "kvco_hz_per_v": slope,
+            "secant_hz_per_v": (tuning[2] - tuning[0]) / (controls[2] - controls[0])}
 
 
 def phase_errors(time, reference, divided, level, start, strict=True):
     """Divider edge minus nearest reference edge, for each reference edge after START.
 
-    STRICT refuses a window in which the two edge counts differ, which is a cycle slip.
+    Only reference edges with a divider edge on each side are taken, so a
+    divider edge that falls after the stop does not read as a whole period
+    early. STRICT refuses a window in which the two edge counts differ, which
+    is a cycle slip.
     """
     ref_edges = measure.crossings(time, reference, level, "rise")
     div_edges = measure.crossings(time, divided, level, "rise")
-    ref_edges = ref_edges[ref_edges >= start]
-    if ref_edges.size < 10 or div_edges.size < 10:
-        raise measure.MeasureError("too few edges after %g s" % start)
+    if div_edges.size < 10:
+        raise measure.MeasureError("%d divider edges" % div_edges.size)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges > div_edges[0]) & (ref_edges < div_edges[-1])]
+    if ref_edges.size < 10:
+        raise measure.MeasureError("too few reference edges after %g s" % start)
     inside = div_edges[(div_edges >= ref_edges[0] - 5e-9) & (div_edges < ref_edges[-1] + 5e-9)]
     if strict and abs(inside.size - ref_edges.size) > 1:
         raise measure.MeasureError("%d divider edges against %d reference edges: the loop slips"
@@ -165,14 +234,88 @@ def phase_errors(time, reference, divided, level, start, strict=True):
     return model.phase_errors(ref_edges, div_edges)
 
 
+def ring_cycles(time, wave, level, instants):
+    """Ring cycles counted from its first rising edge, interpolated at INSTANTS."""
+    edges = measure.crossings(time, wave, level, "rise")
+    instants = np.asarray(instants, dtype=float)
+    if edges.size < 2 or instants.size < 2:
+        raise measure.MeasureError("too few ring edges or instants")
+    if instants[0] < edges[0] or instants[-1] > edges[-1]:
+        raise measure.MeasureError("instants %g..%g s lie outside the ring's edges" % (instants[0], instants[-1]))
+    return np.interp(instants, edges, np.arange(edges.size, dtype=float))
+
+
+def output_phase(cycles, ratio, period):
+    """Ring phase against the exact ratio at each reference edge, in seconds, positive when the ring lags.
+
+    This is the detector's phase error with the modulator's own accumulated
+    excursion taken out, so divider late reads positive as in the detector.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.ndim != 1 or cycles.size < 2 or not np.all(np.isfinite(cycles)):
+        raise measure.MeasureError("ring cycles must be a finite 1-D array")
+    index = np.arange(cycles.size)
+    return (index * ratio - (cycles - cycles[0])) * period / ratio
+
+
+def cycle_frequency(cycles, period):
+    """Mean ring frequency over each reference cycle."""
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.ndim != 1 or cycles.size < 2 or not np.all(np.isfinite(cycles)):
+        raise measure.MeasureError("ring cycles must be a finite 1-D array")
+    return np.diff(cycles) / period
+
+
+def window_means(values, window=WINDOW_CYCLES):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < window or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("need %d finite samples, got %s" % (window, values.shape))
+    return np.convolve(values, np.ones(window) / window, mode="valid")
+
+
+def settle_index(values, tolerance, window=WINDOW_CYCLES, final=FINAL_CYCLES):
+    """First sample after which the WINDOW-sample means stay within TOLERANCE of the mean of the last FINAL.
+
+    Returns None while the last window is still outside.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.size < final:
+        raise measure.MeasureError("%d samples, need %d" % (values.size, final))
+    means = window_means(values, window)
+    settled = values[-final:].mean()
+    outside = np.nonzero(np.abs(means - settled) > tolerance)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == means.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def settle_figures(ref_edges, phase, vc1, stop):
+    """Settling time of the windowed output phase and v(vc1), and the margin to the stop."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if not (ref_edges.size == len(phase) == len(vc1)):
+        raise measure.MeasureError("edges, phase and v(vc1) differ in length")
+    indices = [settle_index(phase, SETTLE_PHASE_S), settle_index(vc1, SETTLE_VC1_V)]
+    if None in indices:
+        settle = stop
+    else:
+        settle = ref_edges[max(indices)] - ref_edges[0]
+    return {"settle_us": settle * 1e6, "settle_margin_us": (stop - ref_edges[0] - settle) * 1e6}
+
+
 def lock_figures(waves, vdd):
+    """Lock, drift and power figures over the end of the run."""
+    for name in ("time", "ref", "div", "vctrl", "ivdd"):
+        if not np.all(np.isfinite(waves[name])):
+            raise measure.MeasureError("%s holds NaN or infinity" % name)
     time = waves["time"]
     stop = time[-1]
-    window = 100 / REFERENCE_HZ
+    window = FINAL_CYCLES / REFERENCE_HZ
     errors = phase_errors(time, waves["ref"], waves["div"], vdd / 2, stop - window)
-    late = measure.window_mean(time, waves["vctrl"], stop - 0.5e-6, stop)
-    early = measure.window_mean(time, waves["vctrl"], stop - 1.0e-6, stop - 0.5e-6)
-    supply = measure.window_mean(time, waves["ivdd"], stop - 1.0e-6, stop)
+    late = measure.window_mean(time, waves["vctrl"], stop - DRIFT_WINDOW_S, stop)
+    early = measure.window_mean(time, waves["vctrl"], stop - 2 * DRIFT_WINDOW_S, stop - DRIFT_WINDOW_S)
+    supply = measure.window_mean(time, waves["ivdd"], stop - SUPPLY_WINDOW_S, stop)
     return {
         "phase_error_max_ns": float(np.max(np.abs(errors - errors.mean()))) * 1e9,
         "phase_error_mean_ns": float(errors.mean()) * 1e9,
@@ -182,48 +325,221 @@ def lock_figures(waves, vdd):
     }
 
 
-def main():
-    header, netlist, folder = ngspice.environment()
-    corner = ngspice.corner()
+def step_response(waves, vdd, first_edge, ratio):
+    """Per reference cycle from the first reference edge: edges, output phase, ring frequency and v(vc1)."""
+    time = waves["time"]
+    for name in LOOP_VECTORS:
+        if not np.all(np.isfinite(waves[name])):
+            raise measure.MeasureError("%s holds NaN or infinity" % name)
+    ref_edges = measure.crossings(time, waves["ref"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges >= first_edge - 1e-10]
+    ring_edges = measure.crossings(time, waves["clk"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges <= ring_edges[-1]]
+    if ref_edges.size < FINAL_CYCLES + WINDOW_CYCLES:
+        raise measure.MeasureError("%d reference cycles, need %d" % (ref_edges.size, FINAL_CYCLES + WINDOW_CYCLES))
+    phase_errors(time, waves["ref"], waves["div"], vdd / 2, ref_edges[0])
+    cycles = ring_cycles(time, waves["clk"], vdd / 2, ref_edges)
+    period = 1.0 / REFERENCE_HZ
+    return {
+        "ref_edges": ref_edges,
+        "phase": output_phase(cycles, ratio, period),
+        "frequency": cycle_frequency(cycles, period),
+        "vc1": np.interp(ref_edges, time, waves["vc1"]),
+    }
+
+
+def response_figures(frequency, target, period=1.0 / REFERENCE_HZ):
+    """Settling time (s) and signed peak deviation (Hz) of the windowed ring frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    time = np.arange(frequency.size) * period
+    try:
+        settling = model.settling_time(time, frequency, target, SETTLE_FREQUENCY_HZ, WINDOW_CYCLES)
+    except ValueError as error:
+        raise measure.MeasureError(str(error))
+    return settling, model.peak_deviation(frequency, target, WINDOW_CYCLES)
+
+
+def model_error(transistor, modelled):
+    """Larger relative error of settling time and peak deviation, in percent of the transistors' own."""
+    errors = []
+    for (ours, theirs) in zip(transistor, modelled):
+        if not (math.isfinite(ours) and math.isfinite(theirs)) or ours == 0:
+            raise measure.MeasureError("cannot compare %r with %r" % (ours, theirs))
+        errors.append(abs(theirs - ours) / abs(ours) * 100.0)
+    return max(errors)
+
+
+def plan_parameters(found, n, k):
+    """Loop parameters from what the core runs measured and the plan's filter."""
+    return model.LoopParameters(icp=found["code"] * UNIT_CURRENT_A, kvco=found["kvco_hz_per_v"],
+                                f0=target_frequency(n, k), v0=found["vctrl_lock_v"], n=n, k=k)
+
+
+def cell_nodes(cell):
+    """Internal nets of a leaf cell's netlist, supplies and ports left out."""
+    path = ngspice.ROOT / "build" / "netlist" / ("%s.spice" % cell)
+    if not path.is_file():
+        raise LoopError("missing netlist %s" % path)
+    ports, nets = None, []
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = set(words[2:])
+        elif ports is not None and words[0][0] in "XxCcRr":
+            body = [word for word in words[1:] if "=" not in word]
+            for net in (body[:-1] if words[0][0] in "Xx" else body[:2]):
+                if net not in ports and net not in nets and net not in ("vdd", "vss"):
+                    nets.append(net)
+    if ports is None:
+        raise LoopError("no subcircuit in %s" % path)
+    return nets
+
+
+def divider_nodes():
+    nodes = ["xcore.xdiv.%s" % net for net in DIVIDER_NETS]
+    for instance, cell in DIVIDER_CELLS:
+        nodes += ["xcore.xdiv.%s.%s" % (instance, net) for net in cell_nodes(cell)]
+    return nodes
+
+
+def divider_state(header, netlist, folder, vdd, settings, preset):
+    """Voltages of every divider node just after an edge of its steady reset-ratio cycle, or None.
+
+    The divider's register and chain come out of the operating point in an
+    arbitrary state and run their first cycles at a wrong ratio. Held at these
+    voltages by .ic, they start the settling run in the cycle the model assumes.
+    """
+    nodes = divider_nodes()
+    probes = ["v(div_clk)", "v(clk_out)"] + ["v(%s)" % node for node in nodes]
+    waves = run_core(header, netlist, folder, "state", vdd, settings, STATE_S, 1e-6, preset, probes, cpu_limit_s=90)
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(div_clk)"], vdd / 2, "rise")
+    ring = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
+    edges = edges[(edges > ring[0]) & (edges < ring[-1])]
+    if edges.size < 3:
+        raise measure.MeasureError("%d divider edges in %g s" % (edges.size, STATE_S))
+    counts = np.round(np.diff(np.interp(edges, ring, np.arange(ring.size)))).astype(int)
+    print("divider from its operating point: %s ring cycles a period" % ", ".join(map(str, counts)), flush=True)
+
+    # Keep the operating point when the divider starts at the reset ratio, because the
+    # .ic also moves the detector's own operating point, which has more than one solution.
+    if edges[0] >= EARLIEST_DIVIDER_S and counts[0] == counts[1] == RESET_RATIO:
+        return None
+    steady = [index + 2 for index in range(counts.size - 1)
+              if counts[index] == counts[index + 1] == RESET_RATIO]
+    if not steady:
+        raise measure.MeasureError("the divider never runs two cycles at the reset ratio")
+    instant = edges[steady[0]] + STATE_DELAY_S
+    return {node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in nodes}
+
+
+def first_divider_edge(header, netlist, folder, vdd, settings, preset, state):
+    """Time of the divider's first edge from the preset state, with the reference still low."""
+    waves = run_core(header, netlist, folder, "start", vdd, settings, START_S, 1e-6, preset,
+                     ["v(div_clk)", "v(clk_out)"], cpu_limit_s=60, state=state)
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(div_clk)"], vdd / 2, "rise")
+    ring = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
+    if edges.size < 2:
+        raise measure.MeasureError("%d divider edges within %g s of the start" % (edges.size, START_S))
+    counts = np.round(np.diff(np.interp(edges[:2], ring, np.arange(ring.size)))).astype(int)
+    if edges[0] < EARLIEST_DIVIDER_S or counts[0] != RESET_RATIO:
+        raise measure.MeasureError("divider's first edges at %s ns do not start a cycle of %d"
+                                   % (np.round(edges[:2] * 1e9, 2), RESET_RATIO))
+    return float(edges[0])
+
+
+def main_with_model(header, netlist, folder, corner, blocks, fitted):
+    folder = Path(folder)
+    started = ngspice.cpu_seconds()
     vdd = corner["vdd"]
-    target = REFERENCE_HZ * (N_INT + K_FRAC / 509)
-    print("loop bench at %s: N = %d, k = %d, target %.2f MHz" % (corner["name"], N_INT, K_FRAC, target / 1e6))
+    n, k = N_INT, K_FRAC
+    target = target_frequency(n, k)
+    print("loop bench at %s: N = %d, k = %d, target %.3f MHz" % (corner["name"], n, k, target / 1e6), flush=True)
 
-    # pick the band at 0.80 V as the band search does
-    print("measuring the eight bands at 0.80 V")
-    at_centre = ring_frequencies(header, netlist, folder / "bands", vdd, [(band, 0.8) for band in range(8)])
-    band = choose_band(at_centre, target)
+    # find band, trim, lock voltage and gain on the whole core
+    found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=60)
+    code = found["code"]
+    _, leak, static_phase = dc_aid(vdd, code * UNIT_CURRENT_A)
+    print("band %d, trim count difference %d, pump code %d, lock v(ctrl) %.4f V, gain %.0f MHz/V at lock"
+          " (%.0f MHz/V from 0.60 to 1.00 V)" % (found["band"], found["delta"], code, found["vctrl_lock_v"],
+                                                   found["kvco_hz_per_v"] / 1e6, found["secant_hz_per_v"] / 1e6),
+          flush=True)
+    print("DC aid rshunt %.0e ohm: under %.2f nA a node, %.3f ps of static phase against %.2f uA of pump current"
+          % (RSHUNT_OHM, leak * 1e9, static_phase * 1e12, code * UNIT_CURRENT_A * 1e6), flush=True)
 
-    # measure the gain of that band as the trim does
-    print("measuring band %d at %s V" % (band, ", ".join("%.2f" % v for v in CONTROL_POINTS)))
-    tuning = ring_frequencies(header, netlist, folder / "gain", vdd, [(band, v) for v in CONTROL_POINTS])
-    gain = (tuning[-1] - tuning[0]) / (CONTROL_POINTS[-1] - CONTROL_POINTS[0])
-    code = trim_code(gain, N_INT)
-    lock_v = locked_control(CONTROL_POINTS, tuning, target)
-    preset = lock_v + PRESET_OFFSET_V
-    print("band %d, gain %.0f MHz/V, pump code %d, locked v(ctrl) %.3f V, preset %.3f V"
-          % (band, gain / 1e6, code, lock_v, preset))
+    # take the model for the same N, k and pump code
+    parameters = fitted if fitted is not None else plan_parameters(found, n, k)
+    if fitted is not None and blocks is not None:
+        icp = (blocks.icp_up[code - 1] + blocks.icp_down[code - 1]) / 2
+        print("model at the core's pump code %d: Icp %.2f uA from the pump bench, %.2f uA as fitted;"
+              " Kvco %.0f MHz/V as fitted" % (code, icp * 1e6, fitted.icp * 1e6, fitted.kvco / 1e6), flush=True)
+        parameters = dataclasses.replace(fitted, icp=icp)
+    if (parameters.n, parameters.k) != (n, k):
+        raise LoopError("model parameters are for N = %d, k = %d, the run for N = %d, k = %d"
+                        % (parameters.n, parameters.k, n, k))
 
-    # find the divider's first edge from the preset state
-    print("finding the divider's first edge")
-    ngspice.run(loop_deck(header, netlist, folder, vdd, band, code, preset, 1e-6, START_S), folder, "start", cpu_limit_s=300)
-    start = ngspice.read_wrdata(folder / "loop.txt", ["ref", "div", "vctrl", "ivdd"])
-    first_div = measure.crossings(start["time"], start["div"], vdd / 2, "rise")
-    if first_div.size == 0:
-        raise measure.MeasureError("no divider edge within %g s of the start" % START_S)
-    first_edge = first_div[0] + PHASE_ERROR_S
-    print("first divider edge at %.3f ns, first reference edge at %.3f ns" % (first_div[0] * 1e9, first_edge * 1e9))
+    # place the reference so that the divider's first edge falls 1 ns after it
+    settings = {"band": found["band"], "code": code, "cal": 0}
+    preset = found["vctrl_lock_v"] + PRESET_OFFSET_V
+    state = divider_state(header, netlist, folder, vdd, settings, preset)
+    first_div = first_divider_edge(header, netlist, folder, vdd, settings, preset, state)
+    first_edge = first_div - PHASE_ERROR_S
+    print("first divider edge at %.3f ns, first reference edge at %.3f ns" % (first_div * 1e9, first_edge * 1e9),
+          flush=True)
 
     # run the whole transistor loop
-    print("running the closed loop for %.1f us" % (STOP_S * 1e6))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run(loop_deck(header, netlist, folder, vdd, band, code, preset, first_edge, STOP_S), folder, "loop", cpu_limit_s=1500)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    waves = ngspice.read_wrdata(folder / "loop.txt", ["ref", "div", "vctrl", "ivdd"])
-    figures = lock_figures(waves, vdd)
-
-    figures.update({"band": band, "pump_code": code, "kvco_mhz_per_v": gain / 1e6,
-                    "vctrl_lock_v": lock_v, "vctrl_preset_v": preset, "cpu_s": cpu})
+    print("running the closed loop for %.2f us" % (STOP_S * 1e6), flush=True)
+    before = ngspice.cpu_seconds()
+    raw = run_core(header, netlist, folder, "loop", vdd, settings, STOP_S, first_edge, preset,
+                   LOOP_PROBES, cpu_limit_s=LOOP_CPU_LIMIT_S, state=state)
+    cpu = ngspice.cpu_seconds() - before
+    waves = dict(zip(["time"] + LOOP_VECTORS, [raw["time"]] + [raw[probe] for probe in LOOP_PROBES]))
+    figures = analyse(waves, vdd, first_edge, preset, parameters)
+    figures.update({
+        "band": found["band"], "pump_code": code, "kvco_mhz_per_v": found["kvco_hz_per_v"] / 1e6,
+        "vctrl_lock_v": found["vctrl_lock_v"], "vctrl_preset_v": preset,
+        "loop_cpu_s": cpu, "transistor_cpu_s": ngspice.cpu_seconds() - started,
+    })
     for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+        print("%s = %.6g" % (name, float(value)), flush=True)
+    return figures
 
+
+def analyse(waves, vdd, first_edge, preset, parameters):
+    """Lock, settle and model figures of one settling run."""
+    stop = waves["time"][-1]
+    ratio = parameters.ratio
+    figures = lock_figures(waves, vdd)
+    response = step_response(waves, vdd, first_edge, ratio)
+    figures.update(settle_figures(response["ref_edges"], response["phase"], response["vc1"], stop))
+    if figures["settle_margin_us"] <= 0:
+        print("the windowed phase or v(vc1) has not settled by the stop", flush=True)
+    offset = preset - figures["vctrl_final_v"]
+    divider = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    divider = divider[divider >= EARLIEST_DIVIDER_S]
+    if divider.size == 0:
+        raise measure.MeasureError("no divider edge in the settling run")
+    figures["phase_step_ns"] = (divider[0] - first_edge) * 1e9
+    figures["vctrl_step_mv"] = offset * 1e3
+    print("step as applied: divider %.3f ns late, v(ctrl) preset %.2f mV off its final value"
+          % (figures["phase_step_ns"], offset * 1e3), flush=True)
+
+    # run the model from the same step
+    cycles = response["frequency"].size
+    modelled = model.simulate(parameters, offset, PHASE_ERROR_S, cycles, reset_offset=RESET_RATIO - parameters.n)
+    transistor = response_figures(response["frequency"], parameters.target)
+    predicted = response_figures(modelled.frequency, parameters.target)
+    figures.update({
+        "settle_frequency_us": transistor[0] * 1e6, "peak_deviation_mhz": transistor[1] / 1e6,
+        "model_settle_frequency_us": predicted[0] * 1e6, "model_peak_deviation_mhz": predicted[1] / 1e6,
+        "model_error_pct": model_error(transistor, predicted),
+    })
+    return figures
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    return main_with_model(header, netlist, folder, ngspice.corner(), None, None)
