@@ -223,6 +223,37 @@ Closed loop
        operating point (vreg 0.24 V).
      - The bypass skips re-evaluation of devices whose voltages barely move.
      - Not used.
+   * - The whole core had no operating point at ff_cold, nor at ss_hot with rshunt 1e10.
+     - The TSPC cells, the prescaler and the detector's dynamic nodes have no static path, and the
+       detector has several DC states.
+     - ``.options rshunt=1e9`` on every deck of the whole core (under 1.9 nA a node, at most 2.2 ps of
+       static phase against the trimmed pump current), and a CPU limit on every ngspice run, so a stuck
+       operating point fails the first calibration run within a minute.
+   * - The lock figure read 10.19 ns in a locked run.
+     - The divider edge of the last reference edge fell after the stop, so the divider edge before it was
+       paired with it.
+     - Only reference edges with a divider edge on each side are used.
+   * - The model error was 81.7% at ss_hot.
+     - The divider's register and chain came out of the operating point at wrong ratios (3 and 5 ring
+       cycles), and those early edges latched the detector's down output before the first reference
+       edge.
+     - The divider's nodes are set (``.ic``) to a state taken at the same corner just after a steady
+       ratio-9 edge.
+   * - With that divider state at tt the detector came up with down asserted, v(ctrl) fell 180 mV
+       before the first edge, and the model error was 86.5%.
+     - Setting the divider's nodes moved the detector to another of its DC states.
+     - The divider state is applied only where the divider does not start at ratio 9 from its
+       operating point. Forcing the detector's own reset state is still open.
+   * - The 20-cycle mean of the detector's phase error never came within 50 ps of its final value at
+       k = 254.
+     - The modulator's own ripple in that mean is about 100 ps.
+     - The settling test takes the ring's phase against N + k/509, which is the detector's error with
+       the modulator's accumulated excursion taken out, so a late divider still reads positive.
+   * - The preset step applied was not the step stated (25.5 mV in place of 50 mV at ss_hot).
+     - The lock voltage came from ring copies, not from the core.
+     - The lock voltage and gain come from the core at the pump's calibration levels, and the bench
+       prints the step as applied (50 to 54 mV and 0.97 to 1.00 ns).
+
 
 Bias, regulator and output buffer
 ---------------------------------
