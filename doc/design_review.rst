@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, by hand calculation
 only. Each finding below gives the failing case, its severity, the fix that went into the plan and the
 test or run that covers it. A test marked *not built* comes with a later part of the design, and its
-part stands on the pending list in ``signoff/pending`` until then.
+part, with the rule it must hold, stands on the pending list in ``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
@@ -25,8 +25,11 @@ Findings of the first review
      - Blocks the lock time
      - Both edge counts are sampled on the reference's falling edge. Lock is declared when the running
        difference stays within one count for four windows, and a difference of two is a slip.
-     - Not built: cocotb case with each divider edge placed from the modulator's own ratio (N = 8, 9,
-       10, k = 0, 1, 6, 254, 508, 20 start phases) and slip and 1% frequency-error cases.
+     - The ``logic`` bench's lock case (``tests/cases/logic/b_lock.toml``): each divider edge placed
+       from the modulator's own ratio, N = 8, 9 and 10 with k = 0, 1, 6, 254 and 508, three start
+       phases, lock held for 10 000 cycles with no loss event, and a swallowed divider edge and a 1%
+       frequency push, each of which must drop lock. The design notes of the controller record why a
+       swallowed edge needed a loss rule stricter than a difference of two.
    * - DR-2
      - With R high and hot and C high, the first filter gave 44 degrees of phase margin, and the ring's
        0.2 pF control input on C3 took it to about 40 degrees.
@@ -34,9 +37,9 @@ Findings of the first review
      - The pump's unit current is vref over a res_high_po resistor, so Icp R1 holds over the resistor
        corner. The filter became R1 7.5 kOhm, C1 61 pF, C2 1.9 pF, R3 17.5 kOhm, C3 0.57 pF with the
        ring's input included.
-     - The ring bench measures the control-input capacitance at each corner (``ring.cin_ff``, 16 fF at
-       tt on the schematic), and the filter's own C3 is 0.54 pF to make up the total. The model row at
-       every corner with the trimmed code is not built.
+     - The ``model`` bench's ``phase_margin`` row at every corner, worst over N = 8, 9 and 10 at the code
+       the trim picks, with the filter fitted to its AC impedance and the ring's control-input
+       capacitance measured at the corner.
    * - DR-3
      - The modulator updates the ratio 2.5 to 7.5 ns before the next divider edge, while the chain reads
        its bits one cell at a time, so bits of two ratios mix.
@@ -52,41 +55,50 @@ Findings of the first review
        at the window's edge.
      - Blocks lock at some N and k
      - One more count of the neighbouring band, keeping the nearer, and a reach rule on every band.
-     - The ring bench prints the reach margin (``ring.reach_margin_pct``). The script over all 1019
-       (N, k) and the cocotb case are not built.
+     - The ring bench prints the reach margin (``ring.reach_margin_pct``). The ``logic`` bench applies
+       the search rule to all 1019 (N, k) on band tables at the worst allowed reach and at a 13% step,
+       and runs the RTL on a table with a target in the gap (``tests/cases/logic/c_search_gap.toml``).
    * - DR-5
      - The trim could not hold the loop gain within 10%, and a 5-bit code wrapped.
      - Blocks the phase margin
      - Both edges of the prescaler output are counted, the pump DAC has 6 bits in 1.25 uA steps, and a
        code outside 1 to 63 is a failed calibration.
-     - The loop bench refuses a code outside 1 to 63 (tested in ``tests/test_loop_bench.py``). The
-       logic bench's trim cases are not built.
+     - ``tests/test_calibration.py`` tests the code arithmetic at the range's ends, overflow included.
+       The controller's Icarus bench ``tests/ctrl/tb_arith.sv`` checks the RTL's arithmetic against the
+       plain formulas, and the ``logic`` bench checks that every band and code the RTL picks equals
+       those of ``txpll.calibration`` for the same counts. It also trims through the RTL at 250 and 600 MHz/V, N = 8 and 10, several start phases
+       (``tests/cases/logic/d_trim.toml``), and prints the trimmed gain error.
    * - DR-6
      - Modulator quantisation jitter was budgeted at half its value.
      - Degrades the jitter margin
      - Budget of 12.6 ps quantisation, ring 7 ps, pump and filter 4 ps, 15 ps in all.
-     - Not built: the model's jitter row with each term printed.
+     - The ``model`` bench's ``jitter`` row at every corner, N = 8 and k = 254, each term printed, the
+       quantisation term from the bit-exact modulator sequence through the fitted loop.
    * - DR-7
      - Dropping enable cleared N and k, so a write before enable was lost.
      - Blocks the lock time for most rates
      - A separate logic reset, and registers that keep their values across enable.
-     - Not built: cocotb case "write, then enable" and the Icarus reset test.
+     - The ``logic`` bench's monitor case writes N and k with enable low, then enables, and the monitor
+       reads the written rate. Its reset case is the ``reset_test`` row.
    * - DR-8
      - The restart count never cleared, so four recoverable losses of lock hours apart left the loop
        open.
      - Field failure
      - The count clears once lock has held for one monitor window.
-     - Not built: logic bench with four forced losses of lock and the impossible-target case.
+     - The ``logic`` bench's monitor case forces four losses of lock a window apart (each relocks, and
+       cal_fail stays low), and its impossible-target case gives cal_fail after exactly three tries.
    * - DR-9
      - With 3% pump mismatch the fractional spur is about -50 dBc at small k, while k = 254 alone passes.
      - Stretch row
      - Pump mismatch at most 1% over the lock window.
-     - Not built: the fractional-spur bench over k = 1 to 20, 489 to 508 and 254.
+     - Not built: the fractional-spur bench over k = 1 to 20, 489 to 508 and 254 (``fracspur_bench`` on
+       the pending list).
    * - DR-10
      - The lock-time table did not add up.
      - Cosmetic
      - Table redone, 15.8 us in all.
-     - Not built: the model's lock-time row.
+     - The ``model`` bench's ``lock_time`` row, from the RTL sequencer run around the model fitted at
+       each corner (12.25 to 12.57 us in the sequencer's fixed steps).
 
 Cases of the second review
 --------------------------
@@ -121,5 +133,124 @@ Cases of the second review
      - Field failure
      - A time-out after filter release counts as a failed calibration, and the running difference is
        cleared when lock detection starts.
-     - Not built: a logic bench case with a wrong band forced once (``acquisition_timeout`` on the
-       pending list).
+     - The ``logic`` bench's time-out case forces a wrong band once, and the loop relocks on the retry
+       (``tests/cases/logic/h_timeout.toml``).
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first closed loop (every analog block as a schematic, the modulator through d_cosim, locked at tt)
+was read block by block, and single blocks were run in ngspice at the corners. Each finding below gives
+its failing case, severity, fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-1
+     - At ff, -40 °C and 1.89 V the whole core has no DC operating point, because the TSPC 2/3 cells
+       and the detector's dynamic nodes have no static path. The loop bench waited 40 minutes for its
+       time-out.
+     - Blocks lock and settling at ff_cold
+     - Every deck of the whole core carries ``.options rshunt=1e9`` with its reason, under 1.9 nA a node
+       against the pump current, and every ngspice run has a CPU limit of its own.
+     - The ``loop`` bench at ff_cold. ``tests/test_measure.py`` checks that a run over its CPU limit
+       fails.
+   * - R-2
+     - The lock and settling figures were taken on the settling tail: the mean phase error still fell
+       from 0.32 to 0.15 ns over the last windows, and v(ctrl) still moved 5 mV in the last microsecond.
+     - A figure that is not what it claims
+     - The loop runs until settled. The bench prints the settling time from the windowed mean phase
+       error and v(vc1), and a row of the project's own holds at least 1 us between settling and the
+       end of the run.
+     - Row ``settle_margin`` at every corner, and the named tests of the lock figures in
+       ``tests/test_loop_bench.py`` (an early transient, a one-sided outlier in both orders, an early
+       supply step, a NaN, and a 20-degree loop with an unsettled tail).
+   * - R-3
+     - The preset step was not the one stated (25.5 mV in place of 50 mV at ss_hot), and the bench and
+       the model placed the phase step on opposite edges.
+     - Blocks model agreement
+     - The bench finds the core's own lock voltage and gain through the pump's calibration levels and
+       prints the step applied. The phase error is always the divider edge minus the reference edge.
+     - Row ``model_agreement`` at every corner, and the sign tests in ``tests/test_loop_model.py`` and
+       ``tests/test_loop_bench.py``.
+   * - R-4
+     - The trim and the model divided by N, not N + k/509, which hid up to 10% of loop gain.
+     - Degrades the phase margin
+     - The whole ratio in the trim (RTL and ``txpll.calibration``) and in the model.
+     - ``tests/test_calibration.py`` at k = 0, 254 and 508, and the ``phase_margin`` row at N + k/509.
+   * - R-5
+     - Ten mismatch samples of the pump's up path gave -1.29 to +2.19% at tt, five of them over 1%.
+     - Degrades the fractional-spur margin
+     - Up path 1:1 with larger mirrors, or a replica servo.
+     - Not built: the pump bench with mismatch samples at every corner, and the fractional-spur bench
+       that uses them. Both stand on the pending list with this rule.
+   * - R-6
+     - At ss_hot the band bank's keepers forward-bias their well by 0.4 to 0.5 V on every cycle.
+     - Degrades the range and the noise
+     - NMOS keepers hold each open plate at 0.6 of vreg from a resistor divider, so a plate carries only
+       n+ junctions.
+     - Row ``bank_forward`` (at most 300 mV) from the ``ring`` bench at every corner.
+   * - R-7
+     - The datasheet quoted runs that were not on record, and a supply gain with no bench.
+     - A figure that is not what it claims
+     - Every figure in the README and the datasheet comes from CI's report or a run record under
+       ``runs/`` with its command and exit status, or is removed.
+     - The datasheet's figures name their run.
+   * - R-8
+     - The ring's bias mirrors sat at minimum length with unlike fingers, and the bias lines were
+       filtered only above 1 GHz.
+     - Degrades the jitter
+     - Not taken. Mirrors at 0.7 um with re-centred stages made the estimated L(1 MHz) 2.5 dB worse,
+       and a filter on the bias lines would sit in the tuning path. See the design notes of the ring.
+     - The ``model`` bench's jitter row prints the ring's term (3.1 to 3.4 ps), and the block data keeps
+       the bias chain's share (47 to 69% at 1 MHz). The finding stays open on the pending list
+       (``ring_bias_flicker``).
+   * - R-9
+     - The sign-off would not fit a two-core CI machine.
+     - Blocks landing
+     - At most 180 CPU-minutes for the whole sign-off, faults included, and at most 25 for any bench
+       run.
+     - CI prints the CPU time of every bench run and of the whole sign-off.
+   * - R-10
+     - At ss_hot with v(ctrl) at 0.40 V the pump's buffer input pair leaves saturation and its idle node
+       sits 0.22 V low.
+     - Degrades acquisition near the window's edge
+     - Lvt 16/1 fold devices and a 6:1 output mirror in the buffer (worst idle-node error 33 to 55 mV).
+     - The pump development bench ``benches/dev/cp_tb.sp`` prints the idle-node error over the window.
+       The pump bench of the sign-off, which must print it at every corner, is not built and stands on
+       the pending list.
+   * - R-11
+     - The regulator's tail had 0.7 mV of margin to saturation at ss_hot.
+     - Degrades the supply rejection
+     - The tail at half its current density (+39.8 mV of margin at ss_hot).
+     - The regulator development bench ``benches/dev/reg_tb.sp`` prints the tail's margin. The supply
+       bench of the sign-off, which must print it at every corner, is not built and stands on the
+       pending list.
+   * - R-12
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, and the schematic's top is 1159 MHz at
+       ss_hot.
+     - Blocks the range once the ring is drawn
+     - The ring is re-centred on its extracted netlist.
+     - Not built: the drawn ring's configuration and its ``range_high`` row on the extracted netlist.
+   * - R-13
+     - The duty cycle has 1.5% of margin before mismatch.
+     - Degrades the duty stretch rows
+     - Larger squaring devices or a duty corrector.
+     - Not built: the duty bench with ten mismatch samples at every corner.
+   * - R-14
+     - The detector bench had the wrong load, the divider's pair clock sat below 1.1 times the ring's top
+       at ff_cold, and the calibration pass was 1.3 to 1.9 kOhm.
+     - Degrades margin
+     - Benches load each block with its next stage, the divider is clocked from the ring's measured top,
+       and the calibration pass is doubled.
+     - The detector development bench ``benches/dev/pfd_tb.sp`` loads the detector with the real pump,
+       the block measurement of the ``model`` bench measures the skew with the pump as load, the
+       ``divider`` bench prints ``pair_clock_mhz``, and ``benches/dev/cp_tb.sp`` prints the pass
+       resistance (684 Ohm at ss_hot). The detector's true and complement outputs still cross 27 ps
+       apart at ss_hot and stand on the pending list (``pfd_complement``).
