@@ -6,7 +6,7 @@ PYTHON := build/venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-TOOLS := ngspice xschem iverilog verilator signoff
+TOOLS := ngspice xschem iverilog vvp verilator yosys signoff
 
 .PHONY: all setup netlists rtl ctrl lock plots test divider-stream crossings clean
 
