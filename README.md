@@ -1,57 +1,72 @@
 # trueprime-txpll
 
-trueprime-txpll is a fractional-N transmit clock for a 1.6 to 2.0 Gb/s serial link on SKY130. It multiplies the link's 100 MHz reference by N + k/509 (N = 8 to 10, k = 0 to 508, ratio 8 to 10) and gives a 0.80 to 1.00 GHz half-rate clock to the serializer. The fraction drives a third-order MASH of error-feedback stages whose modulus is the prime 509, so every fraction is exact and every constant input gives the full sequence length of 509³. The oscillator is a three-stage current-starved ring on its own regulator, with a 3-bit band bank. It runs from 1.8 V ± 5% over -40 to 125 °C.
+trueprime-txpll is a fractional-N transmit clock for a 1.6 to 2.0 Gb/s serial link on SKY130. It multiplies the link's 100 MHz reference by N + k/509 (N = 8 to 10, k = 0 to 508, ratio 8 to 10) and gives a 0.80 to 1.00 GHz half-rate clock to the serializer. The fraction drives a third-order MASH of error-feedback stages whose modulus is the prime 509, so every fraction is exact and every constant input gives the full sequence length of 509³. The oscillator is a three-stage current-starved ring on its own regulator, with a 3-bit band bank. A controller picks the band and trims the pump current from the ring's measured gain before it closes the loop, detects lock, and checks the output rate with a frequency monitor. It runs from 1.8 V ± 5% over -40 to 125 °C.
 
 ```
 ref ─► PFD ─► pump (unity-gain buffer, 6-bit current DAC) ─► 3rd-order filter ─► vctrl
-                ▲                                                                   │
-                │                        bias ─► regulator ─► vreg                  ▼
-                │                                                  ring + band bank + restorer ─► buffer ─► clk_out (50 fF)
-                │                                                                   │
+                ▲                     ▲ icp, cal                                    │
+                │                     │        bias ─► regulator ─► vreg            ▼
+                │                     │                       ring + band bank + restorer ─► buffer ─► clk_out (50 fF)
+                │                     │                                    ▲ band   │
                 └──────── div_clk ◄── TSPC 2/3 chain, 4..15, ratio register ◄───────┤
-                                               ▲                                    └─► ÷16 prescaler ─► pre_clk
-                          HK-MASH (ref falling edge) ─► ratio[3:0]
+                                      │        ▲ ratio                              └─► ÷16 prescaler ─► pre_clk
+                          txpll_ctrl: registers, HK-MASH (ref falling edge), sequencer,
+                          band search, trim, lock detect, frequency monitor ◄── pre_clk, div_clk
 ```
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model or the schematic. No block is drawn yet, so no figure comes from an extracted layout. `signoff run signoff/txpll.toml` made the figures marked CI, on a clean clone. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the schematic or the RTL. No block is drawn yet, so no figure comes from an extracted layout. The figures marked CI come from `signoff run signoff/txpll.toml` on a clean clone, whose output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the schematic netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
-| Figure | Value | Limit | Run | Source |
+| Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed-loop phase error about its mean, last 100 reference cycles, tt | 1.96 ns | at most 4 ns | loop bench, N = 8, k = 254, CI | schematic |
-| Change of mean v(ctrl) between the last two 0.5 us windows, tt | 2.49 mV | at most 5 mV | loop bench, CI | schematic |
-| Supply power of the whole loop in lock, tt | 4.46 mW | at most 40 mW | loop bench, CI | schematic |
-| CPU time of the 1.4 us closed-loop run, tt | 1191 s | 20 minutes | loop bench, CI | schematic |
-| Phase error, v(ctrl) change and power, ss_hot | 1.90 ns, 1.07 mV, 4.12 mW | as above | loop bench, CI | schematic |
-| The same, ff_cold | no figure: the core's operating point does not converge | as above | loop bench, CI | schematic |
-| Lowest frequency of the lowest band, worst corner | 721.6 MHz (ff_cold) | at most 800 MHz | ring bench at tt, ss_hot, ff_cold | schematic |
-| Highest frequency of the highest band, worst corner | 1159 MHz (ss_hot) | at least 1000 MHz | ring bench | schematic |
-| Smallest overlap of adjacent bands, worst corner | 17.1% (ss_hot) | at least 3% | ring bench | schematic |
-| Ring gain at 0.80 V over the bands, tt | 396 to 580 MHz/V | | ring bench | schematic |
-| Ring control-input capacitance, tt | 16.1 fF | | ring bench | schematic |
-| Divider periods that differ from the ratio taken | 0 | 0 | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, tt, ss_hot, ff_cold | schematic |
-| Modulator samples that differ from the Python model | 0 of 5 × 10⁶ | 0 | logic bench, verilated RTL | RTL |
-| Modulator sequence length at k = 256 | 131 872 229 | 509³ | logic bench, verilated RTL | RTL |
-| Phase margin, plan filter, N = 9, Icp 40 uA, Kvco 400 MHz/V | 57.0° | at least 45° | `model/loop.py`, not yet fitted to the corners | model |
+| Lowest frequency of the lowest band | 721.6 MHz (ff_cold) | at most 800 MHz | ring bench, CI | schematic |
+| Highest frequency of the highest band | 1120 MHz (ss_hot) | at least 1000 MHz | ring bench, CI | schematic |
+| Smallest overlap of adjacent bands | 18.1% (ss_hot) | at least 3% | ring bench, CI | schematic |
+| Largest forward bias of a band-bank junction | 144 mV (ss_hot) | at most 300 mV (project row) | ring bench, CI | schematic |
+| Phase margin after trim, worst over N = 8 to 10 | 52.3° (ss_hot) | at least 45° | model bench, CI | model |
+| Lock time from enable, band search and trim included | 12.57 us (ff_cold) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
+| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.7 ps (ff_cold) | at most 20 ps | model bench, CI | model |
+| Phase error about its mean, last 100 reference cycles | 2.08 ns (tt) | at most 4 ns | loop bench, N = 8, k = 254, CI | schematic |
+| Change of mean v(ctrl) between the last two 0.5 us windows | 0.11 mV (ss_hot) | at most 5 mV | loop bench, CI | schematic |
+| Time from settling to the end of the run | 1.04 us (ss_hot) | at least 1 us (project row) | loop bench, CI | schematic |
+| Model against transistors on a 50 mV, 1 ns step | 18.6% (ff_cold) | at most 20% | loop bench, CI | model and schematic |
+| Supply power of the analog core in lock, tt | 4.92 mW | at most 40 mW | loop bench, CI | schematic |
+| Divider periods that differ from the ratio taken | 0 | 0 (project row) | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, CI | schematic |
+| The same over 1000 modulator cycles at k = 1 and 254 | 0 of 2000 at each corner | 0 | `make divider-stream`, `runs/divider_stream.txt` | schematic |
+| Failed checks of the logic bench | 0 | 0 | logic bench, CI | RTL and model |
+| Output bits unknown after reset in Icarus | 0 | 0 | logic bench, CI | RTL |
+| Monitor reading against 8192 (N + k/509) in lock | 0.95 counts | at most 2 counts | logic bench, CI | RTL and model |
+| 200 ppm offsets that the monitor missed, N = 8, 9, 10 | 0 | 0 | logic bench, CI | RTL and model |
+| Modulator samples that differ from the Python model | 0 of 5 × 10⁶ | 0 | logic bench, verilated RTL, CI | RTL |
+| Modulator sequence length at k = 256 | 131 872 229 | 509³ | logic bench, verilated RTL, CI | RTL |
+| Controller cells on sky130_fd_sc_hd (synthesis only) | 1449 | | `make ctrl` | RTL |
 
-The model's phase margin above uses the plan's nominal values. The specification's phase-margin, lock-time and jitter rows need the model fitted to block benches at each corner, and stay on the pending list until then.
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's term comes from its impulse sensitivity (30 charge kicks in one transient) and .noise at twelve points of its cycle, the pump's from .noise, and the modulator's from its bit-exact sequence through the fitted loop.
 
 ## Use
 
-Two commands set up a fresh machine and run the design. The first runs the main job, the closed transistor loop at the typical corner with N = 8 and k = 254. It prints its lock figures and draws the lock transient in `doc/plots/lock_tt.png` (the committed plot comes from the tt run of CI):
+Two commands set up a fresh machine and run the design. The first runs the main job, the closed transistor loop at the typical corner with N = 8 and k = 254, after the block benches and the model fit at that corner. It prints its lock figures and draws the lock transient in `doc/plots/lock_tt.png`:
 
 ```
 make lock
 ```
 
-The second builds everything from source, runs the tests and the sign-off:
+The second builds everything from source, runs the tests and the whole sign-off, and prints the CPU time of every bench run and the pending list:
 
 ```
 make test
 ```
 
-Both make a Python environment in `build/venv` from `requirements.txt` first. The design needs ngspice, xschem, Icarus Verilog, Verilator and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it. The design needs ngspice, xschem, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+Longer runs are make targets that record their output, failures too, under `runs/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make divider-stream` | the divider on 1000 modulator cycles at k = 1 and 254, at every corner | `runs/divider_stream.txt` |
+| `make crossings` | the ring, divider and block benches at the crossings of the specification's ranges | `runs/crossings.txt` |
+| `make ctrl` | Verilator lint and Yosys synthesis of the controller | printed |
 
 ## Layout of the sources
 
@@ -59,9 +74,11 @@ Both make a Python environment in `build/venv` from `requirements.txt` first. Th
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics |
 | `spice/` | Hand-written SPICE levels above the leaves (divider, analog core) |
-| `rtl/` | SystemVerilog: the HK-MASH modulator |
-| `model/` | Python reference model of the modulator and the sampled loop model |
-| `benches/` | Sign-off command benches, and plain ngspice development benches in `benches/dev/` |
+| `rtl/` | SystemVerilog: the controller `txpll_ctrl`, its parts and the HK-MASH modulator |
+| `txpll/` | Python package: ngspice runs, measurements, the modulator co-simulation, the block benches, the loop model and its fit, the logic bench |
+| `benches/` | Sign-off bench scripts, and plain ngspice development benches in `benches/dev/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes and `fixtures/` for files from elsewhere |
+| `tests/` | pytest tests, Icarus benches of the controller in `tests/ctrl/`, the logic bench's wrapper in `tests/logic/`, case files in `tests/cases/` and planted faults in `tests/faults/` |
+| `scripts/` | Plot generators and the controller's synthesis script |
+| `runs/` | Records of the long runs |
 | `doc/` | Datasheet, design review, design notes and plots |
