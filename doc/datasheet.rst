@@ -9,10 +9,15 @@ detector and a current-steering pump drive a third-order passive filter, which t
 current-starved ring on its own regulator. A 3-bit capacitor bank sets the ring's band, and a chain of
 TSPC 2/3 cells divides the ring by the modulator's ratio, which ranges over 5 to 14.
 
-This edition covers the first closed loop. Every analog block is a schematic of SKY130 devices with
-junction areas and estimated wire loads, and the loop locks in ngspice at the typical corner with the
-modulator acting in the run. No block is drawn yet, so no figure comes from an extracted layout. The
-controller (registers, sequencer, band search, trim, lock detect and monitor) is not written yet.
+The controller calibrates the loop from enable. It picks the ring's band with v(ctrl) held at 0.80 V,
+sets the pump current from the ring's gain counted at 0.60 and 1.00 V, releases the filter, declares
+lock, and then checks the output rate against the reference with a frequency monitor.
+
+This edition covers the calibrated loop on schematics. Every analog block is a schematic of SKY130
+devices with junction areas and estimated wire loads. The whole transistor loop locks and settles in
+ngspice at tt, ss_hot and ff_cold, with the modulator acting in the run, and the loop model fitted at
+each corner agrees with it. No block is drawn yet, so no figure comes from an extracted layout, and the
+area is not known.
 
 Frequency plan
 --------------
@@ -50,7 +55,8 @@ Blocks
      - PMOS-pass regulator, 1.35 V for the ring, 28.8 pF on vreg
    * - ``txpll_pfd``
      - vdd vss ref div en up upb dn dnb
-     - Tri-state detector with input inverters and a short reset path
+     - Tri-state detector with input inverters, a short reset path and dummy gate loads on down that
+       balance the pump's larger up switches
    * - ``txpll_cp``
      - vdd vss en up upb dn dnb vref ib_cp ib_amp icp0..icp5 cal0 cal1 vcp vc1
      - Current-steering pump, Icp = code × 1.25 uA from vref over res_high_po, unity-gain buffer on the
@@ -60,7 +66,8 @@ Blocks
      - R1 7.5 kOhm, C1 61 pF, C2 1.9 pF, R3 17.5 kOhm, C3 0.54 pF plus the ring's input
    * - ``txpll_vco``
      - vdd vreg vss en vctrl band0 band1 band2 out
-     - Three current-starved stages, binary MIM bank on each node, AC-coupled level restorer
+     - Three current-starved stages, binary MIM bank on each node with its open plates held at 0.6 of
+       vreg, AC-coupled level restorer
    * - ``txpll_div`` (``txpll_div23``, ``txpll_div_last``, ``txpll_div_reg``)
      - vdd vss clk r0 r1 r2 r3 out
      - Vaucher chain of TSPC 2/3 cells, 4 to 15, ratio register clocked by its own output
@@ -70,20 +77,112 @@ Blocks
    * - ``txpll_buf``
      - vdd vss in out
      - Two tapered inverters into the serializer's 50 fF
-   * - ``txpll_mash`` (SystemVerilog)
-     - ref_clk rst_n n_int[3:0] k_frac[8:0] ratio[3:0]
-     - HK-MASH 1-1-1, modulus 509, ratio from falling-edge flip-flops
+   * - ``txpll_ctrl`` (SystemVerilog)
+     - see the next table
+     - Registers, HK-MASH 1-1-1 of modulus 509 with its ratio from falling-edge flip-flops, sequencer,
+       band search, pump trim, lock detector and frequency monitor (1449 sky130_fd_sc_hd cells in
+       synthesis, 14 272 um² of cell area before placement)
+
+Controller
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - 100 MHz reference
+   * - rst_n
+     - in
+     - 1
+     - Logic reset, asserted asynchronously and released on ref_clk. Sets N = 9, k = 0
+   * - enable
+     - in
+     - 1
+     - Low powers the analog part down and holds the sequencer idle with every status output low. The
+       registers keep their values
+   * - wr_en, wr_n, wr_k
+     - in
+     - 1, 4, 9
+     - One write sets N and k together on ref_clk, with enable high or low. A valid write while enabled
+       restarts calibration
+   * - pre_clk, div_clk
+     - in
+     - 1, 1
+     - Prescaled ring (÷16) and divider output
+   * - en, band, icp, cal, ratio
+     - out
+     - 1, 3, 6, 2, 4
+     - Analog controls. cal = 01, 10 and 11 force both filter nodes to 0.60, 0.80 and 1.00 V, 00
+       releases them
+   * - lock
+     - out
+     - 1
+     - Loop locked
+   * - mon_pass, mon_fail, mon_count
+     - out
+     - 1, 1, 18
+     - Result and prescaled count of the last 131 072-cycle monitor window. Both flags stay low until
+       the first window that starts after lock has ended
+   * - cal_fail
+     - out
+     - 1
+     - Three consecutive calibrations failed. The loop stays open until the next valid write or enable
+   * - cfg_err
+     - out
+     - 1
+     - The last write was out of range (N < 8, N > 10, k > 508, or N = 10 with k > 0) and was ignored
+
+The sequence from enable takes these steps, in reference cycles of 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - Start-up
+     - 100
+     - Bias, regulator and ring settle with v(ctrl) held at 0.80 V
+   * - Band search
+     - 4 × (30 + 64)
+     - Three binary steps from band 4 and one count of the neighbour, each counting both edges of
+       pre_clk against 8 (N + k/509). The band nearer the target is kept
+   * - Trim
+     - 2 × (30 + 256) + 15
+     - Both edges of pre_clk counted at 0.60 and 1.00 V. The pump code is round(182 (509 N + k) / (509
+       Δcount)). A code outside 1 to 63 fails the calibration
+   * - Acquisition
+     - 30, then at most 1000
+     - The new code at 0.80 V, then the filter is released. No lock within 1000 cycles fails the
+       calibration
+   * - Lock detection
+     - 4 × 32
+     - Reference and divider edges are counted, both sampled on the reference's falling edge. Lock is
+       declared when their difference stays within one count for four windows, and any change of it
+       afterwards is a loss of lock
+
+A failed calibration or a loss of lock restarts from band search. The retry count clears once lock
+has held for one monitor window. The monitor passes when |509 count - 8192 (509 N + k)| ≤ 6 × 509,
+which flags 200 ppm at every N.
 
 Results
 -------
 
-The figures below come from the schematic netlists in ``signoff run signoff/txpll.toml`` (the loop
-bench), ``signoff sim`` of the ring bench at its three corners, and the modulator's verilated RTL. The
-loop bench measures the ring at the corner itself, picks the band nearest the target at 0.80 V, sets
-the pump code from the measured gain, presets v(ctrl) 50 mV below its locked value and places the
-reference's first edge 1 ns after the divider's first edge. It then runs the whole transistor loop for
-1.4 us at N = 8, k = 254, with the modulator acting through ngspice's d_cosim and its ratio bits
-reaching the divider through kit buffer cells.
+The figures below come from ``signoff run signoff/txpll.toml`` on a clean clone (its output is kept in
+``runs/signoff.txt``) unless a row names another run. Ring, divider and loop figures are transistor
+runs on the schematic netlists. Model figures come from the sampled loop model fitted at each corner to
+the block benches of the model bench (band table, control-input capacitance, pump current for every
+code, filter impedance, detector timing, ring and pump noise), all run on the schematic netlists. The
+loop bench calibrates the whole core at the pump's calibration levels, presets every filter node 50 mV
+below the core's own lock voltage with the divider 1 ns late, and runs the transistor loop for 2.7 us
+at N = 8, k = 254, with the modulator acting through ngspice's d_cosim and its ratio bits reaching the
+divider through kit buffer cells. The phase error is always the divider edge minus the reference edge.
 
 .. list-table::
    :header-rows: 1
@@ -93,70 +192,123 @@ reaching the divider through kit buffer cells.
      - ss_hot
      - ff_cold
      - Limit
-   * - Phase error about its mean, last 100 reference cycles
-     - 1.96 ns
-     - 1.90 ns
-     - no figure
-     - at most 4 ns
-   * - Change of mean v(ctrl) between the last two 0.5 us windows
-     - 2.49 mV
-     - 1.07 mV
-     - no figure
-     - at most 5 mV
-   * - Supply power of the loop in lock
-     - 4.46 mW
-     - 4.12 mW
-     - no figure
-     - at most 40 mW at tt
-   * - Band and pump code chosen
-     - 3, 26
-     - 5, 39
-     - 0, 19
-     -
-   * - Lowest frequency of the lowest band
+   * - Lowest frequency of the lowest band (schematic)
      - 560.5 MHz
      - 456.1 MHz
      - 721.6 MHz
      - at most 800 MHz
-   * - Highest frequency of the highest band
-     - 1509 MHz
-     - 1159 MHz
-     - 1966 MHz
+   * - Highest frequency of the highest band (schematic)
+     - 1454 MHz
+     - 1120 MHz
+     - 1891 MHz
      - at least 1000 MHz
-   * - Smallest band overlap
-     - 30.3%
-     - 17.1%
-     - 43.5%
+   * - Smallest band overlap (schematic)
+     - 32.2%
+     - 18.1%
+     - 45.6%
      - at least 3%
-   * - Ring gain at 0.80 V over the bands
-     - 396 to 580 MHz/V
-     - 233 to 352 MHz/V
-     - 619 to 871 MHz/V
+   * - Largest forward bias of a band-bank junction (schematic)
+     - 118 mV
+     - 144 mV
+     - 103 mV
+     - at most 300 mV
+   * - Ring gain over the bands at 0.80 V (schematic)
+     - 396 to 569 MHz/V
+     - 233 to 348 MHz/V
+     - 619 to 847 MHz/V
      -
-   * - Ring current from vreg, band 4, 0.80 V
-     - 1.45 mA
-     - 1.25 mA
-     - 1.76 mA
+   * - Phase margin after trim, worst over N = 8 to 10 (model)
+     - 56.1°
+     - 52.3°
+     - 57.8°
+     - at least 45°
+   * - Lock time from enable (RTL sequencer around the model)
+     - 12.25 us
+     - 12.25 us
+     - 12.57 us
+     - at most 20 us
+   * - Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (model estimate)
+     - 12.4 ps
+     - 9.0 ps
+     - 15.7 ps
+     - at most 20 ps
+   * - of which modulator quantisation, ring, pump, R1, R3
+     - 11.7, 3.4, 1.6, 0.9, 1.4 ps
+     - 8.1, 3.4, 1.2, 0.7, 1.2 ps
+     - 15.1, 3.1, 1.8, 0.9, 1.5 ps
      -
+   * - Band and pump code in the loop
+     - 3, 28
+     - 5, 40
+     - 0, 21
+     -
+   * - Phase error about its mean, last 100 reference cycles (schematic)
+     - 2.08 ns
+     - 2.06 ns
+     - 2.07 ns
+     - at most 4 ns
+   * - Change of mean v(ctrl) between the last two 0.5 us windows (schematic)
+     - 0.07 mV
+     - 0.11 mV
+     - 0.06 mV
+     - at most 5 mV
+   * - Settling time, and the run's stop less it (schematic)
+     - 1.40, 1.28 us
+     - 1.65, 1.04 us
+     - 1.05, 1.63 us
+     - at least 1 us left
+   * - Model against transistors, larger error of settling time and peak deviation
+     - 8.8%
+     - 8.8%
+     - 18.6%
+     - at most 20%
+   * - Supply power of the analog core in lock (schematic)
+     - 4.92 mW
+     - 4.56 mW
+     - 5.41 mW
+     - at most 40 mW at tt
+   * - Divider periods that differ from the ratio taken (schematic)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The power figure is the current from vdd of the analog core in the loop bench: bias, regulator, ring
+with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer into the
+serializer's 50 fF. It leaves out the controller, whose power comes with its routed netlist.
+
+The logic bench closes the controller's loops around the loop model in Icarus. It has no corners. It
+found no failed check over its cases (lock at N = 8, 9 and 10 with k = 0, 1, 6, 254 and 508 held for
+10 000 cycles, a swallowed divider edge and a 1% push that each drop lock, the band search on a 13%
+step, trim at 250 and 600 MHz/V, out-of-range writes, enable low, an impossible target, an
+acquisition time-out, four forced losses of lock, and the monitor at ±200 ppm), no unknown output bit
+after reset, a largest monitor error of 0.95 counts in lock, and no missed 200 ppm offset. The
+modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and its sequence length at
+k = 256 is 131 872 229.
+
+Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
+at every corner with no wrong period (``runs/divider_stream.txt``), and ``make crossings`` ran the
+ring, divider and block benches at the crossings of the specification's ranges
+(``runs/crossings.txt``). Every range row holds there (lowest band 418.5 to 656.3 MHz, highest 1145 to
+1857 MHz, overlap at least 14.2%), every divider pair is right at 1.1 times the ring's top, and the
+detector's reset pulse stays within 166 to 272 ps.
 
 Misses and open items
 ---------------------
 
-- At ff_cold the whole core's operating point does not converge, so the loop bench gives no figure
-  there. The cause is not found yet.
-- The controller is not written, so nothing here comes from a band search or trim in logic. The loop
-  bench does the band choice and the trim arithmetic itself.
-- The model is not fitted to the block benches at each corner, so phase margin, lock time and jitter
-  are not reported as specification figures, and the model is not compared with the transistor loop.
-- The reference spur, supply-induced jitter, duty cycle and fractional spur benches are not built.
-- The ring's gain leaves the plan's 250 to 600 MHz/V at both extreme corners, and its supply gain at
-  band 7 is 1.21 GHz/V against the plan's 1 GHz/V.
+- The ring's gain leaves the plan's 250 to 600 MHz/V at both extreme corners (147 MHz/V at the window's
+  edge at ss_hot, 850 MHz/V at ff_cold, and 145 to 953 MHz/V at the crossings). The trim finds a
+  code inside 1 to 63 at tt, ss_hot and ff_cold. The model was not run at the crossings.
+- The ring's bias mirrors stay at minimum length (finding R-8 of the design review is open): longer
+  mirrors made the estimated phase noise worse, and the bias lines carry the control current, so they
+  cannot take a slow filter.
+- The detector's true and complement outputs cross up to 27 ps apart at ss_hot in its development
+  bench, against that bench's own 20 ps.
+- The controller has 1449 cells against the plan's estimate of about 800.
+- The pump draws 651 uA at tt, above the plan's 1 mW line for pump, bias and buffer amplifier, since its
+  buffer was widened for headroom.
+- The reference-spur, supply-induced jitter, duty-cycle and fractional-spur benches are not built, and
+  the controller has not been through the OpenROAD flow.
 - No block is drawn, so the area is not known and no figure comes from an extracted layout.
-- The divider's 1000-cycle modulator run at each k (``make divider-stream``) finished at ss_hot with
-  no wrong period in 2000 cycles. At tt and ff_cold it had checked all 1000 cycles of k = 1 and the
-  first 500 of k = 254, with no wrong period, when this edition was written. The last 500 cycles there
-  had not finished, so ``runs/divider_stream.txt`` does not exist yet.
-- The CI run that made these figures took 48 minutes, against an aim of 30. Forty of them wait for
-  the loop bench's time-out at ff_cold.
 
 ``signoff/pending`` lists every open item with its reason.

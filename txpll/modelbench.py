@@ -1,5 +1,6 @@
 # Model and loop bench
 import argparse
+import importlib
 import sys
 import time
 
@@ -58,7 +59,7 @@ def lock_time(blocks):
     logic bench stops the model bench.
     """
     try:
-        from txpll import logicbench
+        logicbench = importlib.import_module("txpll.logicbench")
     except ImportError as error:
         raise BenchError("lock time needs txpll.logicbench: %s" % error)
     if not hasattr(logicbench, "lock_time"):
