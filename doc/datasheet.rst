@@ -286,6 +286,11 @@ after reset, a largest monitor error of 0.95 counts in lock, and no missed 200 p
 modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and its sequence length at
 k = 256 is 131 872 229.
 
+The plots in ``doc/plots`` come from the same run at tt: the ring's tuning curves
+(``ring_tuning_tt.png``, schematic), the transistor loop's settling (``lock_tt.png``, schematic), the
+locked phase noise by source (``phase_noise_tt.png``, model estimate) and the lock from enable through
+band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted at tt).
+
 Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
 at every corner with no wrong period (``runs/divider_stream.txt``), and ``make crossings`` ran the
 ring, divider and block benches at the crossings of the specification's ranges
