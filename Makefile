@@ -6,11 +6,11 @@ PYTHON := build/venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-TOOLS := ngspice xschem iverilog vvp verilator yosys signoff
+TOOLS := ngspice xschem magic iverilog vvp verilator yosys signoff
 
-.PHONY: all setup netlists rtl ctrl lock plots test divider-stream crossings clean
+.PHONY: all setup netlists rtl ctrl layout lock plots test divider-stream crossings clean
 
-all: netlists rtl ctrl
+all: netlists rtl ctrl layout
 
 # Check the tools and make the Python environment
 setup: build/venv/.done
@@ -33,6 +33,24 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/netlist $<
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw the ring oscillator's layout with Magic, and extract it for simulation
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/txpll_vco.gds build/layout/txpll_vco.spice
+
+build/layout/txpll_vco.gds: layout/txpll_vco.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "no layout written to $@"; exit 1; }
+
+build/layout/txpll_vco.spice: layout/txpll_vco_extract.tcl build/layout/txpll_vco.gds build/venv/.done
+	rm -f $@ build/layout/txpll_vco.fingers.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@grep -q '^.subckt txpll_vco' build/layout/txpll_vco.fingers.spice || \
+		{ echo "no extracted subcircuit in build/layout/txpll_vco.fingers.spice"; exit 1; }
+	$(PYTHON) -m txpll.extraction build/layout/txpll_vco.fingers.spice $@
 
 # Lint the modulator and verilate it with its harness
 MASH_HARNESS := build/mash/obj/harness
@@ -76,18 +94,23 @@ CROSSINGS := signoff sim tests/cases/crossings.toml ring divider blocks \
 crossings: setup all
 	@mkdir -p runs
 	status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; \
-	{ echo "# Written by make crossings on the schematic netlists, exit status $$status"; \
+	{ echo "# Written by make crossings, the ring from its extracted layout and every other block from its schematic, exit status $$status"; \
 		echo "# $(CROSSINGS)"; cat build/crossings.log; } > runs/crossings.txt; \
 	cat runs/crossings.txt; exit $$status
 
-plots: lock
+plots: lock layout
 	$(PYTHON) scripts/plot_tuning.py
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_vco.gds doc/plots/ring_layout.png
 
-# Run the tests, then the whole sign-off, and print each bench run's CPU time and the pending list
+# Run the tests, then both sign-off configurations whole, and print each bench run's CPU time and the pending list
 test: setup all
 	$(PYTHON) -m pytest -v tests
-	@status=0; signoff run signoff/txpll.toml || status=$$?; times > build/signoff_times.txt; \
-		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll build/signoff_times.txt; \
+	@status=0; \
+		echo "== sign-off of the drawn ring"; signoff run signoff/txpll_vco.toml || status=$$?; \
+		echo "== sign-off of the whole clock"; signoff run signoff/txpll.toml || status=$$?; \
+		times > build/signoff_times.txt; \
+		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll_vco build/signoff/txpll \
+			--times build/signoff_times.txt || status=$$?; \
 		echo "== pending"; cat signoff/pending; exit $$status
 
 clean:

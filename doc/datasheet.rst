@@ -13,11 +13,11 @@ The controller calibrates the loop from enable. It picks the ring's band with v(
 sets the pump current from the ring's gain counted at 0.60 and 1.00 V, releases the filter, declares
 lock, and then checks the output rate against the reference with a frequency monitor.
 
-This edition covers the calibrated loop on schematics. Every analog block is a schematic of SKY130
-devices with junction areas and estimated wire loads. The whole transistor loop locks and settles in
-ngspice at tt, ss_hot and ff_cold, with the modulator acting in the run, and the loop model fitted at
-each corner agrees with it. No block is drawn yet, so no figure comes from an extracted layout, and the
-area is not known.
+This edition covers the calibrated loop with the ring oscillator drawn. The ring, its band bank and
+its level restorer (``txpll_vco``) are simulated from their extracted layout in every bench. Every
+other analog block is a schematic of SKY130 devices with junction areas and estimated wire loads. The
+whole transistor loop locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring
+and the modulator acting in the run, and the loop model fitted at each corner agrees with it.
 
 Frequency plan
 --------------
@@ -76,12 +76,44 @@ Blocks
      - Four TSPC toggle stages for the frequency counters
    * - ``txpll_buf``
      - vdd vss in out
-     - Two tapered inverters into the serializer's 50 fF
+     - Tapered inverters into the serializer's 50 fF, with a duty corrector that integrates the output's
+       mean against vdd/2 and weights helper devices beside the first inverter (about 104 uA from vdd
+       at all times, because the cell has no enable)
    * - ``txpll_ctrl`` (SystemVerilog)
      - see the next table
      - Registers, HK-MASH 1-1-1 of modulus 509 with its ratio from falling-edge flip-flops, sequencer,
        band search, pump trim, lock detector and frequency monitor (1449 sky130_fd_sc_hd cells in
        synthesis, 14 272 um² of cell area before placement)
+
+Ring layout
+-----------
+
+The ring is drawn by ``layout/txpll_vco.tcl`` in Magic from the kit's device generators (``make
+layout``). Three stages of starving devices and input pairs sit in the upper row, the MIM units of the
+three banks in the middle row, and the bank switches and keepers under their units in the lower row, so
+that every plate track stays short. The vdd circuits (enable and band inverters, restorer) sit apart,
+on their own n-well, outside a p+ ring on vss that encloses the ring's vreg wells. Every port is
+labelled on metal 2 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell area (extracted layout)
+     - 13 790 um²
+   * - Wiring capacitance (extracted)
+     - 972 fF
+   * - Ring-node wiring, n1, n2, n3 (extracted, first drawing)
+     - 35.5, 38.0, 43.2 fF
+   * - DRC (KLayout deck and Magic's full rules), LVS against the schematic
+     - no violation, 72 devices and 9 ports match
+
+Benches simulate Magic's capacitance-only extraction of the cell (``layout/txpll_vco_extract.tcl``),
+with the fingers of each transistor joined into one instance with m by ``txpll.extraction``. Each net
+keeps the junction area and perimeter of its fingers. The sign-off checks this netlist against the
+schematic and against Magic's own capacitance. ``doc/plots/ring_layout.png`` shows the cell
+(``scripts/plot_layout.py``, KLayout in batch).
 
 Controller
 ----------
@@ -174,15 +206,17 @@ which flags 200 ppm at every N.
 Results
 -------
 
-The figures below come from ``signoff run signoff/txpll.toml`` on a clean clone (its output is kept in
-``runs/signoff.txt``) unless a row names another run. Ring, divider and loop figures are transistor
-runs on the schematic netlists. Model figures come from the sampled loop model fitted at each corner to
-the block benches of the model bench (band table, control-input capacitance, pump current for every
-code, filter impedance, detector timing, ring and pump noise), all run on the schematic netlists. The
-loop bench calibrates the whole core at the pump's calibration levels, presets every filter node 50 mV
-below the core's own lock voltage with the divider 1 ns late, and runs the transistor loop for 2.7 us
-at N = 8, k = 254, with the modulator acting through ngspice's d_cosim and its ratio bits reaching the
-divider through kit buffer cells. The phase error is always the divider edge minus the reference edge.
+The figures below come from ``make test`` on a clean clone, which runs ``signoff run
+signoff/txpll_vco.toml`` and ``signoff run signoff/txpll.toml`` (their output is kept in
+``runs/signoff.txt``), unless a row names another run. Ring, divider, loop, supply and duty figures are
+transistor runs with the ring from its extracted layout and every other block from its schematic.
+Model figures come from the sampled loop model fitted at each corner to the block benches of the model
+bench (band table, control-input capacitance, pump current for every code, filter impedance, detector
+timing, ring and pump noise), run on the same netlists. The loop bench calibrates the whole core at the
+pump's calibration levels, presets every filter node 50 mV below the core's own lock voltage with the
+divider 1 ns late, and runs the transistor loop for 2.7 us at N = 8, k = 254, with the modulator acting
+through ngspice's d_cosim and its ratio bits reaching the divider through kit buffer cells. The phase
+error is always the divider edge minus the reference edge.
 
 .. list-table::
    :header-rows: 1
@@ -192,81 +226,106 @@ divider through kit buffer cells. The phase error is always the divider edge min
      - ss_hot
      - ff_cold
      - Limit
-   * - Lowest frequency of the lowest band (schematic)
-     - 560.5 MHz
-     - 456.1 MHz
-     - 721.6 MHz
+   * - Lowest frequency of the lowest band (extracted ring)
+     - 563.7 MHz
+     - 460.9 MHz
+     - 718.6 MHz
      - at most 800 MHz
-   * - Highest frequency of the highest band (schematic)
-     - 1454 MHz
-     - 1120 MHz
-     - 1891 MHz
+   * - Highest frequency of the highest band (extracted ring)
+     - 1324 MHz
+     - 1016 MHz
+     - 1737 MHz
      - at least 1000 MHz
-   * - Smallest band overlap (schematic)
-     - 32.2%
-     - 18.1%
-     - 45.6%
+   * - Smallest band overlap (extracted ring)
+     - 30.2%
+     - 16.7%
+     - 43.2%
      - at least 3%
-   * - Largest forward bias of a band-bank junction (schematic)
-     - 118 mV
-     - 144 mV
-     - 103 mV
+   * - Largest forward bias of a band-bank junction (extracted ring)
+     - 100 mV
+     - 128 mV
+     - 83 mV
      - at most 300 mV
-   * - Ring gain over the bands at 0.80 V (schematic)
-     - 396 to 569 MHz/V
-     - 233 to 348 MHz/V
-     - 619 to 847 MHz/V
+   * - Ring gain over the bands at 0.80 V (extracted ring)
+     - 364 to 486 MHz/V
+     - 211 to 290 MHz/V
+     - 570 to 740 MHz/V
      -
+   * - Ring current from vreg, band 4 (extracted ring)
+     - 1.88 mA
+     - 1.61 mA
+     - 2.30 mA
+     - at most 3 mA (plan)
    * - Phase margin after trim, worst over N = 8 to 10 (model)
-     - 56.1°
-     - 52.3°
-     - 57.8°
+     - 55.7°
+     - 52.0°
+     - 57.7°
      - at least 45°
    * - Lock time from enable (RTL sequencer around the model)
      - 12.25 us
      - 12.25 us
-     - 12.57 us
+     - 12.25 us
      - at most 20 us
    * - Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (model estimate)
-     - 12.4 ps
-     - 9.0 ps
-     - 15.7 ps
+     - 12.1 ps
+     - 9.4 ps
+     - 15.3 ps
      - at most 20 ps
    * - of which modulator quantisation, ring, pump, R1, R3
-     - 11.7, 3.4, 1.6, 0.9, 1.4 ps
-     - 8.1, 3.4, 1.2, 0.7, 1.2 ps
-     - 15.1, 3.1, 1.8, 0.9, 1.5 ps
+     - 11.7, 2.5, 1.4, 0.8, 1.2 ps
+     - 8.8, 2.9, 1.1, 0.7, 1.1 ps
+     - 14.9, 2.9, 1.7, 0.9, 1.4 ps
      -
    * - Band and pump code in the loop
-     - 3, 28
-     - 5, 40
-     - 0, 21
+     - 3, 32
+     - 6, 45
+     - 0, 22
      -
-   * - Phase error about its mean, last 100 reference cycles (schematic)
-     - 2.08 ns
+   * - Phase error about its mean, last 100 reference cycles (extracted ring)
+     - 2.07 ns
      - 2.06 ns
      - 2.07 ns
      - at most 4 ns
-   * - Change of mean v(ctrl) between the last two 0.5 us windows (schematic)
+   * - Change of mean v(ctrl) between the last two 0.5 us windows (extracted ring)
      - 0.07 mV
-     - 0.11 mV
-     - 0.06 mV
+     - 0.08 mV
+     - 0.07 mV
      - at most 5 mV
-   * - Settling time, and the run's stop less it (schematic)
-     - 1.40, 1.28 us
-     - 1.65, 1.04 us
-     - 1.05, 1.63 us
+   * - Settling time, and the run's stop less it (extracted ring)
+     - 1.36, 1.32 us
+     - 1.67, 1.02 us
+     - 1.04, 1.64 us
      - at least 1 us left
    * - Model against transistors, larger error of settling time and peak deviation
      - 8.8%
-     - 8.8%
-     - 18.6%
+     - 2.7%
+     - 7.8%
      - at most 20%
-   * - Supply power of the analog core in lock (schematic)
-     - 4.92 mW
-     - 4.56 mW
-     - 5.41 mW
+   * - Supply power of the analog core in lock (extracted ring)
+     - 6.29 mW
+     - 5.36 mW
+     - 6.86 mW
      - at most 40 mW at tt
+   * - Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd, shaped by the loop (extracted ring and model)
+     - 6.9 ps
+     - 11.1 ps
+     - 9.5 ps
+     - at most 50 ps
+   * - of which the ring's supply gain, and the ripple on vreg
+     - 16.3 MHz/V, 0.45 mV pp
+     - 27.0 MHz/V, 0.06 mV pp
+     - 22.3 MHz/V, 0.64 mV pp
+     -
+   * - Regulator tail's Vds - vdsat, smallest over the ripple (schematic)
+     - 61.4 mV
+     - 40.4 mV
+     - 78.4 mV
+     -
+   * - Duty cycle at the serializer's 50 fF, 0.80 and 1.00 GHz, ten mismatch samples (extracted ring)
+     - DUTY_TT
+     - DUTY_SS
+     - DUTY_FF
+     - 47 to 53% (stretch)
    * - Divider periods that differ from the ratio taken (schematic)
      - 0
      - 0
@@ -274,8 +333,17 @@ divider through kit buffer cells. The phase error is always the divider edge min
      - 0
 
 The power figure is the current from vdd of the analog core in the loop bench: bias, regulator, ring
-with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer into the
-serializer's 50 fF. It leaves out the controller, whose power comes with its routed netlist.
+with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer with its
+duty corrector into the serializer's 50 fF. It leaves out the controller, whose power comes with its
+routed netlist.
+
+The supply bench runs the bias, the regulator and the extracted ring at the lock of N = 8, k = 254,
+with the pump idle, the filter charged to the lock voltage and the divider as the ring's load. It puts
+20 mV pp of 10 MHz on vdd through 0.5 Ohm, measures the ring's frequency edge by edge, and turns the
+peak-to-peak deviation into time through the loop's phase-error response at 10 MHz, from the model it
+fits at the same corner (a factor of 1.10 to 1.14). In a development run at ss_hot, with an ideal
+vreg and then with a clean vdd on the ring, most of the ripple reached the ring through its own vdd pin
+(band inverters and restorer), not through vreg.
 
 The logic bench closes the controller's loops around the loop model in Icarus. It has no corners. It
 found no failed check over its cases (lock at N = 8, 9 and 10 with k = 0, 1, 6, 254 and 508 held for
@@ -287,9 +355,10 @@ modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and 
 k = 256 is 131 872 229.
 
 The plots in ``doc/plots`` come from the same run at tt: the ring's tuning curves
-(``ring_tuning_tt.png``, schematic), the transistor loop's settling (``lock_tt.png``, schematic), the
-locked phase noise by source (``phase_noise_tt.png``, model estimate) and the lock from enable through
-band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted at tt).
+(``ring_tuning_tt.png``, extracted ring), the transistor loop's settling (``lock_tt.png``, extracted
+ring), the locked phase noise by source (``phase_noise_tt.png``, model estimate) and the lock from
+enable through band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted
+at tt). ``ring_layout.png`` shows the drawn ring.
 
 Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
 at every corner with no wrong period (``runs/divider_stream.txt``), and ``make crossings`` ran the
@@ -301,9 +370,12 @@ detector's reset pulse stays within 166 to 272 ps.
 Misses and open items
 ---------------------
 
-- The ring's gain leaves the plan's 250 to 600 MHz/V at both extreme corners (147 MHz/V at the window's
-  edge at ss_hot, 850 MHz/V at ff_cold, and 145 to 953 MHz/V at the crossings). The trim finds a
-  code inside 1 to 63 at tt, ss_hot and ff_cold. The model was not run at the crossings.
+- The extracted ring's top at ss_hot is 1016 MHz, which meets the 1000 MHz row but leaves 1.6% of the
+  plan's 5% margin (1.05 GHz). Three re-sizes of the drawn ring gave 938.5, 981.4 and 1017 MHz there,
+  and more current would lift the lowest band at ff_cold (718.6 MHz against 800) as well.
+- The ring's gain leaves the plan's 250 to 600 MHz/V at both extreme corners (133 MHz/V at the window's
+  edge at ss_hot, 741 MHz/V at ff_cold). The trim finds a code inside 1 to 63 at tt, ss_hot and
+  ff_cold.
 - The ring's bias mirrors stay at minimum length (finding R-8 of the design review is open): longer
   mirrors made the estimated phase noise worse, and the bias lines carry the control current, so they
   cannot take a slow filter.
@@ -312,8 +384,9 @@ Misses and open items
 - The controller has 1449 cells against the plan's estimate of about 800.
 - The pump draws 651 uA at tt, above the plan's 1 mW line for pump, bias and buffer amplifier, since its
   buffer was widened for headroom.
-- The reference-spur, supply-induced jitter, duty-cycle and fractional-spur benches are not built, and
-  the controller has not been through the OpenROAD flow.
-- No block is drawn, so the area is not known and no figure comes from an extracted layout.
+- The duty corrector draws about 104 uA from vdd while the clock is disabled, because the buffer has
+  no enable.
+- The reference-spur and fractional-spur benches are not built, and the controller has not been
+  through the OpenROAD flow, so its area is known only from synthesis.
 
 ``signoff/pending`` lists every open item with its reason.

@@ -78,6 +78,110 @@ Ring oscillator
      - None. The tuning path's own pole is at 470 MHz.
 
 
+Ring layout
+-----------
+
+The first drawing kept the schematic's sizes. Its extracted netlist ran the ring at 0.69 of the
+schematic at the top of the range and 0.86 at the bottom (ring bench at ss_hot, schematic with its
+6 fF wire estimates on each ring node).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Ring bench figure
+     - ss_hot, schematic
+     - ss_hot, extracted
+     - ff_cold, schematic
+     - ff_cold, extracted
+   * - Band 0 to 7 at 0.80 V (MHz)
+     - 538 573 622 667 748 810 904 987
+     - 467 480 507 523 580 597 648 670
+     - 928 974 1043 1100 1213 1287 1404 1500
+     - 798 813 846 866 937 957 1017 1043
+   * - f_min / f_max (MHz)
+     - 456.1 / 1120
+     - 392.3 / 772.9
+     - 721.6 / 1891
+     - 612 / 1357
+   * - Kvco min / max (MHz/V)
+     - 147 / 350.8
+     - 134.7 / 273.1
+     - 300.9 / 849.7
+     - 286 / 671.5
+
+The ring was then re-sized on its extracted netlist in three attempts, each run through the ring
+bench at ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - f_max at ss_hot (MHz)
+     - f_min at ff_cold (MHz)
+     - Kvco min at ss_hot (MHz/V)
+   * - Stage devices and bank units x1.5, mirror 1:3
+     - 938.5
+     - 643.8
+     - 142.9
+   * - As above with the bias diodes narrowed (mirror 1:3.75)
+     - 981.4
+     - 723.8
+     - 124.1
+   * - Sources 201.6/100.8 um with diodes 60/30 um (mirror 1:3.36), 3.2 um bank units (kept)
+     - 1017
+     - 711.8
+     - 133.8
+
+The kept sizes meet the highest-frequency row (at least 1000 MHz at every corner) and the lowest
+(at most 800 MHz). The top of the planned coverage, 1.05 GHz at ss_hot, is missed by 33 MHz, so the
+margin at that end is 1.7% in place of 5%. On the bare schematic the same sizes run far too fast at
+ff_cold (f_min 831.5 MHz), so every bench of the ring must simulate its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - LVS found vdd shorted to out.
+     - For L under 0.26 um with more than one finger, the kit's generator alternates the gate
+       contacts top and bottom, across the path of the drain and source wires.
+     - Those devices are drawn as single fingers (nf = 1 in the schematic), and the script refuses
+       such a device.
+   * - MIM units were dropped from the layout.
+     - Units placed before the channel height was known landed on identical copies, which Magic
+       merged.
+     - Each unit is parked at its own x at once and moved into its row later.
+   * - The power tracks came out at minimum width.
+     - ``array set width`` in Magic's Tcl runs Magic's own ``array`` command, so the width table was
+       never set.
+     - The table is named ``track_widths``.
+   * - The first extraction ran at 0.69 of the schematic at the top of the range.
+     - Ring-node wiring was 35 to 43 fF against the 6 fF estimate, and the bank plates carried 20 to
+       29 fF on 80 um tracks to their switches, which spoils the bank's off state.
+     - A three-level floorplan with the switches and keepers flipped under their banks (plates 7 to
+       17 fF), taller stage fingers, then re-sizing.
+   * - Raising the stage current alone (mirror x1.25) gave f_max at ss_hot +7% but f_min at ff_cold
+       +20%.
+     - At the top of the window the source devices are in triode, and narrower diodes lower pbias
+       and compress the top of the control characteristic.
+     - The source devices and diodes scale together, and a larger bank unit keeps f_min at ff_cold
+       low.
+   * - A tighter stage cluster made the ring slower.
+     - Merged vreg wells put n-well capacitance under the input gate wires.
+     - Separate wells for each stage.
+   * - The extracted ring took 215 CPU-s in the ring bench at ss_hot against 100 for the schematic,
+       and the loop bench 1330 to 1420 CPU-s a corner, near the 25-minute limit of a bench run.
+     - Magic writes every finger as its own device, so ngspice evaluated 98 transistors in place of
+       the schematic's 55.
+     - The project extracts the ring itself with Magic's conservative merge, which joins fingers of
+       equal width and length into one instance with m. The ring bench then took 94 CPU-s at ss_hot
+       with the same figures (f_min 457.4 against 457.9 MHz, f_max 1017 against 1017 MHz), and
+       signoff checks this netlist against the schematic and against its own capacitance.
+
 Phase detector
 --------------
 
@@ -243,7 +347,12 @@ Closed loop
        before the first edge, and the model error was 86.5%.
      - Setting the divider's nodes moved the detector to another of its DC states.
      - The divider state is applied only where the divider does not start at ratio 9 from its
-       operating point. Forcing the detector's own reset state is still open.
+       operating point.
+   * - With the extracted ring the model error at ff_cold was 21.7%. In the first 20 ns, before the
+       first reference edge, v(ctrl) rose from 0.632 to 0.741 V.
+     - The detector came out of the operating point with up asserted, because its dynamic flip-flops
+       have more than one DC state.
+     - Every deck of the whole core sets the detector's flip-flops to their reset state (``.ic``).
    * - The 20-cycle mean of the detector's phase error never came within 50 ps of its final value at
        k = 254.
      - The modulator's own ripple in that mean is about 100 ps.
@@ -292,6 +401,31 @@ Bias, regulator and output buffer
      - Its current density was too high.
      - The same 160 uA at half the density (+39.8 mV). A wider input pair gave 77 mV but only 27.9 dB of
        supply rejection, because of the feedback divider's pole.
+   * - The duty cycle at the serializer input reached 52.95% at ss_hot over ten mismatch samples, 0.05%
+       inside the stretch limit.
+     - The squaring stages were open loop, so each stage's threshold and drive mismatch (about 0.6% rms
+       in the buffer and 0.7% in the restorer) and the restorer's drift with the corner (+1.3% at
+       ss_hot, -1.5% at ff_cold) added straight into the duty.
+     - A duty corrector in the buffer: helper devices beside the first inverter, weighted by a control
+       voltage that a five-transistor amplifier integrates from the averaged output against vdd/2
+       (49.0 to 50.6% over ten samples at every corner).
+   * - A starved first stage, with the control devices in series, swung from 22 to 79% over 0.1 V of
+       control voltage.
+     - The series device set the whole drive near its threshold.
+     - Helper devices in parallel with a fixed main inverter (47 to 55% over 0.3 to 1.5 V), which also
+       keeps the clock passing at any control voltage.
+   * - The first corrector settled at 48.4% with no mismatch at ss_hot.
+     - The averaged output kept 0.33 to 0.43 V of ripple, and the amplifier's resistor tail followed
+       it and rectified it into 21 to 31 mV of offset.
+     - A second RC section (0.06 to 0.1 V of ripple) and a current-source tail (49.91 and 50.02%).
+   * - At ff_cold one sample drove the corrector to its limit (control at 1.70 V, 48.99%).
+     - Helpers of the main devices' size gave only about 1.8% of reach there.
+     - Helpers twice the main devices (control 1.04 V in that sample).
+   * - A quieter corrector, with its divider and bias resistors at L = 60 um, settled in 80 ns at
+       ss_hot.
+     - Lower amplifier transconductance.
+     - Not kept. The corrector draws about 104 uA from vdd, also while the clock is disabled, because
+       the buffer has no enable port.
 
 
 Loop model and behavioural loop
@@ -401,3 +535,22 @@ Block benches
    * - Kicks at a plain 1/30 step of the period aliased onto three phases.
      - The period guess was off by a few percent.
      - Kicks 5.618 periods apart.
+   * - The ring's noise groups could not be read from the extracted ring, and the keepers of the bank
+       counted as bias chain on the schematic.
+     - Devices were grouped by their schematic names, which extraction renumbers, and the NMOS keepers
+       were added after the name patterns were written.
+     - Devices are grouped by the nets they touch (stage nodes, bank plates, restorer, logic outputs
+       and bias lines), the same way for the schematic and the extracted netlist.
+   * - The supply bench's ring ran 2.6% above lock at ss_hot at the band table's lock voltage, and a
+       second ripple run took it to 516 CPU-s.
+     - The band table is measured on an ideal 1.35 V vreg, and the regulator gives 1.355 to 1.363 V.
+     - A 0.12 us run without ripple measures the ring on its own regulator and moves v(ctrl) by the
+       frequency error over the ring's gain, so the ripple run lands within 0.4% of lock.
+   * - The first supply deck took about 600 CPU-s for each microsecond.
+     - Kit buffers on every static logic input, and the divider, dominated the time.
+     - Static inputs are tied through 1 kOhm, only the ring's enable keeps a kit buffer, and the
+       window is 0.15 us of settling and four ripple cycles.
+   * - With the extracted ring the duty bench's 1.00 GHz point landed 1.4 to 2.2% high at ss_hot.
+     - The scan interpolated v(ctrl) between 1.0 and 1.26 V, where the top band bends.
+     - The scan also takes 1.2 V. A sample whose top band falls up to 5% short of 1.00 GHz is measured
+       1% under its top and says so, because that shortfall belongs to the ring's range.

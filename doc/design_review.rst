@@ -208,8 +208,8 @@ its failing case, severity, fix, and the test or run that covers it.
      - Degrades the jitter
      - Not taken. Mirrors at 0.7 um with re-centred stages made the estimated L(1 MHz) 2.5 dB worse,
        and a filter on the bias lines would sit in the tuning path. See the design notes of the ring.
-     - The ``model`` bench's jitter row prints the ring's term (3.1 to 3.4 ps), and the block data keeps
-       the bias chain's share (47 to 69% at 1 MHz). The finding stays open on the pending list
+     - The ``model`` bench's jitter row prints the ring's term (2.5 to 2.9 ps with the extracted ring),
+       and the block data keeps the bias chain's share. The finding stays open on the pending list
        (``ring_bias_flicker``).
    * - R-9
      - The sign-off would not fit a two-core CI machine.
@@ -229,20 +229,26 @@ its failing case, severity, fix, and the test or run that covers it.
      - The regulator's tail had 0.7 mV of margin to saturation at ss_hot.
      - Degrades the supply rejection
      - The tail at half its current density (+39.8 mV of margin at ss_hot).
-     - The regulator development bench ``benches/dev/reg_tb.sp`` prints the tail's margin. The supply
-       bench of the sign-off, which must print it at every corner, is not built and stands on the
-       pending list.
+     - The ``supply`` bench prints ``tail_vds_margin_mv``, the smallest Vds - vdsat of the tail over
+       the ripple with the ring running, at every corner: 61.4, 40.4 and 78.4 mV at tt, ss_hot and ff_cold.
    * - R-12
      - An extracted ring runs at 0.45 to 0.8 of its schematic, and the schematic's top is 1159 MHz at
        ss_hot.
      - Blocks the range once the ring is drawn
-     - The ring is re-centred on its extracted netlist.
-     - Not built: the drawn ring's configuration and its ``range_high`` row on the extracted netlist.
+     - The ring is drawn (``layout/txpll_vco.tcl``) and re-sized on its extracted netlist in three
+       recorded attempts: wider starving devices with the bias diodes and 3.2 um bank units. The
+       extracted top at ss_hot is 1016 MHz, which meets the 1000 MHz row but not the plan's
+       1.05 GHz (own pending row ``ring_top_margin``).
+     - The drawn ring's own configuration (``signoff/txpll_vco.toml``: DRC, LVS and ``range_high`` on
+       the extracted netlist at every corner), and every bench of the main configuration on the
+       extracted ring. The planted layout fault ``tests/faults/ring_bank_drain.patch`` must fail LVS.
    * - R-13
      - The duty cycle has 1.5% of margin before mismatch.
      - Degrades the duty stretch rows
-     - Larger squaring devices or a duty corrector.
-     - Not built: the duty bench with ten mismatch samples at every corner.
+     - A duty corrector in the output buffer, after the first run of the duty bench read 52.95% at
+       ss_hot with mismatch.
+     - The ``duty`` bench, ten mismatch samples at every corner at 0.80 and 1.00 GHz with the extracted
+       ring: DUTY_REVIEW.
    * - R-14
      - The detector bench had the wrong load, the divider's pair clock sat below 1.1 times the ring's top
        at ff_cold, and the calibration pass was 1.3 to 1.9 kOhm.

@@ -51,7 +51,7 @@ def main(folder, output, corner):
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(True, alpha=0.3)
     figure.suptitle("Loop bench run at %s: N = %d, k = %d, v(ctrl) preset %.0f mV, divider %.0f ns late\n"
-                    "transistors from the schematic netlists, settled at the dashed line"
+                    "transistors, ring from its extracted layout, settled at the dashed line"
                     % (corner, loop.N_INT, loop.K_FRAC, loop.PRESET_OFFSET_V * 1e3, loop.PHASE_ERROR_S * 1e9),
                     fontsize=9)
     figure.tight_layout()

@@ -44,7 +44,7 @@ def main(table, output):
     axes.set_ylabel("frequency (MHz)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="upper left")
-    axes.set_title("txpll_vco tuning at tt over the pump window (schematic)", fontsize=10)
+    axes.set_title("txpll_vco tuning at tt over the pump window (extracted layout)", fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=80)

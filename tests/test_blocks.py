@@ -192,7 +192,7 @@ def test_stage_noise_through_a_known_isf():
     isf = np.zeros(1 + 2 * blocks_ring.HARMONICS)
     isf[0], isf[1] = 1e11, 6e12
     white, flicker = np.full(12, 2e-23), np.full(12, 1e-17)
-    groups = blocks_ring.combine(isf, points, {"xmni1": (white, flicker)}, np.ones(12))
+    groups = blocks_ring.combine(isf, points, {"xmni1": (white, flicker)}, np.ones(12), {"xmni1": "stage"})
     expected_white = 3 * (1e22 + 36e24 / 2) * 2e-23 / (8 * np.pi ** 2)
     expected_flicker = 3 * (1e11 * math.sqrt(1e-17)) ** 2 / (8 * np.pi ** 2)
     assert groups["stage"][0] == pytest.approx(expected_white, rel=1e-9)
@@ -207,42 +207,86 @@ def test_bias_noise_adds_coherently_over_the_stages():
     isf = np.zeros(1 + 2 * blocks_ring.HARMONICS)
     isf[0] = 1e11
     noise = (np.zeros(12), np.full(12, 1e-17))
-    same = blocks_ring.combine(isf, points, {"xmpd": noise}, np.ones(12))
+    same = blocks_ring.combine(isf, points, {"xmpd": noise}, np.ones(12), {"xmpd": "bias"})
     assert same["bias"][1] == pytest.approx(9 * 1e22 * 1e-17 / (8 * np.pi ** 2), rel=1e-9)
 
     # Half the cycle pulling up and half pulling down cancels a flat sensitivity
     signs = np.where(points < 0.5, 1.0, -1.0)
-    opposite = blocks_ring.combine(isf, points, {"xmpd": noise}, signs)
+    opposite = blocks_ring.combine(isf, points, {"xmpd": noise}, signs, {"xmpd": "bias"})
     assert opposite["bias"][1] < 1e-6 * same["bias"][1]
     with pytest.raises(MeasureError):
-        blocks_ring.combine(isf, np.arange(10) / 10, {"xmpd": (np.zeros(10), np.zeros(10))}, np.ones(10))
+        blocks_ring.combine(isf, np.arange(10) / 10, {"xmpd": (np.zeros(10), np.zeros(10))}, np.ones(10),
+                            {"xmpd": "bias"})
+    with pytest.raises(MeasureError):
+        blocks_ring.combine(isf, points, {"x9": noise}, np.ones(12), {"xmpd": "bias"})
 
 
 def test_simple_path_scales_with_current_gain():
     print("blocks: simple path through the current gain")
     starving = {"xmps1": (1e-23, 0.0)}
-    result = blocks_ring.simple_path(1e9, 1.0, (1e-3, starving), (1e-3, {}))
+    groups = {"xmps1": "starving", "xmpd": "bias"}
+    result = blocks_ring.simple_path(1e9, 1.0, (1e-3, starving), (1e-3, {}), groups)
     assert result["starving"][0] == pytest.approx(1e18 / 2 * 3 * 1e-23 / (6e-3) ** 2)
     assert result["bias"] == (0.0, 0.0)
     bias = {"xmpd": (0.0, 4e-18)}
-    result = blocks_ring.simple_path(1e9, 2.0, (1e-3, bias), (2e-3, bias))
+    result = blocks_ring.simple_path(1e9, 2.0, (1e-3, bias), (2e-3, bias), groups)
     amplitude = 0.5 * (2e-9 / 1e-3 + 2e-9 / 2e-3)
     assert result["bias"][1] == pytest.approx(4e18 / 2 * amplitude ** 2)
     with pytest.raises(MeasureError):
-        blocks_ring.simple_path(1e9, 1.0, (-1e-3, {}), (1e-3, {}))
+        blocks_ring.simple_path(1e9, 1.0, (-1e-3, {}), (1e-3, {}), groups)
 
 
-def test_device_groups():
-    assert blocks_ring.device_group("xmps2") == "starving"
-    assert blocks_ring.device_group("xmns1") == "starving"
-    assert blocks_ring.device_group("xmpi3") == "stage"
-    assert blocks_ring.device_group("xcb21") == "stage"
-    assert blocks_ring.device_group("xmpd") == "bias"
-    assert blocks_ring.device_group("xrfx") == "bias"
-    assert blocks_ring.device_group("xrf") == "restorer"
-    assert blocks_ring.device_group("xmst") == "logic"
-    assert blocks_ring.device_group("xmbp2") == "logic"
-    assert blocks_ring.device_group("xmft") == "bias"
+RING_SCHEMATIC = """* ring devices as the schematic names them
+.subckt other a b
+XMPS1 a b a a sky130_fd_pr__pfet_01v8
+.ends
+.subckt txpll_vco vdd vreg vss en vctrl band0 band1 band2 out
+XMPS2 ps2 pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=96
++ nf=8 m=1
+XMNS1 ns1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=0.3 W=48 nf=4
+XMPI3 n3 n2 ps3 vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=4
+XCB21 n2 bb21 sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 MF=2 m=2
+XMKN21 bb21 band1 vmid vss sky130_fd_pr__nfet_01v8 L=4 W=0.42
+XMPD pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48
+XRFX foot pbias vss sky130_fd_pr__res_high_po_1p41 L=12.1
+XRF rx ry vss sky130_fd_pr__res_high_po_0p35 L=20
+XCC n3 rx sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+XMRD ry enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMST n1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMBP2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+XMFT foot en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
+XMSW10 bb10 bandb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+Cw1 n1 vss 6f m=1
+.ends
+"""
+
+
+def test_device_groups_from_the_nets():
+    print("blocks: ring devices grouped by their nets")
+    groups = blocks_ring.device_groups(RING_SCHEMATIC)
+    assert groups == {"xmps2": "starving", "xmns1": "starving", "xmpi3": "stage", "xcb21": "stage",
+                      "xmkn21": "stage", "xmpd": "bias", "xrfx": "bias", "xrf": "restorer", "xcc": "restorer",
+                      "xmrd": "restorer", "xmst": "logic", "xmbp2": "logic", "xmft": "bias", "xmsw10": "stage",
+                      "cw1": "stage"}
+
+
+def test_extracted_devices_group_as_the_schematic():
+    print("blocks: renumbered extracted devices keep their groups")
+    extracted = """.subckt txpll_vco vdd vreg vss en vctrl band0 band1 band2 out
+X0 nbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt ad=2.175 pd=15.29 as=4.35 ps=30.58 w=15 l=0.35 M=4
+X1 vreg pbias ps1 vreg sky130_fd_pr__pfet_01v8_lvt ad=4.2 pd=30 as=4.2 ps=30 w=28.8 l=0.35 M=7
+X2 out rz vss vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
+C0 n1 n2 1.2e-15
+.ends
+"""
+    assert blocks_ring.device_groups(extracted) == {"x0": "bias", "x1": "starving", "x2": "restorer", "c0": "stage"}
+
+
+def test_device_groups_refuse_a_missing_cell_or_a_short_device():
+    with pytest.raises(MeasureError):
+        blocks_ring.device_groups(".subckt other a b\nXM1 a b a a sky130_fd_pr__nfet_01v8\n.ends\n")
+    with pytest.raises(MeasureError):
+        blocks_ring.device_groups(".subckt txpll_vco a b\nXM1 a b a sky130_fd_pr__nfet_01v8\n.ends\n")
 
 
 # Raw files

@@ -42,3 +42,18 @@ def test_shell_times_refuses_garbled_output():
         cpureport.shell_times("0m0.10s 0m0.02s\n")
     with pytest.raises(ValueError):
         cpureport.shell_times("0m0.10s 0m0.02s\n61:30 1m2s\n")
+
+
+def test_runs_of_two_configurations_add_up(tmp_path, capsys):
+    write_log(tmp_path / "main", "loop", "tt", "cpu_s = 600.0\n")
+    write_log(tmp_path / "ring", "ring", "ss_hot", "cpu_s = 120.0\n")
+    assert cpureport.main([tmp_path / "main", tmp_path / "ring"]) == 0
+    out = capsys.readouterr().out
+    assert "12.0" in out
+    assert "2.0" in out
+
+
+def test_a_configuration_without_logs_is_an_error(tmp_path):
+    write_log(tmp_path / "main", "loop", "tt", "cpu_s = 600.0\n")
+    (tmp_path / "ring").mkdir()
+    assert cpureport.main([tmp_path / "main", tmp_path / "ring"]) == 1

@@ -1,6 +1,5 @@
 # Ring phase noise from charge kicks and .noise
 import math
-import re
 
 import numpy as np
 
@@ -23,12 +22,17 @@ SENSE_OHM = 1.0
 NOISE_SWEEP = "dec 3 1e3 1e8"
 STAGES = 3
 
-# Device groups under the ring instance. A device that matches none of these counts as bias
-# chain, so a device added to a stage, the restorer or the logic must be added here too.
-STAGE = re.compile(r"^x?m[pn][is]\d$|^x?(cb|msw|mkp)\d\d$")
-STARVING = re.compile(r"^x?m[pn]s\d$")
-RESTORER = re.compile(r"^x?(mr[hpnd]|mm[pn]|mo[pn]|cc|rf)$")
-LOGIC = re.compile(r"^x?(me[pn]|mb[pn]\d|mst|mpu|mno)$")
+# Device groups by the ring's nets, so that an extracted netlist, whose devices are renumbered,
+# is grouped as the schematic is. A device on none of these nets counts as bias chain.
+RESTORER_NETS = {"rx", "ry", "rz", "rh", "out"}
+LOGIC_OUTPUTS = {"enb", "bandb0", "bandb1", "bandb2"}
+ENABLES = {"en", "enb"}
+STAGE_NETS = ({"n%d" % stage for stage in (1, 2, 3)} | {"ps%d" % stage for stage in (1, 2, 3)}
+              | {"ns%d" % stage for stage in (1, 2, 3)}
+              | {"bb%d%d" % (stage, bit) for stage in (1, 2, 3) for bit in range(3)})
+STARVING_CHANNELS = {"ps1", "ps2", "ps3", "ns1", "ns2", "ns3"}
+BIAS_GATES = {"pbias", "nbias"}
+FOOT = "foot"
 
 
 # Kick transient
@@ -272,20 +276,71 @@ def fit_flicker_white(frequencies, psd):
     return white, flicker
 
 
-def device_group(device):
-    if RESTORER.match(device):
+def ring_devices(netlist, cell="txpll_vco"):
+    """{device: (kind, nets)} of CELL's subcircuit in NETLIST text, names and nets in lower case.
+
+    KIND is "mos" (nets drain, gate, source, body) or "other" (resistors and capacitors).
+    """
+    devices = {}
+    inside = False
+    lines = netlist.lower().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0] == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or words[0][0] not in "xmrc":
+            continue
+        model = next((word for word in words[1:] if "sky130_fd_pr__" in word or word.endswith("fet")), None)
+        nets = words[1:words.index(model)] if model else [word for word in words[1:3]]
+        kind = "mos" if model and "fet" in model else "other"
+        if kind == "mos" and len(nets) != 4:
+            raise measure.MeasureError("device %s of %s has %d nets" % (words[0], cell, len(nets)))
+        devices[words[0]] = (kind, nets)
+    if not devices:
+        raise measure.MeasureError("no subcircuit %s in the netlist" % cell)
+    return devices
+
+
+def device_group(kind, nets):
+    """Noise group of one ring device from its nets: restorer, logic, starving, stage or bias."""
+    touched = set(nets)
+    if touched & RESTORER_NETS:
         return "restorer"
-    if LOGIC.match(device):
-        return "logic"
-    if STAGE.match(device):
-        return "starving" if STARVING.match(device) else "stage"
+    if kind == "mos":
+        drain, gate, source, _ = nets
+        channel = {drain, source}
+        if channel & LOGIC_OUTPUTS or (gate in ENABLES and FOOT not in channel):
+            return "logic"
+        if channel & STARVING_CHANNELS and gate in BIAS_GATES:
+            return "starving"
+    if touched & STAGE_NETS:
+        return "stage"
     return "bias"
 
 
-def combine(isf, phases, spectra, signs):
+def device_groups(netlist, cell="txpll_vco"):
+    """{device: group} of every device of CELL in NETLIST text."""
+    return {device: device_group(kind, nets) for device, (kind, nets) in ring_devices(netlist, cell).items()}
+
+
+def group_of(groups, device):
+    try:
+        return groups[device]
+    except KeyError:
+        raise measure.MeasureError("noise of %s, which is not a device of the ring" % device)
+
+
+def combine(isf, phases, spectra, signs, groups):
     """Phase-noise coefficients (white / f^2, flicker / f^3) of each device group.
 
-    ISF holds the Fourier coefficients of the sensitivity at n1 in rad/C, PHASES the
+    GROUPS maps each device to its group (device_groups). ISF holds the Fourier coefficients of the sensitivity at n1 in rad/C, PHASES the
     bias points in cycles, SPECTRA {device: (white, flicker)} arrays over the points in
     A^2/Hz at n1, and SIGNS the direction of the held current into n1 at each point.
     Devices of a stage inject into their own node alone and the three stages add in
@@ -299,11 +354,11 @@ def combine(isf, phases, spectra, signs):
         raise measure.MeasureError("%d bias points do not split into %d stages" % (count, STAGES))
     gamma = isf_value(isf, phases)
     signs = np.sign(np.asarray(signs, float))
-    groups = {}
+    terms = {}
     for device, (white, flicker) in spectra.items():
         white = np.asarray(white, float)
         flicker = np.asarray(flicker, float)
-        group = device_group(device)
+        group = group_of(groups, device)
         if group == "bias":
             shift = count // STAGES
             amplitude_w = gamma * signs * np.sqrt(white)
@@ -315,10 +370,10 @@ def combine(isf, phases, spectra, signs):
         else:
             white_term = STAGES * float(np.mean(gamma ** 2 * white))
             flicker_term = STAGES * float(np.mean(gamma * np.sqrt(flicker))) ** 2
-        before = groups.get(group, (0.0, 0.0))
-        groups[group] = (before[0] + white_term / (8 * math.pi ** 2),
-                         before[1] + flicker_term / (8 * math.pi ** 2))
-    return groups
+        before = terms.get(group, (0.0, 0.0))
+        terms[group] = (before[0] + white_term / (8 * math.pi ** 2),
+                        before[1] + flicker_term / (8 * math.pi ** 2))
+    return terms
 
 
 def phase_noise_dbc(white, flicker, offset):
@@ -327,7 +382,7 @@ def phase_noise_dbc(white, flicker, offset):
 
 # Simple path through the ring's current-to-frequency gain
 
-def simple_path(frequency, gain, pull_up, pull_down):
+def simple_path(frequency, gain, pull_up, pull_down, groups):
     """Phase-noise coefficients from the starving devices and bias mirrors alone.
 
     PULL_UP and PULL_DOWN are (held current in A, {device: (white, flicker)} in A^2/Hz)
@@ -345,11 +400,11 @@ def simple_path(frequency, gain, pull_up, pull_down):
     bias = [0.0, 0.0]
     for devices, current in ((up, current_up), (down, current_down)):
         for device, terms in devices.items():
-            if STARVING.match(device):
+            if group_of(groups, device) == "starving":
                 for index in range(2):
                     starving[index] += STAGES * terms[index] / (6 * current) ** 2
     for device in set(up) | set(down):
-        if device_group(device) != "bias":
+        if group_of(groups, device) != "bias":
             continue
         for index in range(2):
             amplitude = 0.5 * (math.sqrt(up.get(device, (0, 0))[index]) / current_up
@@ -416,9 +471,13 @@ def measure_ring_noise(header, netlist, folder, vdd, band, control, period, gain
 
     # Combine sensitivity and noise over the cycle
     cycle = {device: (terms[0][:count], terms[1][:count]) for device, terms in spectra.items()}
-    groups = combine(isf, points, cycle, currents[:count])
+    try:
+        groups = device_groups(open(netlist).read())
+    except OSError as error:
+        raise measure.MeasureError("cannot read %s: %s" % (netlist, error))
+    terms = combine(isf, points, cycle, currents[:count], groups)
     pull_up = (currents[count], {device: tuple(terms[:, count]) for device, terms in spectra.items()})
     pull_down = (-currents[count + 1], {device: tuple(terms[:, count + 1]) for device, terms in spectra.items()})
-    simple = simple_path(1.0 / period, gain, pull_up, pull_down)
+    simple = simple_path(1.0 / period, gain, pull_up, pull_down, groups)
     return {"frequency": 1.0 / period, "isf_dc": dc, "isf_rms": rms, "isf_residual": residual, "kicks": len(times),
-            "groups": groups, "simple": simple}
+            "groups": terms, "simple": simple}

@@ -33,6 +33,8 @@ CAL_STOP_S = 60e-9
 CAL_MEASURE_S = 30e-9
 
 # divider state, first divider edge and the settling run
+# Detector nodes in its reset state (both flip-flops cleared, up and down idle), as (net, high)
+DETECTOR_RESET = [("u_y", True), ("u_t", False), ("d_y", True), ("d_t", False), ("rst", False), ("rstb", True)]
 DIVIDER_NETS = ["c1", "c2", "mod1", "mod2", "m0", "p0", "pb0", "p1", "pb1", "p2", "pb2", "p3"]
 DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_div_last"), ("xreg", "txpll_div_reg")]
 STATE_S = 70e-9
@@ -76,6 +78,10 @@ def dc_aid(vdd, icp):
     return ".options rshunt=%g" % RSHUNT_OHM, leak, static_phase
 
 
+def detector_reset(vdd):
+    return ["v(xcore.xpfd.%s)=%g" % (net, vdd if high else 0.0) for net, high in DETECTOR_RESET]
+
+
 def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, probes, state=None):
     """Whole-core deck with static codes, the modulator through d_cosim and the reference through 50 ohm.
 
@@ -114,6 +120,10 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
 
     # Start the ring off its metastable point, which it would leave only on numerical noise
     lines.append(".ic v(xcore.xvco.n1)=0")
+
+    # Clear the detector, whose dynamic flip-flops have more than one operating point. Left free,
+    # it came up at ff_cold with up asserted and pumped v(ctrl) 110 mV before the first reference edge.
+    lines.append(".ic %s" % " ".join(detector_reset(vdd)))
     if state:
         lines.append(".ic %s" % " ".join("v(%s)=%.4f" % item for item in sorted(state.items())))
 
@@ -423,8 +433,7 @@ def divider_state(header, netlist, folder, vdd, settings, preset):
     counts = np.round(np.diff(np.interp(edges, ring, np.arange(ring.size)))).astype(int)
     print("divider from its operating point: %s ring cycles a period" % ", ".join(map(str, counts)), flush=True)
 
-    # Keep the operating point when the divider starts at the reset ratio, because the
-    # .ic also moves the detector's own operating point, which has more than one solution.
+    # Keep the operating point when the divider starts at the reset ratio
     if edges[0] >= EARLIEST_DIVIDER_S and counts[0] == counts[1] == RESET_RATIO:
         return None
     steady = [index + 2 for index in range(counts.size - 1)

@@ -1,4 +1,5 @@
 # Bench CPU report
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -31,22 +32,25 @@ def shell_times(text):
     return total
 
 
-def main(folder, whole_cpu_s=None):
-    rows = bench_times(folder)
-    if not rows:
-        print("cpu report: no bench logs under %s/spec" % folder)
-        return 1
+def main(folders, whole_cpu_s=None):
+    if isinstance(folders, (str, Path)):
+        folders = [folders]
     total = 0.0
     over = []
     print("%-12s %-24s %10s" % ("bench", "run", "CPU min"))
-    for bench, run, cpu in rows:
-        if cpu is None:
-            print("%-12s %-24s %10s" % (bench, run, "no figure"))
-            continue
-        total += cpu
-        print("%-12s %-24s %10.1f" % (bench, run, cpu / 60))
-        if cpu > RUN_LIMIT_S:
-            over.append("%s %s" % (bench, run))
+    for folder in folders:
+        rows = bench_times(folder)
+        if not rows:
+            print("cpu report: no bench logs under %s/spec" % folder)
+            return 1
+        for bench, run, cpu in rows:
+            if cpu is None:
+                print("%-12s %-24s %10s" % (bench, run, "no figure"))
+                continue
+            total += cpu
+            print("%-12s %-24s %10.1f" % (bench, run, cpu / 60))
+            if cpu > RUN_LIMIT_S:
+                over.append("%s %s" % (bench, run))
     print("%-37s %10.1f" % ("benches of the main runs", total / 60))
     if whole_cpu_s is not None:
         print("%-37s %10.1f" % ("whole sign-off, faults included", whole_cpu_s / 60))
@@ -56,5 +60,9 @@ def main(folder, whole_cpu_s=None):
 
 
 if __name__ == "__main__":
-    whole = shell_times(Path(sys.argv[2]).read_text()) if len(sys.argv) > 2 else None
-    sys.exit(main(sys.argv[1], whole))
+    parser = argparse.ArgumentParser(description="CPU time of every bench run of one or more sign-off runs")
+    parser.add_argument("folders", nargs="+", help="sign-off output folders (build/signoff/NAME)")
+    parser.add_argument("--times", help="output of the shell's times builtin after the whole sign-off")
+    args = parser.parse_args()
+    whole = shell_times(Path(args.times).read_text()) if args.times else None
+    sys.exit(main(args.folders, whole))

@@ -84,30 +84,30 @@ C {devices/lab_pin.sym} 660 260 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l46 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 660 290 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {enable switch, wide so its drop is small} 580 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=MPD L=0.35 W=48 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 260 0 0 {name=MPD L=0.35 W=60 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 260 0 0 {name=l48 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l49 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l50 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l51 sig_type=std_logic lab=pbias}
-T {wide diode keeps MC drain up, 1:2 to a stage} 900 310 0 0 0.2 0.2 {}
+T {wide diode keeps MC drain up, 1:3.36 to a stage} 900 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=MPU L=0.15 W=0.42 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 260 0 0 {name=l52 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1300 260 0 1 {name=l53 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l54 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1300 290 0 1 {name=l55 sig_type=std_logic lab=pbias}
 T {pulls pbias to vreg when disabled, minimum} 1220 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 260 0 0 {name=MPM L=0.35 W=48 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 260 0 0 {name=MPM L=0.35 W=60 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l56 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l57 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l58 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l59 sig_type=std_logic lab=nbias}
 T {copies the control current into nbias, 1:1} 1540 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 260 0 0 {name=MND L=0.3 W=24 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 260 0 0 {name=MND L=0.3 W=30 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 260 0 0 {name=l60 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1940 260 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 230 0 1 {name=l62 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1940 290 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {nbias diode, 1:2 to a stage} 1860 310 0 0 0.2 0.2 {}
+T {nbias diode, 1:3.36 to a stage} 1860 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 260 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 260 0 0 {name=l64 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2260 260 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -128,35 +128,35 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 260 0 0 {name=CBN model=cap_mim_m3_1 W=6 
 C {devices/lab_pin.sym} 2880 230 0 1 {name=l74 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2880 290 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {about 80 fF, filters ring kicks on nbias} 2820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPS1 L=0.35 W=96 nf=8 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MPS1 L=0.35 W=201.6 nf=7 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l76 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l77 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l78 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l79 sig_type=std_logic lab=ps1}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} -60 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 520 0 0 {name=MPI1 L=0.35 W=24 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} -60 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 520 0 0 {name=MPI1 L=0.35 W=36 nf=3 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 520 0 0 {name=l80 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 340 520 0 1 {name=l81 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 340 490 0 1 {name=l82 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 340 550 0 1 {name=l83 sig_type=std_logic lab=n1}
 T {lvt at its minimum L: 1.35 V leaves no overdrive for std Vt} 260 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 520 0 0 {name=MNI1 L=0.3 W=12 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 520 0 0 {name=MNI1 L=0.3 W=18 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 520 0 0 {name=l84 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 660 520 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 490 0 1 {name=l86 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 660 550 0 1 {name=l87 sig_type=std_logic lab=ns1}
 T {lvt, twice minimum L for flicker} 580 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=MNS1 L=0.3 W=48 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 520 0 0 {name=MNS1 L=0.3 W=100.8 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 520 0 0 {name=l88 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 980 520 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 490 0 1 {name=l90 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 980 550 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} 900 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 520 0 0 {name=CB10 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} 900 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 520 0 0 {name=CB10 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l92 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1280 550 0 1 {name=l93 sig_type=std_logic lab=bb10}
-T {1 x 14 fF: bank spans 1.85:1 for corner spread} 1220 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MSW10 L=0.15 W=1 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x 23 fF unit, sized on the extracted ring} 1220 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MSW10 L=0.15 W=1.5 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l94 sig_type=std_logic lab=bandb0}
 C {devices/lab_pin.sym} 1620 520 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 490 0 1 {name=l96 sig_type=std_logic lab=bb10}
@@ -168,11 +168,11 @@ C {devices/lab_pin.sym} 1940 520 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 490 0 1 {name=l100 sig_type=std_logic lab=bb10}
 C {devices/lab_pin.sym} 1940 550 0 1 {name=l101 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 1860 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 520 0 0 {name=CB11 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 520 0 0 {name=CB11 model=cap_mim_m3_1 W=3.2 L=3.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 490 0 1 {name=l102 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2240 550 0 1 {name=l103 sig_type=std_logic lab=bb11}
-T {2 x 14 fF: bank spans 1.85:1 for corner spread} 2180 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 520 0 0 {name=MSW11 L=0.15 W=2 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x 23 fF unit, sized on the extracted ring} 2180 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 520 0 0 {name=MSW11 L=0.15 W=3 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 520 0 0 {name=l104 sig_type=std_logic lab=bandb1}
 C {devices/lab_pin.sym} 2580 520 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2580 490 0 1 {name=l106 sig_type=std_logic lab=bb11}
@@ -184,11 +184,11 @@ C {devices/lab_pin.sym} 2900 520 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2900 490 0 1 {name=l110 sig_type=std_logic lab=bb11}
 C {devices/lab_pin.sym} 2900 550 0 1 {name=l111 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 2820 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 520 0 0 {name=CB12 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 520 0 0 {name=CB12 model=cap_mim_m3_1 W=3.2 L=3.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 490 0 1 {name=l112 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 3200 550 0 1 {name=l113 sig_type=std_logic lab=bb12}
-T {4 x 14 fF: bank spans 1.85:1 for corner spread} 3140 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 520 0 0 {name=MSW12 L=0.15 W=4 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 x 23 fF unit, sized on the extracted ring} 3140 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 520 0 0 {name=MSW12 L=0.15 W=6 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 520 0 0 {name=l114 sig_type=std_logic lab=bandb2}
 C {devices/lab_pin.sym} 3540 520 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3540 490 0 1 {name=l116 sig_type=std_logic lab=bb12}
@@ -200,35 +200,35 @@ C {devices/lab_pin.sym} 3860 520 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3860 490 0 1 {name=l120 sig_type=std_logic lab=bb12}
 C {devices/lab_pin.sym} 3860 550 0 1 {name=l121 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 3780 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPS2 L=0.35 W=96 nf=8 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPS2 L=0.35 W=201.6 nf=7 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l122 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l123 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l124 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l125 sig_type=std_logic lab=ps2}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 780 0 0 {name=MPI2 L=0.35 W=24 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} -60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 780 0 0 {name=MPI2 L=0.35 W=36 nf=3 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 780 0 0 {name=l126 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 340 780 0 1 {name=l127 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 340 750 0 1 {name=l128 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 340 810 0 1 {name=l129 sig_type=std_logic lab=n2}
 T {lvt at its minimum L: 1.35 V leaves no overdrive for std Vt} 260 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 780 0 0 {name=MNI2 L=0.3 W=12 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 780 0 0 {name=MNI2 L=0.3 W=18 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l130 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 660 780 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 750 0 1 {name=l132 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l133 sig_type=std_logic lab=ns2}
 T {lvt, twice minimum L for flicker} 580 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 780 0 0 {name=MNS2 L=0.3 W=48 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 780 0 0 {name=MNS2 L=0.3 W=100.8 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 780 0 0 {name=l134 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 980 780 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 750 0 1 {name=l136 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 980 810 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} 900 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 780 0 0 {name=CB20 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} 900 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 780 0 0 {name=CB20 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 750 0 1 {name=l138 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1280 810 0 1 {name=l139 sig_type=std_logic lab=bb20}
-T {1 x 14 fF: bank spans 1.85:1 for corner spread} 1220 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=MSW20 L=0.15 W=1 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x 23 fF unit, sized on the extracted ring} 1220 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=MSW20 L=0.15 W=1.5 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l140 sig_type=std_logic lab=bandb0}
 C {devices/lab_pin.sym} 1620 780 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 750 0 1 {name=l142 sig_type=std_logic lab=bb20}
@@ -240,11 +240,11 @@ C {devices/lab_pin.sym} 1940 780 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 750 0 1 {name=l146 sig_type=std_logic lab=bb20}
 C {devices/lab_pin.sym} 1940 810 0 1 {name=l147 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 1860 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 780 0 0 {name=CB21 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 780 0 0 {name=CB21 model=cap_mim_m3_1 W=3.2 L=3.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 750 0 1 {name=l148 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 2240 810 0 1 {name=l149 sig_type=std_logic lab=bb21}
-T {2 x 14 fF: bank spans 1.85:1 for corner spread} 2180 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 780 0 0 {name=MSW21 L=0.15 W=2 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x 23 fF unit, sized on the extracted ring} 2180 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 780 0 0 {name=MSW21 L=0.15 W=3 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 780 0 0 {name=l150 sig_type=std_logic lab=bandb1}
 C {devices/lab_pin.sym} 2580 780 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2580 750 0 1 {name=l152 sig_type=std_logic lab=bb21}
@@ -256,11 +256,11 @@ C {devices/lab_pin.sym} 2900 780 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2900 750 0 1 {name=l156 sig_type=std_logic lab=bb21}
 C {devices/lab_pin.sym} 2900 810 0 1 {name=l157 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 2820 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 780 0 0 {name=CB22 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 780 0 0 {name=CB22 model=cap_mim_m3_1 W=3.2 L=3.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 750 0 1 {name=l158 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 3200 810 0 1 {name=l159 sig_type=std_logic lab=bb22}
-T {4 x 14 fF: bank spans 1.85:1 for corner spread} 3140 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 780 0 0 {name=MSW22 L=0.15 W=4 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 x 23 fF unit, sized on the extracted ring} 3140 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 780 0 0 {name=MSW22 L=0.15 W=6 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 780 0 0 {name=l160 sig_type=std_logic lab=bandb2}
 C {devices/lab_pin.sym} 3540 780 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3540 750 0 1 {name=l162 sig_type=std_logic lab=bb22}
@@ -272,35 +272,35 @@ C {devices/lab_pin.sym} 3860 780 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3860 750 0 1 {name=l166 sig_type=std_logic lab=bb22}
 C {devices/lab_pin.sym} 3860 810 0 1 {name=l167 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 3780 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPS3 L=0.35 W=96 nf=8 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MPS3 L=0.35 W=201.6 nf=7 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l168 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l169 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l170 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l171 sig_type=std_logic lab=ps3}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} -60 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1040 0 0 {name=MPI3 L=0.35 W=24 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} -60 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1040 0 0 {name=MPI3 L=0.35 W=36 nf=3 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 1040 0 0 {name=l172 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 340 1040 0 1 {name=l173 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 340 1010 0 1 {name=l174 sig_type=std_logic lab=ps3}
 C {devices/lab_pin.sym} 340 1070 0 1 {name=l175 sig_type=std_logic lab=n3}
 T {lvt at its minimum L: 1.35 V leaves no overdrive for std Vt} 260 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1040 0 0 {name=MNI3 L=0.3 W=12 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1040 0 0 {name=MNI3 L=0.3 W=18 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1040 0 0 {name=l176 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 660 1040 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 1010 0 1 {name=l178 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 660 1070 0 1 {name=l179 sig_type=std_logic lab=ns3}
 T {lvt, twice minimum L for flicker} 580 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=MNS3 L=0.3 W=48 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1040 0 0 {name=MNS3 L=0.3 W=100.8 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 1040 0 0 {name=l180 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 980 1040 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 1010 0 1 {name=l182 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 980 1070 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {lvt, 4x the inverter: starves lightly at 1.35 V} 900 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1040 0 0 {name=CB30 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {lvt, 5.6x the inverter: starves lightly at 1.35 V} 900 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1040 0 0 {name=CB30 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1010 0 1 {name=l184 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1280 1070 0 1 {name=l185 sig_type=std_logic lab=bb30}
-T {1 x 14 fF: bank spans 1.85:1 for corner spread} 1220 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=MSW30 L=0.15 W=1 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 x 23 fF unit, sized on the extracted ring} 1220 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=MSW30 L=0.15 W=1.5 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l186 sig_type=std_logic lab=bandb0}
 C {devices/lab_pin.sym} 1620 1040 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1010 0 1 {name=l188 sig_type=std_logic lab=bb30}
@@ -312,11 +312,11 @@ C {devices/lab_pin.sym} 1940 1040 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 1010 0 1 {name=l192 sig_type=std_logic lab=bb30}
 C {devices/lab_pin.sym} 1940 1070 0 1 {name=l193 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 1860 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1040 0 0 {name=CB31 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1040 0 0 {name=CB31 model=cap_mim_m3_1 W=3.2 L=3.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 1010 0 1 {name=l194 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 2240 1070 0 1 {name=l195 sig_type=std_logic lab=bb31}
-T {2 x 14 fF: bank spans 1.85:1 for corner spread} 2180 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1040 0 0 {name=MSW31 L=0.15 W=2 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 x 23 fF unit, sized on the extracted ring} 2180 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1040 0 0 {name=MSW31 L=0.15 W=3 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1040 0 0 {name=l196 sig_type=std_logic lab=bandb1}
 C {devices/lab_pin.sym} 2580 1040 0 1 {name=l197 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2580 1010 0 1 {name=l198 sig_type=std_logic lab=bb31}
@@ -328,11 +328,11 @@ C {devices/lab_pin.sym} 2900 1040 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2900 1010 0 1 {name=l202 sig_type=std_logic lab=bb31}
 C {devices/lab_pin.sym} 2900 1070 0 1 {name=l203 sig_type=std_logic lab=vmid}
 T {long keeper holds an open plate at 0.6 vreg, no p+ on the plate} 2820 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1040 0 0 {name=CB32 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1040 0 0 {name=CB32 model=cap_mim_m3_1 W=3.2 L=3.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 1010 0 1 {name=l204 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 3200 1070 0 1 {name=l205 sig_type=std_logic lab=bb32}
-T {4 x 14 fF: bank spans 1.85:1 for corner spread} 3140 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 1040 0 0 {name=MSW32 L=0.15 W=4 nf=4 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 x 23 fF unit, sized on the extracted ring} 3140 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 1040 0 0 {name=MSW32 L=0.15 W=6 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 1040 0 0 {name=l206 sig_type=std_logic lab=bandb2}
 C {devices/lab_pin.sym} 3540 1040 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3540 1010 0 1 {name=l208 sig_type=std_logic lab=bb32}
@@ -353,7 +353,7 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l216 sig_type=std_logic lab=ry}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l217 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 300 1300 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {about 21 kohm self bias, high-pass near 0.18 GHz} 260 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MRH L=0.15 W=8 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MRH L=0.15 W=8 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l219 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 660 1300 0 1 {name=l220 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 1270 0 1 {name=l221 sig_type=std_logic lab=vdd}
@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 2260 1300 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 1270 0 1 {name=l241 sig_type=std_logic lab=rz}
 C {devices/lab_pin.sym} 2260 1330 0 1 {name=l242 sig_type=std_logic lab=vss}
 T {squares ry, taper of about 3} 2180 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 1300 0 0 {name=MOP L=0.15 W=8 nf=2 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 1300 0 0 {name=MOP L=0.15 W=8 nf=1 mult=1 m=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1300 0 0 {name=l243 sig_type=std_logic lab=rz}
 C {devices/lab_pin.sym} 2580 1300 0 1 {name=l244 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 1270 0 1 {name=l245 sig_type=std_logic lab=vdd}
@@ -401,96 +401,6 @@ C {devices/lab_pin.sym} 2900 1300 0 1 {name=l248 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2900 1270 0 1 {name=l249 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2900 1330 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {drives about 40 fF} 2820 1350 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1560 0 0 {name=Cw1 gnd=vss value=6f m=1}
-C {devices/lab_pin.sym} 0 1550 0 1 {name=l251 sig_type=std_logic lab=n1}
-T {ring node, bank and tap wires} -40 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 160 1560 0 0 {name=Cw2 gnd=vss value=6f m=1}
-C {devices/lab_pin.sym} 160 1550 0 1 {name=l252 sig_type=std_logic lab=n2}
-T {ring node, bank wires} 120 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 1560 0 0 {name=Cw3 gnd=vss value=6f m=1}
-C {devices/lab_pin.sym} 320 1550 0 1 {name=l253 sig_type=std_logic lab=n3}
-T {ring node, bank and tap wires} 280 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 480 1560 0 0 {name=Cw4 gnd=vss value=4f m=1}
-C {devices/lab_pin.sym} 480 1550 0 1 {name=l254 sig_type=std_logic lab=pbias}
-T {bias line along the ring} 440 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 1560 0 0 {name=Cw5 gnd=vss value=4f m=1}
-C {devices/lab_pin.sym} 640 1550 0 1 {name=l255 sig_type=std_logic lab=nbias}
-T {bias line along the ring} 600 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 800 1560 0 0 {name=Cw6 gnd=vss value=2f m=1}
-C {devices/lab_pin.sym} 800 1550 0 1 {name=l256 sig_type=std_logic lab=rx}
-T {short restorer input} 760 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 1560 0 0 {name=Cw7 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 960 1550 0 1 {name=l257 sig_type=std_logic lab=ry}
-T {restorer output} 920 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1120 1560 0 0 {name=Cw8 gnd=vss value=2f m=1}
-C {devices/lab_pin.sym} 1120 1550 0 1 {name=l258 sig_type=std_logic lab=rz}
-T {short, between inverters} 1080 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 1560 0 0 {name=Cw9 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 1280 1550 0 1 {name=l259 sig_type=std_logic lab=out}
-T {output stub to the port} 1240 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1440 1560 0 0 {name=Cw10 gnd=vss value=4f m=1}
-C {devices/lab_pin.sym} 1440 1550 0 1 {name=l260 sig_type=std_logic lab=enb}
-T {enable line} 1400 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 1560 0 0 {name=Cw11 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1600 1550 0 1 {name=l261 sig_type=std_logic lab=foot}
-T {local} 1560 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1760 1560 0 0 {name=Cw12 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1760 1550 0 1 {name=l262 sig_type=std_logic lab=rh}
-T {local} 1720 1590 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1680 0 0 {name=Cw13 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 0 1670 0 1 {name=l263 sig_type=std_logic lab=bandb0}
-T {gate line across three banks} -40 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 160 1680 0 0 {name=Cw14 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 160 1670 0 1 {name=l264 sig_type=std_logic lab=bandb1}
-T {gate line across three banks} 120 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 1680 0 0 {name=Cw15 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 320 1670 0 1 {name=l265 sig_type=std_logic lab=bandb2}
-T {gate line across three banks} 280 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 480 1680 0 0 {name=Cw16 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 480 1670 0 1 {name=l266 sig_type=std_logic lab=ps1}
-T {local} 440 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 1680 0 0 {name=Cw17 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l267 sig_type=std_logic lab=ns1}
-T {local} 600 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 800 1680 0 0 {name=Cw18 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 800 1670 0 1 {name=l268 sig_type=std_logic lab=bb10}
-T {local} 760 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 1680 0 0 {name=Cw19 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 960 1670 0 1 {name=l269 sig_type=std_logic lab=bb11}
-T {local} 920 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1120 1680 0 0 {name=Cw20 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1120 1670 0 1 {name=l270 sig_type=std_logic lab=bb12}
-T {local} 1080 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 1680 0 0 {name=Cw21 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1280 1670 0 1 {name=l271 sig_type=std_logic lab=ps2}
-T {local} 1240 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1440 1680 0 0 {name=Cw22 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1440 1670 0 1 {name=l272 sig_type=std_logic lab=ns2}
-T {local} 1400 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1600 1680 0 0 {name=Cw23 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1600 1670 0 1 {name=l273 sig_type=std_logic lab=bb20}
-T {local} 1560 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1760 1680 0 0 {name=Cw24 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 1760 1670 0 1 {name=l274 sig_type=std_logic lab=bb21}
-T {local} 1720 1710 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 0 1800 0 0 {name=Cw25 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 0 1790 0 1 {name=l275 sig_type=std_logic lab=bb22}
-T {local} -40 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 160 1800 0 0 {name=Cw26 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 160 1790 0 1 {name=l276 sig_type=std_logic lab=ps3}
-T {local} 120 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 320 1800 0 0 {name=Cw27 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 320 1790 0 1 {name=l277 sig_type=std_logic lab=ns3}
-T {local} 280 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 480 1800 0 0 {name=Cw28 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 480 1790 0 1 {name=l278 sig_type=std_logic lab=bb30}
-T {local} 440 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 640 1800 0 0 {name=Cw29 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 640 1790 0 1 {name=l279 sig_type=std_logic lab=bb31}
-T {local} 600 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 800 1800 0 0 {name=Cw30 gnd=vss value=1f m=1}
-C {devices/lab_pin.sym} 800 1790 0 1 {name=l280 sig_type=std_logic lab=bb32}
-T {local} 760 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3840 260 0 0 {name=RM1 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3840 230 0 1 {name=l281 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 3840 290 0 1 {name=l282 sig_type=std_logic lab=vmid}
@@ -505,15 +415,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 260 0 0 {name=CM model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 4480 230 0 1 {name=l287 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4480 290 0 1 {name=l288 sig_type=std_logic lab=vss}
 T {about 0.2 pF, soaks the keepers' ring-rate current} 4420 310 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 960 1800 0 0 {name=Cw31 gnd=vss value=8f m=1}
-C {devices/lab_pin.sym} 960 1790 0 1 {name=l289 sig_type=std_logic lab=vmid}
-T {plate bias line across three banks} 920 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1120 1800 0 0 {name=Cw32 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 1120 1790 0 1 {name=l290 sig_type=std_logic lab=band0}
-T {keeper gate line across three banks} 1080 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1280 1800 0 0 {name=Cw33 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 1280 1790 0 1 {name=l291 sig_type=std_logic lab=band1}
-T {keeper gate line across three banks} 1240 1830 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1440 1800 0 0 {name=Cw34 gnd=vss value=5f m=1}
-C {devices/lab_pin.sym} 1440 1790 0 1 {name=l292 sig_type=std_logic lab=band2}
-T {keeper gate line across three banks} 1400 1830 0 0 0.2 0.2 {}

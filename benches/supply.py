@@ -1,0 +1,4 @@
+# Supply ripple bench
+from txpll import supply
+
+supply.run()

@@ -1,0 +1,234 @@
+# Duty-cycle bench at the serializer input
+import sys
+
+import numpy as np
+
+from txpll import measure, ngspice, ring
+
+TARGETS_HZ = (0.80e9, 1.00e9)
+FREQ_TOLERANCE = 0.02
+SCAN_INNER = (0.6, 0.8, 1.0, 1.2)
+SCAN_STOP_S = 15e-9
+SCAN_SETTLE_S = 4e-9
+STOP_S = 90e-9
+SETTLE_S = 60e-9
+DRIFT_PCT = 0.25
+LEAST_CYCLES = 20
+SCAN_STEP_S = 20e-12
+STEP_S = 10e-12
+EDGE_LOW = 0.2
+EDGE_HIGH = 0.8
+
+# A sample whose top band falls short of a target by no more than this is measured 1% under its
+# top, so its duty still prints; the shortfall belongs to the ring's range, which its own bench judges
+TOP_SHORTFALL = 0.05
+TOP_BACKOFF = 0.99
+
+# Serializer input, about 50 fF of MIM at the typical corner (2 fF/um2 on 5 x 5 um after the
+# kit's edge bias of 0.15 um), so it follows the capacitor corner
+LOAD_W_UM = 4.85
+
+# CPU allowance of each ngspice run, about twice what the slow corner took
+SCAN_CPU_S = 120
+FINAL_CPU_S = 120
+
+
+def scan_controls(vdd):
+    """Both edges of the pump window and the inner points, in volts."""
+    return (ring.WINDOW_LOW,) + SCAN_INNER + (round(vdd - ring.WINDOW_HEADROOM, 4),)
+
+
+def bench_lines(vdd, band, control):
+    """Ring on its regulated supply, divider and prescaler stand-ins on out, buffer into the serializer load."""
+    lines = [
+        "vdd vdd 0 %g" % vdd,
+        "vddbuf vddb 0 %g" % vdd,
+        "vreg vregs 0 %g" % ring.VREG,
+        "rreg vregs vreg 0.1",
+        "creg vreg 0 20p",
+        "ven ens 0 pwl(0 0 1n 0 1.05n %g)" % vdd,
+        "ren ens en 1k",
+    ]
+    for bit, level in enumerate(ring.band_levels(band, vdd)):
+        lines.append("vband%d bands%d 0 %g" % (bit, bit, level))
+        lines.append("rband%d bands%d band%d 1k" % (bit, bit, bit))
+    lines.append("vctrl vctrl 0 %g" % control)
+    lines.append("xring vdd vreg 0 en vctrl band0 band1 band2 out txpll_vco")
+    lines.append("cwire out 0 %g" % ring.WIRE_F)
+    for index in range(2):
+        lines.extend(line.format("", index) for line in ring.LOAD)
+    lines.append("xbuf vddb 0 out clk txpll_buf")
+    lines.append("xload clk 0 sky130_fd_pr__cap_mim_m3_1 W=%g L=%g MF=1 m=1" % (LOAD_W_UM, LOAD_W_UM))
+    return lines
+
+
+def deck(title, header, netlist, vdd, points, stop, step, probes, prefix):
+    """One transient per (band, v(ctrl)) point, each written to PREFIX_INDEX.txt.
+
+    Every deck holds the same circuit and changes only its sources, so that a
+    mismatch sample draws the same devices in the scan and in the final run.
+    The final run checks its own frequency all the same.
+    """
+    lines = [title, ".include %s" % header, ".include %s" % netlist]
+    lines.extend(bench_lines(vdd, 0, ring.CENTRE))
+    lines.append(".control")
+    for index, (band, control) in enumerate(points):
+        lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
+        lines.append("alter vctrl dc=%g" % control)
+        lines.append("tran %g %g 0 %g" % (step, stop, step))
+        lines.append("wrdata %s_%d.txt %s" % (prefix, index, probes))
+        lines.append("destroy all")
+    lines.extend([".endc", ".end", ""])
+    return "\n".join(lines)
+
+
+def choose_point(table, target, centre=ring.CENTRE):
+    """Band and v(ctrl) that put the ring at TARGET Hz, from a scan {band: (controls, freqs)}.
+
+    Among the bands whose scan spans the target, the one whose frequency at
+    CENTRE lies nearest it is taken, and v(ctrl) is interpolated linearly
+    between the two scan points around the target.
+    """
+    best = None
+    for band, (controls, freqs) in sorted(table.items()):
+        controls, freqs = np.asarray(controls, float), np.asarray(freqs, float)
+        if controls.shape != freqs.shape or controls.size < 2 or not np.all(np.isfinite(freqs)):
+            raise measure.MeasureError("band %d: scan is missing or garbled" % band)
+        if not (np.all(np.diff(controls) > 0) and np.all(np.diff(freqs) > 0)):
+            raise measure.MeasureError("band %d: frequency must rise with v(ctrl)" % band)
+        if not freqs[0] <= target <= freqs[-1]:
+            continue
+        distance = abs(np.log(np.interp(centre, controls, freqs) / target))
+        if best is None or distance < best[0]:
+            best = (distance, band, float(np.interp(target, freqs, controls)))
+    if best is None:
+        raise measure.MeasureError("no band reaches %.0f MHz" % (target / 1e6))
+    return best[1], best[2]
+
+
+def reachable_target(table, target):
+    """TARGET, or just under the highest scanned frequency when no band reaches TARGET but one comes close."""
+    top = max(max(freqs) for _, freqs in table.values())
+    if top >= target:
+        return target
+    if top < (1 - TOP_SHORTFALL) * target:
+        raise measure.MeasureError("no band reaches %.0f MHz: the top is %.1f MHz" % (target / 1e6, top / 1e6))
+    return top * TOP_BACKOFF
+
+
+def duty_pct(time, wave, vdd, start):
+    """Duty cycle in percent at vdd/2, over every whole cycle after START (at least LEAST_CYCLES)."""
+    return 100 * measure.duty(time, wave, vdd / 2, start=start, least_cycles=LEAST_CYCLES)
+
+
+def drift_pct(time, wave, vdd, start):
+    """Duty of the second half of the cycles after START less that of the first half, in percent."""
+    rises = measure.crossings(time, wave, vdd / 2, "rise")
+    rises = rises[rises >= start]
+    if rises.size < LEAST_CYCLES + 1:
+        raise measure.MeasureError("%d rising edges after %g s, need %d" % (rises.size, start, LEAST_CYCLES + 1))
+    middle = rises[rises.size // 2]
+    late = measure.duty(time, wave, vdd / 2, start=middle, least_cycles=LEAST_CYCLES // 4)
+    keep = time <= middle
+    early = measure.duty(time[keep], wave[keep], vdd / 2, start=start, least_cycles=LEAST_CYCLES // 4)
+    return 100 * (late - early)
+
+
+def edge_ps(time, wave, vdd, edge, start):
+    """Slowest 20 to 80% transition in ps among the edges of one direction after START."""
+    low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
+    first, last = (low, high) if edge == "rise" else (high, low)
+    begins = measure.crossings(time, wave, first, edge)
+    ends = measure.crossings(time, wave, last, edge)
+    ends = ends[ends >= start]
+    if ends.size < LEAST_CYCLES:
+        raise measure.MeasureError("%d %s edges after %g s, need %d" % (ends.size, edge, start, LEAST_CYCLES))
+    slowest = 0.0
+    for end in ends:
+        before = begins[begins < end]
+        if before.size == 0:
+            raise measure.MeasureError("%s edge at %g s has no start" % (edge, end))
+        slowest = max(slowest, end - before[-1])
+    return slowest * 1e12
+
+
+def spread(values):
+    """Lowest and highest of a list of figures; any missing or non-finite one fails."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no figures, or a figure that is not a number: %s" % values)
+    return float(values.min()), float(values.max())
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    level = vdd / 2
+    print("duty: corner %s, %g V, %g C, seed %s" % (corner["name"], vdd, corner["temp"], corner["seed"] or "none"),
+          flush=True)
+
+    # Scan every band for the two targets
+    points = [(band, control) for band in range(ring.BANDS) for control in scan_controls(vdd)]
+    ngspice.run(deck("* duty bench band scan", header, netlist, vdd, points, SCAN_STOP_S, SCAN_STEP_S,
+                     "v(out)", "scan"), folder, "duty_scan", cpu_limit_s=SCAN_CPU_S)
+    table = {}
+    for index, (band, control) in enumerate(points):
+        waves = ngspice.read_wrdata(folder / ("scan_%d.txt" % index), ["out"])
+        freq = measure.frequency(waves["time"], waves["out"], level, start=SCAN_SETTLE_S)
+        table.setdefault(band, ([], []))
+        table[band][0].append(control)
+        table[band][1].append(freq)
+    for band, (controls, freqs) in table.items():
+        print("duty: band %d  %s MHz" % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs)), flush=True)
+    targets = [reachable_target(table, target) for target in TARGETS_HZ]
+    for target, used in zip(TARGETS_HZ, targets):
+        if used != target:
+            print("duty: no band reaches %.0f MHz in this sample, so it is measured at %.1f MHz"
+                  % (target / 1e6, used / 1e6), flush=True)
+    chosen = [choose_point(table, target) for target in targets]
+
+    # Run each target until the restorer's bias and the duty corrector settle
+    probes = "v(out) v(clk) i(vdd) i(vddbuf)"
+    ngspice.run(deck("* duty bench", header, netlist, vdd, chosen, STOP_S, STEP_S, probes, "duty"),
+                folder, "duty", cpu_limit_s=FINAL_CPU_S)
+    figures = {}
+    clock, restored = [], []
+    for index, (nominal, target, (band, control)) in enumerate(zip(TARGETS_HZ, targets, chosen)):
+        waves = ngspice.read_wrdata(folder / ("duty_%d.txt" % index), ["out", "clk", "ivdd", "ibuf"])
+        time = waves["time"]
+        freq = measure.frequency(time, waves["out"], level, start=SETTLE_S, least_cycles=LEAST_CYCLES)
+        if abs(freq / target - 1) > FREQ_TOLERANCE:
+            raise measure.MeasureError("band %d at %.3f V runs at %.1f MHz, not %.0f MHz"
+                                       % (band, control, freq / 1e6, target / 1e6))
+        name = "%d" % round(nominal / 1e6)
+        figures["freq_%s_mhz" % name] = freq / 1e6
+        figures["band_%s" % name] = band
+        figures["vctrl_%s_v" % name] = control
+        figures["restorer_%s_pct" % name] = duty_pct(time, waves["out"], vdd, SETTLE_S)
+        figures["duty_%s_pct" % name] = duty_pct(time, waves["clk"], vdd, SETTLE_S)
+        drift = drift_pct(time, waves["clk"], vdd, SETTLE_S)
+        if abs(drift) > DRIFT_PCT:
+            raise measure.MeasureError("%s MHz: duty still moves by %.2f%% across the window" % (name, drift))
+        figures["rise_%s_ps" % name] = edge_ps(time, waves["clk"], vdd, "rise", SETTLE_S)
+        figures["fall_%s_ps" % name] = edge_ps(time, waves["clk"], vdd, "fall", SETTLE_S)
+        stop = time[-1]
+        figures["buffer_%s_mw" % name] = -vdd * measure.window_mean(time, waves["ibuf"], SETTLE_S, stop) * 1e3
+        figures["restorer_%s_mw" % name] = -vdd * measure.window_mean(time, waves["ivdd"], SETTLE_S, stop) * 1e3
+        clock.append(figures["duty_%s_pct" % name])
+        restored.append(figures["restorer_%s_pct" % name])
+        print("duty: %.0f MHz target, band %d at %.3f V: %.1f MHz, restorer %.2f%%, clk_out %.2f%%"
+              % (target / 1e6, band, control, freq / 1e6, restored[-1], clock[-1]), flush=True)
+
+    figures["duty_min_pct"], figures["duty_max_pct"] = spread(clock)
+    figures["restorer_min_pct"], figures["restorer_max_pct"] = spread(restored)
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
+
+
+def run():
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        print("duty: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -16,22 +16,26 @@ ref ─► PFD ─► pump (unity-gain buffer, 6-bit current DAC) ─► 3rd-ord
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the schematic or the RTL. No block is drawn yet, so no figure comes from an extracted layout. The figures marked CI come from `signoff run signoff/txpll.toml` on a clean clone, whose output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the schematic netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
 | Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
-| Lowest frequency of the lowest band | 721.6 MHz (ff_cold) | at most 800 MHz | ring bench, CI | schematic |
-| Highest frequency of the highest band | 1120 MHz (ss_hot) | at least 1000 MHz | ring bench, CI | schematic |
-| Smallest overlap of adjacent bands | 18.1% (ss_hot) | at least 3% | ring bench, CI | schematic |
-| Largest forward bias of a band-bank junction | 144 mV (ss_hot) | at most 300 mV (project row) | ring bench, CI | schematic |
-| Phase margin after trim, worst over N = 8 to 10 | 52.3° (ss_hot) | at least 45° | model bench, CI | model |
-| Lock time from enable, band search and trim included | 12.57 us (ff_cold) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
-| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.7 ps (ff_cold) | at most 20 ps | model bench, CI | model |
-| Phase error about its mean, last 100 reference cycles | 2.08 ns (tt) | at most 4 ns | loop bench, N = 8, k = 254, CI | schematic |
-| Change of mean v(ctrl) between the last two 0.5 us windows | 0.11 mV (ss_hot) | at most 5 mV | loop bench, CI | schematic |
-| Time from settling to the end of the run | 1.04 us (ss_hot) | at least 1 us (project row) | loop bench, CI | schematic |
-| Model against transistors on a 50 mV, 1 ns step | 18.6% (ff_cold) | at most 20% | loop bench, CI | model and schematic |
-| Supply power of the analog core in lock, tt | 4.92 mW | at most 40 mW | loop bench, CI | schematic |
+| Lowest frequency of the lowest band | 718.6 MHz (ff_cold) | at most 800 MHz | ring bench, CI | extracted ring |
+| Highest frequency of the highest band | 1016 MHz (ss_hot) | at least 1000 MHz | ring bench, both configurations, CI | extracted ring |
+| Smallest overlap of adjacent bands | 16.7% (ss_hot) | at least 3% | ring bench, CI | extracted ring |
+| Largest forward bias of a band-bank junction | 128 mV (ss_hot) | at most 300 mV (project row) | ring bench, CI | extracted ring |
+| Ring DRC and LVS | no violation, 72 devices match | clean | `signoff/txpll_vco.toml`, CI | layout |
+| Ring area | 13 790 um² | | `signoff/txpll_vco.toml`, CI | layout |
+| Phase margin after trim, worst over N = 8 to 10 | 52.0° (ss_hot) | at least 45° | model bench, CI | model |
+| Lock time from enable, band search and trim included | 12.25 us (every corner) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
+| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.3 ps (ff_cold) | at most 20 ps | model bench, CI | model |
+| Phase error about its mean, last 100 reference cycles | 2.07 ns (tt) | at most 4 ns | loop bench, N = 8, k = 254, CI | transistors, extracted ring |
+| Change of mean v(ctrl) between the last two 0.5 us windows | 0.08 mV (ss_hot) | at most 5 mV | loop bench, CI | transistors, extracted ring |
+| Time from settling to the end of the run | 1.02 us (ss_hot) | at least 1 us (project row) | loop bench, CI | transistors, extracted ring |
+| Model against transistors on a 50 mV, 1 ns step | 8.8% (tt) | at most 20% | loop bench, CI | model and transistors |
+| Supply power of the analog core in lock, tt | 6.29 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
+| Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 11.1 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
+| Duty cycle at the serializer's 50 fF, ten mismatch samples | DUTY_README | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
 | Divider periods that differ from the ratio taken | 0 | 0 (project row) | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, CI | schematic |
 | The same over 1000 modulator cycles at k = 1 and 254 | 0 of 2000 at each corner | 0 | `make divider-stream`, `runs/divider_stream.txt` | schematic |
 | Failed checks of the logic bench | 0 | 0 | logic bench, CI | RTL and model |
@@ -58,7 +62,7 @@ The second builds everything from source, runs the tests and the whole sign-off,
 make test
 ```
 
-Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it. The design needs ngspice, xschem, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it, and draw and extract the ring with Magic (`make layout`). The design needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 Longer runs are make targets that record their output, failures too, under `runs/`:
 
@@ -67,12 +71,15 @@ Longer runs are make targets that record their output, failures too, under `runs
 | `make divider-stream` | the divider on 1000 modulator cycles at k = 1 and 254, at every corner | `runs/divider_stream.txt` |
 | `make crossings` | the ring, divider and block benches at the crossings of the specification's ranges | `runs/crossings.txt` |
 | `make ctrl` | Verilator lint and Yosys synthesis of the controller | printed |
+| `make layout` | the ring's layout (`build/layout/txpll_vco.gds`) and its extracted netlist | built files |
+| `make plots` | the plots in `doc/plots`, the drawn ring's among them | `doc/plots` |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics |
+| `layout/` | Magic scripts that draw the ring and extract it |
 | `spice/` | Hand-written SPICE levels above the leaves (divider, analog core) |
 | `rtl/` | SystemVerilog: the controller `txpll_ctrl`, its parts and the HK-MASH modulator |
 | `txpll/` | Python package: ngspice runs, measurements, the modulator co-simulation, the block benches, the loop model and its fit, the logic bench |
