@@ -322,9 +322,9 @@ error is always the divider edge minus the reference edge.
      - 78.4 mV
      -
    * - Duty cycle at the serializer's 50 fF, 0.80 and 1.00 GHz, ten mismatch samples (extracted ring)
-     - DUTY_TT
-     - DUTY_SS
-     - DUTY_FF
+     - 49.46 to 50.54%
+     - 49.49 to 50.54%
+     - 49.18 to 50.36%
      - 47 to 53% (stretch)
    * - Divider periods that differ from the ratio taken (schematic)
      - 0
@@ -361,11 +361,11 @@ enable through band search and trim (``lock_enable_tt.png``, the RTL sequencer a
 at tt). ``ring_layout.png`` shows the drawn ring.
 
 Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
-at every corner with no wrong period (``runs/divider_stream.txt``), and ``make crossings`` ran the
-ring, divider and block benches at the crossings of the specification's ranges
-(``runs/crossings.txt``). Every range row holds there (lowest band 418.5 to 656.3 MHz, highest 1145 to
-1857 MHz, overlap at least 14.2%), every divider pair is right at 1.1 times the ring's top, and the
-detector's reset pulse stays within 166 to 272 ps.
+at every corner with no wrong period (``runs/divider_stream.txt``, schematic divider), and ``make
+crossings`` ran the ring (extracted), divider and block benches at the crossings of the specification's
+ranges (``runs/crossings.txt``). Every range row holds there (lowest band 421.5 to 659.9 MHz, highest
+1044 to 1703 MHz, overlap at least 12.8%), every divider pair is right at 1.1 times the ring's top, and
+the detector's reset pulse stays within 167 to 272 ps.
 
 Misses and open items
 ---------------------

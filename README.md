@@ -35,7 +35,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | Model against transistors on a 50 mV, 1 ns step | 8.8% (tt) | at most 20% | loop bench, CI | model and transistors |
 | Supply power of the analog core in lock, tt | 6.29 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
 | Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 11.1 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
-| Duty cycle at the serializer's 50 fF, ten mismatch samples | DUTY_README | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
+| Duty cycle at the serializer's 50 fF, ten mismatch samples | 49.18 to 50.54% (ff_cold, tt) | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
 | Divider periods that differ from the ratio taken | 0 | 0 (project row) | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, CI | schematic |
 | The same over 1000 modulator cycles at k = 1 and 254 | 0 of 2000 at each corner | 0 | `make divider-stream`, `runs/divider_stream.txt` | schematic |
 | Failed checks of the logic bench | 0 | 0 | logic bench, CI | RTL and model |
@@ -56,7 +56,7 @@ Two commands set up a fresh machine and run the design. The first runs the main 
 make lock
 ```
 
-The second builds everything from source, runs the tests and the whole sign-off, and prints the CPU time of every bench run and the pending list:
+The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 41 minutes, and the sign-off used 170.2 CPU-minutes with its faults, the longest bench run 22.9 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows (`runs/signoff.txt`):
 
 ```
 make test
