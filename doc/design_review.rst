@@ -216,10 +216,11 @@ its failing case, severity, fix, and the test or run that covers it.
      - Blocks landing
      - At most 180 CPU-minutes for the whole sign-off, faults included, and at most 25 for any bench
        run.
-     - CI prints the CPU time of every bench run and of the whole sign-off. The last clean-clone run,
-       with the drawn ring's configuration and the supply and duty benches, used 170.2 CPU-minutes, the
-       longest run 22.9 (the loop at ff_cold), because the extracted ring's fingers are joined into one
-       instance each before simulation.
+     - CI prints the CPU time of every bench run and of the whole sign-off. Two clean-clone runs of the
+       same commit, with the drawn ring's configuration and the supply and duty benches, used 170.2 and
+       180.0 CPU-minutes, the longest run 22.9 and 23.5 (the loop at ff_cold), with the extracted ring's
+       fingers joined into one instance each before simulation. The budget has no margin left and stands
+       on the pending list (``cpu_margin``).
    * - R-10
      - At ss_hot with v(ctrl) at 0.40 V the pump's buffer input pair leaves saturation and its idle node
        sits 0.22 V low.

@@ -56,7 +56,7 @@ Two commands set up a fresh machine and run the design. The first runs the main 
 make lock
 ```
 
-The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 41 minutes, and the sign-off used 170.2 CPU-minutes with its faults, the longest bench run 22.9 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows (`runs/signoff.txt`):
+The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 41 to 46 minutes. Two runs of the same commit used 170.2 and 180.0 CPU-minutes for the sign-off with its faults, the longest bench run 22.9 and 23.5 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows, so the budget has no margin left (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
 
 ```
 make test
