@@ -100,14 +100,15 @@ labelled on metal 2 in the top cell.
 
    * - Figure
      - Value
-   * - Cell area (extracted layout)
+   * - Cell area (layout, ``signoff/txpll_vco.toml`` in CI)
      - 13 790 um²
-   * - Wiring capacitance (extracted)
+   * - Wiring capacitance (extracted, ``signoff/txpll_vco.toml`` in CI)
      - 972 fF
-   * - Ring-node wiring, n1, n2, n3 (extracted, first drawing)
-     - 35.5, 38.0, 43.2 fF
-   * - DRC (KLayout deck and Magic's full rules), LVS against the schematic
+   * - DRC (KLayout deck and Magic's full rules), LVS against the schematic (CI)
      - no violation, 72 devices and 9 ports match
+   * - Ring-node wiring n1, n2, n3 of the first drawing, before the floorplan was redone (``signoff
+       extract`` while designing)
+     - 35.5, 38.0, 43.2 fF
 
 Benches simulate Magic's capacitance-only extraction of the cell (``layout/txpll_vco_extract.tcl``),
 with the fingers of each transistor joined into one instance with m by ``txpll.extraction``. Each net
