@@ -6,9 +6,11 @@ PYTHON := build/venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-TOOLS := ngspice xschem magic iverilog vvp verilator yosys signoff
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+TOOLS := ngspice xschem magic iverilog vvp verilator yosys openroad signoff
 
-.PHONY: all setup netlists rtl ctrl layout lock plots test divider-stream crossings clean
+.PHONY: all setup netlists rtl ctrl flow layout lock plots test divider-stream crossings clean
 
 all: netlists rtl ctrl layout
 
@@ -18,6 +20,7 @@ setup: build/venv/.done
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK: $(PDK_ROOT)/sky130A"; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "missing OpenROAD flow scripts: $(FLOW_HOME)"; exit 1; }
 
 build/venv/.done: requirements.txt pyproject.toml
 	python3 -m venv build/venv
@@ -72,6 +75,10 @@ ctrl: build/ctrl/txpll_ctrl.v
 build/ctrl/txpll_ctrl.v: $(CTRL_RTL) scripts/synth_ctrl.sh
 	verilator --lint-only -Wall --top-module txpll_ctrl $(CTRL_RTL)
 	sh scripts/synth_ctrl.sh build/ctrl
+
+# Take the controller through the stock OpenROAD flow on sky130hd, about 10 CPU-minutes
+flow: setup
+	$(PYTHON) -m txpll.flow build/flow
 
 # Run the transistor loop at the typical corner and draw its lock transient
 lock: setup all

@@ -269,6 +269,66 @@ Charge pump
    * - The calibration pass on vcp was 1.37 kOhm at ss_hot at 1.0 V.
      - Passes of 4 and 8 um.
      - Passes of 8 and 16 um (684 Ohm).
+   * - The pump bench read up/down mismatch of 0.30 to 2.62% over the window in mismatch samples at
+       tt (sigma 1.9%, largest 3.9% at code 29 in ten samples of the pump alone).
+     - The up current passed through a quarter-size NMOS copy and a 1:4 PMOS mirror at L = 2 um, so
+       the copy's random offset was multiplied by four.
+     - Three attempts missed: a 1:1 up path (sigma 1.23%, largest 2.52%), the same with mirrors at
+       L = 4 um (largest 1.51%), and at L = 8 um (0.84% at tt, but 1.03% at ff_cold). The fourth,
+       kept, is the 1:1 path with L = 8 um mirrors and weaker cascode bias diodes (largest 0.98% over
+       60 seed and code cases, at ff_cold code 24). The mirrors' gate area grew about six times.
+   * - With L = 8 um mirrors the pump lost 1.6% (tt) and 3.3% (ff_cold) of its up current at code 63.
+     - The long mirrors sat in triode under the cascode bias sized for 2 um devices.
+     - Weaker cascode diodes (MNCAS L from 4 to 7 um, MPCAS W from 2.5 to 0.84 um). Code 63 is now
+       within 0.64% (tt) and 0.91% (ff_cold).
+   * - A code change now settles more slowly (32 to 8 in 605 ns to 1%, against 210 ns before).
+     - The long mirrors' gate capacitance.
+     - None needed. The trim sets the code before the filter is released, and acquisition has 3.5 us.
+       The trim-to-acquisition sequence was not simulated on transistors with the new mirrors.
+   * - The pump bench first took 31 to 33 CPU-s a run.
+     - Every DC point of the window sweep needed gmin stepping (about 540 Newton iterations a point),
+       and the ripple run was long.
+     - Six window points, a static-offset search from two offsets, and a four-cycle ripple run at
+       reltol 4e-3 (20 to 24 CPU-s).
+   * - One pump bench sample at ss_hot stopped with too few ring edges.
+     - 9 ns ring runs hold too few cycles of the slowest bands.
+     - 11 ns runs, measured over at least three cycles.
+   * - Two decks of one mismatch sample can draw different devices.
+     - ngspice draws mismatch in instance order, so a deck with its blocks in another order gets
+       another pump.
+     - Every deck of the pump bench, and the fractional-spur bench's pump deck, lists the blocks in one
+       order, and each run compares seven devices' threshold shifts between its decks and fails if they
+       differ.
+
+
+Spur benches
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The fractional spur read -53.4 dBc at k = 2 in a sample with -2.21% pump mismatch, 3.4 dB from
+       the -50 dBc row, on the pump before its 1:1 up path.
+     - Random up/down mismatch folds the modulator's excursion into the spur one for one (6 dB for each
+       doubling). Loop gain, the reset pulse and the ring's input capacitance each move it by under
+       0.4 dB.
+     - The pump's 1:1 up path with long mirrors. Ten samples at tt then read -95.4 to -62.9 dBc, with
+       mismatch at lock of at most 0.75% (``signoff sim`` of the fractional-spur bench).
+   * - The fractional-spur bench first fitted its model to a pump that was not the one the pump bench
+       measured for the same seed.
+     - It built its own pump and detector decks with another block order, and ngspice draws mismatch
+       in instance order.
+     - It takes its calibration levels, ring runs and pump window from the pump bench's decks and
+       builds its reset-pulse deck in the same block order. Both benches read identical draws in five
+       samples at tt.
+   * - The modulator's own quantisation read up to about -60 dBc in a fractional offset's bin.
+     - Quantisation noise, not a line: it fell by 3 dB for each doubling of the record.
+     - The spur is read on the difference between the run with the sample's pump and a run with a
+       matched pump on the same sequence.
 
 
 Divider
@@ -554,3 +614,18 @@ Block benches
      - The scan interpolated v(ctrl) between 1.0 and 1.26 V, where the top band bends.
      - The scan also takes 1.2 V. A sample whose top band falls up to 5% short of 1.00 GHz is measured
        1% under its top and says so, because that shortfall belongs to the ring's range.
+   * - The duty bench spent 60 to 70% of its CPU on a 48-run band scan for each sample.
+     - Every band was run at every control point, though the choice reads only each band's 0.80 V
+       frequency and the two points around the target.
+     - A staged scan: every band at 0.80 V, then the bands nearest each target walked one control point
+       at a time until two points bracket it. It picks the same band and v(ctrl) as the full scan in
+       10 to 12 runs (0.31 to 0.39 CPU-min a sample against 0.70 to 0.95), with the same figures.
+   * - The supply bench's ripple run took two thirds of its CPU.
+     - It used 100 steps a ring cycle, twice what a frequency measurement needs.
+     - 50 steps a cycle. The jitter figure moved by less than 0.3% and the ring frequency by 0.09%.
+   * - The divider bench could not be brought under 4.5 CPU-min a corner.
+     - Device evaluation takes about 75% of its time, and half or more of its steps sit at the 25 ps
+       limit that its accuracy needs.
+     - KLU and a shorter lead-in save about 10%. Bypass (15% less) started the prescaler in another
+       state, and a longer step in the streams (19% less) moved output edges by up to 11.5 ps, so
+       neither was taken.

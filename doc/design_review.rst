@@ -91,8 +91,9 @@ Findings of the first review
      - With 3% pump mismatch the fractional spur is about -50 dBc at small k, while k = 254 alone passes.
      - Stretch row
      - Pump mismatch at most 1% over the lock window.
-     - Not built: the fractional-spur bench over k = 1 to 20, 489 to 508 and 254 (``fracspur_bench`` on
-       the pending list).
+     - The ``fracspur`` bench (stretch row ``frac_spur``): ten mismatch samples at tt, each fitting the
+       model to that sample's pump, measured through the pump bench's own decks, and to the ring's gain
+       that it measures, over k = 1 to 20, 254 and 489 to 508.
    * - DR-10
      - The lock-time table did not add up.
      - Cosmetic
@@ -187,9 +188,11 @@ its failing case, severity, fix, and the test or run that covers it.
    * - R-5
      - Ten mismatch samples of the pump's up path gave -1.29 to +2.19% at tt, five of them over 1%.
      - Degrades the fractional-spur margin
-     - Up path 1:1 with larger mirrors, or a replica servo.
-     - Not built: the pump bench with mismatch samples at every corner, and the fractional-spur bench
-       that uses them. Both stand on the pending list with this rule.
+     - Up path 1:1 with mirrors at L = 8 um and weaker cascode bias, after three attempts that missed
+       (see the design notes of the charge pump).
+     - The ``pump`` bench prints the up/down mismatch over the window at the trimmed code with five
+       mismatch samples at every corner, held to 1% by the project's row ``pump_mismatch``. The
+       ``fracspur`` bench fits its model to the same samples.
    * - R-6
      - At ss_hot the band bank's keepers forward-bias their well by 0.4 to 0.5 V on every cycle.
      - Degrades the range and the noise
@@ -226,9 +229,8 @@ its failing case, severity, fix, and the test or run that covers it.
        sits 0.22 V low.
      - Degrades acquisition near the window's edge
      - Lvt 16/1 fold devices and a 6:1 output mirror in the buffer (worst idle-node error 33 to 55 mV).
-     - The pump development bench ``benches/dev/cp_tb.sp`` prints the idle-node error over the window.
-       The pump bench of the sign-off, which must print it at every corner, is not built and stands on
-       the pending list.
+     - The ``pump`` bench prints ``idle_error_max_mv``, the idle node against v(ctrl) at both window
+       edges with the idle branch carrying the opposite current, at every corner and mismatch sample.
    * - R-11
      - The regulator's tail had 0.7 mV of margin to saturation at ss_hot.
      - Degrades the supply rejection

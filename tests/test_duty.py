@@ -138,3 +138,87 @@ def test_target_just_above_the_top_is_measured_under_the_top():
     assert duty.reachable_target(table, 1.00e9) == pytest.approx(990e6 * 0.99)
     with pytest.raises(measure.MeasureError):
         duty.reachable_target(table, 1.05e9)
+
+
+def full_scan_choice(table, target):
+    used = duty.reachable_target(table, target)
+    return duty.choose_point(table, used), used
+
+
+def fake_scan(table, controls, asked):
+    """Scan stand-in that reads TABLE and records every point asked for."""
+    def scan(batch, round_index):
+        asked.extend(batch)
+        return [float(np.interp(control, controls, table[band][1])) for band, control in batch]
+    return scan
+
+
+def test_staged_scan_matches_the_full_scan():
+    print("duty: staged scan against the full scan on 200 random tables", flush=True)
+    generator = np.random.default_rng(7)
+    controls = duty.scan_controls(1.8)
+    for trial in range(200):
+        base = generator.uniform(500e6, 900e6)
+        ratio = generator.uniform(1.03, 1.12)
+        table = {}
+        for band in range(8):
+            slopes = generator.uniform(100e6, 600e6, len(controls) - 1)
+            freqs = base * ratio ** band + np.concatenate(([0.0], np.cumsum(slopes * np.diff(controls))))
+            freqs -= np.interp(0.8, controls, freqs) - base * ratio ** band
+            table[band] = (np.array(controls), freqs)
+        try:
+            expected = [full_scan_choice(table, target) for target in duty.TARGETS_HZ]
+        except measure.MeasureError:
+            with pytest.raises(measure.MeasureError):
+                duty.tune(controls, fake_scan(table, controls, []))
+            continue
+        asked = []
+        chosen, targets, known, rounds = duty.tune(controls, fake_scan(table, controls, asked))
+        assert chosen == [point for point, _ in expected]
+        assert targets == [used for _, used in expected]
+        assert len(asked) == len(set(asked)) < 48
+
+
+def test_staged_scan_visits_few_points_in_a_typical_sample():
+    print("duty: points scanned for a linear table", flush=True)
+    controls = duty.scan_controls(1.8)
+    table = linear_scan(controls=controls)
+    asked = []
+    chosen, targets, _, rounds = duty.tune(controls, fake_scan(table, controls, asked))
+    assert chosen == [duty.choose_point(table, target) for target in duty.TARGETS_HZ]
+    assert targets == list(duty.TARGETS_HZ)
+    assert len(asked) == 10 and rounds == 2
+
+
+def test_staged_scan_backs_off_under_a_short_top():
+    print("duty: top band 2% under 1 GHz", flush=True)
+    controls = duty.scan_controls(1.8)
+    table = linear_scan(base=443e6, controls=controls)
+    top = max(freqs.max() for _, freqs in table.values())
+    assert 0.95e9 < top < 1.0e9
+    chosen, targets, _, _ = duty.tune(controls, fake_scan(table, controls, []))
+    assert targets == [0.80e9, pytest.approx(0.99 * top)]
+    assert chosen[1] == duty.choose_point(table, 0.99 * top)
+
+
+def test_staged_scan_fails_a_target_between_bands():
+    print("duty: 1 GHz in a gap between two bands", flush=True)
+    controls = duty.scan_controls(1.8)
+    table = linear_scan(gain=50e6, ratio=1.15, controls=controls)
+    with pytest.raises(measure.MeasureError):
+        duty.tune(controls, fake_scan(table, controls, []))
+
+
+def test_next_point_refuses_garbled_points():
+    print("duty: falling and missing scan points", flush=True)
+    controls = duty.scan_controls(1.8)
+    known = {band: {0.8: 700e6 * 1.08 ** band} for band in range(8)}
+    assert duty.next_point(known, 0.8e9, controls)[0] == "scan"
+    known[2][0.6] = 900e6
+    with pytest.raises(measure.MeasureError):
+        duty.next_point(known, 0.8e9, controls)
+    known = {band: {0.6: 700e6 * 1.08 ** band} for band in range(8)}
+    with pytest.raises(measure.MeasureError):
+        duty.next_point(known, 0.8e9, controls)
+    with pytest.raises(measure.MeasureError):
+        duty.tune(controls, lambda batch, round_index: [800e6])

@@ -50,6 +50,7 @@ def band_points(vdd):
 def band_deck(header, netlist, vdd, points):
     lines = ["* ring band table", ".include %s" % header, ".include %s" % netlist]
     lines.extend(ring.ring_lines("", vdd, 0, "dc %g" % CONTROL))
+    lines.append(".options klu")
     lines.append(".control")
     for band in range(ring.BANDS):
         for index, control in enumerate(points):

@@ -19,7 +19,11 @@ STREAM_CYCLES = 1000
 CHUNK_CYCLES = 700
 SUPPLY_CLOCK_HZ = 1e9
 SUPPLY_RATIO = 10
-LEAD_CYCLES = 40
+
+# The lead-in holds the first word for the start-up and two whole output periods. The first
+# output edge came 3.4 to 3.7 input cycles after the start at tt and ss_hot.
+LEAD_START_CYCLES = 8
+LEAD_PERIODS = 2
 EDGE_S = 50e-12
 STEP_S = 25e-12
 
@@ -165,7 +169,7 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
                   "xcount pre qd 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1",
                   "xqd q 0 0 vdd vdd qd sky130_fd_sc_hd__inv_1",
                   "cpre pre 0 5f"]
-    lines += [".option method=trap",
+    lines += [".option method=trap klu",
               ".save %s" % " ".join(probes),
               ".tran %g %.12g" % (STEP_S, stop),
               ".control",
@@ -187,11 +191,11 @@ def simulate(name, folder, header, netlist, vdd, period, change_times, words, st
 
 def first_edge(name, folder, header, netlist, vdd, period, word, prescaler=False):
     """Last output edge of a lead-in at constant WORD, from a short run identical up to that time."""
-    stop = LEAD_CYCLES * period
+    stop = (LEAD_START_CYCLES + LEAD_PERIODS * word) * period
     waves = simulate(name + "_lead", folder, header, netlist, vdd, period, [], [word], stop,
                      ["v(clk)", "v(out)"], prescaler)
     edges = measure.crossings(waves["time"], waves["v(out)"], LEVEL * vdd / 1.8)
-    if edges.size < 2:
+    if edges.size < LEAD_PERIODS + 1:
         raise measure.MeasureError("%s: divider gave %d output edges in its lead-in" % (name, edges.size))
     return edges[-1]
 

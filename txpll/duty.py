@@ -28,9 +28,12 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of each ngspice run, about twice what the slow corner took
-SCAN_CPU_S = 120
-FINAL_CPU_S = 120
+# CPU allowance of each ngspice run, two to three times what the slowest corner took
+SCAN_CPU_S = 20
+FINAL_CPU_S = 40
+
+# Bound on the rounds of the band scan, enough to visit every point of every band
+SCAN_ROUNDS = 48
 
 
 def scan_controls(vdd):
@@ -71,6 +74,10 @@ def deck(title, header, netlist, vdd, points, stop, step, probes, prefix):
     """
     lines = [title, ".include %s" % header, ".include %s" % netlist]
     lines.extend(bench_lines(vdd, 0, ring.CENTRE))
+
+    # Keep only the probes, and solve with KLU, which gives the same waveforms in less time
+    lines.append(".options klu")
+    lines.append(".save %s" % probes)
     lines.append(".control")
     for index, (band, control) in enumerate(points):
         lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
@@ -106,6 +113,42 @@ def choose_point(table, target, centre=ring.CENTRE):
     return best[1], best[2]
 
 
+def next_point(known, target, controls, centre=ring.CENTRE):
+    """Next scan point that the search for TARGET needs, or the band and v(ctrl) it settles on.
+
+    KNOWN is {band: {control: frequency}} and holds every band at CENTRE. Bands are tried
+    nearest first by their frequency at CENTRE, and each is walked from CENTRE toward TARGET
+    one point of CONTROLS at a time until two points bracket it or the window ends. Where
+    frequency rises with v(ctrl), this gives what choose_point gives on the full scan.
+    Returns ("scan", band, control), ("chosen", band, control) or ("none", None, None).
+    """
+    controls = sorted(controls)
+    if centre not in controls:
+        raise measure.MeasureError("%.2f V is not a scan point" % centre)
+    for band, points in known.items():
+        if centre not in points:
+            raise measure.MeasureError("band %d has no point at %.2f V" % (band, centre))
+        freqs = [points[control] for control in sorted(points)]
+        if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+            raise measure.MeasureError("band %d: frequency must rise with v(ctrl)" % band)
+
+    order = sorted(known, key=lambda band: (abs(np.log(known[band][centre] / target)), band))
+    for band in order:
+        points = known[band]
+        index = controls.index(centre)
+        step = -1 if target < points[centre] else 1
+        while (points[controls[index]] - target) * step < 0 or len(points) < 2:
+            index += step
+            if not 0 <= index < len(controls):
+                break
+            if controls[index] not in points:
+                return "scan", band, controls[index]
+        else:
+            keys = sorted(points)
+            return ("chosen",) + choose_point({band: (keys, [points[key] for key in keys])}, target, centre)
+    return "none", None, None
+
+
 def reachable_target(table, target):
     """TARGET, or just under the highest scanned frequency when no band reaches TARGET but one comes close."""
     top = max(max(freqs) for _, freqs in table.values())
@@ -114,6 +157,59 @@ def reachable_target(table, target):
     if top < (1 - TOP_SHORTFALL) * target:
         raise measure.MeasureError("no band reaches %.0f MHz: the top is %.1f MHz" % (target / 1e6, top / 1e6))
     return top * TOP_BACKOFF
+
+
+def shortfall_target(known, target, centre=ring.CENTRE):
+    """Target for a sample in which no band spans TARGET, from the points scanned so far.
+
+    Every band whose frequency at CENTRE lies under TARGET has been walked to the top of
+    the window by then, so the highest point known is the ring's top. Where some band
+    runs above TARGET at CENTRE, TARGET falls in a gap between bands and the search fails.
+    """
+    if any(points[centre] >= target for points in known.values()):
+        raise measure.MeasureError("no band reaches %.0f MHz" % (target / 1e6))
+    table = {band: (sorted(points), [points[control] for control in sorted(points)])
+             for band, points in known.items()}
+    used = reachable_target(table, target)
+    if used >= target:
+        raise measure.MeasureError("no band spans %.0f MHz" % (target / 1e6))
+    return used
+
+
+def tune(controls, scan, targets=TARGETS_HZ):
+    """Band and v(ctrl) for each target, scanning only the points that its search needs.
+
+    SCAN(batch, round) returns the ring frequency at each (band, control) of the batch.
+    The first round holds every band at the centre. Returns the chosen points, the
+    targets used, the points scanned {band: {control: frequency}} and the rounds run.
+    """
+    known = {}
+    targets = list(targets)
+    chosen = [None] * len(targets)
+    batch = [(band, ring.CENTRE) for band in range(ring.BANDS)]
+    for round_index in range(SCAN_ROUNDS):
+        freqs = scan(batch, round_index)
+        if len(freqs) != len(batch):
+            raise measure.MeasureError("%d frequencies for %d scan points" % (len(freqs), len(batch)))
+        for (band, control), freq in zip(batch, freqs):
+            known.setdefault(band, {})[control] = freq
+        batch = []
+        for number, target in enumerate(targets):
+            if chosen[number] is not None:
+                continue
+            step, band, control = next_point(known, target, controls)
+            if step == "none":
+                targets[number] = shortfall_target(known, target)
+                step, band, control = next_point(known, targets[number], controls)
+            if step == "none":
+                raise measure.MeasureError("no band reaches %.1f MHz" % (targets[number] / 1e6))
+            if step == "chosen":
+                chosen[number] = (band, control)
+            elif (band, control) not in batch:
+                batch.append((band, control))
+        if not batch:
+            return chosen, targets, known, round_index + 1
+    raise measure.MeasureError("band scan still open after %d rounds" % SCAN_ROUNDS)
 
 
 def duty_pct(time, wave, vdd, start):
@@ -168,25 +264,26 @@ def main():
     print("duty: corner %s, %g V, %g C, seed %s" % (corner["name"], vdd, corner["temp"], corner["seed"] or "none"),
           flush=True)
 
-    # Scan every band for the two targets
-    points = [(band, control) for band in range(ring.BANDS) for control in scan_controls(vdd)]
-    ngspice.run(deck("* duty bench band scan", header, netlist, vdd, points, SCAN_STOP_S, SCAN_STEP_S,
-                     "v(out)", "scan"), folder, "duty_scan", cpu_limit_s=SCAN_CPU_S)
-    table = {}
-    for index, (band, control) in enumerate(points):
-        waves = ngspice.read_wrdata(folder / ("scan_%d.txt" % index), ["out"])
-        freq = measure.frequency(waves["time"], waves["out"], level, start=SCAN_SETTLE_S)
-        table.setdefault(band, ([], []))
-        table[band][0].append(control)
-        table[band][1].append(freq)
-    for band, (controls, freqs) in table.items():
-        print("duty: band %d  %s MHz" % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs)), flush=True)
-    targets = [reachable_target(table, target) for target in TARGETS_HZ]
+    # Scan every band at the centre, then only the points that each target's search asks for
+    def scan(batch, round_index):
+        name = "scan%d" % round_index
+        ngspice.run(deck("* duty bench band scan", header, netlist, vdd, batch, SCAN_STOP_S, SCAN_STEP_S,
+                         "v(out)", name), folder, "duty_" + name, cpu_limit_s=SCAN_CPU_S)
+        freqs = []
+        for index in range(len(batch)):
+            waves = ngspice.read_wrdata(folder / ("%s_%d.txt" % (name, index)), ["out"])
+            freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SCAN_SETTLE_S))
+        return freqs
+
+    chosen, targets, known, rounds = tune(scan_controls(vdd), scan)
+    for band, points in sorted(known.items()):
+        print("duty: band %d  %s" % (band, ", ".join("%.0f MHz at %.2f V" % (points[control] / 1e6, control)
+                                                     for control in sorted(points))), flush=True)
+    print("duty: %d scan runs in %d rounds" % (sum(len(points) for points in known.values()), rounds), flush=True)
     for target, used in zip(TARGETS_HZ, targets):
         if used != target:
             print("duty: no band reaches %.0f MHz in this sample, so it is measured at %.1f MHz"
                   % (target / 1e6, used / 1e6), flush=True)
-    chosen = [choose_point(table, target) for target in targets]
 
     # Run each target until the restorer's bias and the duty corrector settle
     probes = "v(out) v(clk) i(vdd) i(vddbuf)"

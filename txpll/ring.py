@@ -81,6 +81,7 @@ def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, pl
         probes += "".join(" v(xring.%s)" % plate for plate in PLATES)
     lines = ["* ring tuning sweep", ".include %s" % header, ".include %s" % netlist]
     lines.extend(ring_lines("", vdd, 0, "dc %g" % CENTRE))
+    lines.append(".options klu")
     lines.append(".control")
     for band in bands:
         for index, control in enumerate(points):
@@ -101,6 +102,7 @@ def ramp_deck(header, netlist, vdd):
         first, last = CENTRE - sign * RAMP_V, CENTRE + sign * RAMP_V
         ramp = "pwl(0 %g %g %g %g %g)" % (first, RAMP_START_S, first, stop, last)
         lines.extend(ring_lines(suffix, vdd, CURRENT_BAND, ramp))
+    lines.append(".options klu")
     lines.append(".control")
     lines.append("tran %g %g 0 %g" % (MAX_STEP_S, stop, MAX_STEP_S))
     lines.append("wrdata ramp.txt v(out_up) i(vctrl_up) v(out_down) i(vctrl_down)")

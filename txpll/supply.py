@@ -18,14 +18,17 @@ SOURCE_OHM = 0.5
 LOGIC_OHM = 50
 TIE_OHM = 1000
 RSHUNT_OHM = 1e9
-STEPS_PER_CYCLE = 100
+
+# Step of the ripple run, 50 a cycle at the lock frequency. At tt and ss_hot, 100 a cycle moved
+# the jitter by under 0.3% and the ring by 0.09%, against a fit spread of about 25%.
+STEPS_PER_CYCLE = 50
 ENABLE_S = 1e-9
 SETTLE_S = 0.15e-6
 RIPPLE_CYCLES = 4
 LEAST_CYCLES = 3
 FREQUENCY_TOLERANCE = 0.02
 ATTEMPTS = 2
-RIPPLE_CPU_LIMIT_S = 600
+RIPPLE_CPU_LIMIT_S = 400
 EDGE_S = 50e-12
 
 # Short run without ripple that finds the regulated ring's own lock voltage

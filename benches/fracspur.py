@@ -1,0 +1,4 @@
+# Fractional spur bench
+from txpll import fracspur
+
+fracspur.run()

@@ -1,0 +1,4 @@
+# Detector and pump bench
+from txpll import pump
+
+pump.run()
