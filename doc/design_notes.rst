@@ -227,6 +227,24 @@ Phase detector
    * - The reset pulse fell to 140 ps at ff_cold with v(ctrl) at 1.30 V.
      - The up edge, slowed by the switch's channel charge, shortened the overlap of up and down.
      - The same wider drivers and dummies (160 ps).
+   * - With the pump as load at ss_hot, up and upb crossed 26.8 ps apart at 0.80 V and 46.9 ps apart at
+       1.30 V, at 0.29 to 0.30 of the supply, and dn and dnb 22.5 ps apart.
+     - The up switch's channel sits at v(ctrl), so up's rising edge slows as v(ctrl) rises while upb's
+       falling edge hardly moves. A change of delay alone could not cover the window.
+     - A 9.6 um up driver PMOS, a 2.0/0.6 um pass gate on up, a 3.6/1.3 um upb driver, a 0.82 um tap
+       NMOS and a 0.5 um pass NMOS on dn. The true and complement outputs now cross within 14.3 ps, at
+       0.43 to 0.63 of the supply, at tt, ss_hot and ff_cold from 0.45 to 1.30 V, with up/down skew
+       within 13.9 ps and a reset pulse of 181 to 275 ps (development bench, 50 MOSFETs as before).
+   * - A 9.6 um up driver on its own left up's falling edge 48 ps behind upb.
+     - Its gate slowed the pass gate's rising edge.
+     - The wider pass-gate PMOS and the narrower tap NMOS above.
+   * - The net pulse width at 1 ns of phase error is 39.8 ps off at ss_hot (45.0 ps with v(ctrl) at
+       0.45 V), against the development bench's 30 ps. Before the resize the same check failed at -1 ns
+       (31.0 ps, and 50.2 ps at 1.30 V).
+     - Long pulses outlast short ones by 20 to 40 ps, because the outputs' edges into the pump's switch
+       loads differ in speed between a short pulse and a settled one.
+     - None in this edition. It stands on the pending list (``pfd_linearity``). The fractional-spur
+       model takes the pump's current mismatch but not this width error.
 
 Charge pump
 -----------

@@ -264,5 +264,6 @@ its failing case, severity, fix, and the test or run that covers it.
      - The detector development bench ``benches/dev/pfd_tb.sp`` loads the detector with the real pump,
        the block measurement of the ``model`` bench measures the skew with the pump as load, the
        ``divider`` bench prints ``pair_clock_mhz``, and ``benches/dev/cp_tb.sp`` prints the pass
-       resistance (684 Ohm at ss_hot). The detector's true and complement outputs still cross 27 ps
-       apart at ss_hot and stand on the pending list (``pfd_complement``).
+       resistance (684 Ohm at ss_hot). After a resize of the detector's output drivers its true and
+       complement outputs cross within 14.3 ps at every corner from 0.45 to 1.30 V in the development
+       bench (27 ps at ss_hot before).

@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 2420 400 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {state tap for the keeper and the complement driver, 2.0/0.15} 2460 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M18
 L=0.15
-W=1.0
+W=0.82
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2980 400 0 0 {name=l69 sig_type=std_logic lab=u_y}
 C {devices/lab_pin.sym} 3020 370 0 1 {name=l70 sig_type=std_logic lab=u_t}
 C {devices/lab_pin.sym} 3020 430 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3020 400 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {state tap for the keeper and the complement driver, 1.0/0.15} 3060 390 0 0 0.2 0.2 {}
+T {state tap nfet, narrow so that upb rises with the falling up, 0.82/0.15} 3060 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19
 L=0.15
 W=0.6
@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 3020 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {reset driver for the two clear gates; sets the reset delay, 1.5/0.15} 3060 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M37
 L=0.15
-W=4.8
+W=3.6
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -605,10 +605,10 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l145 sig_type=std_logic lab=u_t}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 60 1190 0 0 0.2 0.2 {}
+T {upb driver pfet, narrower than the up driver so that upb rises with the falling up, 3.6/0.15} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M38
 L=0.15
-W=2.3
+W=1.3
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -621,10 +621,10 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=l149 sig_type=std_logic lab=u_t}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l150 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 660 1190 0 0 0.2 0.2 {}
+T {upb driver nfet, weak so that upb falls with the rising up, which the up switch's channel at v(ctrl) slows, 1.3/0.15} 660 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M39
 L=0.15
-W=0.42
+W=0.6
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -637,10 +637,10 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l154 sig_type=std_logic lab=up_x}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l155 sig_type=std_logic lab=u_y}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {pass gate, always on, delay matched to the tap inverter, 0.42/0.15} 1260 1190 0 0 0.2 0.2 {}
+T {pass gate nfet, carries u_y's fall into the wide up driver, delay set against the tap inverter, 0.6/0.15} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M40
 L=0.15
-W=1.2
+W=2.0
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -653,10 +653,10 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l158 sig_type=std_logic lab=up_x}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l159 sig_type=std_logic lab=u_y}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {pass gate, always on, delay matched to the tap inverter, 1.2/0.15} 1860 1190 0 0 0.2 0.2 {}
+T {pass gate pfet, carries u_y's rise into the wide up driver, delay set against the tap inverter, 2.0/0.15} 1860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M41
 L=0.15
-W=4.8
+W=9.6
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -669,7 +669,7 @@ C {devices/lab_pin.sym} 2380 1200 0 0 {name=l161 sig_type=std_logic lab=up_x}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l162 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l163 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {output driver for a pump switch gate, doubled so the switch's channel charge shifts the edge less with v(ctrl), 4.8/0.15} 2460 1190 0 0 0.2 0.2 {}
+T {up driver pfet, twice the dn driver, so v(ctrl) moves the up edge against upb less, 9.6/0.15} 2460 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M42
 L=0.15
 W=2.3
@@ -720,7 +720,7 @@ C {devices/lab_pin.sym} 620 1400 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {output driver for a pump switch gate, nfet sized to centre the crossing, 2.3/0.15} 660 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M45
 L=0.15
-W=0.42
+W=0.5
 nf=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
@@ -733,7 +733,7 @@ C {devices/lab_pin.sym} 1180 1400 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l178 sig_type=std_logic lab=dn_x}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l179 sig_type=std_logic lab=d_y}
 C {devices/lab_pin.sym} 1220 1400 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {pass gate, always on, delay matched to the tap inverter, 0.42/0.15} 1260 1390 0 0 0.2 0.2 {}
+T {pass gate nfet, carries d_y's fall, delay set so that dn rises with the falling dnb, 0.5/0.15} 1260 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=M46
 L=0.15
 W=1.2
