@@ -186,7 +186,7 @@ def test_offset_of_a_spur():
 
 # Calibration at N = 8, k = 254
 
-class RingStub:
+class RingStub(pump_bench.Bench):
     """Ring of 400 MHz/V whose bands sit 50 MHz apart at 0.80 V, in place of the pump bench's gain runs."""
 
     def __init__(self, slope=400e6):
@@ -201,7 +201,7 @@ class RingStub:
 def test_calibration_trims_at_n_8():
     print("fracspur: band 3, count difference 51 and code 30 at N 8 (34 at N 9), lock 0.799754 V, 400 MHz/V")
     ring = RingStub()
-    settings, lock, kvco = fracspur.calibrate(ring, [0.6, 0.8, 1.0])
+    settings, lock, kvco = ring.calibrate([0.6, 0.8, 1.0], fracspur.N_INT, fracspur.K_CAL)
     assert settings == {"band": 3, "code": 30, "cal": 0}
     assert lock == pytest.approx(0.8 + (100e6 * (8 + 254 / 509) - 850e6) / 400e6, abs=1e-9)
     assert kvco == pytest.approx(400e6, rel=1e-6)
@@ -210,8 +210,8 @@ def test_calibration_trims_at_n_8():
 
 def test_calibration_without_a_legal_code_fails():
     print("fracspur: a flat ring gives no count difference and no pump code")
-    with pytest.raises(fit.CalibrationError):
-        fracspur.calibrate(RingStub(slope=0.0), [0.6, 0.8, 1.0])
+    with pytest.raises(MeasureError):
+        RingStub(slope=0.0).calibrate([0.6, 0.8, 1.0], fracspur.N_INT, fracspur.K_CAL)
 
 
 # Pump from the pump bench's window run

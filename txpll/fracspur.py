@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from txpll import blocks, calibration, closedloop, ngspice, pump
+from txpll import blocks, calibration, ngspice, pump
 from txpll import measure as waveform
 from txpll.model import fit, loop, spur
 
@@ -28,42 +28,6 @@ SETTLE_CYCLES = spur.SETTLE_PERIODS * spur.MODULUS
 
 def progress(text):
     print("fracspur: %s" % text, file=sys.stderr, flush=True)
-
-
-# Calibration
-
-def calibrate(bench, levels):
-    """Band and code as the sequencer takes them at N_INT, K_CAL, then the lock voltage and gain on that band.
-
-    The ring runs come from the pump bench's gain deck, held at the levels that the
-    sample's own pump forces in calibration.
-    """
-    centre = {}
-
-    # Count each band the search asks for once
-    def count(band):
-        if band not in centre:
-            centre[band] = bench.frequencies(band, [levels[1]], "band%d" % band)[0]
-            progress("band %d at %.4f V: %.2f MHz" % (band, levels[1], centre[band] / 1e6))
-        return calibration.edge_count(centre[band], calibration.SEARCH_CYCLES)
-
-    band, _ = calibration.band_search(count, N_INT, K_CAL)
-
-    # Count the trim levels on the chosen band
-    low, high = bench.frequencies(band, [levels[0], levels[2]], "trim")
-    delta = (calibration.edge_count(high, calibration.TRIM_CYCLES)
-             - calibration.edge_count(low, calibration.TRIM_CYCLES))
-    code = calibration.trim_code(delta, N_INT, K_CAL)
-    if code is None:
-        raise fit.CalibrationError("band %d: delta %d gives no legal pump code" % (band, delta))
-
-    # Find the lock point on the parabola through the three levels
-    tuning = [low, centre[band], high]
-    lock, kvco = closedloop.locked_control(levels, tuning, TARGET_HZ)
-    progress("band %d, %s MHz at %s V, delta %d, code %d, lock %.4f V, Kvco %.1f MHz/V"
-             % (band, "/".join("%.2f" % (value / 1e6) for value in tuning),
-                "/".join("%.4f" % value for value in levels), delta, code, lock, kvco / 1e6))
-    return {"band": band, "code": code, "cal": pump.NORMAL_CAL}, lock, kvco
 
 
 # Detector
@@ -151,7 +115,8 @@ def main():
 
     # Calibrate on the pump's own levels as the sequencer does
     levels = bench.levels()
-    settings, lock, kvco = calibrate(bench, levels)
+    settings, lock, kvco = bench.calibrate(levels, N_INT, K_CAL)
+    progress("band %d, code %d, lock %.4f V, Kvco %.1f MHz/V" % (settings["band"], settings["code"], lock, kvco / 1e6))
 
     # Measure pump, detector and filter at the trimmed code and lock voltage
     window = bench.window(settings, lock)

@@ -503,8 +503,9 @@ class Bench:
                                              least_cycles=GAIN_LEAST_CYCLES))
         return result
 
-    def calibrate(self, levels):
-        """Band and code as the sequencer takes them, and the lock voltage and gain at that band."""
+    def calibrate(self, levels, n=N_INT, k=K_FRAC):
+        """Band and code as the sequencer takes them at N + k/509, and the lock voltage and gain at that band."""
+        target = calibration.REFERENCE_HZ * (n + k / calibration.MODULUS)
         centre = {}
 
         def count(band):
@@ -513,15 +514,15 @@ class Bench:
                 print("pump: band %d at %.4f V runs %.2f MHz" % (band, levels[1], centre[band] / 1e6), flush=True)
             return calibration.edge_count(centre[band], calibration.SEARCH_CYCLES)
 
-        band, counted = calibration.band_search(count, N_INT, K_FRAC)
+        band, counted = calibration.band_search(count, n, k)
         low, high = self.frequencies(band, [levels[0], levels[2]], "trim")
         delta = (calibration.edge_count(high, calibration.TRIM_CYCLES)
                  - calibration.edge_count(low, calibration.TRIM_CYCLES))
-        code = calibration.trim_code(delta, N_INT, K_FRAC)
+        code = calibration.trim_code(delta, n, k)
         if code is None:
             raise waveform.MeasureError("trim fails: count difference %d gives no code in 1..63" % delta)
         tuning = [low, centre[band], high]
-        lock, kvco = closedloop.locked_control(levels, tuning, TARGET_HZ)
+        lock, kvco = closedloop.locked_control(levels, tuning, target)
         print("pump: band %d (counts %s), %s MHz at %s V, count difference %d, code %d"
               % (band, ", ".join("%d:%d" % pair for pair in counted),
                  "/".join("%.2f" % (value / 1e6) for value in tuning), "/".join("%.4f" % value for value in levels),
