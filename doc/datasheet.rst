@@ -59,8 +59,9 @@ Blocks
        balance the pump's larger up switches
    * - ``txpll_cp``
      - vdd vss en up upb dn dnb vref ib_cp ib_amp icp0..icp5 cal0 cal1 vcp vc1
-     - Current-steering pump, Icp = code × 1.25 uA from vref over res_high_po, unity-gain buffer on the
-       idle node, calibration levels of 0.60, 0.80 and 1.00 V
+     - Current-steering pump, Icp = code × 1.25 uA from vref over res_high_po, a 1:1 up path with
+       mirrors at L = 8 um for matching, unity-gain buffer on the idle node, calibration levels of 0.60,
+       0.80 and 1.00 V
    * - ``txpll_lf``
      - vcp vc1 vctrl vss
      - R1 7.5 kOhm, C1 61 pF, C2 1.9 pF, R3 17.5 kOhm, C3 0.54 pF plus the ring's input
@@ -82,8 +83,8 @@ Blocks
    * - ``txpll_ctrl`` (SystemVerilog)
      - see the next table
      - Registers, HK-MASH 1-1-1 of modulus 509 with its ratio from falling-edge flip-flops, sequencer,
-       band search, pump trim, lock detector and frequency monitor (1449 sky130_fd_sc_hd cells in
-       synthesis, 14 272 um² of cell area before placement)
+       band search, pump trim, lock detector and frequency monitor, placed and routed on
+       sky130_fd_sc_hd by the stock OpenROAD flow
 
 Ring layout
 -----------
@@ -203,6 +204,103 @@ The sequence from enable takes these steps, in reference cycles of 10 ns.
 A failed calibration or a loss of lock restarts from band search. The retry count clears once lock
 has held for one monitor window. The monitor passes when |509 count - 8192 (509 N + k)| ≤ 6 × 509,
 which flags 200 ppm at every N.
+
+Controller layout
+-----------------
+
+``make flow``, and the ``flow`` bench of the sign-off, take ``txpll_ctrl`` through the stock OpenROAD
+flow scripts on sky130hd (``flow/config.mk``, ``flow/constraint.sdc``, ``scripts/flow_ctrl.sh``). Yosys
+reads the SystemVerilog through slang. Every step from placement on times two corners and repairs for
+both: slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C). The kit has no slow view of this library
+at 1.71 V or 125 °C, so the slow corner is taken at the lower supply. Cells and nets are derated by 5%
+either way, and repair keeps 50 ps of setup and hold margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Source
+   * - ref_clk
+     - 10 ns
+     - Reference. The modulator runs on its falling edge
+   * - pre_clk
+     - 10 ns
+     - Ring up to 1.6 GHz through the ÷16 prescaler
+   * - div_clk
+     - 3.3 ns
+     - Ring up to 1.6 GHz divided by 5, as during acquisition
+
+The clocks are asynchronous to each other. The counts that cross into ref_clk are Gray-coded and taken
+through two-flop synchronisers, so each bit is bounded to 3.0 ns with no hold check, and reset release
+into the counter clocks is bounded to 5.0 ns. rst_n and enable enter two-flop synchronisers.
+
+The divider takes ratio[3:0] on its own output edge, which in lock lies within 2.5 ns of the
+reference's rising edge, while the modulator updates ratio on the falling edge. The path from the
+ref_clk pin through the modulator's falling-edge flip-flops to the ratio ports must therefore settle
+within 2.5 ns less the divider register's setup (0.3 ns), the reference's duty error (0.2 ns) and the
+static phase offset (0.05 ns), that is 1.95 ns at the slow corner. The reference must have a duty cycle
+of 50 ± 2%. The balanced clock tree alone takes about 1.2 ns at the slow corner, so after the tree is
+built ``flow/ratio_clock.tcl`` connects the four ratio flip-flops to the root of ref_clk and repairs
+timing again. The project's own row ``ratio_slack`` holds this path.
+
+The flow's own LVS target fails as installed and was not run, and the sign-off of this configuration
+runs no DRC or LVS of the controller's GDS. The power figure uses the flow's default switching activity
+with every clock at its period above, so it bounds the logic's power rather than estimating it in lock.
+
+Spurs
+-----
+
+The pump bench calibrates as the sequencer does at N = 9, k = 254. It reads the levels that its pump
+forces on the filter, picks the band and the pump code from short runs of the bias, the regulator and
+the extracted ring, and takes the ring's gain at the lock voltage. At the trimmed code it sweeps up
+alone and down alone over the pump window (0.40 V to vdd - 0.45 V), which gives the up/down mismatch
+and the buffer's idle-node error at the window's edges. It then finds the static phase offset at the
+detector's own inputs as the divider offset of zero net charge, and runs the detector, the pump, the
+filter and the running ring for four reference cycles from the lock voltage at that offset, with the
+clocks through 50 Ohm and 50 ps edges. The reference spur is the largest sideband of the ripple on
+v(ctrl) over the first five reference harmonics, 20 log10(Kvco V / (2 f)) for a ripple of amplitude V
+at frequency f. Five mismatch samples run at every corner.
+
+The fractional-spur bench calibrates at N = 8, k = 254 through the pump bench's own decks, so each
+mismatch sample draws the same pump in both benches. It fits the loop model to the ring's measured
+gain, the pump's up and down currents at lock, the detector's reset pulse and the filter, and runs the
+sampled loop with a pump whose current depends on the sign of the phase error, driven by the bit-exact
+modulator at k = 1 to 20, 254 and 489 to 508. Each run settles for 4 × 509 cycles and records
+128 × 509. The spur is read on the difference against a run with a matched pump on the same sequence,
+because the modulator's own quantisation otherwise reads as a line in each bin. Ten mismatch samples
+run at tt.
+
+Area
+----
+
+Only the ring and the controller are laid out. For the other blocks the table gives the MIM plate area
+of their schematics, which sets most of their size, and no layout figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - Ring, band bank and restorer (``txpll_vco``)
+     - 13 790 um²
+     - Layout, ``signoff/txpll_vco.toml`` in CI
+   * - Controller (``txpll_ctrl``), core
+     - 57 695 um²
+     - Flow bench in CI, at 30% utilisation
+   * - Controller, standard cells
+     - 19 475 um²
+     - Flow bench in CI
+   * - Loop filter MIM plates (C1, C2, C3)
+     - 31 393 um²
+     - Schematic
+   * - Regulator MIM plates
+     - 14 400 um²
+     - Schematic
+   * - Pump, bias and buffer MIM plates
+     - 4 178 um²
+     - Schematic
 
 Results
 -------

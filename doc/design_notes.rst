@@ -241,10 +241,20 @@ Phase detector
    * - The net pulse width at 1 ns of phase error is 39.8 ps off at ss_hot (45.0 ps with v(ctrl) at
        0.45 V), against the development bench's 30 ps. Before the resize the same check failed at -1 ns
        (31.0 ps, and 50.2 ps at 1.30 V).
-     - Long pulses outlast short ones by 20 to 40 ps, because the outputs' edges into the pump's switch
-       loads differ in speed between a short pulse and a settled one.
-     - None in this edition. It stands on the pending list (``pfd_linearity``). The fractional-spur
-       model takes the pump's current mismatch but not this width error.
+     - Long pulses outlast short ones, see the next entry.
+     - See the next entry.
+   * - The net charge per cycle of the detector and pump steps by 27 to 52 ps at the pump current
+       between small early and small late phase errors, at tt, ss_hot and ff_cold from 0.45 to 1.30 V,
+       while the static up/down mismatch is under 0.3%. A sampled-loop model with the measured charge
+       curve puts this at -28 to -37 dBc of fractional spur.
+     - A pulse cleared about 210 ps after it is set has not settled. The up driver's gate, behind a
+       0.6 um pass NMOS, still sits at 0.35 V because the rising output holds it up through the driver's
+       gate capacitance, and dn still sits at 1.50 V. A settled pulse therefore falls 19 ps (up) and
+       10 ps (dn) later than a short one, and the pump's switches add 3 to 10 ps.
+     - None in this edition (``pfd_linearity`` on the pending list). Wider pass NMOS devices with a
+       stronger upb driver cut the logic-level step from 31 to 22 ps with the crossings held at tt, but
+       the charge step stayed at 30 ps. The development bench now checks that the late and early halves
+       of the charge curve bend alike within 10 ps, and fails at every corner.
 
 Charge pump
 -----------

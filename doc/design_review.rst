@@ -212,8 +212,8 @@ its failing case, severity, fix, and the test or run that covers it.
      - Not taken. Mirrors at 0.7 um with re-centred stages made the estimated L(1 MHz) 2.5 dB worse,
        and a filter on the bias lines would sit in the tuning path. See the design notes of the ring.
      - The ``model`` bench's jitter row prints the ring's term (2.5 to 2.9 ps with the extracted ring),
-       and the block data keeps the bias chain's share. The finding stays open on the pending list
-       (``ring_bias_flicker``).
+       and the block data keeps the bias chain's share. The jitter row holds at every corner without
+       the fix, and the datasheet lists the finding among its misses.
    * - R-9
      - The sign-off would not fit a two-core CI machine.
      - Blocks landing

@@ -156,12 +156,27 @@ let high = 0.9*vsupply
 let passed = passed + (en0_up lt low) + (en0_dn lt low) + (en0_upb gt high) + (en0_dnb gt high)
 let passed = passed + (en1_up lt low) + (en1_dn lt low) + (en1_upb gt high) + (en1_dnb gt high)
 
+* pump charge over the cycle at 28 ns, as time at the pump current from the +-1 ns cases
+* The late and early halves of the charge curve must bend alike within 10 ps, because a
+* step at zero or a slope difference folds the modulator's excursion into fractional spurs.
+meas tran q_z integ i(v.xz.vcp) from=25n to=35n
+meas tran q_p50 integ i(v.xp50.vcp) from=25n to=35n
+meas tran q_m50 integ i(v.xm50.vcp) from=25n to=35n
+meas tran q_p1n integ i(v.xp1n.vcp) from=25n to=35n
+meas tran q_m1n integ i(v.xm1n.vcp) from=25n to=35n
+let icp_charge = (q_p1n - q_m1n)/(error_p1n - error_m1n)
+let offset_charge = q_z/icp_charge
+let bend_50p = (q_p50 + q_m50 - 2*q_z)/icp_charge
+let bend_1n = (q_p1n + q_m1n - 2*q_z)/icp_charge
+print icp_charge offset_charge bend_50p bend_1n
+let passed = passed + (abs(bend_50p) le 10e-12) + (abs(bend_1n) le 10e-12)
+
 meas tran isup avg i(vdd) from=25n to=55n
 print isup
 
-* verdict over 34 checks; a measure that did not run leaves its check uncounted
+* verdict over 36 checks; a measure that did not run leaves its check uncounted
 print passed
-if passed eq 34
+if passed eq 36
   echo "pfd bench: pass"
 else
   echo "pfd bench: FAIL"

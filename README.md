@@ -62,7 +62,7 @@ The second builds everything from source, runs the tests and both sign-off confi
 make test
 ```
 
-Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it, and draw and extract the ring with Magic (`make layout`). The design needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys and the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it, and draw and extract the ring with Magic (`make layout`). The design needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 Longer runs are make targets that record their output, failures too, under `runs/`:
 
@@ -71,6 +71,7 @@ Longer runs are make targets that record their output, failures too, under `runs
 | `make divider-stream` | the divider on 1000 modulator cycles at k = 1 and 254, at every corner | `runs/divider_stream.txt` |
 | `make crossings` | the ring, divider and block benches at the crossings of the specification's ranges | `runs/crossings.txt` |
 | `make ctrl` | Verilator lint and Yosys synthesis of the controller | printed |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, as the `flow` bench runs it | `build/flow` |
 | `make layout` | the ring's layout (`build/layout/txpll_vco.gds`) and its extracted netlist | built files |
 | `make plots` | the plots in `doc/plots`, the drawn ring's among them | `doc/plots` |
 
@@ -80,12 +81,13 @@ Longer runs are make targets that record their output, failures too, under `runs
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics |
 | `layout/` | Magic scripts that draw the ring and extract it |
+| `flow/` | The controller's OpenROAD flow settings, constraints and hooks |
 | `spice/` | Hand-written SPICE levels above the leaves (divider, analog core) |
 | `rtl/` | SystemVerilog: the controller `txpll_ctrl`, its parts and the HK-MASH modulator |
 | `txpll/` | Python package: ngspice runs, measurements, the modulator co-simulation, the block benches, the loop model and its fit, the logic bench |
 | `benches/` | Sign-off bench scripts, and plain ngspice development benches in `benches/dev/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, Icarus benches of the controller in `tests/ctrl/`, the logic bench's wrapper in `tests/logic/`, case files in `tests/cases/` and planted faults in `tests/faults/` |
-| `scripts/` | Plot generators and the controller's synthesis script |
+| `scripts/` | Plot generators, the controller's synthesis script and its flow script |
 | `runs/` | Records of the long runs |
 | `doc/` | Datasheet, design review, design notes and plots |
