@@ -353,6 +353,16 @@ Spur benches
      - It takes its calibration levels, ring runs and pump window from the pump bench's decks and
        builds its reset-pulse deck in the same block order. Both benches read identical draws in five
        samples at tt.
+   * - With each sample's measured charge curve in place of its static up and down currents, the
+       fractional spur reads -32.0 to -33.6 dBc at tt in ten samples, against -50 dBc, nearly the same
+       at every k from 1 to 20 and 489 to 508. The bench had printed -62.9 dBc with the static currents.
+     - The detector and pump's net charge steps by 49 to 55 ps of equivalent time around zero phase
+       error, spread over about 0.3 ns either way (see the phase detector's notes). The loop dithers
+       across zero every cycle, so the step folds the modulator's noise into lines at the fractional
+       offsets. The slope mismatch of the same samples (-0.5 to -2.3%) gives only about -55 dBc.
+     - None in this edition (``frac_spur`` and ``pfd_linearity`` on the pending list). Holding the loop
+       off zero error with a bleed current or a delayed down pulse, or a detector and pump that settle
+       within the shortest pulse, must be judged on this bench's ``charge_step_ps`` and ``spur_dbc``.
    * - The modulator's own quantisation read up to about -60 dBc in a fractional offset's bin.
      - Quantisation noise, not a line: it fell by 3 dB for each doubling of the record.
      - The spur is read on the difference between the run with the sample's pump and a run with a

@@ -308,3 +308,185 @@ def test_simulation_refuses_mismatched_rows():
         spur.simulate([params(6)] * 2, [excursion], [pump(0.01)], 100)
     with pytest.raises(ValueError):
         spur.simulate([params(6)], [excursion], [pump(0.01)], 600)
+
+
+# Charge curve
+
+LATE = 40e-6
+EARLY = 39e-6
+STEP = 30e-12
+BASELINE = -0.4e-15
+TAIL = (0.3e-15, -0.1e-15)
+
+
+def two_sided(error, late=LATE, early=EARLY, step=STEP):
+    """Charge with slopes LATE and EARLY, lines STEP apart at zero, and BASELINE at zero."""
+    mean = 0.5 * (late + early)
+    error = np.asarray(error, dtype=float)
+    sides = np.where(error > 0, late * error + 0.5 * step * mean, early * error - 0.5 * step * mean)
+    return np.where(error == 0, 0.0, sides) + BASELINE
+
+
+def charge_record(charge, step=10e-12):
+    """Held node current, reference and divider of the bench's schedule, with CHARGE(e) per event.
+
+    Each event puts part of its charge into its followers, as the pump's tail does.
+    """
+    schedule = fracspur.charge_schedule()
+    cycles = len(schedule)
+    time = np.arange(0, pump_bench.FIRST_EDGE_S + cycles * pump_bench.PERIOD_S, step)
+    current = np.zeros_like(time)
+    cycle_charge = np.full(cycles, BASELINE)
+    for index in range(fracspur.CHARGE_WARMUP, cycles, fracspur.CHARGE_FOLLOWERS + 1):
+        cycle_charge[index] = charge(schedule[index]) - sum(TAIL)
+        cycle_charge[index + 1:index + 1 + len(TAIL)] += TAIL
+
+    # Put each cycle's charge in a 1 ns pulse after the reference edge
+    for index, value in enumerate(cycle_charge):
+        start = pump_bench.FIRST_EDGE_S + index * pump_bench.PERIOD_S + 1e-9
+        pulse = ((time >= start) & (time <= start + 1e-9)).astype(float)
+        current += value * pulse / np.trapezoid(pulse, time)
+
+    def wave(offsets):
+        points = pump_bench.clock(1.8, cycles + 1, offsets)[4:-1].split()
+        values = np.array(points, dtype=float).reshape(-1, 2)
+        return np.interp(time, values[:, 0], values[:, 1])
+
+    return time, current, wave(None), wave(list(schedule) + [0.0]), schedule
+
+
+def test_charge_curve_of_a_known_record():
+    print("fracspur: late 40 uA, early 39 uA, lines 30 ps apart at zero, tails in the followers")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    curve = fracspur.event_curve(time, current, reference, divided, 1.8, schedule)
+    print("fracspur: step %.3f ps, slopes %+.4f%% apart" % (curve.step * 1e12, 100 * curve.slope_difference))
+    assert curve.errors == pytest.approx(np.array(fracspur.CHARGE_ERRORS_S), abs=0.1e-12)
+    assert curve.charges == pytest.approx(two_sided(curve.errors), abs=0.005e-15)
+    assert curve.step == pytest.approx(STEP, abs=0.2e-12)
+    assert 100 * curve.slope_difference == pytest.approx(100 / 39.5, abs=0.01)
+    assert curve.mean == pytest.approx(39.5e-6, rel=1e-4)
+
+
+def test_charge_curve_reads_the_sides_in_both_orders():
+    print("fracspur: early 40 uA and late 39 uA read -2.53%, a 60 ps step reads 60 ps")
+    swapped = lambda error: two_sided(error, late=EARLY, early=LATE, step=2 * STEP)
+    time, current, reference, divided, schedule = charge_record(swapped)
+    curve = fracspur.event_curve(time, current, reference, divided, 1.8, schedule)
+    assert 100 * curve.slope_difference == pytest.approx(-100 / 39.5, abs=0.01)
+    assert curve.step == pytest.approx(2 * STEP, abs=0.2e-12)
+
+
+def test_charge_record_with_swapped_clocks_fails():
+    print("fracspur: reference and divider read the other way round put every error off its schedule")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    with pytest.raises(MeasureError):
+        fracspur.event_curve(time, current, divided, reference, 1.8, schedule)
+
+
+def test_charge_record_with_the_current_reversed_fails():
+    print("fracspur: a charge that falls with the error is refused")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    with pytest.raises(MeasureError):
+        fracspur.event_curve(time, -current, reference, divided, 1.8, schedule)
+
+
+def test_charge_file_reads_as_the_record(tmp_path):
+    print("fracspur: the record written as wrdata columns reads the same step")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    path = tmp_path / "charge.txt"
+    np.savetxt(path, np.column_stack([time, current, time, reference, time, divided]))
+    curve = fracspur.read_charge(path, 1.8, schedule)
+    assert curve.step == pytest.approx(STEP, abs=0.2e-12)
+
+
+def test_missing_or_garbled_charge_file_fails(tmp_path):
+    print("fracspur: an absent file, a missing vector, a cut record and a NaN current are refused")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    with pytest.raises(ngspice.SimulationError):
+        fracspur.read_charge(tmp_path / "absent.txt", 1.8, schedule)
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.column_stack([time, current, time, reference]))
+    with pytest.raises(ngspice.SimulationError):
+        fracspur.read_charge(short, 1.8, schedule)
+    cut = tmp_path / "cut.txt"
+    half = time.size // 2
+    np.savetxt(cut, np.column_stack([time, current, time, reference, time, divided])[:half])
+    with pytest.raises(MeasureError):
+        fracspur.read_charge(cut, 1.8, schedule)
+    broken = current.copy()
+    broken[time.size // 3] = np.nan
+    with pytest.raises(MeasureError):
+        fracspur.event_curve(time, broken, reference, divided, 1.8, schedule)
+
+
+def test_schedule_with_a_moved_follower_fails():
+    print("fracspur: a follower away from zero error is refused")
+    time, current, reference, divided, schedule = charge_record(two_sided)
+    schedule = list(schedule)
+    schedule[fracspur.CHARGE_WARMUP + 1] = 1e-12
+    with pytest.raises(MeasureError):
+        fracspur.event_curve(time, current, reference, divided, 1.8, schedule)
+
+
+@pytest.mark.parametrize("errors, charges", [([-2e-9, -1e-9, 0, 1e-9], [-2e-15, -1e-15, 0, 1e-15]),
+                                             ([-2e-9, -1e-9, 0, 1e-9, 1e-9], [-2e-15, -1e-15, 0, 1e-15, 2e-15]),
+                                             ([-2e-9, -1e-9, 0, 1e-9, 2e-9], [-2e-15, -1e-15, 0, float("nan"), 2e-15]),
+                                             ([-2e-9, -1e-9, 0, 1e-9, 2e-9], [-2e-15, -1e-15, 0, 1e-15]),
+                                             ([-2e-9, -1e-9, 0, 1e-9, 2e-9], [2e-15, 1e-15, 0, -1e-15, -2e-15]),
+                                             ([-2e-9, -1e-9, -0.5e-9, 0, 0.1e-9], [-2e-15, -1e-15, -0.5e-15, 0, 0.1e-15])])
+def test_charge_curve_refuses_a_garbled_record(errors, charges):
+    print("fracspur: charge curve %s fC at %s ns is refused" % (charges, errors))
+    with pytest.raises(ValueError):
+        spur.ChargeCurve(np.array(errors), np.array(charges))
+
+
+def test_charge_curve_interpolates_between_points_and_past_the_ends():
+    print("fracspur: the curve is linear between points and follows the end segments")
+    curve = spur.ChargeCurve(np.array([-1e-9, -0.3e-9, 0, 0.3e-9, 1e-9]), np.array([-40, -12, 1, 14, 42]) * 1e-15)
+    assert curve.charge(0.15e-9) == pytest.approx(7.5e-15)
+    assert curve.charge(-2e-9) == pytest.approx(-80e-15)
+    assert curve.charge(2e-9) == pytest.approx(82e-15)
+
+
+# Charge curve in the sampled loop
+
+def loop_spur(k, pumps):
+    excursion = spur.excursion(k, SETTLE + spur.MODULUS * PERIODS)
+    return [float(np.max(spur.mismatch_levels([params(k)], [excursion], item, SETTLE, PERIODS).spur[0]))
+            for item in pumps]
+
+
+def test_two_slope_curve_gives_the_two_slope_spur():
+    print("fracspur: a curve sampled from a 2% two-slope pump with a 200 ps reset gives its spur within 0.5 dB")
+    two_slope = pump(0.02)
+    errors = np.array(fracspur.CHARGE_ERRORS_S)
+    curve = spur.ChargeCurve(errors, two_slope.charge(errors))
+    old, new = loop_spur(6, [two_slope, curve])
+    print("fracspur: two-slope %.2f dBc, curve %.2f dBc" % (old, new))
+    assert new == pytest.approx(old, abs=0.5)
+
+
+def test_step_raises_the_spur_with_its_size():
+    print("fracspur: steps of 10, 20 and 40 ps at zero on matched slopes, k = 6")
+    errors = np.array(fracspur.CHARGE_ERRORS_S)
+    curves = [spur.ChargeCurve(errors, two_sided(errors, ICP, ICP, step)) for step in (10e-12, 20e-12, 40e-12)]
+    small, middle, large = loop_spur(6, curves)
+    print("fracspur: %.2f, %.2f and %.2f dBc" % (small, middle, large))
+    assert middle - small == pytest.approx(6.02, abs=1.5)
+    assert large - middle == pytest.approx(6.02, abs=1.5)
+    assert small > loop_spur(6, [pump(0.01)])[0]
+
+
+def test_charge_deck_lists_the_blocks_as_the_pump_bench_does():
+    print("fracspur: charge deck holds cp, bias, pfd and lf in the pump bench's order and echoes their draws")
+    settings = {"code": 29, "cal": 0, "band": 3}
+    schedule = fracspur.charge_schedule()
+    deck = fracspur.charge_deck("header.spice", "cells.spice", 1.8, settings, 0.8080, schedule)
+    lines = instances(deck)
+    assert [line.split()[0] for line in lines] == pump_bench.BLOCK_ORDER[:4]
+    assert lines == instances(fracspur.reset_deck("header.spice", "cells.spice", 1.8, settings, 0.8080))
+    assert sum("echo draw_" in line for line in deck.splitlines()) == 7
+    assert "vhold hold 0 dc 0.8080" in deck
+    assert "wrdata charge.txt i(vhold) v(ref) v(div)" in deck
+    assert "error" not in deck.lower()
+    assert len(schedule) == fracspur.CHARGE_WARMUP + 13 * (fracspur.CHARGE_FOLLOWERS + 1)

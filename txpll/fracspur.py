@@ -21,6 +21,17 @@ RESET_CPU_LIMIT_S = 20
 RESET_BLOCKS = 4
 MISMATCH_AGREEMENT_PCT = 0.01
 
+# Detector and pump charge against phase error, one isolated event per error. The pump's
+# tail rings for about 8 ns, so each event is followed by cycles at zero error and its
+# charge is taken over all of them against the zero-error charge of the warm-up. The end
+# points stay just inside the quarter period at which the pump bench's edge pairing stops.
+CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, -0.02, 0, 0.02, 0.05, 0.1, 0.3, 1, 2.4))
+CHARGE_WARMUP = 3
+CHARGE_FOLLOWERS = 2
+CHARGE_STEP_S = 40e-12
+CHARGE_CPU_LIMIT_S = 80
+CHARGE_SKEW_S = 2e-12
+
 # Record of the sampled loop, whole periods of the modulus so every fractional offset has its own bin
 PERIODS = spur.PERIODS
 SETTLE_CYCLES = spur.SETTLE_PERIODS * spur.MODULUS
@@ -72,6 +83,78 @@ def measure_reset(bench, settings, control):
     return read_reset(bench.folder / "reset" / "reset.txt", bench.vdd)
 
 
+# Charge curve
+
+def charge_schedule(errors=CHARGE_ERRORS_S):
+    """Divider offsets in s of every cycle: warm-up at zero, then each error and its followers at zero."""
+    schedule = [0.0] * CHARGE_WARMUP
+    for error in errors:
+        schedule += [float(error)] + [0.0] * CHARGE_FOLLOWERS
+    return schedule
+
+
+def charge_deck(header, netlist, vdd, settings, control, schedule):
+    """Detector into pump, bias and filter in the pump bench's order, v(ctrl) held at CONTROL.
+
+    The divider rises SCHEDULE[i] after the reference in cycle i.
+    """
+    cycles = len(schedule)
+    stop = pump.FIRST_EDGE_S + cycles * pump.PERIOD_S - 2.9e-9
+    clocks = (pump.clock(vdd, cycles + 1), pump.clock(vdd, cycles + 1, list(schedule) + [schedule[-1]]))
+    lines = pump.head("* detector and pump charge of isolated divider offsets", header, netlist)
+    lines += pump.bench_lines(vdd, settings, RESET_BLOCKS, held=control, clocks=clocks)
+    lines += pump.start_lines(vdd, control, False)
+
+    # Bound the step at 40 ps, which read every point of a tt sample within 1 ps of a 20 ps bound in 60% of
+    # the CPU time. Tighten reltol to 1e-4, because the default one has stopped on a reference edge in long
+    # runs of this deck.
+    lines += [".options klu method=trap reltol=1e-4", ".control", "op"] + pump.draw_lines(RESET_BLOCKS)
+    lines += ["destroy all", "tran %g %g 0 %g" % (CHARGE_STEP_S, stop, CHARGE_STEP_S)]
+    lines.append("wrdata charge.txt i(vhold) v(ref) v(div)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def event_curve(time, current, reference, divided, vdd, schedule):
+    """Charge curve of the isolated events of SCHEDULE from the held node's current.
+
+    Each event's charge is its own cycle and its followers less the followers' share of
+    the last warm-up cycle, so a zero error reads the zero-error charge. The error is
+    taken at the detector's inputs.
+    """
+    schedule = np.asarray(schedule, dtype=float)
+    events = np.arange(CHARGE_WARMUP, schedule.size, CHARGE_FOLLOWERS + 1)
+    if schedule.size != CHARGE_WARMUP + events.size * (CHARGE_FOLLOWERS + 1) or np.any(np.delete(schedule, events)):
+        raise waveform.MeasureError("schedule of %d cycles is not warm-up and events with zero followers"
+                                    % schedule.size)
+    edges, pins = pump.pin_offsets(time, reference, divided, vdd / 2, schedule.size)
+
+    # Check the divider against the schedule, so a swapped clock or a late source fails
+    skew = pins - schedule
+    if np.max(np.abs(skew)) > CHARGE_SKEW_S:
+        raise waveform.MeasureError("divider sits up to %.2f ps off its schedule at the detector"
+                                    % (np.max(np.abs(skew)) * 1e12))
+    charges = pump.cycle_charges(time, current, edges)
+    baseline = charges[CHARGE_WARMUP - 1]
+    totals = [np.sum(charges[index:index + CHARGE_FOLLOWERS + 1]) - CHARGE_FOLLOWERS * baseline for index in events]
+    try:
+        return spur.ChargeCurve(pins[events], np.array(totals))
+    except ValueError as error:
+        raise waveform.MeasureError(str(error))
+
+
+def read_charge(path, vdd, schedule):
+    waves = ngspice.read_wrdata(path, ["current", "ref", "div"])
+    return event_curve(waves["time"], waves["current"], waves["ref"], waves["div"], vdd, schedule)
+
+
+def measure_charge(bench, settings, control):
+    schedule = charge_schedule()
+    deck = charge_deck(bench.header, bench.netlist, bench.vdd, settings, control, schedule)
+    bench.run(deck, "charge", CHARGE_CPU_LIMIT_S)
+    return read_charge(bench.folder / "charge" / "charge.txt", bench.vdd, schedule)
+
+
 # Pump
 
 def lock_pump(figures, reset):
@@ -87,10 +170,10 @@ def lock_pump(figures, reset):
 
 # Spur
 
-def group_spurs(params, charge, label):
+def group_spurs(params, curve, label):
     """(Spur at the largest offset, static offset in s) of every k of one group, and the quantisation's largest bin."""
     excursions = [spur.excursion(p.k, SETTLE_CYCLES + spur.MODULUS * PERIODS) for p in params]
-    levels = spur.mismatch_levels(params, excursions, charge, SETTLE_CYCLES, PERIODS)
+    levels = spur.mismatch_levels(params, excursions, curve, SETTLE_CYCLES, PERIODS)
     rows = []
     for p, row, offset in zip(params, levels.spur, levels.offsets):
         m = int(np.argmax(row)) + 1
@@ -121,6 +204,7 @@ def main():
     # Measure pump, detector and filter at the trimmed code and lock voltage
     window = bench.window(settings, lock)
     reset = measure_reset(bench, settings, lock)
+    curve = measure_charge(bench, settings, lock)
     draws = pump.check_draws(bench.records)
     values, worst_fit = blocks.measure_filter(header, netlist, folder / "filter")
     charge = lock_pump(window, reset)
@@ -128,18 +212,24 @@ def main():
           " filter fit %.2f%%; %d mismatch draws alike in the pump bench's decks"
           % (lock, charge.up * 1e6, charge.down * 1e6, window["mismatch_lock"], window["mismatch_worst"],
              reset * 1e12, 100 * worst_fit, draws), flush=True)
+    print("fracspur: charge curve, late slope %.3f uA, early %.3f uA (%+.3f%%), step %.2f ps at zero"
+          % (curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, 100 * curve.slope_difference, curve.step * 1e12),
+          flush=True)
+    for error, value in zip(curve.errors, curve.charges):
+        print("  e %+9.2f ps  Q %+9.4f fC  Q/I - e %+7.2f ps" % (error * 1e12, value * 1e15,
+                                                              (value / curve.mean - error) * 1e12), flush=True)
 
     # Run the sampled loop for every k, one group at a time
     results = []
     matched = []
     for label, ks in GROUPS:
         # C3 leaves out the ring's control input (about 23 fF at tt). It moves the spur by 0.02 dB,
-        # and its ramp run would take a sixth of the bench's CPU time.
-        params = [loop.LoopParameters(icp=charge.mean, kvco=kvco, f0=TARGET_HZ, v0=lock, n=N_INT, k=k,
+        # and its ramp run would cost about 5 CPU-s more.
+        params = [loop.LoopParameters(icp=curve.mean, kvco=kvco, f0=TARGET_HZ, v0=lock, n=N_INT, k=k,
                                       r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
                                       c3=values["c3"], f_ref=calibration.REFERENCE_HZ)
                   for k in ks]
-        rows, bins = group_spurs(params, charge, label)
+        rows, bins = group_spurs(params, curve, label)
         results.extend(rows)
         matched.append(bins)
     worst = spur.largest(item[0] for item in results)
@@ -159,7 +249,9 @@ def main():
         "pump_code": settings["code"],
         "band": settings["band"],
         "vctrl_lock_v": lock,
-        "icp_ua": charge.mean * 1e6,
+        "icp_ua": curve.mean * 1e6,
+        "charge_step_ps": curve.step * 1e12,
+        "charge_slope_difference_pct": 100 * curve.slope_difference,
         "reset_pulse_ps": reset * 1e12,
         "static_offset_ps": offset * 1e12,
         "quantisation_bin_dbc": max(matched),

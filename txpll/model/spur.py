@@ -73,6 +73,97 @@ class Pump:
         error = np.asarray(error, dtype=float)
         return np.where(error > 0, self.up, self.down) * error + (self.up - self.down) * self.reset
 
+    @property
+    def knots(self):
+        return np.array([-1e-9, 0.0, 1e-9])
+
+
+@dataclass
+class ChargeCurve:
+    """Net pump charge in C per reference cycle at each phase error in s (divider minus reference).
+
+    Between the points the charge is linear in the error, and beyond the end points it
+    follows the end segments. Fits of the late side (errors above zero) and the early side
+    use the points from LINE_SPAN_S[0] to LINE_SPAN_S[1] away from zero, and the step is the
+    gap of the two lines at zero over their mean slope.
+    """
+
+    errors: np.ndarray
+    charges: np.ndarray
+
+    LINE_SPAN_S = (0.3e-9, 2.5e-9)
+
+    def __post_init__(self):
+        errors = np.asarray(self.errors, dtype=float)
+        charges = np.asarray(self.charges, dtype=float)
+        if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 5:
+            raise ValueError("charge curve needs at least 5 errors with one charge each, got %s and %s"
+                             % (errors.shape, charges.shape))
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise ValueError("charge curve holds NaN or infinity")
+        order = np.argsort(errors, kind="stable")
+        errors, charges = errors[order], charges[order]
+        if np.any(np.diff(errors) <= 0):
+            raise ValueError("charge curve has two points at one error")
+
+        # Refuse a charge that falls with the error, because the loop would run away
+        if np.any(np.diff(charges) <= 0):
+            raise ValueError("charge does not rise with the phase error: %s fC at %s ns"
+                             % (np.round(charges * 1e15, 3).tolist(), np.round(errors * 1e9, 3).tolist()))
+        self.errors, self.charges = errors, charges
+        self.late_line = self.side_line(1)
+        self.early_line = self.side_line(-1)
+
+    def side_line(self, sign):
+        """(Slope in A, charge at zero in C) of a least-squares line through one side's points."""
+        distance = sign * self.errors
+        keep = (distance >= self.LINE_SPAN_S[0] * (1 - 1e-6)) & (distance <= self.LINE_SPAN_S[1] * (1 + 1e-6))
+        if np.count_nonzero(keep) < 2:
+            raise ValueError("fewer than 2 points %g to %g s %s zero" % (self.LINE_SPAN_S[0], self.LINE_SPAN_S[1],
+                                                                         "above" if sign > 0 else "below"))
+        slope, intercept = np.polyfit(self.errors[keep], self.charges[keep], 1)
+        return float(slope), float(intercept)
+
+    @property
+    def mean(self):
+        """Mean gain in A of the late and early lines."""
+        return 0.5 * (self.late_line[0] + self.early_line[0])
+
+    @property
+    def slope_difference(self):
+        """Late slope minus early slope over their mean."""
+        return (self.late_line[0] - self.early_line[0]) / self.mean
+
+    @property
+    def step(self):
+        """Gap of the late and early lines at zero error, in s of the mean gain."""
+        return (self.late_line[1] - self.early_line[1]) / self.mean
+
+    @property
+    def knots(self):
+        return self.errors
+
+    def charge(self, error):
+        error = np.asarray(error, dtype=float)
+        x, y = self.errors, self.charges
+        index = np.clip(np.searchsorted(x, error), 1, x.size - 1)
+        left = index - 1
+        return y[left] + (y[index] - y[left]) * (error - x[left]) / (x[index] - x[left])
+
+
+@dataclass
+class LinearPump:
+    """Pump of gain MEAN in A without mismatch, step or offset."""
+
+    mean: float
+
+    @property
+    def knots(self):
+        return np.array([-1e-9, 1e-9])
+
+    def charge(self, error):
+        return self.mean * np.asarray(error, dtype=float)
+
 
 def excursion(k, count):
     """Divider phase against the mean ratio in output cycles at each reference edge.
@@ -89,7 +180,7 @@ def excursion(k, count):
 def static_offset(pump, error):
     """Phase offset in s that brings the mean pump charge over the excursion ERROR (s) to zero."""
     error = np.asarray(error, dtype=float) - np.mean(error)
-    span = np.max(np.abs(error)) + 2 * pump.reset + 1e-12
+    span = np.max(np.abs(error)) + np.max(np.abs(pump.knots)) + 1e-12
     balance = lambda offset: float(np.mean(pump.charge(error + offset)))
     return brentq(balance, -span, span, xtol=1e-15)
 
@@ -106,14 +197,27 @@ def transition(p):
     return expm(a * p.period), np.append(b, 0.0)
 
 
+def charge_table(pumps):
+    """Common error points and each pump's charge at them, so one lookup serves every row.
+
+    Every pump is linear between its own knots and beyond its end knots, so it is also
+    linear between the points of the union, and the table reproduces it exactly.
+    """
+    knots = np.unique(np.concatenate([np.asarray(pump.knots, dtype=float) for pump in pumps]))
+    if knots.size < 2:
+        raise ValueError("pumps give fewer than 2 error points")
+    return knots, np.array([pump.charge(knots) for pump in pumps])
+
+
 def simulate(params, excursions, pumps, settle):
-    """Run the sampled loop with the sign-dependent pump, one row per case.
+    """Run the sampled loop with each row's pump charge curve, one row per case.
 
     The pump charge lands on C2 as an impulse at each reference edge and the
     filter and ring then run freely for one period, as in the model's sampled
     open loop. EXCURSIONS holds X[n] in output cycles for each row, PUMPS one
-    Pump per row. Returns (output phase in rad, phase error in s) after the first
-    SETTLE cycles, and the static offset in s that each row started at.
+    pump per row (Pump, ChargeCurve or LinearPump). Returns (output phase in rad,
+    phase error in s) after the first SETTLE cycles, and the static offset in s
+    that each row started at.
     """
     excursions = np.atleast_2d(np.asarray(excursions, dtype=float))
     rows, count = excursions.shape
@@ -124,13 +228,13 @@ def simulate(params, excursions, pumps, settle):
     if not np.all(np.isfinite(excursions)):
         raise ValueError("excursion holds NaN or infinity")
 
-    # step matrices and pump currents of every row
+    # step matrices and charge table of every row
     steps, jumps = zip(*(transition(p) for p in params))
     steps, jumps = np.array(steps), np.array(jumps)
     f_out = np.array([p.target for p in params])
-    up = np.array([pump.up for pump in pumps])
-    down = np.array([pump.down for pump in pumps])
-    fixed = np.array([(pump.up - pump.down) * pump.reset for pump in pumps])
+    knots, table = charge_table(pumps)
+    slopes = np.diff(table, axis=1) / np.diff(knots)
+    every = np.arange(rows)
 
     # start the first error at the static offset, so the loop settles the excursion's start alone
     state = np.zeros((rows, 4))
@@ -144,7 +248,8 @@ def simulate(params, excursions, pumps, settle):
         phase[:, n] = state[:, 3]
         error = (excursions[:, n] - state[:, 3]) / f_out
         errors[:, n] = error
-        charge = np.where(error > 0, up, down) * error + fixed
+        left = np.clip(np.searchsorted(knots, error), 1, knots.size - 1) - 1
+        charge = table[every, left] + slopes[every, left] * (error - knots[left])
         state = np.einsum("rij,rj->ri", steps, state + jumps * charge[:, None])
     return 2 * np.pi * phase[:, settle:], errors[:, settle:], offsets
 
@@ -177,18 +282,18 @@ def floor_levels(phase, periods):
 
 
 def mismatch_levels(params, excursions, pump, settle, periods):
-    """Spur levels of the sign-dependent PUMP at every fractional offset of each row.
+    """Spur levels of PUMP at every fractional offset of each row.
 
-    The loop runs twice on the same excursion, with PUMP and with a matched pump
-    of the same mean current and no reset charge, and the spur is read on the
-    difference of the two output phases. The modulator's own quantisation noise
+    The loop runs twice on the same excursion, with PUMP and with a linear pump
+    of the same mean gain, and the spur is read on the difference of the two
+    output phases. The modulator's own quantisation noise
     is common to both runs and drops out; on its own it reads as a noise floor
     that falls with the record length, not as a line. The third stage's longer
     period spreads each line into neighbours about 386 Hz apart, so the reading
     moves by about 1.5 dB from one record of 128 periods to the next.
     """
     rows = len(params)
-    matched = Pump(pump.mean, pump.mean, 0.0)
+    matched = LinearPump(pump.mean)
     phase, _, offsets = simulate(list(params) * 2, list(excursions) * 2, [pump] * rows + [matched] * rows, settle)
     if phase.shape[1] != MODULUS * periods:
         raise ValueError("record of %d cycles after settling is not %d periods" % (phase.shape[1], periods))
