@@ -17,7 +17,10 @@ This edition covers the calibrated loop with the ring oscillator drawn. The ring
 its level restorer (``txpll_vco``) are simulated from their extracted layout in every bench. Every
 other analog block is a schematic of SKY130 devices with junction areas and estimated wire loads. The
 whole transistor loop locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring
-and the modulator acting in the run, and the loop model fitted at each corner agrees with it.
+and the modulator acting in the run, and the loop model fitted at each corner agrees with it. The
+controller is placed and routed by the stock OpenROAD flow with no violation and positive slack at the
+slow and fast corners. The reference spur meets its row with mismatch at every corner, and the
+fractional spur misses its stretch row (see the misses below).
 
 Frequency plan
 --------------
@@ -244,6 +247,37 @@ of 50 ± 2%. The balanced clock tree alone takes about 1.2 ns at the slow corner
 built ``flow/ratio_clock.tcl`` connects the four ratio flip-flops to the root of ref_clk and repairs
 timing again. The project's own row ``ratio_slack`` holds this path.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (flow bench, CI)
+     - Slow
+     - Fast
+     - Limit
+   * - Routing violations after detailed routing
+     - 0
+     -
+     - 0
+   * - Worst setup slack
+     - 0.231 ns
+     - 1.413 ns
+     - at least 0
+   * - Worst hold slack
+     - 0.213 ns
+     - 0.167 ns
+     - at least 0
+   * - Slack of the ratio path against its 1.95 ns
+     - 0.231 ns
+     -
+     - at least 0 (project row)
+   * - Logic power with the default switching activity
+     - 3.56 mW
+     - 5.17 mW
+     -
+
+The routed controller has 2152 standard cells (19 475 um², without taps and fill) in a core of
+57 695 um² at 30% utilisation. The flow used 534 CPU-s in CI (``flow_cpu_s``).
+
 The flow's own LVS target fails as installed and was not run, and the sign-off of this configuration
 runs no DRC or LVS of the controller's GDS. The power figure uses the flow's default switching activity
 with every clock at its period above, so it bounds the logic's power rather than estimating it in lock.
@@ -263,13 +297,14 @@ v(ctrl) over the first five reference harmonics, 20 log10(Kvco V / (2 f)) for a 
 at frequency f. Five mismatch samples run at every corner.
 
 The fractional-spur bench calibrates at N = 8, k = 254 through the pump bench's own decks, so each
-mismatch sample draws the same pump in both benches. It fits the loop model to the ring's measured
-gain, the pump's up and down currents at lock, the detector's reset pulse and the filter, and runs the
-sampled loop with a pump whose current depends on the sign of the phase error, driven by the bit-exact
-modulator at k = 1 to 20, 254 and 489 to 508. Each run settles for 4 × 509 cycles and records
-128 × 509. The spur is read on the difference against a run with a matched pump on the same sequence,
-because the modulator's own quantisation otherwise reads as a line in each bin. Ten mismatch samples
-run at tt.
+mismatch sample draws the same pump in both benches. At the trimmed code and lock voltage it measures
+the net charge that the detector and pump deliver for 13 isolated divider offsets from -2.4 to +2.4 ns,
+each followed by two cycles at zero offset, because the pump's output rings for about 8 ns. It fits
+the loop model to the ring's measured gain, this charge curve (interpolated between its points) and
+the filter, and runs the sampled loop driven by the bit-exact modulator at k = 1 to 20, 254 and 489 to
+508. Each run settles for 4 × 509 cycles and records 128 × 509. The spur is read on the difference
+against a run with a linear pump of the same mean gain on the same sequence, because the modulator's
+own quantisation otherwise reads as a line in each bin. Ten mismatch samples run at tt.
 
 Area
 ----
@@ -305,7 +340,7 @@ of their schematics, which sets most of their size, and no layout figure.
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone, which runs ``signoff run
+The figures below come from ``make test`` on a clean clone of commit b2f5e44, which runs ``signoff run
 signoff/txpll_vco.toml`` and ``signoff run signoff/txpll.toml`` (their output is kept in
 ``runs/signoff.txt``), unless a row names another run. Ring, divider, loop, supply and duty figures are
 transistor runs with the ring from its extracted layout and every other block from its schematic.
@@ -366,14 +401,14 @@ error is always the divider edge minus the reference edge.
      - 12.25 us
      - at most 20 us
    * - Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (model estimate)
-     - 12.1 ps
+     - 12.0 ps
      - 9.4 ps
-     - 15.3 ps
+     - 15.2 ps
      - at most 20 ps
    * - of which modulator quantisation, ring, pump, R1, R3
-     - 11.7, 2.5, 1.4, 0.8, 1.2 ps
-     - 8.8, 2.9, 1.1, 0.7, 1.1 ps
-     - 14.9, 2.9, 1.7, 0.9, 1.4 ps
+     - 11.6, 2.5, 1.1, 0.8, 1.2 ps
+     - 8.8, 2.9, 0.9, 0.7, 1.1 ps
+     - 14.8, 2.9, 1.3, 0.9, 1.4 ps
      -
    * - Band and pump code in the loop
      - 3, 32
@@ -386,8 +421,8 @@ error is always the divider edge minus the reference edge.
      - 2.07 ns
      - at most 4 ns
    * - Change of mean v(ctrl) between the last two 0.5 us windows (extracted ring)
-     - 0.07 mV
-     - 0.08 mV
+     - 0.05 mV
+     - 0.05 mV
      - 0.07 mV
      - at most 5 mV
    * - Settling time, and the run's stop less it (extracted ring)
@@ -397,23 +432,23 @@ error is always the divider edge minus the reference edge.
      - at least 1 us left
    * - Model against transistors, larger error of settling time and peak deviation
      - 8.8%
-     - 2.7%
+     - 2.4%
      - 7.8%
      - at most 20%
    * - Supply power of the analog core in lock (extracted ring)
-     - 6.29 mW
-     - 5.36 mW
-     - 6.86 mW
+     - 6.34 mW
+     - 5.42 mW
+     - 6.91 mW
      - at most 40 mW at tt
    * - Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd, shaped by the loop (extracted ring and model)
-     - 6.9 ps
-     - 11.1 ps
-     - 9.5 ps
+     - 7.1 ps
+     - 11.2 ps
+     - 9.2 ps
      - at most 50 ps
    * - of which the ring's supply gain, and the ripple on vreg
-     - 16.3 MHz/V, 0.45 mV pp
-     - 27.0 MHz/V, 0.06 mV pp
-     - 22.3 MHz/V, 0.64 mV pp
+     - 16.8 MHz/V, 0.46 mV pp
+     - 27.2 MHz/V, 0.05 mV pp
+     - 21.7 MHz/V, 0.64 mV pp
      -
    * - Regulator tail's Vds - vdsat, smallest over the ripple (schematic)
      - 61.4 mV
@@ -430,11 +465,49 @@ error is always the divider edge minus the reference edge.
      - 0
      - 0
      - 0
+   * - Reference spur after trim, worst of five mismatch samples (extracted ring)
+     - -97.1 dBc
+     - -98.4 dBc
+     - -81.7 dBc
+     - at most -35 dBc
+   * - Pump up/down mismatch over the window at the trimmed code, five mismatch samples (schematic)
+     - 0.09 to 0.58%
+     - 0.25 to 0.66%
+     - 0.10 to 0.69%
+     - at most 1% (project row)
+   * - Static phase offset at the detector's inputs, five mismatch samples (schematic)
+     - -14.5 to 14.7 ps
+     - -12.6 to 0.7 ps
+     - -13.5 to 18.1 ps
+     -
+   * - Buffer's idle-node error at the window's edges, five mismatch samples (schematic)
+     - 27.5 to 44.0 mV
+     - 30.7 to 46.5 mV
+     - 27.5 to 42.9 mV
+     -
+   * - Ring gain and pump code in the pump bench, N = 9, k = 254 (extracted ring)
+     - 463 to 503 MHz/V, 27 to 30
+     - 329 to 344 MHz/V, 39 to 43
+     - 571 to 623 MHz/V, 22 to 24
+     -
+   * - Largest fractional spur, k = 1 to 20, 254 and 489 to 508, ten mismatch samples (model fitted to
+       each sample's measured detector and pump charge)
+     - -32.0 dBc (k = 505), missed
+     - not run
+     - not run
+     - at most -50 dBc (stretch)
+   * - Step of the detector and pump's charge curve at zero phase error, ten mismatch samples
+       (schematic)
+     - 49.1 to 54.7 ps
+     - not run
+     - not run
+     -
 
 The power figure is the current from vdd of the analog core in the loop bench: bias, regulator, ring
 with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer with its
-duty corrector into the serializer's 50 fF. It leaves out the controller, whose power comes with its
-routed netlist.
+duty corrector into the serializer's 50 fF. It leaves out the controller. The flow bench bounds the
+controller's power at 3.56 mW (slow) and 5.17 mW (fast) with the flow's default switching activity,
+so the whole clock stays under 11.6 mW at tt against the 40 mW limit.
 
 The supply bench runs the bias, the regulator and the extracted ring at the lock of N = 8, k = 254,
 with the pump idle, the filter charged to the lock voltage and the divider as the ring's load. It puts
@@ -453,7 +526,7 @@ after reset, a largest monitor error of 0.95 counts in lock, and no missed 200 p
 modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and its sequence length at
 k = 256 is 131 872 229.
 
-The plots in ``doc/plots`` come from the same run at tt: the ring's tuning curves
+The plots in ``doc/plots`` come from the same run (CI of commit b2f5e44) at tt: the ring's tuning curves
 (``ring_tuning_tt.png``, extracted ring), the transistor loop's settling (``lock_tt.png``, extracted
 ring), the locked phase noise by source (``phase_noise_tt.png``, model estimate) and the lock from
 enable through band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted
@@ -469,23 +542,81 @@ the detector's reset pulse stays within 167 to 272 ps.
 Misses and open items
 ---------------------
 
-- The extracted ring's top at ss_hot is 1016 MHz, which meets the 1000 MHz row but leaves 1.6% of the
-  plan's 5% margin (1.05 GHz). Three re-sizes of the drawn ring gave 938.5, 981.4 and 1017 MHz there,
-  and more current would lift the lowest band at ff_cold (718.6 MHz against 800) as well.
-- The ring's gain leaves the plan's 250 to 600 MHz/V at both extreme corners (133 MHz/V at the window's
-  edge at ss_hot, 741 MHz/V at ff_cold). The trim finds a code inside 1 to 63 at tt, ss_hot and
-  ff_cold.
-- The ring's bias mirrors stay at minimum length (finding R-8 of the design review is open): longer
-  mirrors made the estimated phase noise worse, and the bias lines carry the control current, so they
-  cannot take a slow filter.
-- The detector's true and complement outputs cross up to 27 ps apart at ss_hot in its development
-  bench, against that bench's own 20 ps.
-- The controller has 1449 cells against the plan's estimate of about 800.
-- The pump draws 651 uA at tt, above the plan's 1 mW line for pump, bias and buffer amplifier, since its
-  buffer was widened for headroom.
-- The duty corrector draws about 104 uA from vdd while the clock is disabled, because the buffer has
-  no enable.
-- The reference-spur and fractional-spur benches are not built, and the controller has not been
-  through the OpenROAD flow, so its area is known only from synthesis.
+Every figure below that misses its target is printed by the named run. Rows with a key stand in
+``signoff/pending``, which CI prints after the sign-off.
 
-``signoff/pending`` lists every open item with its reason.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 42
+
+   * - Item (pending key)
+     - Best figure (run, source)
+     - Target
+     - Reason and attempts
+   * - Fractional spur (``frac_spur``)
+     - -32.0 dBc at k = 505, ten samples at tt (fractional-spur bench in CI, model fitted to each
+       sample's measured charge curve)
+     - at most -50 dBc (stretch)
+     - The detector and pump's charge steps by 49 to 55 ps at zero phase error, and the loop crosses
+       zero every cycle. The pump's slope mismatch alone gives about -55 dBc. No fix was tried.
+   * - Charge step of the detector and pump (``pfd_linearity``)
+     - 27 to 52 ps at tt, ss_hot and ff_cold from 0.45 to 1.30 V (development runs, schematic, no
+       mismatch)
+     - within 10 ps (development bench)
+     - Short pulses are cleared before the up driver's gate and the outputs settle. Wider pass gates with
+       a stronger upb driver cut the logic-level step from 31 to 22 ps but left the charge step at 30 ps,
+       so no change was kept. Holding the loop off zero error (a bleed current or a delayed down pulse)
+       was not tried.
+   * - Top of the ring's range at ss_hot (``ring_top_margin``)
+     - 1016 MHz (ring bench in CI, extracted ring)
+     - 1.05 GHz (plan, 5% margin)
+     - Three re-sizes of the drawn ring gave 938.5, 981.4 and 1017 MHz. More current would lift the
+       lowest band at ff_cold (718.6 MHz against 800 MHz) as well.
+   * - Ring gain
+     - 133 MHz/V at the window's edge at ss_hot, 741 MHz/V at ff_cold (ring bench in CI, extracted ring)
+     - 250 to 600 MHz/V (plan)
+     - The trim finds a code inside 1 to 63 at every corner (22 to 45 in the loop bench), and the phase
+       margin holds.
+   * - Ring bias mirrors at minimum length (design review R-8)
+     - ring term of the jitter 2.5 to 2.9 ps (model bench in CI, estimate)
+     - mirrors at 0.7 um or longer, and a filter on the bias lines (review)
+     - Mirrors at 0.7 um made the estimated L(1 MHz) 2.5 dB worse, and the bias lines carry the control
+       current, so a slow filter would sit in the tuning path. The jitter row holds.
+   * - Controller size
+     - 2152 cells (flow bench in CI)
+     - about 800 cells (plan)
+     - Narrow Gray counters and exact comparisons brought synthesis from 1739 to 1449 cells; the flow
+       adds buffers, hold repair and the ratio path's repair.
+   * - Logic power
+     - 3.56 mW (slow) and 5.17 mW (fast) with default activity (flow bench in CI)
+     - 2 mW (plan)
+     - The figure takes the flow's default switching activity with div_clk at 3.3 ns and is not a
+       lock-state estimate. The whole clock stays under 11.6 mW at tt against 40 mW.
+   * - Slow corner of the flow
+     - timed at 1.60 V and 100 °C
+     - 1.71 V and 125 °C (specification's slow corner)
+     - The kit has no slow view of sky130_fd_sc_hd at 125 °C or 1.71 V. The lower supply is taken
+       instead.
+   * - Controller GDS
+     - not checked
+     - DRC and LVS clean
+     - The flow's own LVS target fails as installed, and this configuration's sign-off runs no DRC or
+       LVS of the controller.
+   * - Pump supply current
+     - 651 uA at tt (development bench of the pump, before its 1:1 up path)
+     - 1 mW for pump, bias and buffer amplifier (plan)
+     - The buffer was widened for headroom at the window's edges.
+   * - Pump code changes
+     - 605 ns to settle within 1% from code 32 to 8 (development run of the pump, tt)
+     - within acquisition
+     - The long mirrors of the 1:1 up path are slower. The trim sets the code before the filter is
+       released, but the sequence from trim to acquisition was not simulated on transistors.
+   * - Duty corrector current
+     - about 104 uA from vdd while the clock is disabled (development run)
+     - none while disabled
+     - The buffer has no enable.
+   * - CPU budget of the sign-off (``cpu_margin``)
+     - 154.2 and 174.4 CPU-minutes, loop at ff_cold 18.8 and 21.2 (two clean-clone CI runs)
+     - at most 180, and 25 for a bench run
+     - Both runs are within the budget, with little margin left. The same benches vary by about 15%
+       between runs with the machine's load.

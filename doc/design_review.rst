@@ -92,8 +92,11 @@ Findings of the first review
      - Stretch row
      - Pump mismatch at most 1% over the lock window.
      - The ``fracspur`` bench (stretch row ``frac_spur``): ten mismatch samples at tt, each fitting the
-       model to that sample's pump, measured through the pump bench's own decks, and to the ring's gain
-       that it measures, over k = 1 to 20, 254 and 489 to 508.
+       model to that sample's measured detector and pump charge curve, taken through the pump bench's
+       own decks, and to the ring's gain that it measures, over k = 1 to 20, 254 and 489 to 508. The
+       pump's mismatch now stays under 1%, but the charge curve's step at zero phase error puts the spur
+       at -32.0 dBc, so the row is missed and stands on the pending list (``frac_spur``,
+       ``pfd_linearity``).
    * - DR-10
      - The lock-time table did not add up.
      - Cosmetic
@@ -219,11 +222,10 @@ its failing case, severity, fix, and the test or run that covers it.
      - Blocks landing
      - At most 180 CPU-minutes for the whole sign-off, faults included, and at most 25 for any bench
        run.
-     - CI prints the CPU time of every bench run and of the whole sign-off. Two clean-clone runs of the
-       same commit, with the drawn ring's configuration and the supply and duty benches, used 170.2 and
-       180.0 CPU-minutes, the longest run 22.9 and 23.5 (the loop at ff_cold), with the extracted ring's
-       fingers joined into one instance each before simulation. The budget has no margin left and stands
-       on the pending list (``cpu_margin``).
+     - CI prints the CPU time of every bench run and of the whole sign-off. With the flow, pump and
+       fractional-spur benches added and the duty, supply and divider benches made cheaper, two
+       clean-clone runs used 154.2 and 174.4 CPU-minutes, the longest run 18.8 and 21.2 (the loop at
+       ff_cold). The margin is small and stands on the pending list (``cpu_margin``).
    * - R-10
      - At ss_hot with v(ctrl) at 0.40 V the pump's buffer input pair leaves saturation and its idle node
        sits 0.22 V low.

@@ -258,11 +258,11 @@ def test_cell_nodes_are_internal_nets_only():
         loop.cell_nodes("nocell")
 
 
-def test_detector_starts_cleared_with_up_and_down_idle():
+def test_detector_starts_cleared_with_up_and_down_idle(tmp_path):
     values = dict(item.split("=") for item in loop.detector_reset(1.8))
     assert values["v(xcore.xpfd.u_y)"] == "1.8" and values["v(xcore.xpfd.d_y)"] == "1.8"
     assert values["v(xcore.xpfd.u_t)"] == "0" and values["v(xcore.xpfd.d_t)"] == "0"
     assert values["v(xcore.xpfd.rst)"] == "0" and values["v(xcore.xpfd.rstb)"] == "1.8"
-    deck = loop.core_deck("h.spice", "n.spice", ".", 1.8, {"band": 3, "code": 30, "cal": 0},
+    deck = loop.core_deck("h.spice", "n.spice", tmp_path, 1.8, {"band": 3, "code": 30, "cal": 0},
                                 1e-6, 20e-9, 0.8, ["v(ref)"])
     assert " ".join(loop.detector_reset(1.8)) in deck

@@ -16,7 +16,7 @@ ref ─► PFD ─► pump (unity-gain buffer, 6-bit current DAC) ─► 3rd-ord
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone of commit b2f5e44, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
 | Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -28,13 +28,13 @@ Every figure names the run that made it and whether it comes from the model, the
 | Ring area | 13 790 um² | | `signoff/txpll_vco.toml`, CI | layout |
 | Phase margin after trim, worst over N = 8 to 10 | 52.0° (ss_hot) | at least 45° | model bench, CI | model |
 | Lock time from enable, band search and trim included | 12.25 us (every corner) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
-| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.3 ps (ff_cold) | at most 20 ps | model bench, CI | model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.2 ps (ff_cold) | at most 20 ps | model bench, CI | model |
 | Phase error about its mean, last 100 reference cycles | 2.07 ns (tt) | at most 4 ns | loop bench, N = 8, k = 254, CI | transistors, extracted ring |
-| Change of mean v(ctrl) between the last two 0.5 us windows | 0.08 mV (ss_hot) | at most 5 mV | loop bench, CI | transistors, extracted ring |
+| Change of mean v(ctrl) between the last two 0.5 us windows | 0.07 mV (ff_cold) | at most 5 mV | loop bench, CI | transistors, extracted ring |
 | Time from settling to the end of the run | 1.02 us (ss_hot) | at least 1 us (project row) | loop bench, CI | transistors, extracted ring |
 | Model against transistors on a 50 mV, 1 ns step | 8.8% (tt) | at most 20% | loop bench, CI | model and transistors |
-| Supply power of the analog core in lock, tt | 6.29 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
-| Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 11.1 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
+| Supply power of the analog core in lock, tt | 6.34 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
+| Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 11.2 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
 | Duty cycle at the serializer's 50 fF, ten mismatch samples | 49.18 to 50.54% (ff_cold, tt) | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
 | Divider periods that differ from the ratio taken | 0 | 0 (project row) | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, CI | schematic |
 | The same over 1000 modulator cycles at k = 1 and 254 | 0 of 2000 at each corner | 0 | `make divider-stream`, `runs/divider_stream.txt` | schematic |
@@ -44,7 +44,13 @@ Every figure names the run that made it and whether it comes from the model, the
 | 200 ppm offsets that the monitor missed, N = 8, 9, 10 | 0 | 0 | logic bench, CI | RTL and model |
 | Modulator samples that differ from the Python model | 0 of 5 × 10⁶ | 0 | logic bench, verilated RTL, CI | RTL |
 | Modulator sequence length at k = 256 | 131 872 229 | 509³ | logic bench, verilated RTL, CI | RTL |
-| Controller cells on sky130_fd_sc_hd (synthesis only) | 1449 | | `make ctrl` | RTL |
+| Reference spur after trim, five mismatch samples at each corner | -81.7 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring |
+| Pump up/down mismatch over the window, five mismatch samples at each corner | 0.69% (ff_cold) | at most 1% (project row) | pump bench, CI | schematic |
+| Largest fractional spur, k = 1 to 20, 254, 489 to 508, ten mismatch samples at tt | -32.0 dBc (k = 505), missed | at most -50 dBc (stretch) | fractional-spur bench, CI | model fitted to each sample's measured detector and pump charge |
+| Controller routing violations after the stock OpenROAD flow | 0 | 0 | flow bench, CI | layout |
+| Controller setup and hold slack, slow and fast corners, 5% derate | 0.231 ns setup (slow), 0.167 ns hold (fast) | at least 0 | flow bench, CI | layout |
+| Slack of the ratio path against 1.95 ns at the slow corner | 0.231 ns | at least 0 (project row) | flow bench, CI | layout |
+| Controller area | 57 695 um² core, 2152 cells | | flow bench, CI | layout |
 
 Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's term comes from its impulse sensitivity (30 charge kicks in one transient) and .noise at twelve points of its cycle, the pump's from .noise, and the modulator's from its bit-exact sequence through the fitted loop.
 
@@ -56,7 +62,7 @@ Two commands set up a fresh machine and run the design. The first runs the main 
 make lock
 ```
 
-The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 41 to 46 minutes. Two runs of the same commit used 170.2 and 180.0 CPU-minutes for the sign-off with its faults, the longest bench run 22.9 and 23.5 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows, so the budget has no margin left (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
+The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 35 to 41 minutes. Two runs of the same design used 154.2 and 174.4 CPU-minutes for the sign-off with its faults, the longest bench run 18.8 and 21.2 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
 
 ```
 make test
