@@ -587,6 +587,40 @@ Controller
      - A simulator fault.
      - The reset test checks each output on its own.
 
+Controller layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Setup missed by 3.4 ns at the slow corner, in the trim's quotient and about 80 other endpoints
+       in the sequencer's counters and the monitor.
+     - The flow's adder mapping builds ripple chains of the kit's full-adder cells, about 0.75 ns a bit
+       at the slow corner.
+     - The adder map is off and ABC gets a 3 ns delay target (+0.13 ns after the clock tree, with no
+       change to the RTL).
+   * - The ratio path took 2.80 ns against its 1.95 ns at the slow corner.
+     - The balanced clock tree takes about 1.2 ns at the slow corner, on top of the input wire, the
+       flip-flops' clock-to-output time and the port buffer.
+     - After the tree is built, ``flow/ratio_clock.tcl`` connects the four ratio flip-flops to the root
+       of ref_clk and repairs timing again (1.72 ns). The modulator's other flip-flops still launch
+       through the tree, and their paths into the ratio flip-flops keep positive slack.
+   * - A buffer placed before clock-tree synthesis to give the ratio flip-flops their own branch made
+       the tree builder skip ref_clk, leaving 255 sinks on one buffer.
+     - The tool took the inserted buffer for an existing tree (CTS-0105).
+     - The move is made after the tree is built, as above.
+   * - The flow took 784 CPU-s, over its 600.
+     - At 35% utilisation and a placement density of 0.60 the detailed router's first pass left 1124 to
+       1269 violations, mostly metal 1 shorts.
+     - 30% utilisation, density 0.50 and a metal 1 capacity reduction of 80% in global routing (510 to
+       565 CPU-s). Density 0.45, one thread and keeping rare complex cells out of synthesis gave nothing
+       more.
+
+
 Logic bench
 -----------
 
