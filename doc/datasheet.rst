@@ -560,13 +560,13 @@ Every figure below that misses its target is printed by the named run. Rows with
      - The detector and pump's charge steps by 49 to 55 ps at zero phase error, and the loop crosses
        zero every cycle. The pump's slope mismatch alone gives about -55 dBc. No fix was tried.
    * - Charge step of the detector and pump (``pfd_linearity``)
-     - 27 to 52 ps at tt, ss_hot and ff_cold from 0.45 to 1.30 V (development runs, schematic, no
-       mismatch)
+     - 49.1 to 54.7 ps in ten samples at tt (fractional-spur bench in CI, schematic), 97.1 ps at ss_hot
+       (development run, no mismatch)
      - within 10 ps (development bench)
-     - Short pulses are cleared before the up driver's gate and the outputs settle. Wider pass gates with
-       a stronger upb driver cut the logic-level step from 31 to 22 ps but left the charge step at 30 ps,
-       so no change was kept. Holding the loop off zero error (a bleed current or a delayed down pulse)
-       was not tried.
+     - Short pulses are cleared before the up driver's gate and the dn output settle. Three attempts on
+       the charge curve at tt gave 55.9, 48.1 and 52.7 ps (a wider pass gate, with stronger drivers, and
+       a longer reset pulse that reaches 294 ps at ss_hot), so no change was kept. Holding the loop off
+       zero error (a bleed current or a delayed down pulse) was not tried.
    * - Top of the ring's range at ss_hot (``ring_top_margin``)
      - 1016 MHz (ring bench in CI, extracted ring)
      - 1.05 GHz (plan, 5% margin)

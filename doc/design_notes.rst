@@ -243,18 +243,24 @@ Phase detector
        (31.0 ps, and 50.2 ps at 1.30 V).
      - Long pulses outlast short ones, see the next entry.
      - See the next entry.
-   * - The net charge per cycle of the detector and pump steps by 27 to 52 ps at the pump current
-       between small early and small late phase errors, at tt, ss_hot and ff_cold from 0.45 to 1.30 V,
-       while the static up/down mismatch is under 0.3%. A sampled-loop model with the measured charge
-       curve puts this at -28 to -37 dBc of fractional spur.
+   * - The net charge per cycle of the detector and pump steps between small early and small late
+       phase errors, while the static up/down mismatch is under 0.3%. Taken as the gap at zero between
+       lines fitted through 0.3 to 2.5 ns on each side (the fractional-spur bench's measure), the step
+       is 56.3 ps at tt and 97.1 ps at ss_hot (0.80 V, code 30). The mean offset over 0.05 to 0.2 ns on
+       each side reads 27 to 52 ps at every corner from 0.45 to 1.30 V. A sampled-loop model with the
+       measured charge curve puts this at -28 to -37 dBc of fractional spur.
      - A pulse cleared about 210 ps after it is set has not settled. The up driver's gate, behind a
        0.6 um pass NMOS, still sits at 0.35 V because the rising output holds it up through the driver's
        gate capacitance, and dn still sits at 1.50 V. A settled pulse therefore falls 19 ps (up) and
        10 ps (dn) later than a short one, and the pump's switches add 3 to 10 ps.
-     - None in this edition (``pfd_linearity`` on the pending list). Wider pass NMOS devices with a
-       stronger upb driver cut the logic-level step from 31 to 22 ps with the crossings held at tt, but
-       the charge step stayed at 30 ps. The development bench now checks that the late and early halves
-       of the charge curve bend alike within 10 ps, and fails at every corner.
+     - None in this edition (``pfd_linearity`` on the pending list). Three attempts were measured on
+       the charge curve at tt and none was kept. A 1.0 um pass NMOS on up gave 55.9 ps. The same with a
+       stronger upb driver and wider dn devices gave 48.1 ps (logic-level step 31 to 22 ps, crossings
+       held at tt). A reset inverter NMOS narrowed from 1.5 to 1.1 um, which lengthens the reset pulse to
+       239.9 ps at tt and 294.0 ps at ss_hot, gave 52.7 ps at tt and 87.8 ps at ss_hot. Only the early
+       side of the curve moved, so the dn path holds most of the step, and the 300 ps reset limit leaves
+       no room to clear it by a longer reset. The development bench now checks that the late and early
+       halves of the charge curve bend alike within 10 ps, and fails at every corner.
 
 Charge pump
 -----------
