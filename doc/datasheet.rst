@@ -205,7 +205,7 @@ The sequence from enable takes these steps, in reference cycles of 10 ns.
        afterwards is a loss of lock
 
 A failed calibration or a loss of lock restarts from band search. The retry count clears once lock
-has held for one monitor window. The monitor passes when |509 count - 8192 (509 N + k)| ≤ 6 × 509,
+has held for one monitor window. The monitor passes when the magnitude of 509 count - 8192 (509 N + k) is at most 6 × 509,
 which flags 200 ppm at every N.
 
 Controller layout
