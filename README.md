@@ -70,7 +70,7 @@ make test
 
 Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it, and draw and extract the ring with Magic (`make layout`). The design needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-The release bars were checked once with `signoff run signoff/txpll_vco.toml --release` and `signoff run signoff/txpll.toml --release` on the clean clone of commit b2f5e44. Both ended `SIGNOFF PASS` (`runs/release.txt`). The release bars judge the specification's rows, so the project's own open items in `signoff/pending` (the missed fractional-spur stretch row among them) do not stop it.
+The release bars were checked once with `signoff run signoff/txpll_vco.toml --release` and `signoff run signoff/txpll.toml --release` on the clean clone of commit b2f5e44. Both ended `SIGNOFF PASS` (`runs/release.txt`). The project's own items in `signoff/pending`, the missed fractional-spur stretch row among them, stay open all the same.
 
 Longer runs are make targets that record their output, failures too, under `runs/`:
 
