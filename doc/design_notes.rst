@@ -704,6 +704,6 @@ Block benches
    * - The divider bench could not be brought under 4.5 CPU-min a corner.
      - Device evaluation takes about 75% of its time, and half or more of its steps sit at the 25 ps
        limit that its accuracy needs.
-     - KLU and a shorter lead-in save about 10%. Bypass (15% less) started the prescaler in another
+     - KLU and a shorter opening run save about 10%. Bypass (15% less) started the prescaler in another
        state, and a longer step in the streams (19% less) moved output edges by up to 11.5 ps, so
        neither was taken.

@@ -20,7 +20,7 @@ CHUNK_CYCLES = 700
 SUPPLY_CLOCK_HZ = 1e9
 SUPPLY_RATIO = 10
 
-# The lead-in holds the first word for the start-up and two whole output periods. The first
+# The opening run holds the first word for the start-up and two whole output periods. The first
 # output edge came 3.4 to 3.7 input cycles after the start at tt and ss_hot.
 LEAD_START_CYCLES = 8
 LEAD_PERIODS = 2
@@ -190,13 +190,13 @@ def simulate(name, folder, header, netlist, vdd, period, change_times, words, st
 
 
 def first_edge(name, folder, header, netlist, vdd, period, word, prescaler=False):
-    """Last output edge of a lead-in at constant WORD, from a short run identical up to that time."""
+    """Last output edge of an opening run at constant WORD, from a short run identical up to that time."""
     stop = (LEAD_START_CYCLES + LEAD_PERIODS * word) * period
     waves = simulate(name + "_lead", folder, header, netlist, vdd, period, [], [word], stop,
                      ["v(clk)", "v(out)"], prescaler)
     edges = measure.crossings(waves["time"], waves["v(out)"], LEVEL * vdd / 1.8)
     if edges.size < LEAD_PERIODS + 1:
-        raise measure.MeasureError("%s: divider gave %d output edges in its lead-in" % (name, edges.size))
+        raise measure.MeasureError("%s: divider gave %d output edges in its opening run" % (name, edges.size))
     return edges[-1]
 
 
