@@ -223,9 +223,9 @@ its failing case, severity, fix, and the test or run that covers it.
      - At most 180 CPU-minutes for the whole sign-off, faults included, and at most 25 for any bench
        run.
      - CI prints the CPU time of every bench run and of the whole sign-off. With the flow, pump and
-       fractional-spur benches added and the duty, supply and divider benches made cheaper, two
-       clean-clone runs used 154.2 and 174.4 CPU-minutes, the longest run 18.8 and 21.2 (the loop at
-       ff_cold). The margin is small and stands on the pending list (``cpu_margin``).
+       fractional-spur benches added and the duty, supply and divider benches made cheaper, three
+       clean-clone runs used 154.2, 174.4 and 159.1 CPU-minutes, the longest run 18.8, 21.2 and 18.2
+       (the loop at ff_cold). The margin is small and stands on the pending list (``cpu_margin``).
    * - R-10
      - At ss_hot with v(ctrl) at 0.40 V the pump's buffer input pair leaves saturation and its idle node
        sits 0.22 V low.
