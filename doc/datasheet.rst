@@ -619,5 +619,5 @@ Every figure below that misses its target is printed by the named run. Rows with
      - 154.2, 174.4 and 159.1 CPU-minutes, loop at ff_cold 18.8, 21.2 and 18.2 (three clean-clone CI
        runs)
      - at most 180, and 25 for a bench run
-     - Both runs are within the budget, with little margin left. The same benches vary by about 15%
+     - All three runs are within the budget, with little margin left. The same benches vary by about 15%
        between runs with the machine's load.
