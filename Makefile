@@ -94,22 +94,28 @@ divider-stream: setup all
 		cat build/divider_stream.log; } > runs/divider_stream.txt; \
 	cat runs/divider_stream.txt; exit $$status
 
-# Run each block's shortest bench at the crossings of the specification's ranges, about 25 CPU-minutes
-CROSSINGS := signoff sim tests/cases/crossings.toml ring divider blocks \
-	--corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2 --out build/signoff/crossings
+# Run each block's shortest bench at the crossings of the specification's ranges, and the duty bench
+# with its ten mismatch samples there, about 45 CPU-minutes
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSINGS := signoff sim tests/cases/crossings.toml ring divider blocks supply \
+	--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings
+CROSSINGS_DUTY := signoff sim tests/cases/crossings.toml duty --samples 10 \
+	--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_duty
 
 crossings: setup all
 	@mkdir -p runs
 	status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; \
+		$(CROSSINGS_DUTY) >> build/crossings.log 2>&1 || status=$$?; \
 	{ echo "# Written by make crossings, the ring from its extracted layout and every other block from its schematic, exit status $$status"; \
-		echo "# $(CROSSINGS)"; cat build/crossings.log; } > runs/crossings.txt; \
+		echo "# $(CROSSINGS)"; echo "# $(CROSSINGS_DUTY)"; cat build/crossings.log; } > runs/crossings.txt; \
 	cat runs/crossings.txt; exit $$status
 
 plots: lock layout
 	$(PYTHON) scripts/plot_tuning.py
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_vco.gds doc/plots/ring_layout.png
 
-# Run the tests, then both sign-off configurations whole, and print each bench run's CPU time and the pending list
+# Run the tests, then both sign-off configurations whole, and print each bench run's CPU time,
+# the host factor from a fixed reference run and the pending list
 test: setup all
 	$(PYTHON) -m pytest -v tests
 	@status=0; \
@@ -117,7 +123,7 @@ test: setup all
 		echo "== sign-off of the whole clock"; signoff run signoff/txpll.toml || status=$$?; \
 		times > build/signoff_times.txt; \
 		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll_vco build/signoff/txpll \
-			--times build/signoff_times.txt || status=$$?; \
+			--times build/signoff_times.txt --host-folder build/host_reference || status=$$?; \
 		echo "== pending"; cat signoff/pending; exit $$status
 
 clean:

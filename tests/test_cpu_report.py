@@ -57,3 +57,27 @@ def test_a_configuration_without_logs_is_an_error(tmp_path):
     write_log(tmp_path / "main", "loop", "tt", "cpu_s = 600.0\n")
     (tmp_path / "ring").mkdir()
     assert cpureport.main([tmp_path / "main", tmp_path / "ring"]) == 1
+
+
+def test_a_slower_host_scales_the_slow_host_column(tmp_path, capsys):
+    write_log(tmp_path, "loop", "tt", "cpu_s = 1000.0\n")
+    assert cpureport.main(tmp_path, 7000.0, factor=1.0) == 0
+    out = capsys.readouterr().out
+    assert "28.8" in out
+    assert "over 25 CPU-minutes on the slow host" in out
+    assert "whole sign-off would take over 180" in out
+    assert cpureport.main(tmp_path, 7000.0, factor=2.0) == 0
+    out = capsys.readouterr().out
+    assert "14.4" in out
+    assert "over 25" not in out
+    assert "over 180" not in out
+
+
+def test_slow_host_divides_by_the_factor():
+    assert cpureport.slow_host(100.0, 1.0) == pytest.approx(173.0)
+    assert cpureport.slow_host(100.0, 0.5) == pytest.approx(346.0)
+
+
+def test_a_bad_factor_is_an_error(tmp_path):
+    write_log(tmp_path, "loop", "tt", "cpu_s = 900.0\n")
+    assert cpureport.main(tmp_path, factor=0.0) == 1

@@ -64,3 +64,15 @@ minutes = 40
 name = "blocks"
 command = "build/venv/bin/python -u -m benches.blocks"
 cell = ["txpll_bias", "txpll_pfd", "txpll_cp", "txpll_lf", "txpll_vco"]
+
+# Regulator with the ring as load, and the buffer at the serializer's input
+[[bench]]
+name = "supply"
+command = "build/venv/bin/python -u -m benches.supply"
+cell = ["txpll_bias", "txpll_reg", "txpll_vco", "txpll_cp", "txpll_lf",
+        "txpll_div23", "txpll_div_last", "txpll_div_reg", "txpll_div16"]
+
+[[bench]]
+name = "duty"
+command = "build/venv/bin/python -u -m benches.duty"
+cell = ["txpll_vco", "txpll_buf"]
