@@ -1,6 +1,6 @@
 * trueprime-txpll analog core
 
-.subckt txpll_core vdd vss ref en band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5
+.subckt txpll_core vdd vss ref en band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 icp6
 + cal0 cal1 r0 r1 r2 r3 clk_out pre_clk div_clk
 
 * bias and ring supply
@@ -9,7 +9,7 @@ xreg vdd vss en vref ib_reg vreg txpll_reg
 
 * detector, pump and filter
 xpfd vdd vss ref div_clk en up upb dn dnb txpll_pfd
-xcp vdd vss en up upb dn dnb vref ib_cp ib_amp icp0 icp1 icp2 icp3 icp4 icp5
+xcp vdd vss en up upb dn dnb vref ib_cp ib_amp icp0 icp1 icp2 icp3 icp4 icp5 icp6
 + cal0 cal1 vcp vc1 txpll_cp
 xlf vcp vc1 vctrl vss txpll_lf
 

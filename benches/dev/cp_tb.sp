@@ -45,6 +45,7 @@ bb2 icp2 0 v = {vsup} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25
 bb3 icp3 0 v = {vsup} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
 bb4 icp4 0 v = {vsup} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
 bb5 icp5 0 v = {vsup} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+bb6 icp6 0 v = {vsup} * (floor((v(code) + 0.25) / 64) - 2 * floor((v(code) + 0.25) / 128))
 
 * static switch drive: pump a up, pump b down
 vhi hi 0 {vsup}
@@ -56,8 +57,8 @@ ralo adns alo 50
 rbhi hi bhi 50
 rblo lo blo 50
 vcala cala 0 0
-xa vdd vss en ahi alo alo ahi vrefa ibcpa ibampa icp0 icp1 icp2 icp3 icp4 icp5 cala lo vcpa vc1a txpll_cp
-xb vdd vss en blo bhi bhi blo vrefb ibcpb ibampb icp0 icp1 icp2 icp3 icp4 icp5 lo lo vcpb vc1b txpll_cp
+xa vdd vss en ahi alo alo ahi vrefa ibcpa ibampa icp0 icp1 icp2 icp3 icp4 icp5 icp6 cala lo vcpa vc1a txpll_cp
+xb vdd vss en blo bhi bhi blo vrefb ibcpb ibampb icp0 icp1 icp2 icp3 icp4 icp5 icp6 lo lo vcpb vc1b txpll_cp
 
 * one node voltage for both pumps, with ammeters
 vsweep vs 0 pwl(0 0.4 1u 0.4 11u {vsup - 0.45} 21u 0.4)
@@ -80,7 +81,7 @@ rupbc upbcs upbc 50
 rdnc dncs dnc 50
 rdnbc dnbcs dnbc 50
 vmc vdd vddc 0
-xc vddc vss en upc upbc dnc dnbc vrefc ibcpc ibampc icp0 icp1 icp2 icp3 icp4 icp5 lo lo vcpc vc1c txpll_cp
+xc vddc vss en upc upbc dnc dnbc vrefc ibcpc ibampc icp0 icp1 icp2 icp3 icp4 icp5 icp6 lo lo vcpc vc1c txpll_cp
 vcpc vcpc 0 0.8
 vc1c vc1c 0 0.8
 
@@ -89,7 +90,7 @@ vk0 k0s 0 pwl(0 0 0.6u 0 0.601u {vsup} 1.6u {vsup} 1.601u 0)
 vk1 k1s 0 pwl(0 0 0.2u 0 0.201u {vsup} 0.6u {vsup} 0.601u 0 1.1u 0 1.101u {vsup})
 rk0 k0s k0 50
 rk1 k1s k1 50
-xk vdd vss en lo hi lo hi vrefk ibcpk ibampk icp0 icp1 icp2 icp3 icp4 icp5 k0 k1 vcpk vc1k txpll_cp
+xk vdd vss en lo hi lo hi vrefk ibcpk ibampk icp0 icp1 icp2 icp3 icp4 icp5 icp6 k0 k1 vcpk vc1k txpll_cp
 xf vcpk vc1k vctrlk vss txpll_lf
 .ic v(vcpk)=0.5 v(vc1k)=0.5 v(vctrlk)=0.5
 
@@ -98,7 +99,7 @@ vr0 r0s 0 0
 vr1 r1s 0 0
 rr0 r0s r0 50
 rr1 r1s r1 50
-xr vdd vss en lo hi lo hi vrefr ibcpr ibampr icp0 icp1 icp2 icp3 icp4 icp5 r0 r1 vcpr vc1r txpll_cp
+xr vdd vss en lo hi lo hi vrefr ibcpr ibampr icp0 icp1 icp2 icp3 icp4 icp5 icp6 r0 r1 vcpr vc1r txpll_cp
 rrefr vrefs vrefr 4k
 iibcpr ibcpr 0 10u
 iibampr ibampr 0 10u
@@ -109,9 +110,9 @@ vmr1 vpr vc1r 0
 .control
 set noaskquit
 
-* ramp v(vcp) up and back down at codes 32, 8 and 63
+* ramp v(vcp) up and back down at codes 32, 8, 63, 80 and 127
 * Average the two passes so that the node capacitance current cancels.
-foreach code 32 8 63
+foreach code 32 8 63 80 127
   alter vcode dc = $code
   tran 5n 21u 0 20n
   let iup = -i(vma)
@@ -175,7 +176,7 @@ end
 
 * static code steps at v(vcp) = 0.8 V, at the ends and at every carry
 alter @vsweep[pwl] = [ 0 0.8 1 0.8 ]
-foreach code 1 63
+foreach code 1 127
   alter vcode dc = $code
   op
   let u = -i(vma)
@@ -183,15 +184,15 @@ foreach code 1 63
   set up$code = $&u
   set dn$code = $&d
 end
-let lsbu = ($up63 - $up1) / 62
-let lsbd = ($dn63 - $dn1) / 62
+let lsbu = ($up127 - $up1) / 126
+let lsbd = ($dn127 - $dn1) / 126
 let lsbuu = lsbu * 1e6
 let lsbdu = lsbd * 1e6
 set lsbu = $&lsbu
 set lsbd = $&lsbd
 echo "code steps at vcp 0.8 V"
-echo "  step from codes 1 and 63: up $&lsbuu uA, down $&lsbdu uA"
-foreach low 1 3 7 15 31
+echo "  step from codes 1 and 127: up $&lsbuu uA, down $&lsbdu uA"
+foreach low 1 3 7 15 31 63
   alter vcode dc = $low
   op
   let u = -i(vma)
