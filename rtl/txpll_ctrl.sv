@@ -12,7 +12,7 @@ module txpll_ctrl (
   input  logic        div_clk,
   output logic        en,
   output logic [2:0]  band,
-  output logic [5:0]  icp,
+  output logic [6:0]  icp,
   output logic [1:0]  cal,
   output logic [3:0]  ratio,
   output logic        lock,

@@ -15,7 +15,7 @@ module txpll_seq (
   input  logic        lock_found,
   output logic        en,
   output logic [2:0]  band,
-  output logic [5:0]  icp,
+  output logic [6:0]  icp,
   output logic [1:0]  cal,
   output logic        lock,
   output logic        cal_fail,
@@ -37,8 +37,8 @@ module txpll_seq (
   localparam int ACQUIRE_CYCLES = 1000;
   localparam int LOCK_WINDOW = 32;
   localparam int RETRIES = 3;
-  localparam logic [5:0] NOMINAL_CODE = 6'd32;
-  localparam logic [12:0] HIGHEST_QUOTIENT = 13'd126;
+  localparam logic [6:0] NOMINAL_CODE = 7'd32;
+  localparam logic [12:0] HIGHEST_QUOTIENT = 13'd254;
 
   localparam logic [1:0] CAL_RELEASE = 2'b00;
   localparam logic [1:0] CAL_LOW = 2'b01;
@@ -69,7 +69,7 @@ module txpll_seq (
   logic [8:0]  pair_sum, pair_third, midpoint;
   logic [2:0]  search_bit;
   logic [1:0]  step, retries;
-  logic [5:0]  code;
+  logic [6:0]  code;
   logic        kept, delta_ok, at_or_below, upper_above, upper_below, upper_nearer, search_done;
   logic        window_done, code_ok, begin_search, restart_now, failed;
 
@@ -117,9 +117,10 @@ module txpll_seq (
   assign search_bit = 3'b100 >> step;
   assign search_done = step == 2'd3 || (step == 2'd2 && at_or_below && band == 3'd7);
 
-  // Round the halved quotient up, code = floor((floor(2 x) + 1) / 2)
+  // Round the halved quotient up, code = floor((floor(2 x) + 1) / 2). A
+  // quotient past 254 would round to 128, so it fails the trim, never wraps.
   assign code_ok = arith_result != '0 && arith_result <= HIGHEST_QUOTIENT;
-  assign code = 6'((arith_result[6:0] + 7'd1) >> 1);
+  assign code = 7'((arith_result[7:0] + 8'd1) >> 1);
 
   // Choose the next state
   assign restart_now = restart && state != IDLE && state != STARTUP;

@@ -19,8 +19,8 @@ TIME_LIMIT_S = 120
 CASES = {
     "lock": ("tb_ctrl.sv", "tb_ctrl", SOURCES, ["+scenario=lock"], 17),
     "calfail": ("tb_ctrl.sv", "tb_ctrl", SOURCES, ["+scenario=calfail"], 12),
-    "arithmetic": ("tb_arith.sv", "tb_arith", [RTL / "txpll_trim.sv", RTL / "txpll_monitor.sv"], [], 4),
-    "search": ("tb_search.sv", "tb_search", [RTL / "txpll_trim.sv", RTL / "txpll_seq.sv"], [], 1),
+    "arithmetic": ("tb_arith.sv", "tb_arith", [RTL / "txpll_trim.sv", RTL / "txpll_monitor.sv"], [], 5),
+    "search": ("tb_search.sv", "tb_search", [RTL / "txpll_trim.sv", RTL / "txpll_seq.sv"], [], 2),
 }
 
 TALLY = re.compile(r"^ctrl [a-z ]+: (\d+) passed, (\d+) failed$", re.MULTILINE)

@@ -75,11 +75,11 @@ module tb_arith;
     longint numerator = 2 * 182 * ratio_target(n, k) + 509 * delta;
     longint denominator = 2 * 509 * delta;
     int code = int'(numerator / denominator);
-    return code >= 1 && code <= 63 ? code : -1;
+    return code >= 1 && code <= 127 ? code : -1;
   endfunction
 
   function automatic int engine_code(input logic [12:0] q);
-    return q >= 1 && q <= 126 ? int'((q + 1) >> 1) : -1;
+    return q >= 1 && q <= 254 ? int'((q + 1) >> 1) : -1;
   endfunction
 
   function automatic logic monitor_pass(input longint count, input int n, input int k);
@@ -88,6 +88,11 @@ module tb_arith;
   endfunction
 
   int n_values [3] = '{8, 9, 10};
+
+  // N, k, delta and the code they must give, -1 for a failed trim
+  int edges [12][4] = '{'{9, 36, 26, 63}, '{9, 37, 26, 64}, '{10, 0, 29, 63}, '{10, 0, 28, 65},
+                        '{9, 18, 13, 126}, '{9, 19, 13, 127}, '{9, 54, 13, 127}, '{9, 55, 13, -1},
+                        '{10, 0, 15, 121}, '{10, 0, 14, -1}, '{8, 0, 11, -1}, '{8, 0, 1000, 1}};
   int k_values [6] = '{0, 1, 6, 254, 300, 508};
   int delta_values [12] = '{1, 2, 28, 29, 46, 51, 52, 102, 203, 400, 700, 1023};
   longint expected;
@@ -122,7 +127,7 @@ module tb_arith;
           cases++;
           expected = (2 * 182 * ratio_target(n_values[i], k_values[j])) / (509 * delta);
           if (engine_code(quotient) != trim_code(delta, n_values[i], k_values[j])
-              || (expected <= 126 && quotient != 13'(expected))) begin
+              || (expected <= 254 && quotient != 13'(expected))) begin
             errors++;
             if (errors < 5) $display("  N %0d k %0d delta %0d: quotient %0d, formula %0d",
                                      n_values[i], k_values[j], delta, quotient, expected);
@@ -138,6 +143,25 @@ module tb_arith;
       end
     end
     tally("trim code against round(182 (509 N + k) / (509 delta))");
+
+    // Codes about 63 and 127, and quotients that round past 127
+    cases = 0;
+    errors = 0;
+    foreach (edges[i]) begin
+      n_int = 4'(edges[i][0]);
+      k_frac = 9'(edges[i][1]);
+      divisor = 10'(edges[i][2]);
+      run(1);
+      run(2);
+      cases++;
+      if (engine_code(quotient) != edges[i][3]
+          || trim_code(edges[i][2], edges[i][0], edges[i][1]) != edges[i][3]) begin
+        errors++;
+        $display("  N %0d k %0d delta %0d: quotient %0d, code %0d, expected %0d",
+                 edges[i][0], edges[i][1], edges[i][2], quotient, engine_code(quotient), edges[i][3]);
+      end
+    end
+    tally("codes about 63 and 127, none past 127");
 
     // Monitor verdict on counts about the expected value
     cases = 0;

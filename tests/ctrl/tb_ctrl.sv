@@ -22,7 +22,7 @@ module tb_ctrl;
   logic        div_clk = 1'b0;
   logic        en, lock, mon_pass, mon_fail, cal_fail, cfg_err;
   logic [2:0]  band;
-  logic [5:0]  icp;
+  logic [6:0]  icp;
   logic [1:0]  cal;
   logic [3:0]  ratio;
   logic [17:0] mon_count;
@@ -124,7 +124,7 @@ module tb_ctrl;
   endfunction
 
   function automatic logic outputs_at_reset();
-    return en == 1'b0 && band == 3'd0 && icp == 6'd32 && cal == 2'b00 && ratio == 4'd9
+    return en == 1'b0 && band == 3'd0 && icp == 7'd32 && cal == 2'b00 && ratio == 4'd9
         && lock == 1'b0 && mon_pass == 1'b0 && mon_fail == 1'b0 && mon_count == '0
         && cal_fail == 1'b0 && cfg_err == 1'b0;
   endfunction
@@ -241,7 +241,7 @@ module tb_ctrl;
       expected = trim_formula(delta, TEST_N, TEST_K);
       $display("delta %0d, icp %0d, formula %0d", delta, icp, expected);
       check(delta >= 50 && delta <= 53, "delta near 51.2 counts at 400 MHz/V");
-      check(int'(icp) == expected && icp == 6'd30, "icp as the formula gives");
+      check(int'(icp) == expected && icp == 7'd30, "icp as the formula gives");
       `WAIT_FOR(cal == 2'b00, 100, "release")
       check(cal == 2'b00, "filter released");
 

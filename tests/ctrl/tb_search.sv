@@ -14,7 +14,7 @@ module tb_search;
   logic [12:0] arith_result;
   logic        en, lock, cal_fail;
   logic [2:0]  band;
-  logic [5:0]  icp;
+  logic [6:0]  icp;
   logic [1:0]  cal;
   logic        start_fraction, start_product, start_divide;
   logic [9:0]  delta;
@@ -62,14 +62,28 @@ module tb_search;
 
   always #5 ref_clk = ~ref_clk;
 
-  // Spread each band's count evenly, so any 64 cycles sum to it exactly
+  // Spread each band's count evenly, so any 64 cycles sum to it exactly.
+  // With trim rates set, the 0.60 and 1.00 V levels take their own rates
+  // over 256 cycles instead, so the trim's difference is theirs exactly.
   int counts [8];
   int phase = 0;
+  int low_edges = 0;
+  int high_edges = 0;
 
   always @(negedge ref_clk) begin
-    phase = phase + counts[band];
-    edge_step = 3'(phase / 64);
-    phase = phase % 64;
+    if (cal == 2'b01 && low_edges > 0) begin
+      phase = phase + low_edges;
+      edge_step = 3'(phase / 256);
+      phase = phase % 256;
+    end else if (cal == 2'b11 && high_edges > 0) begin
+      phase = phase + high_edges;
+      edge_step = 3'(phase / 256);
+      phase = phase % 256;
+    end else begin
+      phase = phase + counts[band];
+      edge_step = 3'(phase / 64);
+      phase = phase % 64;
+    end
   end
 
   // Search rule written plainly
@@ -121,6 +135,65 @@ module tb_search;
                                counts[0], counts[1], counts[2], counts[3], counts[4], counts[5], counts[6], counts[7],
                                band, expected);
     end
+  endtask
+
+  // Trim with a difference of DELTA_VALUE counts and compare the code with the
+  // formula; a code past 127 must fail the trim and leave icp alone
+  int trim_cases = 0;
+  int trim_errors = 0;
+  int previous;
+  int formula;
+  logic accepted, wrong;
+
+  function automatic int trim_formula(input int delta_value, input int n_value, input int k_value);
+    longint numerator = 2 * 182 * (509 * n_value + k_value) + 509 * delta_value;
+    int code;
+    if (delta_value <= 0) return -1;
+    code = int'(numerator / (2 * 509 * delta_value));
+    return code >= 1 && code <= 127 ? code : -1;
+  endfunction
+
+  task automatic trim_at(input int n_value, input int k_value, input int delta_value);
+    @(negedge ref_clk);
+    n_int = 4'(n_value);
+    k_frac = 9'(k_value);
+    low_edges = 300;
+    high_edges = 300 + delta_value;
+    previous = int'(icp);
+    restart = 1'b1;
+    @(negedge ref_clk);
+    restart = 1'b0;
+    waited = 0;
+    while (cal != 2'b11 && waited < 2000) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    while (cal == 2'b11 && waited < 2500) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    trim_cases++;
+    if (int'(delta) != delta_value) begin
+      trim_errors++;
+      $display("  N %0d k %0d: trim difference %0d, set %0d", n_value, k_value, delta, delta_value);
+    end
+
+    // Accepted codes release the filter after the hold, failed ones search again
+    while (cal != 2'b00 && cal != 2'b01 && waited < 2700) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    accepted = cal == 2'b00;
+    formula = trim_formula(delta_value, n_value, k_value);
+    if (formula > 0) wrong = !accepted || int'(icp) != formula;
+    else             wrong = accepted || int'(icp) != previous;
+    if (wrong) begin
+      trim_errors++;
+      $display("  N %0d k %0d delta %0d: accepted %b, icp %0d, formula %0d", n_value, k_value, delta_value,
+               accepted, icp, formula);
+    end
+    low_edges = 0;
+    high_edges = 0;
   endtask
 
   // Counts placed about the target of N and k: threshold floor(8 (509 N + k) / 509)
@@ -206,7 +279,28 @@ module tb_search;
       failed++;
       $display("FAIL band search against the rule (%0d of %0d cases wrong)", errors, cases);
     end
-    $display("ctrl band search: %0d passed, %0d failed", passed, failed);
+
+    // Codes about 63 and 127, each refused code after an accepted one
+    trim_at(9, 0, 51);
+    trim_at(9, 36, 26);
+    trim_at(9, 37, 26);
+    trim_at(10, 0, 29);
+    trim_at(10, 0, 28);
+    trim_at(9, 19, 13);
+    trim_at(9, 55, 13);
+    trim_at(9, 54, 13);
+    trim_at(10, 0, 14);
+    trim_at(10, 0, 15);
+    trim_at(8, 0, 11);
+    trim_at(9, 0, 0);
+    if (trim_errors == 0) begin
+      passed++;
+      $display("ok   trim codes about 63 and 127 against the formula (%0d cases)", trim_cases);
+    end else begin
+      failed++;
+      $display("FAIL trim codes about 63 and 127 (%0d of %0d cases wrong)", trim_errors, trim_cases);
+    end
+    $display("ctrl search and trim: %0d passed, %0d failed", passed, failed);
     $finish;
   end
 

@@ -19,11 +19,11 @@ module tb_ctrl;
 
   logic        en, lock, mon_pass, mon_fail, cal_fail, cfg_err;
   logic [2:0]  band;
-  logic [5:0]  icp;
+  logic [6:0]  icp;
   logic [1:0]  cal;
   logic [3:0]  ratio;
   logic [17:0] mon_count;
-  logic [16:0] status;
+  logic [17:0] status;
 
   txpll_ctrl ctrl (
     .ref_clk(ref_clk),
