@@ -60,18 +60,42 @@ def test_filter_fit_refuses_bad_data():
 
 def pump_values(up=lambda code: 1.25e-6 * code, down=lambda code: 1.26e-6 * code):
     values = {}
-    for code in range(1, 64):
+    for code in blocks.measured_codes():
         values["icp_up_%d" % code] = up(code)
         values["icp_down_%d" % code] = -down(code)
     return values
 
 
+def weighted(code, weights):
+    return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+
 def test_pump_currents_are_positive_and_in_code_order():
     print("blocks: pump table")
     up, down = blocks.pump_currents(pump_values())
-    assert len(up) == len(down) == 63
+    assert len(up) == len(down) == 127
     assert up[0] == pytest.approx(1.25e-6) and up[62] == pytest.approx(63 * 1.25e-6)
     assert down[31] == pytest.approx(32 * 1.26e-6)
+    assert up[99] == pytest.approx(100 * 1.25e-6) and down[126] == pytest.approx(127 * 1.26e-6)
+
+
+def test_pump_run_measures_the_lower_half_and_a_few_top_codes():
+    codes = blocks.measured_codes()
+    assert codes[:63] == list(range(1, 64))
+    assert set(codes[63:]) == {64, 80, 96, 112, 127}
+
+
+def test_pump_top_codes_keep_the_bit_weights():
+    print("blocks: pump table from unequal bit weights")
+    # An up DAC whose bits are 1% off in turn, and a down DAC that compresses with current
+    up_weights = [1.25e-6 * (1 << bit) * (1.01 if bit % 2 else 0.99) for bit in range(7)]
+    up, down = blocks.pump_currents(pump_values(up=lambda code: weighted(code, up_weights),
+                                                down=lambda code: 1.25e-6 * code * (1 - 1e-4 * code)))
+    for code in (1, 63, 64, 65, 79, 81, 100, 126, 127):
+        assert up[code - 1] == pytest.approx(weighted(code, up_weights), rel=1e-9), code
+    truth = [1.25e-6 * code * (1 - 1e-4 * code) for code in range(1, 128)]
+    assert np.max(np.abs(np.array(down) / truth - 1)) < 1e-3
+    assert down[95] == pytest.approx(truth[95], rel=1e-9)
 
 
 def test_pump_table_short_or_garbled_fails():
@@ -79,6 +103,10 @@ def test_pump_table_short_or_garbled_fails():
     values = pump_values()
     del values["icp_down_40"]
     with pytest.raises(MeasureError, match="icp_down_40"):
+        blocks.pump_currents(values)
+    values = pump_values()
+    del values["icp_up_96"]
+    with pytest.raises(MeasureError, match="icp_up_96"):
         blocks.pump_currents(values)
 
     # An up reading with the down sign means the switches or the sense are swapped
@@ -95,10 +123,14 @@ def test_pump_table_short_or_garbled_fails():
 
 
 def test_code_levels_are_binary():
-    assert blocks.code_levels(32, 1.8) == [0, 0, 0, 0, 0, 1.8]
-    assert blocks.code_levels(5, 1.0) == [1.0, 0, 1.0, 0, 0, 0]
+    assert blocks.code_levels(32, 1.8) == [0, 0, 0, 0, 0, 1.8, 0]
+    assert blocks.code_levels(5, 1.0) == [1.0, 0, 1.0, 0, 0, 0, 0]
+    assert blocks.code_levels(127, 1.0) == [1.0] * 7
+    assert blocks.code_levels(64, 1.8) == [0, 0, 0, 0, 0, 0, 1.8]
     with pytest.raises(ValueError):
-        blocks.code_levels(64, 1.8)
+        blocks.code_levels(128, 1.8)
+    with pytest.raises(ValueError):
+        blocks.code_levels(-1, 1.8)
 
 
 # Noise fit

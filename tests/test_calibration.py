@@ -34,12 +34,39 @@ def test_trim_code_uses_the_whole_ratio():
     assert calibration.trim_code(32, 9, 508) == 57
 
 
+def test_code_width_and_range():
+    assert calibration.CODE_BITS == 7
+    assert calibration.CODE_RANGE == (1, 127)
+    assert calibration.CODE_PINS.split() == ["icp%d" % bit for bit in range(7)]
+
+
+def test_trim_code_about_63():
+    # 7 (509 x 9 + k) / 509 is 63.495 at k = 36 and 63.509 at k = 37
+    assert calibration.trim_code(26, 9, 36) == 63
+    assert calibration.trim_code(26, 9, 37) == 64
+    assert calibration.trim_code(29, 10, 0) == 63
+    assert calibration.trim_code(28, 10, 0) == 65
+    assert calibration.trim_code(27, 10, 0) == 67
+
+
+def test_trim_code_about_127():
+    # 14 (509 x 9 + k) / 509 is 126.495 at k = 18, 126.523 at 19, 127.485 at 54 and 127.513 at 55
+    assert calibration.trim_code(13, 9, 18) == 126
+    assert calibration.trim_code(13, 9, 19) == 127
+    assert calibration.trim_code(13, 9, 54) == 127
+    assert calibration.trim_code(13, 9, 55) is None
+    assert calibration.trim_code(15, 10, 0) == 121
+    assert calibration.trim_code(14, 10, 0) is None
+
+
 def test_trim_code_fails_outside_the_code_range():
     assert calibration.trim_code(0, 9, 0) is None
     assert calibration.trim_code(-5, 9, 0) is None
-    assert calibration.trim_code(28, 10, 0) is None
-    assert calibration.trim_code(29, 10, 0) == 63
+    assert calibration.trim_code(1, 8, 0) is None
+    assert calibration.trim_code(11, 8, 0) is None
     assert calibration.trim_code(10000, 8, 0) is None
+    assert calibration.trim_code(2912, 8, 0) == 1
+    assert calibration.trim_code(2913, 8, 0) is None
 
 
 def test_band_search_keeps_the_nearer_band():

@@ -23,7 +23,7 @@ def blocks(slope=400e6, curvature=0.0, step=1.07, icp_unit=1.25e-6, bands=None):
         for band in range(8):
             centre = 760e6 * step**band
             bands[band] = (VOLTAGES, [centre + slope * (v - 0.8) + curvature * (v - 0.8) ** 2 for v in VOLTAGES])
-    codes = np.arange(1, 64)
+    codes = np.arange(1, 128)
     return BlockData(
         corner="tt", vdd=1.8, temp=27.0, bands=bands, cin=20e-15,
         icp_up=list(codes * icp_unit * 1.01), icp_down=list(codes * icp_unit * 0.99),

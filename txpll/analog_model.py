@@ -4,6 +4,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from txpll import calibration
 from txpll.model import loop
 from txpll.model.blocks import BlockData
 
@@ -388,7 +389,7 @@ def reach_bands(first, step, extra, vdd=1.8, gain=None):
 
 def synthetic_blocks(bands, corner="synthetic", vdd=1.8, unit_current=1.25e-6, notes=None):
     """Block data with the filter and pump of the plan and the band table BANDS."""
-    codes = [unit_current * code for code in range(1, 64)]
+    codes = [unit_current * code for code in range(1, calibration.CODE_RANGE[1] + 1)]
     return BlockData(corner=corner, vdd=vdd, temp=27.0, bands=bands, cin=0.02e-12,
                      icp_up=codes, icp_down=list(codes), r1=7.5e3, c1=61e-12, c2=1.9e-12,
                      r3=17.5e3, c3=0.55e-12, pfd_delay=100e-12, reset_pulse=200e-12,

@@ -7,11 +7,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from txpll import blocks_ring, ngspice, ring
+from txpll import blocks_ring, calibration, ngspice, ring
 from txpll import measure as waveform
 from txpll.model.blocks import BlockData
 
-CODES = 63
+CODES = calibration.CODE_RANGE[1]
+TOP_BIT = 1 << (calibration.CODE_BITS - 1)
+
+# Codes of the top bit's half that the pump run measures, the rest built from the lower half
+TOP_CODES = (64, 80, 96, 112, 127)
 CONTROL = 0.80
 LOCK_HZ = 850e6
 BAND_STOP_S = 20e-9
@@ -36,7 +40,12 @@ OFFSET_HZ = 1e6
 def code_levels(code, vdd):
     if not 0 <= code <= CODES:
         raise ValueError("pump code %r lies outside 0..%d" % (code, CODES))
-    return [vdd * ((code >> bit) & 1) for bit in range(6)]
+    return [vdd * ((code >> bit) & 1) for bit in range(calibration.CODE_BITS)]
+
+
+def measured_codes():
+    """Every code below the top bit, and TOP_CODES."""
+    return list(range(1, TOP_BIT)) + list(TOP_CODES)
 
 
 # Band table
@@ -132,8 +141,8 @@ def pump_lines(vdd, code, up, down):
         lines.append("v%s %ss 0 %g" % (name, name, vdd * state))
         lines.append("r%s %ss %s %d" % (name, name, name, SOURCE_OHM))
     lines.extend(["vcal0 cal0 0 0", "vcal1 cal1 0 0",
-                  "xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp icp0 icp1 icp2 icp3 icp4 icp5 cal0 cal1 vcp vc1 "
-                  "txpll_cp",
+                  "xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp %s cal0 cal1 vcp vc1 txpll_cp"
+                  % calibration.CODE_PINS,
                   "xlf vcp vc1 vctrl 0 txpll_lf",
                   "vhold hold 0 dc %g ac 1" % CONTROL,
                   "rsense hold vcp %g noisy=0" % SENSE_OHM])
@@ -146,7 +155,7 @@ def switch_alters(vdd, up, down):
 
 
 def pump_deck(header, netlist, vdd):
-    """Operating points at every code with up alone and then down alone, and .noise with both on."""
+    """Operating points at the measured codes with up alone and then down alone, and .noise with both on."""
     lines = ["* pump current and noise", ".include %s" % header, ".include %s" % netlist]
     lines.extend(pump_lines(vdd, 1, True, False))
     lines.append(".control")
@@ -154,7 +163,7 @@ def pump_deck(header, netlist, vdd):
     lines.append("set filetype=ascii")
     for direction, up, down in (("up", True, False), ("down", False, True)):
         lines.extend(switch_alters(vdd, up, down))
-        for code in range(1, CODES + 1):
+        for code in measured_codes():
             lines.extend("alter vicp%d dc=%g" % (bit, level) for bit, level in enumerate(code_levels(code, vdd)))
             lines.append("op")
             lines.append("echo icp_%s_%d = $&i(vhold)" % (direction, code))
@@ -173,22 +182,30 @@ def pump_deck(header, netlist, vdd):
 
 
 def pump_currents(values):
-    """icp_up and icp_down for codes 1..63 in A, both positive, from the pump run's printed values.
+    """icp_up and icp_down for codes 1..127 in A, both positive, from the pump run's printed values.
 
     Up current flows into the held node and down current out of it, so the sense
-    source reads them with opposite signs.
+    source reads them with opposite signs. A code above 63 that the run did not
+    measure takes the current of the same code less 64, plus the top bit's share
+    interpolated between the measured TOP_CODES, so the lower bits keep their
+    measured steps and the top bit follows the mirror's compression.
     """
     tables = {}
     for direction, sign in (("up", 1.0), ("down", -1.0)):
-        currents = []
-        for code in range(1, CODES + 1):
+        measured = {}
+        for code in measured_codes():
             name = "icp_%s_%d" % (direction, code)
             if name not in values:
                 raise waveform.MeasureError("pump run printed no %s" % name)
             current = sign * values[name]
             if not (math.isfinite(current) and current > 0):
                 raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
-            currents.append(current)
+            measured[code] = current
+        lower = [0.0] + [measured[code] for code in range(1, TOP_BIT)]
+        shares = [measured[code] - lower[code - TOP_BIT] for code in TOP_CODES]
+        currents = lower[1:]
+        for code in range(TOP_BIT, CODES + 1):
+            currents.append(lower[code - TOP_BIT] + float(np.interp(code, TOP_CODES, shares)))
         steps = np.diff(currents)
         if np.any(steps <= 0):
             code = int(np.flatnonzero(steps <= 0)[0]) + 1
@@ -309,8 +326,8 @@ def pfd_lines(name, vdd, lead):
         "xpfd_{0} vdd 0 ref_{0} div_{0} pfden up_{0} upb_{0} dn_{0} dnb_{0} txpll_pfd".format(name),
         "xbias_{0} vdd 0 en vref_{0} ibcp_{0} ibamp_{0} ibreg_{0} txpll_bias".format(name),
         "vbias_reg_{0} vdd ibreg_{0} 0".format(name),
-        "xcp_{0} vdd 0 en up_{0} upb_{0} dn_{0} dnb_{0} vref_{0} ibcp_{0} ibamp_{0} icp0 icp1 icp2 icp3 icp4 icp5 "
-        "0 0 vcp_{0} vc1_{0} txpll_cp".format(name),
+        "xcp_{0} vdd 0 en up_{0} upb_{0} dn_{0} dnb_{0} vref_{0} ibcp_{0} ibamp_{0} {1} "
+        "0 0 vcp_{0} vc1_{0} txpll_cp".format(name, calibration.CODE_PINS),
         "xlf_{0} vcp_{0} vc1_{0} vctrl_{0} 0 txpll_lf".format(name),
         "vhold_{0} hold_{0} 0 %g".format(name) % CONTROL,
         "rhold_{0} hold_{0} vcp_{0} %g".format(name) % SENSE_OHM,

@@ -7,7 +7,9 @@ PRESCALE = 16
 SEARCH_CYCLES = 64
 TRIM_CYCLES = 256
 TRIM_GAIN = 182
-CODE_RANGE = (1, 63)
+CODE_BITS = 7
+CODE_RANGE = (1, 2**CODE_BITS - 1)
+CODE_PINS = " ".join("icp%d" % bit for bit in range(CODE_BITS))
 BANDS = 8
 
 

@@ -101,7 +101,8 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     lines.append("rref refclk ref 50")
 
     # static codes from the register block
-    codes = {"band": bits(settings["band"], 3), "icp": bits(settings["code"], 6), "cal": bits(settings["cal"], 2)}
+    codes = {"band": bits(settings["band"], 3), "icp": bits(settings["code"], calibration.CODE_BITS),
+             "cal": bits(settings["cal"], 2)}
     for group, values in codes.items():
         for index, level in enumerate(values):
             lines.append("v%s%d %s%d 0 %g" % (group, index, group, index, level * vdd))
@@ -112,8 +113,8 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     for index in range(4):
         lines.append("xratio%d mash%d vss vss vdd vdd r%d sky130_fd_sc_hd__buf_2" % (index, index, index))
 
-    lines.append("xcore vdd vss ref en band0 band1 band2 icp0 icp1 icp2 icp3 icp4 icp5 cal0 cal1"
-                 " r0 r1 r2 r3 clk_out pre_clk div_clk txpll_core")
+    lines.append("xcore vdd vss ref en band0 band1 band2 %s cal0 cal1"
+                 " r0 r1 r2 r3 clk_out pre_clk div_clk txpll_core" % calibration.CODE_PINS)
     lines.append("cser clk_out vss 50f")
     lines.append("ccount pre_clk vss 5f")
     lines.append(".ic v(xcore.vcp)=%.4f v(xcore.vc1)=%.4f v(xcore.vctrl)=%.4f" % (preset, preset, preset))
@@ -212,7 +213,8 @@ def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s):
              - calibration.edge_count(points[1][0], calibration.TRIM_CYCLES))
     code = calibration.trim_code(delta, n, k)
     if code is None:
-        raise LoopError("trim fails: count difference %d gives no code in 1..63" % delta)
+        raise LoopError("trim fails: count difference %d gives no code in %d..%d"
+                        % (delta, *calibration.CODE_RANGE))
 
     controls = [points[cal][1] for cal in (1, 2, 3)]
     tuning = [points[cal][0] for cal in (1, 2, 3)]

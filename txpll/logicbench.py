@@ -33,12 +33,17 @@ MONITOR_UNIT = 8192
 RATE_EDGES = 10 * MODULUS
 RATE_TOLERANCE = 4
 NOMINAL_GAIN = 40e-6 * 400e6 / 9
+NOMINAL_R1 = 7.5e3
 GAIN_BUDGET = 0.20
 SEARCH_SETTLE = 30
 SEARCH_COUNT = calibration.SEARCH_CYCLES
 TRIM_COUNT = calibration.TRIM_CYCLES
 COUNT_SHIFTS = (3, 2, 4, 1, 5)
 TRACE_FIELDS = ("cycle", "en", "cal", "band", "icp", "lock", "vctrl", "frequency")
+
+# Status word of tests/logic/tb_ctrl.sv: en, band, icp, cal, lock, mon_pass, mon_fail, cal_fail, cfg_err
+CODE_MASK = (1 << calibration.CODE_BITS) - 1
+CAL_SHIFT = 4 + calibration.CODE_BITS
 OUTPUTS = ("en", "band", "icp", "cal", "ratio", "lock", "mon_pass", "mon_fail",
            "mon_count", "cal_fail", "cfg_err")
 
@@ -132,31 +137,31 @@ class Bench:
 
     @property
     def icp(self):
-        return (self.status >> 4) & 63
+        return (self.status >> 4) & CODE_MASK
 
     @property
     def cal(self):
-        return (self.status >> 10) & 3
+        return (self.status >> CAL_SHIFT) & 3
 
     @property
     def lock(self):
-        return (self.status >> 12) & 1
+        return (self.status >> (CAL_SHIFT + 2)) & 1
 
     @property
     def mon_pass(self):
-        return (self.status >> 13) & 1
+        return (self.status >> (CAL_SHIFT + 3)) & 1
 
     @property
     def mon_fail(self):
-        return (self.status >> 14) & 1
+        return (self.status >> (CAL_SHIFT + 4)) & 1
 
     @property
     def cal_fail(self):
-        return (self.status >> 15) & 1
+        return (self.status >> (CAL_SHIFT + 5)) & 1
 
     @property
     def cfg_err(self):
-        return (self.status >> 16) & 1
+        return (self.status >> (CAL_SHIFT + 6)) & 1
 
     def mon_count(self):
         return int(self.dut.mon_count.value)
@@ -191,8 +196,8 @@ class Bench:
             self.pre_written = model.phase
             self.prescaler_port.value = self.pre_offset + half_periods(model.phase)
         en = self.status & 1
-        cal = (self.status >> 10) & 3
-        model.set_controls(en, cal, (self.status >> 1) & 7, (self.status >> 4) & 63)
+        cal = (self.status >> CAL_SHIFT) & 3
+        model.set_controls(en, cal, (self.status >> 1) & 7, (self.status >> 4) & CODE_MASK)
         if en:
             self.observe(cal)
         self.fast = bool(en) and cal == 0
@@ -587,7 +592,12 @@ def bench_frequency(blocks, band, v):
 
 
 async def case_trim(bench, case, spec):
-    """Trim at each ring gain, N and prescaler phase, and the loop gain it leaves."""
+    """Trim at each ring gain, N and prescaler phase, and the loop gain it leaves.
+
+    The loop gain is Icp R1 Kvco / (N + k/509), because the pump's unit current
+    follows the resistor corner and R1 with it. With code_above, every code
+    kept must exceed it.
+    """
     for name in spec["blocks"]:
         blocks = load_blocks(name)
         name = Path(name).stem
@@ -601,10 +611,14 @@ async def case_trim(bench, case, spec):
                 model = bench.model
                 _, slope = model.curves[bench.band].at(model.vctrl)
                 current = 0.5 * (model.icp_up[bench.icp - 1] + model.icp_down[bench.icp - 1])
-                error = current * slope / (n + k / MODULUS) / NOMINAL_GAIN - 1.0
+                error = current * blocks.r1 / NOMINAL_R1 * slope / (n + k / MODULUS) / NOMINAL_GAIN - 1.0
                 case.add("trim_gain_error_pct", 100.0 * error)
+                case.add("trim_code", bench.icp)
                 case.check(label + ": loop gain within %.0f%% of nominal" % (100 * GAIN_BUDGET),
                            abs(error) <= GAIN_BUDGET, "%+.1f%%" % (100 * error))
+                if "code_above" in spec:
+                    case.check(label + ": code %d above %d" % (bench.icp, spec["code_above"]),
+                               bench.icp > spec["code_above"])
                 print("%s: code %d, Kvco at lock %.0f MHz/V, gain error %+.1f%%"
                       % (label, bench.icp, slope / 1e6, 100 * error), flush=True)
                 bench.check_calibrations(case)

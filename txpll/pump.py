@@ -91,7 +91,8 @@ def clock(vdd, cycles, offsets=None):
 
 def static_sources(vdd, settings):
     lines = []
-    static = {"icp": bits(settings["code"], 6), "cal": bits(settings["cal"], 2), "band": bits(settings["band"], 3)}
+    static = {"icp": bits(settings["code"], calibration.CODE_BITS), "cal": bits(settings["cal"], 2),
+              "band": bits(settings["band"], 3)}
     for group, values in static.items():
         for index, level in enumerate(values):
             lines += source("%s%d" % (group, index), "%s%d" % (group, index), "dc %g" % (level * vdd))
@@ -118,8 +119,8 @@ def bench_lines(vdd, settings, count, held=None, drive=None, clocks=None):
             lines += source(name, name, "dc %g" % (vdd * drive[name]))
         detector = ["pfd_" + name for name in switches]
     instances = {
-        "xcp": "xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp icp0 icp1 icp2 icp3 icp4 icp5 cal0 cal1 vcp vc1 "
-               "txpll_cp",
+        "xcp": "xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp %s cal0 cal1 vcp vc1 txpll_cp"
+               % calibration.CODE_PINS,
         "xbias": "xbias vdd 0 en vref ib_cp ib_amp ib_reg txpll_bias",
         "xpfd": "xpfd vdd 0 ref div en %s txpll_pfd" % " ".join(detector),
         "xlf": "xlf vcp vc1 vctrl 0 txpll_lf",
@@ -520,7 +521,8 @@ class Bench:
                  - calibration.edge_count(low, calibration.TRIM_CYCLES))
         code = calibration.trim_code(delta, n, k)
         if code is None:
-            raise waveform.MeasureError("trim fails: count difference %d gives no code in 1..63" % delta)
+            raise waveform.MeasureError("trim fails: count difference %d gives no code in %d..%d"
+                                        % (delta, *calibration.CODE_RANGE))
         tuning = [low, centre[band], high]
         lock, kvco = closedloop.locked_control(levels, tuning, target)
         print("pump: band %d (counts %s), %s MHz at %s V, count difference %d, code %d"

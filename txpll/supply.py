@@ -69,7 +69,7 @@ def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp
 
     # Logic inputs from the register block
     lines.append(tie("en", 1))
-    static = {"band": bits(band, 3), "icp": bits(code, 6), "cal": [0, 0], "r": bits(N_INT, 4)}
+    static = {"band": bits(band, 3), "icp": bits(code, calibration.CODE_BITS), "cal": [0, 0], "r": bits(N_INT, 4)}
     for group, values in static.items():
         lines.extend(tie("%s%d" % (group, index), level) for index, level in enumerate(values))
     lines.extend(tie(name, level) for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)))
@@ -85,8 +85,8 @@ def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp
     lines.append("xreg vdd 0 en vref ib_reg vreg txpll_reg")
 
     # Idle pump and its filter
-    lines.append("xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp icp0 icp1 icp2 icp3 icp4 icp5 cal0 cal1 vcp vc1 "
-                 "txpll_cp")
+    lines.append("xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp %s cal0 cal1 vcp vc1 txpll_cp"
+                 % calibration.CODE_PINS)
     lines.append("xlf vcp vc1 vctrl 0 txpll_lf")
 
     # Ring with the divider, prescaler and a buffer input on its output

@@ -3,13 +3,15 @@ import json
 import math
 from dataclasses import asdict, dataclass, field
 
+from txpll import calibration
+
 
 @dataclass
 class BlockData:
     """What the block benches measured at one corner, in SI units.
 
     bands maps each band code to (control voltages, frequencies) over the pump
-    window. icp_up and icp_down hold the pump's output current for codes 1..63
+    window. icp_up and icp_down hold the pump's output current for codes 1..127
     (index 0 is code 1) at v(ctrl) 0.80 V. The filter values are fitted to its
     AC impedance, and c3 excludes the ring's control input (cin). The ring's
     free-running phase noise is l_ring(f) = 10 log10(white / f^2 + flicker / f^3)
@@ -42,9 +44,10 @@ class BlockData:
                       for band, points in self.bands.items()}
         if sorted(self.bands) != list(range(8)):
             raise ValueError("band table holds bands %s, need 0..7" % sorted(self.bands))
+        codes = calibration.CODE_RANGE[1]
         for name in ("icp_up", "icp_down"):
-            if len(getattr(self, name)) != 63:
-                raise ValueError("%s holds %d codes, need 63" % (name, len(getattr(self, name))))
+            if len(getattr(self, name)) != codes:
+                raise ValueError("%s holds %d codes, need %d" % (name, len(getattr(self, name)), codes))
         for name in ("vdd", "cin", "r1", "c1", "c2", "r3", "c3", "pfd_delay", "reset_pulse",
                      "ring_white", "ring_flicker", "pump_white", "pump_corner"):
             value = getattr(self, name)

@@ -134,7 +134,7 @@ def fit(blocks, n, k, phases=PHASES):
     """Every distinct calibration outcome at (N, k) over PHASES start phases of the counts.
 
     Raises CalibrationError when any outcome is one the sequencer would fail:
-    a trim code outside 1..63, a delta of zero or less, or a band that cannot
+    a trim code outside calibration.CODE_RANGE, a delta of zero or less, or a band that cannot
     reach the target inside the pump window.
     """
     loop.validate(loop.LoopParameters(n=n, k=k))
