@@ -30,7 +30,7 @@ ibamp ib_amp 0 10u
 vhi hi 0 {vsup}
 vcp vcp 0 0.8
 vc1 vc1 0 0.8
-xcp vdd 0 vdd up upb dn dnb vref ib_cp ib_amp 0 0 0 0 0 hi 0 0 vcp vc1 txpll_cp
+xcp vdd 0 vdd up upb dn dnb vref ib_cp ib_amp 0 0 0 0 0 hi 0 0 0 vcp vc1 txpll_cp
 .ends
 
 * supplies and enable, which falls at 58 ns
