@@ -138,7 +138,7 @@ module tb_search;
   endtask
 
   // Trim with a difference of DELTA_VALUE counts and compare the code with the
-  // formula; a code past 127 must fail the trim and leave icp alone
+  // formula. A code past 127 must fail the trim and leave icp alone.
   int trim_cases = 0;
   int trim_errors = 0;
   int previous;
