@@ -424,3 +424,37 @@ def test_lock_point_takes_the_nearer_band_from_either_side():
 
 def test_kick_wave_alternates():
     assert blocks_ring.kick_wave([1e-9, 2e-9], 1.0) == "pwl(0 0 1e-09 0 1.02e-09 1 2e-09 1 2.02e-09 0)"
+
+
+# Jitter operating points
+
+class Outcome:
+    def __init__(self, band, v_lock):
+        self.band, self.v_lock = band, v_lock
+
+
+def test_operating_points_keep_each_band_and_voltage_once():
+    fits = [Outcome(3, 0.88), Outcome(3, 0.88), Outcome(5, 0.79), Outcome(3, 0.70), Outcome(5, 0.79)]
+    assert blocks.operating_points(fits) == [(3, 0.88), (5, 0.79), (3, 0.70)]
+    assert blocks.operating_points([]) == []
+
+
+def test_supply_entries_pair_noise_with_gain():
+    noises = [{"band": 3, "control": 0.88, "frequency": [1e3, 1e8], "density": [1e-13, 1e-15], "vreg": 1.355}]
+    gains = [{"band": 3, "control": 0.88, "gain": 929e6, "frequency": 850e6}]
+    entry = blocks.supply_entries(noises, gains)[0]
+    assert entry["gain"] == 929e6 and entry["density"] == [1e-13, 1e-15] and entry["ring_frequency"] == 850e6
+    with pytest.raises(MeasureError):
+        blocks.supply_entries(noises, [dict(gains[0], band=5)])
+    with pytest.raises(MeasureError):
+        blocks.supply_entries(noises, gains * 2)
+
+
+def test_jitter_cases_that_fail_to_calibrate_give_no_points(monkeypatch, capsys):
+    from txpll.model import fit
+
+    def refuse(data, n, k):
+        raise fit.CalibrationError("band 7 cannot reach the target")
+    monkeypatch.setattr(fit, "fit", refuse)
+    assert blocks.jitter_fits(None) == []
+    assert "fail to calibrate" in capsys.readouterr().out

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from txpll import calibration, modelbench
-from txpll.model import fit, loop
+from txpll.model import fit, loop, noise
 from txpll.model.blocks import BlockData
 
 NOMINAL = Path(__file__).parent / "cases" / "model" / "nominal_blockdata.json"
@@ -215,52 +215,135 @@ def test_lock_time_row_needs_logic_bench(monkeypatch):
         modelbench.lock_time(BlockData.load(NOMINAL))
 
 
-@pytest.mark.parametrize("slow", [(8, 0), (10, 0)])
-def test_lock_time_row_picks_slowest(monkeypatch, slow):
+def fake_logic_bench(result_of):
+    """Logic bench whose simulate() gives each case the (crashed, figures) that RESULT_OF returns for (N, k)."""
     fake = types.ModuleType("txpll.logicbench")
-    fake.lock_time = lambda blocks, n, k, budget_s: 16e-6 if (n, k) == slow else 12e-6 + n * 1e-7
+    fake.plans = []
+
+    def simulate(cases, folder):
+        fake.plans.append(cases)
+        results = []
+        for case in cases:
+            crashed, figures = result_of(case["n"], case["k"])
+            results.append({"name": case["name"], "crashed": crashed, "figures": figures})
+        return results
+
+    fake.simulate = simulate
+    return fake
+
+
+@pytest.mark.parametrize("slow", [(8, 0), (10, 0)])
+def test_lock_time_row_picks_slowest(monkeypatch, tmp_path, slow):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = fake_logic_bench(lambda n, k: (None, {"lock_time_s": [16e-6 if (n, k) == slow else 12e-6 + n * 1e-7]}))
     monkeypatch.setitem(sys.modules, "txpll.logicbench", fake)
     case, seconds = modelbench.lock_time(BlockData.load(NOMINAL))
     assert case == slow
     assert seconds == 16e-6
+    assert len(fake.plans) == 1
+    assert [(item["n"], item["k"]) for item in fake.plans[0]] == fit.cases()
+    assert all(item["budget_s"] == modelbench.LOCK_BUDGET_S for item in fake.plans[0])
 
 
-def test_lock_time_row_refuses_bad_figure(monkeypatch):
-    fake = types.ModuleType("txpll.logicbench")
-    fake.lock_time = lambda blocks, n, k, budget_s: float("nan")
+def test_lock_time_row_refuses_bad_figure(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for value in (float("nan"), [1e-6, 2e-6], -1e-6, "12e-6"):
+        fake = fake_logic_bench(lambda n, k: (None, {"lock_time_s": value}))
+        monkeypatch.setitem(sys.modules, "txpll.logicbench", fake)
+        with pytest.raises(modelbench.BenchError):
+            modelbench.lock_time(BlockData.load(NOMINAL))
+
+
+def test_no_lock_counts_as_budget(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = fake_logic_bench(lambda n, k: (None, {} if (n, k) == (9, 254) else {"lock_time_s": [12e-6]}))
     monkeypatch.setitem(sys.modules, "txpll.logicbench", fake)
-    with pytest.raises(modelbench.BenchError):
-        modelbench.lock_time(BlockData.load(NOMINAL))
-
-
-def fake_logic_bench(message):
-    fake = types.ModuleType("txpll.logicbench")
-
-    class BenchError(RuntimeError):
-        pass
-
-    def lock_time(blocks, n, k, budget_s):
-        if (n, k) == (9, 254):
-            raise BenchError(message % (budget_s * 1e6))
-        return 12e-6
-
-    fake.BenchError = BenchError
-    fake.lock_time = lock_time
-    return fake
-
-
-def test_no_lock_counts_as_budget(monkeypatch):
-    monkeypatch.setitem(sys.modules, "txpll.logicbench", fake_logic_bench("no lock within %.0f us at N = 9, k = 254"))
     case, seconds = modelbench.lock_time(BlockData.load(NOMINAL))
     print("no lock at N 9, k 254: row takes %.0f us" % (seconds * 1e6))
     assert case == (9, 254)
     assert seconds == modelbench.LOCK_BUDGET_S > 20e-6
 
 
-def test_crashed_lock_run_stops_bench(monkeypatch):
-    monkeypatch.setitem(sys.modules, "txpll.logicbench", fake_logic_bench("lock_time run crashed after %.0f us"))
+def test_crashed_lock_run_stops_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = fake_logic_bench(lambda n, k: ("ValueError: model" if (n, k) == (9, 254) else None,
+                                          {"lock_time_s": [12e-6]}))
+    monkeypatch.setitem(sys.modules, "txpll.logicbench", fake)
     with pytest.raises(RuntimeError, match="crashed"):
         modelbench.lock_time(BlockData.load(NOMINAL))
+
+
+def test_short_lock_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = fake_logic_bench(lambda n, k: (None, {"lock_time_s": [12e-6]}))
+    short = fake.simulate
+    fake.simulate = lambda cases, folder: short(cases, folder)[:-1]
+    monkeypatch.setitem(sys.modules, "txpll.logicbench", fake)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.lock_time(BlockData.load(NOMINAL))
+
+
+# Jitter row
+
+def fake_spectra(totals):
+    """noise.spectra stand-in whose cases total TOTALS[N] with the sampled loop, linear 1 ps less."""
+    def spectra(blocks, fits):
+        results = []
+        for fitted in fits:
+            frequency = noise.grid(50)
+            flat = lambda seconds: np.full(50, (seconds * 2 * math.pi * fitted.params.target) ** 2
+                                           / (frequency[-1] - frequency[0]))
+            sources = {name: flat(0.0) for name in noise.SOURCES}
+            sources["ring"] = flat(totals[fitted.n] - 1e-12)
+            sources["quantisation"] = flat(0.1e-12)
+            result = noise.Spectrum(frequency, sources, fitted.params.target, 0.1, 0.0)
+            result.sampled = flat(math.sqrt(totals[fitted.n] ** 2 - (totals[fitted.n] - 1e-12) ** 2))
+            results.append(result)
+        return results, [spectrum.jitter("quantisation") for spectrum in results]
+    return spectra
+
+
+@pytest.mark.parametrize("worst_n", [8, 9])
+def test_jitter_row_picks_worst_n(monkeypatch, capsys, worst_n):
+    totals = {8: 25e-12, 9: 18e-12} if worst_n == 8 else {8: 18e-12, 9: 25e-12}
+    monkeypatch.setattr(noise, "spectra", fake_spectra(totals))
+    data = BlockData.load(NOMINAL)
+    fitted, terms, linear, total = modelbench.jitter(data)
+    print("worst jitter %.3f ps at N %d" % (total * 1e12, fitted.n))
+    assert fitted.n == worst_n
+    assert total == pytest.approx(25e-12, rel=1e-3)
+    assert linear == pytest.approx(24e-12, rel=1e-3)
+    modelbench.print_jitter(data, fitted, terms, linear, total)
+    printed = capsys.readouterr().out
+    assert "jitter_worst_n = %d" % worst_n in printed
+    assert "jitter_rms_ps = 25.0" in printed and "jitter_linear_ps = 24.0" in printed
+
+
+def test_worst_jitter_in_both_orders():
+    first, second = ("a", 20e-12), ("b", 30e-12)
+    assert modelbench.worst_jitter([first, second])[0] == "b"
+    assert modelbench.worst_jitter([second, first])[0] == "b"
+
+
+def test_jitter_row_with_a_broken_sampled_loop_fails(monkeypatch):
+    def broken(blocks, fits):
+        results, checks = fake_spectra({8: 20e-12, 9: 20e-12})(blocks, fits)
+        return results, [check * 1.1 for check in checks]
+    monkeypatch.setattr(noise, "spectra", broken)
+    with pytest.raises(noise.NoiseError):
+        modelbench.jitter(BlockData.load(NOMINAL))
+
+
+def test_model_rows_print_every_jitter_figure(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "txpll.logicbench", None)
+    modelbench.model_rows(BlockData.load(NOMINAL))
+    printed = capsys.readouterr().out
+    for name in ("jitter_rms_ps", "jitter_linear_ps", "jitter_ring_ps", "jitter_regulator_ps", "jitter_pump_ps",
+                 "jitter_r1_ps", "jitter_r3_ps", "jitter_quantisation_ps", "jitter_worst_n", "charge_step_ps",
+                 "supply_gain_mhz_per_v", "vreg_noise_1mhz_nv"):
+        assert "\n%s = " % name in printed
+    assert "model estimate from simulated sensitivities and device noise" in printed
+    assert "charge_step_ps = 50.00" in printed
 
 
 def test_model_rows_report_missing_lock_time(monkeypatch, capsys):

@@ -13,7 +13,8 @@ from txpll.model.blocks import BlockData
 
 NOMINAL = Path(__file__).parent / "cases" / "model" / "nominal_blockdata.json"
 BLOCKS = BlockData.load(NOMINAL)
-FITTED = fit.fit(BLOCKS, 8, 254, phases=1)[0].params
+CASE = fit.fit(BLOCKS, 8, 254, phases=1)[0]
+FITTED = CASE.params
 
 
 def test_white_noise_integrates_by_hand():
@@ -123,7 +124,7 @@ def test_quantisation_against_sampled_loop_in_time():
     numerator, denominator = np.ravel(closed.num[0][0]), np.ravel(closed.den[0][0])
     output = lfilter(numerator, denominator, excursion)[20000:]
     in_time = np.std(output) / FITTED.target
-    spectrum = noise.spectrum(BLOCKS, FITTED)
+    spectrum = noise.spectrum(BLOCKS, FITTED, CASE.band)
     in_band = spectrum.jitter("quantisation")
     print("quantisation: %.3f ps through the sampled loop in time, %.3f ps from the spectrum"
           % (in_time * 1e12, in_band * 1e12))
@@ -131,15 +132,15 @@ def test_quantisation_against_sampled_loop_in_time():
 
 
 def test_spectrum_terms_and_total():
-    spectrum = noise.spectrum(BLOCKS, FITTED)
+    spectrum = noise.spectrum(BLOCKS, FITTED, CASE.band)
     terms = {name: spectrum.jitter(name) for name in noise.SOURCES}
     total = spectrum.jitter()
     print("nominal N 8, k 254: %s; total %.2f ps (model estimate)"
           % (", ".join("%s %.2f ps" % (name, value * 1e12) for name, value in terms.items()), total * 1e12))
     assert set(spectrum.sources) == set(noise.SOURCES)
     assert total == pytest.approx(math.sqrt(sum(value**2 for value in terms.values())), rel=1e-9)
-    assert terms["quantisation"] > terms["ring"] > terms["pump"]
-    assert total < 20e-12
+    assert terms["regulator"] > terms["quantisation"] > terms["ring"] > terms["pump"]
+    assert 20e-12 < total < 40e-12
 
 
 def test_pump_duty_adds_excursion():
@@ -158,9 +159,130 @@ def test_short_excursion_refused():
 
 def test_noiseless_block_data_refused():
     for change in ({"ring_white": 0.0, "ring_flicker": 0.0}, {"pump_white": 0.0},
-                   {"notes": {"noise_measured": False}}):
+                   {"notes": {"noise_measured": False}}, {"supply": []}):
         with pytest.raises(noise.NoiseError):
-            noise.spectrum(replace(BLOCKS, **change), FITTED)
+            noise.spectrum(replace(BLOCKS, **change), FITTED, CASE.band)
+    with pytest.raises(noise.NoiseError):
+        noise.case_curve(replace(BLOCKS, charge={}), FITTED)
+
+
+# Regulator
+
+def flat_supply(density=1e-13, gain=900e6, band=CASE.band, control=CASE.v_lock):
+    return {"band": band, "control": control, "gain": gain, "frequency": [1e3, 1e8], "density": [density, density]}
+
+
+def test_regulator_term_of_a_flat_density_by_hand(monkeypatch):
+    # Open loop: gain^2 S0 / f^2 integrates to gain^2 S0 (1 / f1 - 1 / f2)
+    frequency = noise.grid(20000)
+    open_loop = lambda p, f: (np.zeros_like(f), np.ones_like(f))
+    monkeypatch.setattr(noise, "transfers", open_loop)
+    density = noise.regulator_noise(flat_supply(), FITTED, frequency)
+    jitter = noise.integrated_jitter(frequency, density, 850e6)
+    hand = math.sqrt(900e6**2 * 1e-13 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * 850e6)
+    print("flat 316 nV/rtHz at 900 MHz/V, loop open: %.3f ps, by hand %.3f ps" % (jitter * 1e12, hand * 1e12))
+    assert jitter == pytest.approx(hand, rel=1e-3)
+
+
+def test_regulator_term_through_a_known_high_pass(monkeypatch):
+    # |E|^2 = f^2 / (f^2 + fc^2) turns it into gain^2 S0 / fc (atan(f2 / fc) - atan(f1 / fc))
+    frequency = noise.grid(20000)
+    fc = 2e6
+    high_pass = lambda p, f: (np.zeros_like(f), 1j * f / fc / (1 + 1j * f / fc))
+    monkeypatch.setattr(noise, "transfers", high_pass)
+    density = noise.regulator_noise(flat_supply(gain=450e6), FITTED, frequency)
+    jitter = noise.integrated_jitter(frequency, density, 850e6)
+    hand = math.sqrt(450e6**2 * 1e-13 / fc * (math.atan(50e6 / fc) - math.atan(10e3 / fc))) / (2 * math.pi * 850e6)
+    print("flat density through a 2 MHz high pass: %.3f ps, by hand %.3f ps" % (jitter * 1e12, hand * 1e12))
+    assert jitter == pytest.approx(hand, rel=1e-3)
+
+
+def test_regulator_term_is_high_passed_by_the_loop():
+    frequency = np.array([20e3, 40e6])
+    shaped = noise.regulator_noise(flat_supply(), FITTED, frequency)
+    free = 900e6**2 * 1e-13 / frequency**2
+    assert shaped[0] / free[0] < 1e-3
+    assert shaped[1] / free[1] == pytest.approx(1.0, abs=0.05)
+
+
+def test_supply_point_matches_band_and_control():
+    other = flat_supply(band=CASE.band + 1, gain=500e6)
+    data = replace(BLOCKS, supply=[other, flat_supply(gain=700e6)])
+    assert noise.supply_point(data, CASE.band, CASE.v_lock)["gain"] == 700e6
+    assert noise.supply_point(data, CASE.band, CASE.v_lock + 0.5e-3)["gain"] == 700e6
+    with pytest.raises(noise.NoiseError):
+        noise.supply_point(data, CASE.band, CASE.v_lock + 5e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.supply_point(data, CASE.band + 2, CASE.v_lock)
+
+
+@pytest.mark.parametrize("change", [{"gain": float("nan")}, {"gain": -1e8}, {"band": 8}, {"density": [1e-13]},
+                                    {"density": [1e-13, 0.0]}, {"frequency": [1e8, 1e3]}, {"control": "0.8"}])
+def test_garbled_supply_entry_refused(change):
+    entry = flat_supply()
+    entry.update(change)
+    with pytest.raises(ValueError):
+        replace(BLOCKS, supply=[entry])
+    entry = flat_supply()
+    del entry["gain"]
+    with pytest.raises(ValueError):
+        replace(BLOCKS, supply=[entry])
+
+
+# Sampled loop with the charge curve
+
+def curve_blocks(step, slope=40e-6):
+    errors = np.array([-2.4, -1, -0.3, -0.1, -0.05, -0.02, 0, 0.02, 0.05, 0.1, 0.3, 1, 2.4]) * 1e-9
+    charges = slope * errors + np.where(errors > 0, slope * step, 0.0) + np.where(errors == 0, slope * step / 2, 0.0)
+    return replace(BLOCKS, charge={"errors": errors.tolist(), "charges": charges.tolist(), "code": 30,
+                                   "control": CASE.v_lock})
+
+
+def test_case_curve_keeps_the_step_at_the_case_current():
+    curve = noise.case_curve(curve_blocks(60e-12, slope=30e-6), FITTED)
+    assert curve.mean == pytest.approx(FITTED.icp, rel=1e-9)
+    assert curve.step == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_sampled_loop_without_a_step_gives_the_linear_total():
+    results, checks = noise.spectra(curve_blocks(0.0), [CASE])
+    spectrum = results[0]
+    linear, sampled = spectrum.jitter("quantisation"), spectrum.jitter_sampled()
+    print("no step: quantisation %.3f ps through the sampled loop, %.3f ps through the linear loop;"
+          " totals %.3f and %.3f ps" % (sampled * 1e12, linear * 1e12, spectrum.jitter_nonlinear() * 1e12,
+                                         spectrum.jitter() * 1e12))
+    assert sampled == pytest.approx(linear, rel=0.01)
+    assert checks[0] == pytest.approx(linear, rel=0.01)
+    assert spectrum.jitter_nonlinear() == pytest.approx(spectrum.jitter(), rel=0.002)
+
+
+def test_step_raises_the_sampled_quantisation():
+    terms = []
+    for step in (0.0, 50e-12, 100e-12):
+        spectrum = noise.spectra(curve_blocks(step), [CASE])[0][0]
+        terms.append(spectrum.jitter_sampled())
+        added = math.sqrt(max(terms[-1] ** 2 - terms[0] ** 2, 0.0))
+        print("step %3.0f ps: quantisation %.3f ps, %.2f ps added in quadrature, total %.3f ps"
+              % (step * 1e12, terms[-1] * 1e12, added * 1e12, spectrum.jitter_nonlinear() * 1e12))
+    added = [math.sqrt(value**2 - terms[0] ** 2) for value in terms[1:]]
+    assert 3e-12 < added[0] < 9e-12
+    assert 1.4 < added[1] / added[0] < 2.2
+
+
+def test_nonlinear_total_needs_the_sampled_loop():
+    spectrum = noise.spectrum(BLOCKS, FITTED, CASE.band)
+    with pytest.raises(noise.NoiseError):
+        spectrum.jitter_nonlinear()
+    with pytest.raises(noise.NoiseError):
+        spectrum.jitter_sampled()
+
+
+@pytest.mark.parametrize("charges", [[0.0] * 13, [float("nan")] * 13, [1e-15] * 12])
+def test_garbled_charge_curve_refused(charges):
+    data = curve_blocks(50e-12)
+    data.charge["charges"] = charges
+    with pytest.raises((noise.NoiseError, ValueError)):
+        noise.case_curve(data, FITTED)
 
 
 def test_ssb_level():

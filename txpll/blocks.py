@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from txpll import blocks_ring, ngspice, ring
+from txpll import blocks_ring, ngspice, ring, supplynoise
 from txpll import measure as waveform
+from txpll.model import fit
 from txpll.model.blocks import BlockData
+from txpll.model.noise import JITTER_CASES
 
 CODES = 63
 CONTROL = 0.80
@@ -389,6 +391,56 @@ def measure_pfd(header, netlist, folder, vdd):
     return pfd_timing(waves, vdd / 2, edge)
 
 
+# Detector and pump charge curve
+
+def measure_charge(header, netlist, folder, corner, band, code, control):
+    """Charge curve of detector and pump at CODE and v(ctrl) CONTROL, as the fractional-spur bench measures it."""
+    # Import here, because the pump and fractional-spur benches import this module
+    from txpll import fracspur, pump
+
+    bench = pump.Bench(header, netlist, folder, corner)
+    curve = fracspur.measure_charge(bench, {"band": band, "code": code, "cal": pump.NORMAL_CAL}, control)
+    print("blocks: charge curve at code %d, %.3f V: late slope %.3f uA, early %.3f uA, step %.2f ps at zero"
+          % (code, control, curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, curve.step * 1e12), flush=True)
+    return {"errors": curve.errors.tolist(), "charges": curve.charges.tolist(), "code": code, "control": control}
+
+
+# Operating points of the jitter cases
+
+def jitter_fits(data):
+    """Every calibration outcome of the jitter cases, or none when one of them fails to calibrate."""
+    try:
+        return [fitted for n, k in JITTER_CASES for fitted in fit.fit(data, n, k)]
+    except fit.CalibrationError as error:
+        print("blocks: the jitter cases fail to calibrate (%s), so vreg noise, supply gain and charge curve"
+              " are not measured" % error, flush=True)
+        return []
+
+
+def operating_points(fits):
+    """Distinct (band, v(ctrl)) of the fitted cases, in order."""
+    points = []
+    for fitted in fits:
+        if not any(band == fitted.band and abs(control - fitted.v_lock) < 1e-9 for band, control in points):
+            points.append((fitted.band, fitted.v_lock))
+    return points
+
+
+def supply_entries(noises, gains):
+    """Merge the noise and gain results of the same operating points into supply entries."""
+    if len(noises) != len(gains):
+        raise waveform.MeasureError("%d noise results for %d supply gains" % (len(noises), len(gains)))
+    entries = []
+    for density, gain in zip(noises, gains):
+        if (density["band"], density["control"]) != (gain["band"], gain["control"]):
+            raise waveform.MeasureError("noise at band %d, %.3f V paired with a gain at band %d, %.3f V"
+                                        % (density["band"], density["control"], gain["band"], gain["control"]))
+        entry = dict(density)
+        entry.update({"gain": gain["gain"], "ring_frequency": gain["frequency"]})
+        entries.append(entry)
+    return entries
+
+
 # All blocks at one corner
 
 def cpu_seconds():
@@ -425,6 +477,7 @@ def measure(header, netlist, folder, corner, noise=True):
     # Estimate the ring's phase noise at a typical lock
     # Without noise the ring terms stay zero and notes say so, because the dataclass takes no NaN.
     ring_white = ring_flicker = 0.0
+    supply, charge = [], {}
     if noise:
         band, control, frequency = lock_point(table)
         gain = current_gain(table[band][0], table[band][1], currents[band], control)
@@ -433,11 +486,28 @@ def measure(header, netlist, folder, corner, noise=True):
         notes.update(ring_notes(result, band, control, gain))
         ring_white = sum(terms[0] for terms in result["groups"].values())
         ring_flicker = sum(terms[1] for terms in result["groups"].values())
+
+        # Measure vreg noise, supply gain and charge curve where the jitter cases lock
+        provisional = BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
+                                icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
+                                ring_white=ring_white, ring_flicker=ring_flicker,
+                                pump_white=pump_white, pump_corner=pump_corner, **values)
+        fits = jitter_fits(provisional)
+        if fits:
+            points = operating_points(fits)
+            noises = step("vreg_noise", supplynoise.measure_supply_noise, header, netlist, folder / "supply", vdd,
+                          points)
+            gains = step("vreg_gain", supplynoise.measure_supply_gain, header, netlist, folder / "supply", vdd, points)
+            supply = supply_entries(noises, gains)
+            first = fits[0]
+            charge = step("charge", measure_charge, header, netlist, folder, corner, first.band, first.code,
+                          first.v_lock)
     notes["cpu_s"] = cpu
     return BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
                      icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
                      ring_white=ring_white, ring_flicker=ring_flicker,
-                     pump_white=pump_white, pump_corner=pump_corner, notes=notes, **values)
+                     pump_white=pump_white, pump_corner=pump_corner, supply=supply, charge=charge,
+                     notes=notes, **values)
 
 
 def ring_notes(result, band, control, gain):

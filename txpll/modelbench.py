@@ -1,16 +1,26 @@
 # Model and loop bench
 import argparse
 import importlib
+import json
+import math
+import os
+import shutil
 import sys
+import tempfile
 import time
+from pathlib import Path
+
+import numpy as np
 
 from txpll import ngspice
-from txpll.model import fit, noise
+from txpll.model import fit, noise, spur
 from txpll.model.blocks import BlockData
 
 ESTIMATE = "model estimate from simulated sensitivities and device noise"
-JITTER_CASES = ((8, 254), (9, 254))
 LOCK_BUDGET_S = 100e-6
+LOCK_SEED = 1
+SAMPLED_AGREEMENT = 0.03
+SUPPLY_POINTS_HZ = (100e3, 1e6, 10e6)
 
 
 class BenchError(RuntimeError):
@@ -34,52 +44,107 @@ def phase_margin(blocks):
 
 
 def jitter(blocks):
-    """Worst integrated jitter at k = 254 over JITTER_CASES and calibration outcomes, term by term."""
+    """Worst integrated jitter at k = 254 over the jitter cases and calibration outcomes, term by term.
+
+    Every case takes its quantisation through the sampled loop with the measured
+    charge curve, and the worst case is the one with the largest such total.
+    """
+    fits = [fitted for n, k in noise.JITTER_CASES for fitted in fit.fit(blocks, n, k)]
+    spectra, checks = noise.spectra(blocks, fits)
     results = []
-    for n, k in JITTER_CASES:
-        for fitted in fit.fit(blocks, n, k):
-            spectrum = noise.spectrum(blocks, fitted.params)
-            terms = {name: spectrum.jitter(name) for name in noise.SOURCES}
-            total = spectrum.jitter()
-            results.append((fitted, terms, total))
-            print("N %d, k %d, code %d: %s; total %.2f ps rms (%s)"
-                  % (n, k, fitted.code,
-                     ", ".join("%s %.2f ps" % (name, value * 1e12) for name, value in terms.items()),
-                     total * 1e12, ESTIMATE), flush=True)
-            print("  pump conducts %.1f%% of each cycle: reset pulse %.0f ps and mean divider offset %.0f ps"
-                  % (spectrum.duty * 100, blocks.reset_pulse * 1e12, spectrum.mean_offset * 1e12), flush=True)
-    return fit.worst(results, key=lambda result: -result[2])
+    for fitted, spectrum, check in zip(fits, spectra, checks):
+        terms = {name: spectrum.jitter(name) for name in noise.SOURCES}
+        terms["quantisation_linear"] = terms["quantisation"]
+        terms["quantisation"] = spectrum.jitter_sampled()
+        linear, total = spectrum.jitter(), spectrum.jitter_nonlinear()
+        print("N %d, k %d, band %d, code %d: %s; total %.2f ps rms, %.2f ps through a linear loop (%s)"
+              % (fitted.n, fitted.k, fitted.band, fitted.code,
+                 ", ".join("%s %.2f ps" % (name.replace("_", " "), value * 1e12) for name, value in terms.items()),
+                 total * 1e12, linear * 1e12, ESTIMATE), flush=True)
+        print("  pump conducts %.1f%% of each cycle: reset pulse %.0f ps and mean divider offset %.0f ps;"
+              " a straight charge curve in the sampled loop gives %.2f ps of quantisation"
+              % (spectrum.duty * 100, blocks.reset_pulse * 1e12, spectrum.mean_offset * 1e12, check * 1e12),
+              flush=True)
+        if abs(check / terms["quantisation_linear"] - 1) > SAMPLED_AGREEMENT:
+            raise noise.NoiseError("the sampled loop with a straight charge curve gives %.3f ps of quantisation,"
+                                   " the linear loop %.3f ps" % (check * 1e12, terms["quantisation_linear"] * 1e12))
+        results.append((fitted, terms, linear, total))
+    return worst_jitter(results)
+
+
+def worst_jitter(results):
+    """Result with the largest total (its last item), the first of equals."""
+    return fit.worst(results, key=lambda result: -result[-1])
 
 
 def lock_time(blocks):
     """Worst lock time from enable of the RTL sequencer around the fitted model.
 
-    A case that does not lock within LOCK_BUDGET_S counts as that budget, which
-    is a lower bound on its lock time and fails the row. Any other error of the
-    logic bench stops the model bench.
+    Every case runs in one simulation of the controller. A case that does not
+    lock within LOCK_BUDGET_S counts as that budget, which is a lower bound on
+    its lock time and fails the row. A crashed case stops the model bench.
     """
     try:
         logicbench = importlib.import_module("txpll.logicbench")
     except ImportError as error:
         raise BenchError("lock time needs txpll.logicbench: %s" % error)
-    if not hasattr(logicbench, "lock_time"):
-        raise BenchError("txpll.logicbench has no lock_time()")
+    if not hasattr(logicbench, "simulate"):
+        raise BenchError("txpll.logicbench has no simulate()")
+    cases = fit.cases()
+    data = json.loads(json.dumps(blocks.__dict__))
+    plan = [{"name": "lock_time_n%d_k%d" % (n, k), "kind": "lock_time", "blocks": data, "n": n, "k": k,
+             "seed": LOCK_SEED, "budget_s": LOCK_BUDGET_S} for n, k in cases]
+    base = Path(os.environ.get("SIGNOFF_DIR") or tempfile.gettempdir())
+    base.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="lock_time_", dir=base))
+    found = logicbench.simulate(plan, folder)
+    if [result.get("name") for result in found] != [case["name"] for case in plan]:
+        raise BenchError("the lock-time run returned %d results for %d cases" % (len(found), len(plan)))
     results = []
-    for n, k in fit.cases():
-        try:
-            seconds = logicbench.lock_time(blocks, n, k, budget_s=LOCK_BUDGET_S)
-        except getattr(logicbench, "BenchError", BenchError) as error:
-            if not str(error).startswith("no lock within"):
-                raise
-            print("N %d, k %3d: no lock within %.0f us, counted as %.0f us (%s)"
-                  % (n, k, LOCK_BUDGET_S * 1e6, LOCK_BUDGET_S * 1e6, error), flush=True)
+    for (n, k), result in zip(cases, found):
+        if result.get("crashed"):
+            raise BenchError("lock_time run crashed at N = %d, k = %d: %s" % (n, k, result["crashed"]))
+        figures = result.get("figures", {})
+        if "lock_time_s" not in figures:
+            print("N %d, k %3d: no lock within %.0f us, counted as %.0f us"
+                  % (n, k, LOCK_BUDGET_S * 1e6, LOCK_BUDGET_S * 1e6), flush=True)
             results.append(((n, k), LOCK_BUDGET_S))
             continue
+        values = figures["lock_time_s"]
+        seconds = values[0] if isinstance(values, list) and len(values) == 1 else values
         if not (isinstance(seconds, (int, float)) and 0 < seconds <= LOCK_BUDGET_S):
-            raise BenchError("lock time at N = %d, k = %d is %r" % (n, k, seconds))
+            raise BenchError("lock time at N = %d, k = %d is %r" % (n, k, figures["lock_time_s"]))
         print("N %d, k %3d: lock %.2f us from enable" % (n, k, seconds * 1e6), flush=True)
         results.append(((n, k), seconds))
+    shutil.rmtree(folder, ignore_errors=True)
     return fit.worst(results, key=lambda result: -result[1])
+
+
+def print_jitter(blocks, fitted, terms, linear, total):
+    """Print the worst case's jitter figures, its supply figures and the charge step."""
+    print("jitter_rms_ps = %.3f" % (total * 1e12))
+    print("jitter_linear_ps = %.3f" % (linear * 1e12))
+    for name, value in terms.items():
+        print("jitter_%s_ps = %.3f" % (name, value * 1e12))
+    print("jitter_worst_n = %d" % fitted.n)
+    entry = noise.supply_point(blocks, fitted.band, fitted.v_lock)
+    density = noise.log_interpolate(np.array(SUPPLY_POINTS_HZ), entry["frequency"], entry["density"])
+    for frequency, value in zip(SUPPLY_POINTS_HZ, density):
+        print("vreg_noise_%s_nv = %.1f" % (hertz(frequency), math.sqrt(value) * 1e9))
+    print("supply_gain_mhz_per_v = %.1f" % (entry["gain"] / 1e6))
+    curve = spur.ChargeCurve(np.asarray(blocks.charge["errors"], float), np.asarray(blocks.charge["charges"], float))
+    print("charge_step_ps = %.2f" % (curve.step * 1e12))
+    print("worst jitter at N %d, k %d, band %d, code %d, v(ctrl) %.3f V; charge curve measured at code %d,"
+          " v(ctrl) %.3f V; every jitter figure is a %s"
+          % (fitted.n, fitted.k, fitted.band, fitted.code, fitted.v_lock, blocks.charge["code"],
+             blocks.charge["control"], ESTIMATE), flush=True)
+
+
+def hertz(frequency):
+    """Short name of a frequency, such as 100khz or 10mhz."""
+    if frequency >= 1e6:
+        return "%gmhz" % (frequency / 1e6)
+    return "%gkhz" % (frequency / 1e3)
 
 
 def model_rows(blocks):
@@ -100,17 +165,14 @@ def model_rows(blocks):
     except fit.CalibrationError as error:
         failures.append("phase margin: calibration fails, %s" % error)
 
-    print("integrated jitter 10 kHz to 50 MHz at k = 254 (%s)" % ESTIMATE, flush=True)
+    print("integrated jitter 10 kHz to 50 MHz at k = 254, quantisation through the sampled loop with the"
+          " measured charge curve (%s)" % ESTIMATE, flush=True)
     try:
-        fitted, terms, total = jitter(blocks)
-        print("jitter_rms_ps = %.3f" % (total * 1e12))
-        for name, value in terms.items():
-            print("jitter_%s_ps = %.3f" % (name, value * 1e12))
-        print("worst jitter at N %d, k %d, code %d; every jitter figure is a %s"
-              % (fitted.n, fitted.k, fitted.code, ESTIMATE), flush=True)
+        fitted, terms, linear, total = jitter(blocks)
+        print_jitter(blocks, fitted, terms, linear, total)
     except fit.CalibrationError as error:
         failures.append("jitter: calibration fails, %s" % error)
-    except noise.NoiseError as error:
+    except (noise.NoiseError, ValueError) as error:
         failures.append("jitter: %s" % error)
 
     print("lock time from enable, RTL sequencer around the fitted model", flush=True)

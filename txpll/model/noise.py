@@ -6,14 +6,18 @@ from functools import lru_cache
 import numpy as np
 from scipy.signal import welch
 
-from txpll.model import loop
+from txpll.model import loop, spur
 
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 50e6)
 POINTS = 2000
 SEQUENCE = 2**20
 SEGMENT = 2**14
-SOURCES = ("ring", "pump", "r1", "r3", "quantisation")
+SOURCES = ("ring", "regulator", "pump", "r1", "r3", "quantisation")
+JITTER_CASES = ((8, 254), (9, 254))
+SAMPLED_CYCLES = 2**16
+SAMPLED_SETTLE = 2048
+SUPPLY_MATCH_V = 1e-3
 
 
 class NoiseError(ValueError):
@@ -25,7 +29,10 @@ class Spectrum:
     """One-sided output phase noise S(f) in rad^2/Hz of every source, at FREQUENCY in Hz.
 
     DUTY is the pump's conducting fraction in lock and MEAN_OFFSET the mean
-    distance in seconds of the divider edge from the reference edge.
+    distance in seconds of the divider edge from the reference edge. The
+    sources pass through a linear loop. SAMPLED is the modulator's quantisation
+    through the sampled loop with the detector and pump's measured charge curve,
+    which takes the place of the linear quantisation term in the non-linear total.
     """
 
     frequency: np.ndarray
@@ -33,15 +40,32 @@ class Spectrum:
     f_out: float
     duty: float
     mean_offset: float
+    sampled: np.ndarray = None
 
     @property
     def total(self):
         return sum(self.sources.values())
 
+    @property
+    def nonlinear_total(self):
+        if self.sampled is None:
+            raise NoiseError("the quantisation has not been run through the sampled loop")
+        return self.total - self.sources["quantisation"] + self.sampled
+
     def jitter(self, name=None):
-        """RMS jitter in seconds over the whole band, of one source or of them all."""
+        """RMS jitter in seconds over the whole band through the linear loop, of one source or of them all."""
         density = self.total if name is None else self.sources[name]
         return integrated_jitter(self.frequency, density, self.f_out)
+
+    def jitter_sampled(self):
+        """RMS jitter of the quantisation through the sampled loop with the charge curve."""
+        if self.sampled is None:
+            raise NoiseError("the quantisation has not been run through the sampled loop")
+        return integrated_jitter(self.frequency, self.sampled, self.f_out)
+
+    def jitter_nonlinear(self):
+        """RMS jitter of every source with the quantisation through the sampled loop."""
+        return integrated_jitter(self.frequency, self.nonlinear_total, self.f_out)
 
 
 def grid(points=POINTS):
@@ -94,6 +118,39 @@ def ring_noise(blocks, p, frequency):
     """Free-running ring L(f) as S(f) = 2 L(f), high-passed by the loop."""
     free = 2 * (blocks.ring_white / frequency**2 + blocks.ring_flicker / frequency**3)
     return free * np.abs(transfers(p, frequency)[1]) ** 2
+
+
+def supply_point(blocks, band, control):
+    """Supply entry of BLOCKS measured at BAND and v(ctrl) CONTROL."""
+    for entry in blocks.supply:
+        if entry["band"] == band and abs(entry["control"] - control) <= SUPPLY_MATCH_V:
+            return entry
+    raise NoiseError("the block data holds no regulator noise and supply gain at band %d, v(ctrl) %.3f V"
+                     % (band, control))
+
+
+def log_interpolate(frequency, points, values):
+    """VALUES at POINTS interpolated in log-log at FREQUENCY, which must lie inside POINTS."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points.shape != values.shape or points.size < 2:
+        raise ValueError("interpolation needs two or more points with one value each")
+    if not (np.all(np.isfinite(values)) and np.all(values > 0) and np.all(np.diff(points) > 0) and points[0] > 0):
+        raise ValueError("interpolation needs positive values at rising positive points")
+    if frequency[0] < points[0] * (1 - 1e-9) or frequency[-1] > points[-1] * (1 + 1e-9):
+        raise ValueError("the density spans %g to %g Hz, not %g to %g Hz"
+                         % (points[0], points[-1], frequency[0], frequency[-1]))
+    return np.exp(np.interp(np.log(frequency), np.log(points), np.log(values)))
+
+
+def regulator_noise(entry, p, frequency):
+    """vreg noise of the bias and regulator times the ring's supply gain, as phase, high-passed by the loop.
+
+    A vreg noise of S_v V^2/Hz moves the ring's frequency by gain^2 S_v Hz^2/Hz,
+    which is gain^2 S_v / f^2 rad^2/Hz of phase.
+    """
+    density = log_interpolate(frequency, entry["frequency"], entry["density"])
+    return entry["gain"] ** 2 * density / frequency**2 * np.abs(transfers(p, frequency)[1]) ** 2
 
 
 def pump_noise(blocks, p, frequency, duty):
@@ -170,8 +227,8 @@ def pump_duty(blocks, p, excursion):
     return (blocks.reset_pulse + mean_offset) / p.period, mean_offset
 
 
-def spectrum(blocks, p, points=POINTS, count=SEQUENCE):
-    """Output phase noise of every source for the fitted loop P (a model estimate)."""
+def spectrum(blocks, p, band, points=POINTS, count=SEQUENCE):
+    """Output phase noise of every source for the fitted loop P locked in BAND (a model estimate)."""
     if blocks.notes.get("noise_measured") is False or not (blocks.ring_white or blocks.ring_flicker) \
             or not blocks.pump_white:
         raise NoiseError("the block data holds no ring or pump noise, and a noiseless run gives no random jitter")
@@ -180,6 +237,7 @@ def spectrum(blocks, p, points=POINTS, count=SEQUENCE):
     duty, mean_offset = pump_duty(blocks, p, excursion)
     bins, density = quantisation_density(excursion, p.f_ref)
     sources = {"ring": ring_noise(blocks, p, frequency),
+               "regulator": regulator_noise(supply_point(blocks, band, p.v_lock), p, frequency),
                "pump": pump_noise(blocks, p, frequency, duty)}
     sources.update(resistor_noise(blocks, p, frequency))
     sources["quantisation"] = quantisation_noise(p, frequency, bins, density)
@@ -187,6 +245,63 @@ def spectrum(blocks, p, points=POINTS, count=SEQUENCE):
         if not np.all(np.isfinite(values)):
             raise ValueError("%s noise is not finite" % name)
     return Spectrum(frequency, sources, p.target, duty, mean_offset)
+
+
+def case_curve(blocks, p):
+    """Measured charge curve with its charges scaled to the case's pump current, so the step keeps its time."""
+    if not blocks.charge:
+        raise NoiseError("the block data holds no detector and pump charge curve")
+    try:
+        measured = spur.ChargeCurve(np.asarray(blocks.charge["errors"], float),
+                                    np.asarray(blocks.charge["charges"], float))
+    except ValueError as error:
+        raise NoiseError("charge curve: %s" % error)
+    return spur.ChargeCurve(measured.errors, measured.charges * (p.icp / measured.mean))
+
+
+def sampled_density(phase, f_ref, frequency, segment=SEGMENT):
+    """One-sided PSD in rad^2/Hz of output phase samples, one a reference cycle, on FREQUENCY."""
+    bins, density = quantisation_density(phase, f_ref, segment)
+    if not np.any(density):
+        return np.zeros_like(frequency)
+    floor = np.max(density) * 1e-30
+    return log_interpolate(frequency, bins, density + floor) - floor
+
+
+def sampled_quantisation(params, pumps, frequency, count=SAMPLED_CYCLES, settle=SAMPLED_SETTLE):
+    """Output phase PSD of the modulator's excursion through the sampled loop with each row's pump.
+
+    The record starts SETTLE cycles after the loop leaves its static offset and
+    holds COUNT reference cycles. Returns the densities on FREQUENCY and each
+    row's static offset in s.
+    """
+    if not params:
+        raise ValueError("no case to run through the sampled loop")
+    excursions = {k: spur.excursion(k, settle + count) for k in {p.k for p in params}}
+    phase, _, offsets = spur.simulate(params, [excursions[p.k] for p in params], pumps, settle)
+    densities = [sampled_density(row, p.f_ref, frequency) for row, p in zip(phase, params)]
+    return densities, offsets
+
+
+def spectra(blocks, fits):
+    """Spectrum of every fitted case with its quantisation through the sampled loop, and the linear check.
+
+    Each case runs twice in one sampled loop, once with the measured charge
+    curve and once with a straight line of the same gain. Returns the spectra
+    and, for each case, the straight line's quantisation jitter in s, which
+    must agree with the linear term.
+    """
+    results = [spectrum(blocks, fitted.params, fitted.band) for fitted in fits]
+    params = [fitted.params for fitted in fits]
+    curves = [case_curve(blocks, p) for p in params]
+    straight = [spur.LinearPump(p.icp) for p in params]
+    frequency = results[0].frequency
+    densities, _ = sampled_quantisation(params * 2, curves + straight, frequency)
+    checks = []
+    for index, result in enumerate(results):
+        result.sampled = densities[index]
+        checks.append(integrated_jitter(frequency, densities[len(fits) + index], result.f_out))
+    return results, checks
 
 
 def ssb_dbc(density):

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
+from scipy.linalg import block_diag, expm
 from scipy.optimize import brentq
 
 from txpll.model import loop
@@ -228,29 +228,43 @@ def simulate(params, excursions, pumps, settle):
     if not np.all(np.isfinite(excursions)):
         raise ValueError("excursion holds NaN or infinity")
 
-    # step matrices and charge table of every row
+    # step matrices and charge lines of every row
     steps, jumps = zip(*(transition(p) for p in params))
     steps, jumps = np.array(steps), np.array(jumps)
     f_out = np.array([p.target for p in params])
     knots, table = charge_table(pumps)
     slopes = np.diff(table, axis=1) / np.diff(knots)
-    every = np.arange(rows)
+    intercepts = table[:, :-1] - slopes * knots[:-1]
 
     # start the first error at the static offset, so the loop settles the excursion's start alone
     state = np.zeros((rows, 4))
     offsets = np.array([static_offset(pump, excursions[row, settle:] / f_out[row]) for row, pump in enumerate(pumps)])
     state[:, 3] = excursions[:, 0] - offsets * f_out
 
+    # Advance every row in one product with a block-diagonal step and flat segment lookups,
+    # because the cost of this loop is the count of numpy calls in each cycle, not their size.
+    block = block_diag(*steps)
+    kicks = np.einsum("rij,rj->ri", steps, jumps)
+    inner = knots[1:-1]
+    first = np.arange(rows) * slopes.shape[1]
+    slopes, intercepts = slopes.ravel(), intercepts.ravel()
+    inverse = 1.0 / f_out
+    targets = np.ascontiguousarray(excursions.T)
+    flat = state.ravel()
+
     # run every row one reference cycle at a time
-    phase = np.empty((rows, count))
-    errors = np.empty((rows, count))
+    phase = np.empty((count, rows))
     for n in range(count):
-        phase[:, n] = state[:, 3]
-        error = (excursions[:, n] - state[:, 3]) / f_out
-        errors[:, n] = error
-        left = np.clip(np.searchsorted(knots, error), 1, knots.size - 1) - 1
-        charge = table[every, left] + slopes[every, left] * (error - knots[left])
-        state = np.einsum("rij,rj->ri", steps, state + jumps * charge[:, None])
+        now = flat[3::4]
+        phase[n] = now
+        error = (targets[n] - now) * inverse
+        segment = np.searchsorted(inner, error) + first
+        charge = intercepts[segment] + slopes[segment] * error
+        advanced = (block @ flat).reshape(rows, 4)
+        advanced += kicks * charge[:, None]
+        flat = advanced.ravel()
+    phase = phase.T
+    errors = (excursions - phase) * inverse[:, None]
     return 2 * np.pi * phase[:, settle:], errors[:, settle:], offsets
 
 
