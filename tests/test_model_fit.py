@@ -170,6 +170,14 @@ def test_margin_takes_detector_delay():
     assert (fc, pm) == loop.margins(case.params)
 
 
+def test_margin_equals_the_loop_model_at_every_nominal_case():
+    data = BlockData.load(NOMINAL)
+    for n, k in fit.cases():
+        for case in fit.fit(data, n, k):
+            fc, pm = fit.margin(replace(data, pfd_delay=0.0), case)
+            assert (fc, pm) == pytest.approx(loop.margins(case.params), rel=1e-12)
+
+
 def test_cases_cover_valid_ratios():
     assert fit.cases() == [(8, 0), (8, 254), (8, 508), (9, 0), (9, 254), (9, 508), (10, 0)]
 

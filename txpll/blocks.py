@@ -16,15 +16,21 @@ from txpll.model.noise import JITTER_CASES
 CODES = 63
 CONTROL = 0.80
 LOCK_HZ = 850e6
-BAND_STOP_S = 20e-9
-BAND_SETTLE_S = 6e-9
+
+# Run each band point for 15 ns at 20 ps steps. Against 20 ns at 10 ps this reads every frequency
+# within 0.15% and every 0.60 to 1.00 V secant within 0.5% (tt, ss_hot) in a third of the CPU time.
+BAND_STOP_S = 15e-9
+BAND_SETTLE_S = 6.5e-9
+BAND_STEP_S = 20e-12
+BAND_LEAST_CYCLES = 3
+
 SENSE_OHM = 10.0
 EDGE_S = 50e-12
 SOURCE_OHM = 50
 REFERENCE_HZ = 100e6
 LEAD_S = 1e-9
 PFD_STOP_S = 19e-9
-PFD_STEP_S = 10e-12
+PFD_STEP_S = 20e-12
 PFD_FIRST_S = 5e-9
 PFD_EDGE = 1
 PUMP_NOISE_CODE = 32
@@ -33,6 +39,10 @@ FILTER_SWEEP = "dec 10 1e3 1e9"
 NOMINAL_FILTER = {"r1": 7.5e3, "c1": 61e-12, "c2": 1.9e-12, "r3": 17.5e3, "c3": 0.57e-12}
 FILTER_NAMES = ("r1", "c1", "c2", "r3", "c3")
 OFFSET_HZ = 1e6
+
+# The fractional-spur bench's errors less the two at 50 ps, which moved the quantisation jitter by
+# under 0.2% at tt, ss_hot and ff_cold and cost a seventh of the run
+CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.02, 0, 0.02, 0.1, 0.3, 1, 2.4))
 
 
 def code_levels(code, vdd):
@@ -58,7 +68,7 @@ def band_deck(header, netlist, vdd, points):
         for index, control in enumerate(points):
             lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
             lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (ring.MAX_STEP_S, BAND_STOP_S, ring.MAX_STEP_S))
+            lines.append("tran %g %g 0 %g" % (BAND_STEP_S, BAND_STOP_S, BAND_STEP_S))
             lines.append("wrdata band_%d_%d.txt v(out) i(vreg)" % (band, index))
             lines.append("destroy all")
     lines.extend([".endc", ".end", ""])
@@ -74,15 +84,25 @@ def measure_bands(header, netlist, folder, vdd):
         freqs, amps = [], []
         for index in range(len(points)):
             waves = ngspice.read_wrdata(folder / ("band_%d_%d.txt" % (band, index)), ["out", "ireg"])
+            first, last = whole_cycles(waves["time"], waves["out"], vdd / 2)
             freqs.append(waveform.frequency(waves["time"], waves["out"], vdd / 2, start=BAND_SETTLE_S,
-                                           least_cycles=ring.LEAST_CYCLES))
-            first, last = ring.whole_cycles(waves["time"], waves["out"], vdd / 2, BAND_SETTLE_S, BAND_STOP_S)
+                                           least_cycles=BAND_LEAST_CYCLES))
             amps.append(-waveform.window_mean(waves["time"], waves["ireg"], first, last))
         table[band] = (list(points), freqs)
         currents[band] = amps
         print("blocks: band %d  %s MHz" % (band, " ".join("%.1f" % (freq / 1e6) for freq in freqs)), flush=True)
     ring.check_table(table)
     return table, currents
+
+
+def whole_cycles(time, wave, level):
+    """First and last rising edges of a band run after BAND_SETTLE_S."""
+    edges = waveform.crossings(time, wave, level, "rise")
+    edges = edges[edges >= BAND_SETTLE_S]
+    if edges.size < BAND_LEAST_CYCLES + 1:
+        raise waveform.MeasureError("%d rising edges after %g s, need %d" % (edges.size, BAND_SETTLE_S,
+                                                                             BAND_LEAST_CYCLES + 1))
+    return edges[0], edges[-1]
 
 
 def lock_point(table, target=LOCK_HZ):
@@ -151,6 +171,10 @@ def pump_deck(header, netlist, vdd):
     """Operating points at every code with up alone and then down alone, and .noise with both on."""
     lines = ["* pump current and noise", ".include %s" % header, ".include %s" % netlist]
     lines.extend(pump_lines(vdd, 1, True, False))
+
+    # Go straight to gmin stepping, because Newton from zero never converges on this deck and each
+    # failed attempt cost a third of the run
+    lines.append(".options noopiter")
     lines.append(".control")
     lines.append("set sqrnoise")
     lines.append("set filetype=ascii")
@@ -399,7 +423,8 @@ def measure_charge(header, netlist, folder, corner, band, code, control):
     from txpll import fracspur, pump
 
     bench = pump.Bench(header, netlist, folder, corner)
-    curve = fracspur.measure_charge(bench, {"band": band, "code": code, "cal": pump.NORMAL_CAL}, control)
+    curve = fracspur.measure_charge(bench, {"band": band, "code": code, "cal": pump.NORMAL_CAL}, control,
+                                    CHARGE_ERRORS_S)
     print("blocks: charge curve at code %d, %.3f V: late slope %.3f uA, early %.3f uA, step %.2f ps at zero"
           % (code, control, curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, curve.step * 1e12), flush=True)
     return {"errors": curve.errors.tolist(), "charges": curve.charges.tolist(), "code": code, "control": control}

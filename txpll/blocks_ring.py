@@ -5,10 +5,12 @@ import numpy as np
 
 from txpll import measure, ngspice, ring
 
-KICKS = 30
+# Kick 24 times at 100 steps a cycle. The kicked ring and its copy share every time step, so this
+# reads L(1 MHz) within 0.2 dB of 30 kicks at 150 steps (tt and ss_hot) in half the CPU time.
+KICKS = 24
 GOLDEN = (math.sqrt(5) - 1) / 2
 CYCLES_PER_KICK = 5
-STEPS_PER_CYCLE = 150
+STEPS_PER_CYCLE = 100
 KICK_SETTLE_S = 8e-9
 KICK_V = 1.0
 KICK_EDGE_S = 20e-12
@@ -245,9 +247,9 @@ def read_contributions(path, instance="xring"):
     if "frequency" not in columns:
         raise measure.MeasureError("%s holds no frequency vector" % path)
     noise = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
+    names = set(noise)
     totals = [name for name in noise
-              if not any(name != other and (name.startswith(other + ".") or name.startswith(other + "_"))
-                         for other in noise)]
+              if not any(name[:index] in names for index, letter in enumerate(name) if letter in "._")]
     devices = {}
     marker = "." + instance + "."
     for name in totals:

@@ -29,7 +29,7 @@ CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, 
 CHARGE_WARMUP = 3
 CHARGE_FOLLOWERS = 2
 CHARGE_STEP_S = 40e-12
-CHARGE_CPU_LIMIT_S = 80
+CHARGE_CPU_LIMIT_S = 180
 CHARGE_SKEW_S = 2e-12
 
 # Record of the sampled loop, whole periods of the modulus so every fractional offset has its own bin
@@ -148,8 +148,8 @@ def read_charge(path, vdd, schedule):
     return event_curve(waves["time"], waves["current"], waves["ref"], waves["div"], vdd, schedule)
 
 
-def measure_charge(bench, settings, control):
-    schedule = charge_schedule()
+def measure_charge(bench, settings, control, errors=CHARGE_ERRORS_S):
+    schedule = charge_schedule(errors)
     deck = charge_deck(bench.header, bench.netlist, bench.vdd, settings, control, schedule)
     bench.run(deck, "charge", CHARGE_CPU_LIMIT_S)
     return read_charge(bench.folder / "charge" / "charge.txt", bench.vdd, schedule)

@@ -10,8 +10,9 @@ NOISE_SWEEP = "dec 10 1e3 1e8"
 NOISE_CPU_LIMIT_S = 60
 SUPPLY_BLOCKS = ("xbias", "xreg")
 GAIN_STEP_V = 0.025
-GAIN_STOP_S = 12e-9
+GAIN_STOP_S = 11e-9
 GAIN_SETTLE_S = 5e-9
+GAIN_MAX_STEP_S = 20e-12
 GAIN_CPU_LIMIT_S = 120
 GAIN_LEAST_CYCLES = 4
 
@@ -138,7 +139,7 @@ def gain_deck(header, netlist, vdd, points):
             lines += ["alter vband%d%s dc=%g" % (bit, suffix, level)
                       for bit, level in enumerate(ring.band_levels(band, vdd))]
             lines.append("alter vctrl%s dc=%g" % (suffix, control))
-        lines.append("tran %g %g 0 %g" % (ring.MAX_STEP_S, GAIN_STOP_S, ring.MAX_STEP_S))
+        lines.append("tran %g %g 0 %g" % (GAIN_MAX_STEP_S, GAIN_STOP_S, GAIN_MAX_STEP_S))
         lines.append("wrdata gain_%d.txt v(out_low) v(out_high)" % index)
         lines.append("destroy all")
     lines += [".endc", ".end", ""]

@@ -11,7 +11,7 @@ from txpll.model import loop, spur
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 50e6)
 POINTS = 2000
-SEQUENCE = 2**20
+SEQUENCE = 2**18
 SEGMENT = 2**14
 SOURCES = ("ring", "regulator", "pump", "r1", "r3", "quantisation")
 JITTER_CASES = ((8, 254), (9, 254))
