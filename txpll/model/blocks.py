@@ -103,5 +103,6 @@ def check_charge(charge):
     if missing:
         raise ValueError("charge curve lacks %s" % ", ".join(sorted(missing)))
     if len(charge["errors"]) != len(charge["charges"]):
-        raise ValueError("charge curve holds %d charges for %d errors" % (len(charge["charges"]), len(charge["errors"])))
+        raise ValueError("charge curve holds %d charges for %d errors"
+                         % (len(charge["charges"]), len(charge["errors"])))
     positive("charge control", charge["control"])
