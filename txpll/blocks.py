@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from txpll import blocks_ring, calibration, ngspice, ring
+from txpll import blocks_ring, calibration, ngspice, ring, supplynoise
 from txpll import measure as waveform
+from txpll.model import fit
 from txpll.model.blocks import BlockData
+from txpll.model.noise import JITTER_CASES
 
 CODES = calibration.CODE_RANGE[1]
 TOP_BIT = 1 << (calibration.CODE_BITS - 1)
@@ -18,15 +20,21 @@ TOP_BIT = 1 << (calibration.CODE_BITS - 1)
 TOP_CODES = (64, 80, 96, 112, 127)
 CONTROL = 0.80
 LOCK_HZ = 850e6
-BAND_STOP_S = 20e-9
-BAND_SETTLE_S = 6e-9
+
+# Run each band point for 15 ns at 20 ps steps. Against 20 ns at 10 ps this reads every frequency
+# within 0.15% and every 0.60 to 1.00 V secant within 0.5% (tt, ss_hot) in a third of the CPU time.
+BAND_STOP_S = 15e-9
+BAND_SETTLE_S = 6.5e-9
+BAND_STEP_S = 20e-12
+BAND_LEAST_CYCLES = 3
+
 SENSE_OHM = 10.0
 EDGE_S = 50e-12
 SOURCE_OHM = 50
 REFERENCE_HZ = 100e6
 LEAD_S = 1e-9
 PFD_STOP_S = 19e-9
-PFD_STEP_S = 10e-12
+PFD_STEP_S = 20e-12
 PFD_FIRST_S = 5e-9
 PFD_EDGE = 1
 PUMP_NOISE_CODE = 32
@@ -35,6 +43,10 @@ FILTER_SWEEP = "dec 10 1e3 1e9"
 NOMINAL_FILTER = {"r1": 7.5e3, "c1": 61e-12, "c2": 1.9e-12, "r3": 17.5e3, "c3": 0.57e-12}
 FILTER_NAMES = ("r1", "c1", "c2", "r3", "c3")
 OFFSET_HZ = 1e6
+
+# The fractional-spur bench's errors less the two at 50 ps, which moved the quantisation jitter by
+# under 0.2% at tt, ss_hot and ff_cold and cost a seventh of the run
+CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.02, 0, 0.02, 0.1, 0.3, 1, 2.4))
 
 
 def code_levels(code, vdd):
@@ -65,7 +77,7 @@ def band_deck(header, netlist, vdd, points):
         for index, control in enumerate(points):
             lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
             lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (ring.MAX_STEP_S, BAND_STOP_S, ring.MAX_STEP_S))
+            lines.append("tran %g %g 0 %g" % (BAND_STEP_S, BAND_STOP_S, BAND_STEP_S))
             lines.append("wrdata band_%d_%d.txt v(out) i(vreg)" % (band, index))
             lines.append("destroy all")
     lines.extend([".endc", ".end", ""])
@@ -81,15 +93,25 @@ def measure_bands(header, netlist, folder, vdd):
         freqs, amps = [], []
         for index in range(len(points)):
             waves = ngspice.read_wrdata(folder / ("band_%d_%d.txt" % (band, index)), ["out", "ireg"])
+            first, last = whole_cycles(waves["time"], waves["out"], vdd / 2)
             freqs.append(waveform.frequency(waves["time"], waves["out"], vdd / 2, start=BAND_SETTLE_S,
-                                           least_cycles=ring.LEAST_CYCLES))
-            first, last = ring.whole_cycles(waves["time"], waves["out"], vdd / 2, BAND_SETTLE_S, BAND_STOP_S)
+                                           least_cycles=BAND_LEAST_CYCLES))
             amps.append(-waveform.window_mean(waves["time"], waves["ireg"], first, last))
         table[band] = (list(points), freqs)
         currents[band] = amps
         print("blocks: band %d  %s MHz" % (band, " ".join("%.1f" % (freq / 1e6) for freq in freqs)), flush=True)
     ring.check_table(table)
     return table, currents
+
+
+def whole_cycles(time, wave, level):
+    """First and last rising edges of a band run after BAND_SETTLE_S."""
+    edges = waveform.crossings(time, wave, level, "rise")
+    edges = edges[edges >= BAND_SETTLE_S]
+    if edges.size < BAND_LEAST_CYCLES + 1:
+        raise waveform.MeasureError("%d rising edges after %g s, need %d" % (edges.size, BAND_SETTLE_S,
+                                                                             BAND_LEAST_CYCLES + 1))
+    return edges[0], edges[-1]
 
 
 def lock_point(table, target=LOCK_HZ):
@@ -158,6 +180,10 @@ def pump_deck(header, netlist, vdd):
     """Operating points at the measured codes with up alone and then down alone, and .noise with both on."""
     lines = ["* pump current and noise", ".include %s" % header, ".include %s" % netlist]
     lines.extend(pump_lines(vdd, 1, True, False))
+
+    # Go straight to gmin stepping, because Newton from zero never converges on this deck and each
+    # failed attempt cost a third of the run
+    lines.append(".options noopiter")
     lines.append(".control")
     lines.append("set sqrnoise")
     lines.append("set filetype=ascii")
@@ -406,6 +432,57 @@ def measure_pfd(header, netlist, folder, vdd):
     return pfd_timing(waves, vdd / 2, edge)
 
 
+# Detector and pump charge curve
+
+def measure_charge(header, netlist, folder, corner, band, code, control):
+    """Charge curve of detector and pump at CODE and v(ctrl) CONTROL, as the fractional-spur bench measures it."""
+    # Import here, because the pump and fractional-spur benches import this module
+    from txpll import fracspur, pump
+
+    bench = pump.Bench(header, netlist, folder, corner)
+    curve = fracspur.measure_charge(bench, {"band": band, "code": code, "cal": pump.NORMAL_CAL}, control,
+                                    CHARGE_ERRORS_S)
+    print("blocks: charge curve at code %d, %.3f V: late slope %.3f uA, early %.3f uA, step %.2f ps at zero"
+          % (code, control, curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, curve.step * 1e12), flush=True)
+    return {"errors": curve.errors.tolist(), "charges": curve.charges.tolist(), "code": code, "control": control}
+
+
+# Operating points of the jitter cases
+
+def jitter_fits(data):
+    """Every calibration outcome of the jitter cases, or none when one of them fails to calibrate."""
+    try:
+        return [fitted for n, k in JITTER_CASES for fitted in fit.fit(data, n, k)]
+    except fit.CalibrationError as error:
+        print("blocks: the jitter cases fail to calibrate (%s), so vreg noise, supply gain and charge curve"
+              " are not measured" % error, flush=True)
+        return []
+
+
+def operating_points(fits):
+    """Distinct (band, v(ctrl)) of the fitted cases, in order."""
+    points = []
+    for fitted in fits:
+        if not any(band == fitted.band and abs(control - fitted.v_lock) < 1e-9 for band, control in points):
+            points.append((fitted.band, fitted.v_lock))
+    return points
+
+
+def supply_entries(noises, gains):
+    """Merge the noise and gain results of the same operating points into supply entries."""
+    if len(noises) != len(gains):
+        raise waveform.MeasureError("%d noise results for %d supply gains" % (len(noises), len(gains)))
+    entries = []
+    for density, gain in zip(noises, gains):
+        if (density["band"], density["control"]) != (gain["band"], gain["control"]):
+            raise waveform.MeasureError("noise at band %d, %.3f V paired with a gain at band %d, %.3f V"
+                                        % (density["band"], density["control"], gain["band"], gain["control"]))
+        entry = dict(density)
+        entry.update({"gain": gain["gain"], "ring_frequency": gain["frequency"]})
+        entries.append(entry)
+    return entries
+
+
 # All blocks at one corner
 
 def cpu_seconds():
@@ -442,6 +519,7 @@ def measure(header, netlist, folder, corner, noise=True):
     # Estimate the ring's phase noise at a typical lock
     # Without noise the ring terms stay zero and notes say so, because the dataclass takes no NaN.
     ring_white = ring_flicker = 0.0
+    supply, charge = [], {}
     if noise:
         band, control, frequency = lock_point(table)
         gain = current_gain(table[band][0], table[band][1], currents[band], control)
@@ -450,11 +528,28 @@ def measure(header, netlist, folder, corner, noise=True):
         notes.update(ring_notes(result, band, control, gain))
         ring_white = sum(terms[0] for terms in result["groups"].values())
         ring_flicker = sum(terms[1] for terms in result["groups"].values())
+
+        # Measure vreg noise, supply gain and charge curve where the jitter cases lock
+        provisional = BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
+                                icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
+                                ring_white=ring_white, ring_flicker=ring_flicker,
+                                pump_white=pump_white, pump_corner=pump_corner, **values)
+        fits = jitter_fits(provisional)
+        if fits:
+            points = operating_points(fits)
+            noises = step("vreg_noise", supplynoise.measure_supply_noise, header, netlist, folder / "supply", vdd,
+                          points)
+            gains = step("vreg_gain", supplynoise.measure_supply_gain, header, netlist, folder / "supply", vdd, points)
+            supply = supply_entries(noises, gains)
+            first = fits[0]
+            charge = step("charge", measure_charge, header, netlist, folder, corner, first.band, first.code,
+                          first.v_lock)
     notes["cpu_s"] = cpu
     return BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
                      icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
                      ring_white=ring_white, ring_flicker=ring_flicker,
-                     pump_white=pump_white, pump_corner=pump_corner, notes=notes, **values)
+                     pump_white=pump_white, pump_corner=pump_corner, supply=supply, charge=charge,
+                     notes=notes, **values)
 
 
 def ring_notes(result, band, control, gain):
