@@ -151,3 +151,13 @@ def test_deck_saves_only_its_probes():
                         ["v(clk)", "v(out)", "v(pre)"], True)
     assert ".save v(clk) v(out) v(pre)" in text
     assert text.index(".save") < text.index(".tran")
+
+
+def test_deck_turns_on_the_bypass_after_the_operating_point():
+    text = divider.deck("pairs divider run", "h.spice", "n.spice", 1.8, 1e-9, [], [9], 20e-9,
+                        ["v(clk)", "v(out)"])
+    option = [line for line in text.splitlines() if line.startswith(".option")]
+    assert len(option) == 1 and "bypass" not in option[0]
+    lines = text.splitlines()
+    assert lines.index("run") < lines.index("option bypass=1") < lines.index("resume")
+    assert lines.index("stop after %d" % divider.BYPASS_AFTER_STEPS) < lines.index("run")

@@ -25,7 +25,16 @@ SUPPLY_RATIO = 10
 LEAD_START_CYCLES = 8
 LEAD_PERIODS = 2
 EDGE_S = 50e-12
-STEP_S = 25e-12
+
+# Solver settings of the divider runs. A 100 ps step cap with trtol=2 lets the truncation error
+# place the points, and abstol=10 nA with vntol=1 mV lets the device bypass skip idle devices.
+# Against a 10 ps step cap the output edges moved by 2 to 3 ps, as with the former 25 ps cap.
+STEP_S = 100e-12
+SOLVER = "method=trap klu trtol=2 abstol=1e-8 vntol=1e-3"
+
+# The bypass is switched on only after the first steps, because with it the operating point
+# converged falsely (the clock inverter's output at 1.0 V).
+BYPASS_AFTER_STEPS = 20
 
 # Word changes are placed at least GAP_S from each predicted output edge, and each
 # period is checked against the word valid at its first edge. A change within
@@ -169,11 +178,15 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
                   "xcount pre qd 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1",
                   "xqd q 0 0 vdd vdd qd sky130_fd_sc_hd__inv_1",
                   "cpre pre 0 5f"]
-    lines += [".option method=trap klu",
+    lines += [".option %s" % SOLVER,
               ".save %s" % " ".join(probes),
               ".tran %g %.12g" % (STEP_S, stop),
               ".control",
+              "stop after %d" % BYPASS_AFTER_STEPS,
               "run",
+              "delete all",
+              "option bypass=1",
+              "resume",
               "wrdata %s.txt %s" % (title.split()[0], " ".join(probes)),
               ".endc",
               ".end"]
@@ -261,7 +274,7 @@ def pair_clock(top_hz):
 def main():
     parser = argparse.ArgumentParser(description="Multi-modulus divider bench")
     parser.add_argument("--cycles", type=int, default=STREAM_CYCLES, help="divider cycles per stream run")
-    parser.add_argument("--runs", default="pairs,stream,supply", help="runs to make, comma-separated")
+    parser.add_argument("--runs", default="pairs,stream", help="runs to make, comma-separated")
     parser.add_argument("--pair-ratios", default=PAIR_RATIOS, help="lowest and highest ratio of the pairs run, as 5-14")
     parser.add_argument("--ks", default=",".join(str(k) for k in STREAM_KS), help="stream inputs k, comma-separated")
     args = parser.parse_args()
