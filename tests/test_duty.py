@@ -222,3 +222,17 @@ def test_next_point_refuses_garbled_points():
         duty.next_point(known, 0.8e9, controls)
     with pytest.raises(measure.MeasureError):
         duty.tune(controls, lambda batch, round_index: [800e6])
+
+
+def test_scan_and_final_decks_hold_one_circuit():
+    print("duty: scan and final decks")
+    scan = duty.deck("* scan", "h.spice", "n.spice", 1.71, [(0, 0.8), (7, 0.4)], duty.SCAN_STOP_S,
+                     duty.SCAN_STEP_S, "v(out)", "scan0")
+    final = duty.deck("* final", "h.spice", "n.spice", 1.71, [(6, 0.9)], duty.STOP_S, duty.STEP_S,
+                      "v(out) v(clk)", "duty")
+
+    def circuit(text):
+        return [line for line in text.splitlines()[1:] if not line.startswith((".save", "alter", "tran", "wrdata", "destroy"))]
+
+    assert circuit(scan) == circuit(final)
+    assert ".ic v(xbuf.avg)=0.855 v(xbuf.av1)=0.855 v(xbuf.vc)=0.7866" in scan.splitlines()

@@ -8,14 +8,22 @@ from txpll import measure, ngspice, ring
 TARGETS_HZ = (0.80e9, 1.00e9)
 FREQ_TOLERANCE = 0.02
 SCAN_INNER = (0.6, 0.8, 1.0, 1.2)
-SCAN_STOP_S = 15e-9
+SCAN_STOP_S = 13e-9
 SCAN_SETTLE_S = 4e-9
-STOP_S = 90e-9
-SETTLE_S = 60e-9
+STOP_S = 77e-9
+SETTLE_S = 50e-9
 DRIFT_PCT = 0.25
 LEAST_CYCLES = 20
-SCAN_STEP_S = 20e-12
-STEP_S = 10e-12
+
+# Steps of the scan and of the final runs. Against a 5 ps step, a 20 ps step moved the duty by
+# under 0.02% and the ring by under 0.1%, and a 30 ps step moved the scanned frequencies by under 0.2%.
+SCAN_STEP_S = 30e-12
+STEP_S = 20e-12
+
+# The duty corrector starts from its averaging nodes at vdd/2 and its control at this share of
+# vdd, which it settled to within 0.03 of at every corner (0.45 at ss_hot, 0.47 at tt and ff_cold).
+# Started from the rails it took 60 ns to settle at ss_hot, and 50 ns from here.
+CORRECTOR_START = 0.46
 EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 
@@ -74,6 +82,9 @@ def deck(title, header, netlist, vdd, points, stop, step, probes, prefix):
     """
     lines = [title, ".include %s" % header, ".include %s" % netlist]
     lines.extend(bench_lines(vdd, 0, ring.CENTRE))
+
+    # Start the duty corrector near its working point
+    lines.append(".ic v(xbuf.avg)=%.4g v(xbuf.av1)=%.4g v(xbuf.vc)=%.4g" % (vdd / 2, vdd / 2, CORRECTOR_START * vdd))
 
     # Keep only the probes, and solve with KLU, which gives the same waveforms in less time
     lines.append(".options klu")
