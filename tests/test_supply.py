@@ -191,7 +191,7 @@ def test_deck_probes_only_the_ring_ports():
     assert "@m.xreg.xm4.msky130_fd_pr__nfet_01v8[vdsat]" in deck
     assert ".ic v(vcp)=0.8486 v(vc1)=0.8486 v(vctrl)=0.8486" in deck
     assert "rband1 band1 vdd" in deck and "rband0 band0 0" in deck
-    assert "rr3 r3 vdd" in deck and "rr0 r0 0" in deck
+    assert "xln2 lo2 out 0 0" in deck and "xdiv" not in deck
 
 
 def test_bench_fails_outside_signoff(monkeypatch):
@@ -201,3 +201,19 @@ def test_bench_fails_outside_signoff(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         supply.run()
     assert stop.value.code == 1
+
+
+def test_band_table_runs_short_sweeps_at_the_model_points(tmp_path, monkeypatch):
+    print("supply: band table deck")
+    decks = []
+
+    def fake_run(deck, folder, name, cpu_limit_s):
+        decks.append(deck)
+        raise supply.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(supply.ngspice, "run", fake_run)
+    with pytest.raises(supply.ngspice.SimulationError):
+        supply.band_table("h.spice", "n.spice", tmp_path, 1.8)
+    tran = [line for line in decks[0].splitlines() if line.startswith("tran")]
+    assert len(tran) == 8 * len(supply.blocks.band_points(1.8))
+    assert tran[0] == "tran 2e-11 1.4e-08 0 2e-11"

@@ -71,7 +71,7 @@ def ring_lines(suffix, vdd, band, control):
     return lines
 
 
-def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, plates=True):
+def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, plates=True, step=MAX_STEP_S):
     """One transient per band and control point, each written to point_BAND_INDEX.txt.
 
     The files hold v(out), i(vreg) and, with PLATES, the voltage of every bank plate.
@@ -87,7 +87,7 @@ def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, pl
         for index, control in enumerate(points):
             lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(band_levels(band, vdd)))
             lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (MAX_STEP_S, stop, MAX_STEP_S))
+            lines.append("tran %g %g 0 %g" % (step, stop, step))
             lines.append("wrdata point_%d_%d.txt %s" % (band, index, probes))
             lines.append("destroy all")
     lines.extend([".endc", ".end", ""])

@@ -19,12 +19,12 @@ LOGIC_OHM = 50
 TIE_OHM = 1000
 RSHUNT_OHM = 1e9
 
-# Step of the ripple run, 50 a cycle at the lock frequency. At tt and ss_hot, 100 a cycle moved
-# the jitter by under 0.3% and the ring by 0.09%, against a fit spread of about 25%.
-STEPS_PER_CYCLE = 50
+# Step of the ripple run, 40 a cycle at the lock frequency. At tt, 50 a cycle moved the jitter
+# by under 2% and the ring by 0.07%, against a fit spread of about 25%.
+STEPS_PER_CYCLE = 40
 ENABLE_S = 1e-9
 SETTLE_S = 0.15e-6
-RIPPLE_CYCLES = 4
+RIPPLE_CYCLES = 3
 LEAST_CYCLES = 3
 FREQUENCY_TOLERANCE = 0.02
 ATTEMPTS = 2
@@ -32,10 +32,19 @@ RIPPLE_CPU_LIMIT_S = 400
 EDGE_S = 50e-12
 
 # Short run without ripple that finds the regulated ring's own lock voltage
-PRESET_STOP_S = 0.12e-6
-PRESET_WINDOW_S = 40e-9
-PRESET_STEPS_PER_CYCLE = 50
+PRESET_STOP_S = 0.09e-6
+PRESET_WINDOW_S = 30e-9
+PRESET_STEPS_PER_CYCLE = 40
 PRESET_CPU_LIMIT_S = 80
+
+# Band table of the loop fit, from short runs: the shaping factor reads the ring's gain, and the
+# preset run moves v(ctrl) to the regulated ring's own lock point. Against the 20 ns, 10 ps
+# runs of the model bench's table these moved the shaping factor by under 0.1%.
+BAND_STOP_S = 14e-9
+BAND_SETTLE_S = 4e-9
+BAND_STEP_S = 20e-12
+BAND_CYCLES = 3
+BAND_CPU_LIMIT_S = 300
 
 # Regulator tail device and its operating-point probes
 TAIL = "m.xreg.xm4.msky130_fd_pr__nfet_01v8"
@@ -44,8 +53,10 @@ PROBES = ["v(out)", "v(vdd)", "v(vreg)", "v(vctrl)"] + TAIL_PROBES
 VECTORS = ["out", "vdd", "vreg", "vctrl", "tail_vds", "tail_vdsat"]
 
 # Wire loads of the core between these blocks
-WIRES = {"vref": 8e-15, "vreg": 20e-15, "vctrl": 5e-15, "out": 15e-15, "div_clk": 6e-15}
-PRESCALER_LOAD_F = 5e-15
+WIRES = {"vref": 8e-15, "vreg": 20e-15, "vctrl": 5e-15, "out": 15e-15}
+
+# Inputs on the ring's output: divider, prescaler and output buffer
+RING_LOADS = 3
 
 
 def bits(value, width):
@@ -60,7 +71,7 @@ def tie(name, level):
 
 
 def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp=RIPPLE_PP_V):
-    """Bias, regulator and ring with its divider load, pump idle and filter charged to CONTROL, ripple on vdd."""
+    """Bias, regulator and ring with its input loads, pump idle and filter charged to CONTROL, ripple on vdd."""
     lines = ngspice.deck_head("* regulator and ring supply ripple", header, netlist)
 
     # Supply with ripple through its source impedance
@@ -69,7 +80,7 @@ def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp
 
     # Logic inputs from the register block
     lines.append(tie("en", 1))
-    static = {"band": bits(band, 3), "icp": bits(code, 6), "cal": [0, 0], "r": bits(N_INT, 4)}
+    static = {"band": bits(band, 3), "icp": bits(code, 6), "cal": [0, 0]}
     for group, values in static.items():
         lines.extend(tie("%s%d" % (group, index), level) for index, level in enumerate(values))
     lines.extend(tie(name, level) for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)))
@@ -89,20 +100,20 @@ def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp
                  "txpll_cp")
     lines.append("xlf vcp vc1 vctrl 0 txpll_lf")
 
-    # Ring with the divider, prescaler and a buffer input on its output
+    # Ring with the input stand-ins of the divider, prescaler and buffer on its output. The
+    # switching divider and prescaler took two thirds of the run's CPU and moved neither the ring's
+    # frequency (0.001%) nor its supply gain by more than about 4%.
     lines.append("xvco vdd vreg 0 enring vctrl band0 band1 band2 out txpll_vco")
-    lines.append("xdiv vdd 0 out r0 r1 r2 r3 div_clk txpll_div")
-    lines.append("xpre vdd 0 out pre_clk txpll_div16")
-    lines.append("cpre pre_clk 0 %g" % PRESCALER_LOAD_F)
-    lines.extend(line.format("", "") for line in ring.LOAD)
+    for index in range(RING_LOADS):
+        lines.extend(line.format("", index) for line in ring.LOAD)
     for node, capacitance in WIRES.items():
         lines.append("cw_%s %s 0 %g" % (node, node, capacitance))
 
     # Charge the filter to the lock voltage
     lines.append(".ic v(vcp)=%.4f v(vc1)=%.4f v(vctrl)=%.4f" % (control, control, control))
 
-    # Shunt every node through 1 Gohm, because the divider's dynamic nodes have no static path.
-    # Each filter node then leaks under 1 nA, which moves v(ctrl) by well under 1 mV in the run.
+    # Shunt every node through 1 Gohm, as in the decks of the whole core. Each filter node then
+    # leaks under 1 nA, which moves v(ctrl) by well under 1 mV in the run.
     lines.append(".options rshunt=%g" % RSHUNT_OHM)
     lines.append(".options klu method=trap")
     lines.append(".save %s" % " ".join(PROBES))
@@ -208,6 +219,24 @@ def tail_margin(time, vds, vdsat, start, stop):
 
 # Bench
 
+def band_table(header, netlist, folder, vdd):
+    """Band table {band: (controls, frequencies)} at the model bench's control points."""
+    points = blocks.band_points(vdd)
+    deck = ring.sweep_deck(header, netlist, vdd, points, stop=BAND_STOP_S, plates=False, step=BAND_STEP_S)
+    ngspice.run(deck, folder, "bands", cpu_limit_s=BAND_CPU_LIMIT_S)
+    table = {}
+    for band in range(ring.BANDS):
+        freqs = []
+        for index in range(len(points)):
+            waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"])
+            freqs.append(waveform.frequency(waves["time"], waves["out"], vdd / 2, start=BAND_SETTLE_S,
+                                           least_cycles=BAND_CYCLES))
+        table[band] = (list(points), freqs)
+        print("supply: band %d  %s MHz" % (band, " ".join("%.1f" % (freq / 1e6) for freq in freqs)), flush=True)
+    ring.check_table(table)
+    return table
+
+
 def loop_blocks(header, netlist, folder, corner):
     """Ring bands and control input, pump currents and filter: what the sampled loop needs.
 
@@ -224,7 +253,7 @@ def loop_blocks(header, netlist, folder, corner):
         cpu[name] = round(ngspice.cpu_seconds() - before, 1)
         return result
 
-    table, _ = step("bands", blocks.measure_bands, header, netlist, folder / "bands", vdd)
+    table = step("bands", band_table, header, netlist, folder / "bands", vdd)
     cin = step("cin", blocks.measure_cin, header, netlist, folder / "cin", vdd)
     up, down, pump_white, pump_corner, notes = step("pump", blocks.measure_pump, header, netlist, folder / "pump", vdd)
     values, worst = step("filter", blocks.measure_filter, header, netlist, folder / "filter")
