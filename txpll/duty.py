@@ -8,8 +8,8 @@ from txpll import measure, ngspice, ring
 TARGETS_HZ = (0.80e9, 1.00e9)
 FREQ_TOLERANCE = 0.02
 SCAN_INNER = (0.6, 0.8, 1.0, 1.2)
-SCAN_STOP_S = 13e-9
-SCAN_SETTLE_S = 4e-9
+SCAN_STOP_S = 14.5e-9
+SCAN_SETTLE_S = 6.5e-9
 STOP_S = 77e-9
 SETTLE_S = 50e-9
 DRIFT_PCT = 0.25
@@ -17,6 +17,8 @@ LEAST_CYCLES = 20
 
 # Steps of the scan and of the final runs. Against a 5 ps step, a 20 ps step moved the duty by
 # under 0.02% and the ring by under 0.1%, and a 30 ps step moved the scanned frequencies by under 0.2%.
+# The scan leaves out the ring's first two cycles, which at ss_hot ran up to 1.5% slow at the top
+# of band 7 and set the 1.00 GHz point 2% high.
 SCAN_STEP_S = 30e-12
 STEP_S = 20e-12
 
@@ -36,9 +38,9 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of each ngspice run, two to three times what the slowest corner took
-SCAN_CPU_S = 20
-FINAL_CPU_S = 40
+# CPU allowance of each ngspice run, six to seven times what the slowest corner took
+SCAN_CPU_S = 30
+FINAL_CPU_S = 60
 
 # Bound on the rounds of the band scan, enough to visit every point of every band
 SCAN_ROUNDS = 48
