@@ -38,8 +38,8 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of each ngspice run, six to seven times what the slowest corner took
-SCAN_CPU_S = 30
+# CPU allowance of each ngspice run, seven to eight times what the slowest corner took
+SCAN_CPU_S = 40
 FINAL_CPU_S = 60
 
 # Bound on the rounds of the band scan, enough to visit every point of every band
