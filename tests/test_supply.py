@@ -216,4 +216,4 @@ def test_band_table_runs_short_sweeps_at_the_model_points(tmp_path, monkeypatch)
         supply.band_table("h.spice", "n.spice", tmp_path, 1.8)
     tran = [line for line in decks[0].splitlines() if line.startswith("tran")]
     assert len(tran) == 8 * len(supply.blocks.band_points(1.8))
-    assert tran[0] == "tran 2e-11 1.4e-08 0 2e-11"
+    assert tran[0] == "tran 2e-11 1.5e-08 0 2e-11"

@@ -39,9 +39,10 @@ PRESET_CPU_LIMIT_S = 80
 
 # Band table of the loop fit, from short runs: the shaping factor reads the ring's gain, and the
 # preset run moves v(ctrl) to the regulated ring's own lock point. Against the 20 ns, 10 ps
-# runs of the model bench's table these moved the shaping factor by under 0.1%.
-BAND_STOP_S = 14e-9
-BAND_SETTLE_S = 4e-9
+# runs of the model bench's table these moved the shaping factor by under 0.1%. The frequency
+# is taken after the ring's first cycles, which run up to 1.5% slow at the top of band 7.
+BAND_STOP_S = 15e-9
+BAND_SETTLE_S = 6.5e-9
 BAND_STEP_S = 20e-12
 BAND_CYCLES = 3
 BAND_CPU_LIMIT_S = 300
