@@ -38,9 +38,9 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of each ngspice run, seven to eight times what the slowest corner took
-SCAN_CPU_S = 40
-FINAL_CPU_S = 60
+# CPU allowance of each ngspice run, about eight times what the slowest corner took
+SCAN_CPU_S = 50
+FINAL_CPU_S = 80
 
 # Bound on the rounds of the band scan, enough to visit every point of every band
 SCAN_ROUNDS = 48
