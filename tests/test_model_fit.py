@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from txpll import calibration, modelbench
-from txpll.model import fit, loop, noise
+from txpll.model import fit, loop, noise, spur
 from txpll.model.blocks import BlockData
 
 NOMINAL = Path(__file__).parent / "cases" / "model" / "nominal_blockdata.json"
@@ -352,6 +352,21 @@ def test_model_rows_print_every_jitter_figure(monkeypatch, capsys):
         assert "\n%s = " % name in printed
     assert "model estimate from simulated sensitivities and device noise" in printed
     assert "charge_step_ps = 50.00" in printed
+    assert "charge_step_size_ps = 50.00" in printed
+
+
+def test_a_negative_step_is_judged_by_its_size(monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "txpll.logicbench", None)
+    data = BlockData.load(NOMINAL)
+    errors = np.asarray(data.charge["errors"], float)
+    charges = np.asarray(data.charge["charges"], float)
+    late = spur.ChargeCurve(errors, charges)
+    shift = 2 * late.step * late.mean
+    data.charge["charges"] = list(np.where(errors >= spur.ChargeCurve.LINE_SPAN_S[0] * (1 - 1e-6), charges - shift, charges))
+    modelbench.model_rows(data)
+    printed = capsys.readouterr().out
+    assert "charge_step_ps = -50.00" in printed
+    assert "charge_step_size_ps = 50.00" in printed
 
 
 def test_model_rows_report_missing_lock_time(monkeypatch, capsys):

@@ -134,6 +134,9 @@ def print_jitter(blocks, fitted, terms, linear, total):
     print("supply_gain_mhz_per_v = %.1f" % (entry["gain"] / 1e6))
     curve = spur.ChargeCurve(np.asarray(blocks.charge["errors"], float), np.asarray(blocks.charge["charges"], float))
     print("charge_step_ps = %.2f" % (curve.step * 1e12))
+
+    # Judge the step by its size, because a step of either sign folds the modulator's noise
+    print("charge_step_size_ps = %.2f" % (abs(curve.step) * 1e12))
     print("worst jitter at N %d, k %d, band %d, code %d, v(ctrl) %.3f V; charge curve measured at code %d,"
           " v(ctrl) %.3f V; every jitter figure is a %s"
           % (fitted.n, fitted.k, fitted.band, fitted.code, fitted.v_lock, blocks.charge["code"],
