@@ -269,3 +269,112 @@ its failing case, severity, fix, and the test or run that covers it.
        resistance (684 Ohm at ss_hot). After a resize of the detector's output drivers its true and
        complement outputs cross within 14.3 ps at every corner from 0.45 to 1.30 V in the development
        bench (27 ps at ss_hot before).
+
+Findings of the review of the finished specification
+----------------------------------------------------
+
+The finished design was run on a slower machine of the same kind from a clean clone, every leaf netlist,
+bench, model and RTL file was read, and single blocks and small controller benches were run at tt. Each
+finding below gives its failing case, severity, fix, and the test or run that covers it. R-21 to R-24
+concern the lock detector, the modulator's state and the monitor. Their fixes are *not built* yet and
+stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_timing``,
+``monitor_write``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-15
+     - On a host 1.73 times slower the loop's ngspice run stopped at its 1400 CPU-s limit at tt and
+       ss_hot, and the sign-off took 274.6 CPU-minutes, so a 2-core machine of that speed cannot finish
+       within 120 minutes.
+     - Blocks landing
+     - Every CPU limit of an ngspice run is a guard of at least six times the slowest run seen here (three
+       times the slowest on the slower host). The benches were cut: the loop runs from a phase step at
+       the core's own lock voltage, the divider, duty, supply, ring and model benches stopped computing
+       what no row reads and take shorter runs.
+     - ``make test`` prints every bench run's CPU time, the same on a host 1.73 times slower, and a host
+       factor from a fixed reference ring (``txpll/hostfactor.py``). The sign-off record is
+       ``runs/signoff.txt``.
+   * - R-16
+     - The jitter estimate left out the bias and regulator noise on vreg: 329, 206 and 46 nV/√Hz at
+       100 kHz, 1 MHz and 10 MHz at tt, times the drawn ring's 928 MHz/V of vreg, is 24.5 to 33.1 ps on
+       its own (model bench, first run with the term counted).
+     - Blocks the jitter row
+     - The regulator's reference is filtered and its input pair resized, so vreg carries 38, 12 and
+       12 nV/√Hz at tt. The model bench counts the term from .noise of bias and regulator with the drawn
+       ring as load, times the ring's supply gain measured on its extracted netlist at the corner.
+     - ``model`` bench: ``jitter_regulator_ps`` inside ``jitter_rms_ps`` at every corner, held by the
+       project's rows ``jitter_regulator`` (at most 5 ps) and ``jitter_budget`` (at most 17 ps).
+   * - R-17
+     - The detector and pump's charge curve stepped by 43 to 92 ps at zero phase error, which the
+       modulator crosses on most cycles, so a linear loop understated the quantisation term.
+     - Blocks the jitter row, and the fractional-spur stretch row
+     - The quantisation term comes from the sampled loop with the charge curve measured at the corner.
+       The detector's outputs now fall on a delayed reset, and each pump switch has its own driver that
+       makes both switches of a pair conduct through the changeover. The step is 7.2, 7.3 and -8.3 ps at
+       tt, ss_hot and ff_cold.
+     - ``model`` bench: ``charge_step_size_ps`` at every corner (the project's row ``charge_step``, at most
+       20 ps), ``jitter_quantisation_ps`` beside ``jitter_quantisation_linear_ps``; the ``fracspur``
+       bench.
+   * - R-18
+     - The model-agreement figure compared only settling time and peak deviation, so models with C3 or C2
+       three times too large (42 to 44 degrees of margin) passed at 12.5 and 15.4%.
+     - A figure that is not what it claims
+     - The figure also compares the windowed phase trajectory, which sees damping.
+     - Unit tests in ``tests/test_loop_bench.py``: the true model passes, C3 × 3 and C2 × 3 fail. The
+       ``loop`` bench's ``model_error_pct`` at every corner.
+   * - R-19
+     - The jitter row's pick of the worst N had no test, and the documents named N = 8 where ss_hot's worst
+       case was N = 9.
+     - A figure that is not what it claims
+     - The pick is tested, and the bench prints the worst N.
+     - ``tests/test_model_fit.py`` (the worst N in both orders); ``jitter_worst_n``.
+   * - R-20
+     - The crossings of the ranges never ran the regulator or the output buffer, although the regulator's
+       tail has the least headroom.
+     - Degrades margin
+     - The supply and duty benches run at the four crossings.
+     - ``make crossings`` (``runs/crossings.txt``).
+   * - R-21
+     - The lock detector declares lock at 0.5 to 1.4% frequency error, because a difference of one count
+       is accepted and four slip-free windows suffice.
+     - A figure that is not what it claims (lock, lock time)
+     - No change at all of the zeroed difference over eight windows of 32 cycles; the lock time counts a
+       lock that then holds.
+     - *Not built* (``lock_window`` on the pending list).
+   * - R-22
+     - After a write of k = 0 the modulator keeps its state and the ratio keeps running over 6 to 12.
+     - Degrades margin (jitter and spurs of integer ratios)
+     - Every accepted write clears the modulator's registers.
+     - *Not built* (``modulator_clear``).
+   * - R-23
+     - The lock detector's falling-edge samplers are not constrained with clock latency; 2.8 ns of delay
+       on div_clk gives false losses of lock.
+     - Degrades margin
+     - Constrain div_clk to the samplers with latency, and print that slack from the flow bench.
+     - *Not built* (``lock_sampler_timing``).
+   * - R-24
+     - A write on a monitor window's last cycle gives a false mon_fail.
+     - Cosmetic
+     - Latch the expected value with the count, or give no verdict for a window a write cut.
+     - *Not built* (``monitor_write``).
+   * - R-25
+     - At ss_rc_low the top band's gain gives trim codes 61 to 65 at N = 10, k = 0, and a code above 63 was
+       a failed calibration.
+     - Degrades margin
+     - The pump's DAC has a seventh bit (codes 1 to 127). The pump holds its 1% window up to about 80 uA
+       at the slow corners (code 74 at ss_hot).
+     - The ``logic`` bench's case ``tests/cases/logic/j_trim_low_gain.toml`` trims on the ss_rc_low band
+       table at N = 10 and locks (codes 61 to 65 over the count phases).
+   * - R-26
+     - Stale figures: the pending list's f_min, the README's "50 mV step", the datasheet's claim that no
+       fractional-spur fix was tried, and the CPU row's account of its spread.
+     - A figure that is not what it claims
+     - Each figure is taken again from its run.
+     - README, datasheet and ``signoff/pending`` against ``runs/signoff.txt``.
