@@ -43,7 +43,7 @@ GAP_S = 0.4e-9
 MARGIN_S = 0.3e-9
 LEVEL = 0.9
 
-# CPU allowance of one ngspice run, six to eight times what the slowest corner took
+# CPU allowance of one ngspice run, six times or more what the slowest corner took
 CPU_BASE_S = 120
 CPU_PER_WORD_S = 6
 

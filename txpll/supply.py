@@ -20,7 +20,7 @@ TIE_OHM = 1000
 RSHUNT_OHM = 1e9
 
 # Step of the ripple run, 40 a cycle at the lock frequency. At tt, 50 a cycle moved the jitter
-# by under 2% and the ring by 0.07%, against a fit spread of about 25%.
+# by about 2% and the ring by 0.06%, against a fit spread of about 25%.
 STEPS_PER_CYCLE = 40
 ENABLE_S = 1e-9
 SETTLE_S = 0.15e-6
