@@ -448,6 +448,22 @@ def test_charge_curve_interpolates_between_points_and_past_the_ends():
     assert curve.charge(2e-9) == pytest.approx(82e-15)
 
 
+def test_points_measured_a_few_ps_inside_the_span_count():
+    print("fracspur: a point at 299.994 ps is taken as the 0.3 ns end of the fit span, one at 290 ps is not")
+    errors = np.array([-2.4e-9, -1e-9, -0.299994e-9, -0.1e-9, 0, 0.1e-9, 0.299994e-9, 1e-9, 2.4e-9])
+    charges = np.where(errors > 0, 40e-6 * errors + 0.4e-15, 40e-6 * errors)
+    curve = spur.ChargeCurve(errors, charges)
+    assert curve.step == pytest.approx(10e-12, rel=1e-6)
+
+    # Bend the two inner points, so that only a fit that keeps them reads the bend
+    bent = charges.copy()
+    bent[[2, 6]] += np.array([-0.2e-15, 0.2e-15])
+    assert spur.ChargeCurve(errors, bent).step != pytest.approx(10e-12, rel=1e-3)
+    inside = errors.copy()
+    inside[[2, 6]] = [-0.29e-9, 0.29e-9]
+    assert spur.ChargeCurve(inside, bent).step == pytest.approx(10e-12, rel=1e-6)
+
+
 # Charge curve in the sampled loop
 
 def loop_spur(k, pumps):

@@ -93,6 +93,10 @@ class ChargeCurve:
 
     LINE_SPAN_S = (0.3e-9, 2.5e-9)
 
+    # Take measured errors a few ps short of the span's ends as inside it, because the bench
+    # places each edge within 2 ps of its schedule
+    SPAN_TOLERANCE_S = 5e-12
+
     def __post_init__(self):
         errors = np.asarray(self.errors, dtype=float)
         charges = np.asarray(self.charges, dtype=float)
@@ -117,7 +121,8 @@ class ChargeCurve:
     def side_line(self, sign):
         """(Slope in A, charge at zero in C) of a least-squares line through one side's points."""
         distance = sign * self.errors
-        keep = (distance >= self.LINE_SPAN_S[0] * (1 - 1e-6)) & (distance <= self.LINE_SPAN_S[1] * (1 + 1e-6))
+        keep = ((distance >= self.LINE_SPAN_S[0] - self.SPAN_TOLERANCE_S)
+                & (distance <= self.LINE_SPAN_S[1] + self.SPAN_TOLERANCE_S))
         if np.count_nonzero(keep) < 2:
             raise ValueError("fewer than 2 points %g to %g s %s zero" % (self.LINE_SPAN_S[0], self.LINE_SPAN_S[1],
                                                                          "above" if sign > 0 else "below"))
