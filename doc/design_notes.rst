@@ -253,14 +253,28 @@ Phase detector
        0.6 um pass NMOS, still sits at 0.35 V because the rising output holds it up through the driver's
        gate capacitance, and dn still sits at 1.50 V. A settled pulse therefore falls 19 ps (up) and
        10 ps (dn) later than a short one, and the pump's switches add 3 to 10 ps.
-     - None in this edition (``pfd_linearity`` on the pending list). Three attempts were measured on
-       the charge curve at tt and none was kept. A 1.0 um pass NMOS on up gave 55.9 ps. The same with a
-       stronger upb driver and wider dn devices gave 48.1 ps (logic-level step 31 to 22 ps, crossings
-       held at tt). A reset inverter NMOS narrowed from 1.5 to 1.1 um, which lengthens the reset pulse to
-       239.9 ps at tt and 294.0 ps at ss_hot, gave 52.7 ps at tt and 87.8 ps at ss_hot. Only the early
-       side of the curve moved, so the dn path holds most of the step, and the 300 ps reset limit leaves
-       no room to clear it by a longer reset. The development bench now checks that the late and early
-       halves of the charge curve bend alike within 10 ps, and fails at every corner.
+     - Three attempts were measured on the charge curve at tt and none was kept. A 1.0 um pass NMOS on
+       up gave 55.9 ps. The same with a stronger upb driver and wider dn devices gave 48.1 ps. A reset
+       inverter NMOS narrowed from 1.5 to 1.1 um, which lengthens the reset pulse to 239.9 ps at tt and
+       294.0 ps at ss_hot, gave 52.7 ps at tt and 87.8 ps at ss_hot. The fourth attempt, kept, is the
+       next entry.
+   * - The step of the entry above, taken apart on single events at tt: the detector gives 31 ps of it
+       and the pump's up switches about 17 ps. Up fell 7 ps before dn after a short pulse and 22 ps after
+       it after a long one.
+     - A pulse ended through the state node, the pass gate and the output driver, so its end depended on
+       how far those nodes had settled. A short pulse is cleared when u_y still sits at 0.12 V.
+     - The outputs fall on the reset itself, through a NAND2 into up and dn and a NOR2 into upb and dnb.
+       The reset AND works on the state taps with the enable and drives an inverter, a matched pass gate
+       and the two clears, so the output timing no longer depends on the pulse length (within 3 ps) or on
+       v(ctrl) (within 1 ps). The pass gate and the output dummies are gone (68 transistors, was 50).
+       With the pump's switch drivers below, the step is 1.25, 1.35 and -9.5 ps at tt, ss_hot and
+       ff_cold on ``benches/dev/charge_curve.py``, and 7.2, 7.3 and -8.3 ps on the ``model`` bench's
+       charge curve (schematic). Reset pulse 212.7, 278.1 and 169.8 ps.
+   * - The development bench's bend check still fails at every corner (-13.3 ps at tt, -10.4 ps at
+       ss_hot, 14.4 ps at ff_cold at 50 ps).
+     - It repeats one error every cycle, so the idle node sits off v(ctrl) and the check reads the
+       curve's even bend, which the sampled-loop model puts at -59 dBc of spur.
+     - None. The check was left as it is.
 
 Charge pump
 -----------
@@ -324,6 +338,23 @@ Charge pump
        and the ripple run was long.
      - Six window points, a static-offset search from two offsets, and a four-cycle ripple run at
        reltol 4e-3 (20 to 24 CPU-s).
+   * - A short up pulse delivered 17 ps less of its width than a long one, and the pump alone, driven
+       from clean 60 ps edges, stepped by 13.8 ps at zero phase error.
+     - Both lvt PMOS switches were off while up and upb crossed at mid-rail, so their shared node (about
+       100 fF, mostly the cascode's drain) jumped 45 mV and relaxed through the switch in about 230 ps,
+       into vcp or into the idle node depending on when the pulse ended.
+     - A local inverter beside each switch, fast towards on and slow towards off, so both switches of a
+       pair conduct through each changeover (101 transistors, was 93). The pump alone from the same
+       clean drive steps by -0.4, 0.3 and -2.7 ps at tt, ss_hot and ff_cold. The DC path, the window
+       mismatch and calibration are unchanged, and the reference spur is 4 to 7 dB higher (-84.3 dBc at
+       worst, ``pump`` bench with five samples a corner, schematic).
+   * - At the ss_rc_low crossing the trim needs codes 61 to 65 at N = 10, k = 0, and a code above 63 was
+       a failed calibration.
+     - The top band's gain is about 237 MHz/V there, so the count difference at N = 10 is 27 to 29.
+     - A seventh DAC bit (64 units, the same doubling rule as the lower bits) and port icp6. The pump
+       holds its 1% window without random mismatch up to about 80 uA at the slow corners (code 74 at
+       ss_hot) and 110 uA at tt (code 88), because the up cascode and up switch lose headroom at the
+       window's top. The codes above that stand on the pending list (``pump_window_high_code``).
    * - One pump bench sample at ss_hot stopped with too few ring edges.
      - 9 ns ring runs hold too few cycles of the slowest bands.
      - 11 ns runs, measured over at least three cycles.
@@ -366,9 +397,11 @@ Spur benches
        error, spread over about 0.3 ns either way (see the phase detector's notes). The loop dithers
        across zero every cycle, so the step folds the modulator's noise into lines at the fractional
        offsets. The slope mismatch of the same samples (-0.5 to -2.3%) gives only about -55 dBc.
-     - None in this edition (``frac_spur`` and ``pfd_linearity`` on the pending list). Holding the loop
-       off zero error with a bleed current or a delayed down pulse, or a detector and pump that settle
-       within the shortest pulse, must be judged on this bench's ``charge_step_ps`` and ``spur_dbc``.
+     - A detector whose outputs fall on the reset and pump switches with their own drivers (see the
+       detector and pump entries). In ten samples at tt the step is now -1.4 to 8.3 ps and the largest
+       spur -45.0 to -40.7 dBc (k 503 to 505), still short of the -50 dBc stretch row (``frac_spur`` on
+       the pending list). What remains is an S-shaped bend of about 10 ps across 0.3 ns either side of
+       zero. Holding the loop off zero error with a bleed current or a delayed down pulse was not tried.
    * - The modulator's own quantisation read up to about -60 dBc in a fractional offset's bin.
      - Quantisation noise, not a line: it fell by 3 dB for each doubling of the record.
      - The spur is read on the difference between the run with the sample's pump and a run with a
@@ -561,6 +594,28 @@ Loop model and behavioural loop
    * - The trimmed gain error read -20.5% at ss_hot and +28% at ff_cold.
      - It was taken on Icp Kvco, but the pump's unit current follows the resistor corner by design.
      - The error is taken on Icp R1 Kvco / (N + k/509), which sets the crossover (+8.2% and +8.3%).
+   * - Once every source was counted, the jitter row failed at every corner: 31.2 ps at tt, 34.4 ps at
+       ss_hot and 29.5 ps at ff_cold, against 12.0, 9.4 and 15.2 ps before (``model`` bench, model
+       estimate). The regulator's term alone was 28.7, 33.1 and 24.5 ps.
+     - The bias's noise on vref reaches vreg through the regulator's noise gain (329, 206 and 46 nV/√Hz
+       at 100 kHz, 1 MHz and 10 MHz at tt, about 70% of it at 1 MHz from three bias devices), and the
+       drawn ring moves 850 to 1030 MHz per volt of vreg against a control gain of about 400 MHz/V.
+     - The regulator was quietened (see that section). The bench measures vreg's noise with .noise of
+       the bias and regulator loaded by the drawn ring at the jitter case's band and lock voltage, and
+       the ring's supply gain from two runs with vreg 25 mV either side of 1.35 V.
+   * - The linear loop left out what the charge step does to the quantisation noise: through the
+       sampled loop with the measured curve the term rose from 10.8 to 11.9 ps at tt, 6.7 to 8.8 ps at
+       ss_hot and 14.8 to 16.0 ps at ff_cold with the first detector and pump.
+     - The modulator moves the phase error through zero on most cycles, and a step there folds its
+       noise into the band.
+     - The quantisation term comes from 2^16 cycles of the bit-exact modulator through
+       ``spur.simulate`` with the curve measured at the corner (the fractional-spur bench's measurement
+       without mismatch), and the other sources add in power. A straight curve reproduces the linear
+       term within 0.8%. With the detector and pump of this edition the sampled term is within 2.5% of
+       the linear one.
+   * - Bias noise on vref also moves the pump current, which is vref over a resistor.
+     - It only scales the charge of each phase error.
+     - Not counted.
 
 Controller
 ----------
@@ -701,9 +756,39 @@ Block benches
    * - The supply bench's ripple run took two thirds of its CPU.
      - It used 100 steps a ring cycle, twice what a frequency measurement needs.
      - 50 steps a cycle. The jitter figure moved by less than 0.3% and the ring frequency by 0.09%.
-   * - The divider bench could not be brought under 4.5 CPU-min a corner.
-     - Device evaluation takes about 75% of its time, and half or more of its steps sit at the 25 ps
-       limit that its accuracy needs.
-     - KLU and a shorter opening run save about 10%. Bypass (15% less) started the prescaler in another
-       state, and a longer step in the streams (19% less) moved output edges by up to 11.5 ps, so
-       neither was taken.
+   * - The divider bench took 7.4 to 7.6 CPU-min a corner, which a host 1.73 times slower cannot fit.
+     - A 25 ps step cap on every point, and every device evaluated at every iteration.
+     - A 100 ps cap with trtol = 2 (edges within 2 to 3 ps of a 10 ps reference), abstol 10 nA, vntol
+       1 mV, and device bypass switched on after the first 20 steps. 3.4 to 3.7 CPU-min a corner with 0
+       wrong periods, and ``make divider-stream`` at tt took 20.7 CPU-min for 2000 cycles, 0 wrong. The
+       1 GHz supply-current run leaves the default set, because no row reads it, and stays in the
+       crossings run.
+   * - Bypass on from the start gave a false operating point in the divider decks (a clock inverter's
+       output at 0.997 V with its input at 1.8 V).
+     - Bypassed devices keep their last linearisation through the operating-point iterations.
+     - The deck runs 20 steps, sets ``option bypass=1`` and resumes.
+   * - The duty scan read the top of band 7 at ss_hot 1.1 to 1.5% slow, so the 1.00 GHz point landed up
+       to 1.8% high, and with a 13 ns scan one sample landed 2.03% high and failed.
+     - The mean frequency from 4 ns took in the ring's first cycles after enable, which are slow.
+     - The frequency is taken from 6.5 ns. The point now lands at 1004.8 to 1005.9 MHz at ss_hot in ten
+       samples (extracted ring). With the corrector started near its working point the run is 50 ns,
+       and a sample takes 0.15 to 0.3 CPU-min, every duty within 0.03 points of the longer runs.
+   * - The supply bench spent two thirds of its ripple run in the switching divider and prescaler on
+       the ring's output.
+     - Both toggle at the ring's rate on every step.
+     - The ring drives the input devices of the divider, prescaler and buffer (a kit inverter with 5 fF
+       each, as in the ring and duty benches) in place of the whole cells, which do not draw from vreg.
+       The ring's frequency moves 0.001%, and the jitter figure 4% lower at tt (6.71 against 7.12 ps),
+       0.4% at ss_hot and 2.8% at ff_cold. With three ripple cycles at 40 steps a cycle and a short band
+       table the bench takes about 1.5 CPU-min a corner.
+   * - The ring bench's sweep took about 1.7 CPU-min a corner, and its control-input ramp fed no row.
+     - 20 ns points at fine steps, and a ramp run for a figure that the model bench measures itself.
+     - 20 ns at 20 ps with three cycles, frequencies within 0.3% (f_max at ff_cold 1732 against
+       1737 MHz), and no ramp. About 0.7 CPU-min a corner.
+   * - The model bench took 3.4 to 3.5 CPU-min a corner, and more once the regulator's noise, the
+       ring's supply gain and the charge curve were added.
+     - Fine steps in the band table and detector runs, 30 ring kicks at 150 steps a cycle, and seven
+       lock-time runs that each built the controller again.
+     - Band runs of 15 ns at 20 ps (frequencies within 0.15%), the detector at 20 ps steps, 24 kicks at
+       100 steps a cycle (L(1 MHz) within 0.13 dB), the seven lock-time cases in one controller run, and
+       the open loop built once for the phase margin. 1.6 to 2.3 CPU-min a corner with the new terms.
