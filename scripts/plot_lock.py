@@ -32,6 +32,12 @@ def main(folder, output, corner):
     stop = waves["time"][-1]
     settle = loop.settle_figures(edges, response["phase"], response["vc1"], stop)["settle_us"] * 1e-6
 
+    # read the step as applied
+    divider = measure.crossings(waves["time"], waves["div"], vdd / 2, "rise")
+    late = divider[divider >= loop.EARLIEST_DIVIDER_S][0] - first_edge
+    locked = measure.window_mean(waves["time"], waves["vctrl"], stop - loop.DRIFT_WINDOW_S, stop)
+    offset = waves["vctrl"][0] - locked
+
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     upper.plot(waves["time"] * 1e6, waves["vctrl"], linewidth=0.5, label="v(ctrl)")
     upper.plot(waves["time"] * 1e6, waves["vc1"], linewidth=1.0, label="v(vc1)")
@@ -50,10 +56,9 @@ def main(folder, output, corner):
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(True, alpha=0.3)
-    figure.suptitle("Loop bench run at %s: N = %d, k = %d, v(ctrl) preset %.0f mV, divider %.0f ns late\n"
+    figure.suptitle("Loop bench run at %s: N = %d, k = %d, v(ctrl) preset %+.1f mV off lock, divider %.2f ns late\n"
                     "transistors, ring from its extracted layout, settled at the dashed line"
-                    % (corner, loop.N_INT, loop.K_FRAC, loop.PRESET_OFFSET_V * 1e3, loop.PHASE_ERROR_S * 1e9),
-                    fontsize=9)
+                    % (corner, loop.N_INT, loop.K_FRAC, offset * 1e3, late * 1e9), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     print("wrote %s" % output, flush=True)

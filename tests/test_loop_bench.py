@@ -1,5 +1,6 @@
 # Closed-loop bench measurement tests
 
+import dataclasses
 import math
 
 import numpy as np
@@ -226,6 +227,44 @@ def test_model_error_takes_the_larger_relative_error():
         loop.model_error((300e-9, math.nan), (300e-9, -4e6))
 
 
+def phase_step(p):
+    """Ring frequency and output phase of the bench's phase step, as the model runs it."""
+    run = model.simulate(p, 0.0, loop.PHASE_ERROR_S, 130, reset_offset=loop.RESET_RATIO - p.n)
+    return run.frequency, loop.model_phase(run.frequency, p.ratio)
+
+
+def test_model_agreement_sees_damping():
+    true = model.LoopParameters(n=8, k=254, icp=40e-6, kvco=391e6, f0=849.9e6, v0=0.865)
+    frequency, phase = phase_step(true)
+    agreed = loop.compare_with_model(frequency, phase, phase_step(true)[0], true.target, true.ratio)
+    print("true model: %.1f%%" % agreed["model_error_pct"])
+    assert agreed["model_error_pct"] < 1
+
+    # Each of these keeps the gain and loses 13 to 15 degrees of margin
+    for name, value in (("c3", 3 * true.c3), ("c2", 3 * true.c2)):
+        underdamped = dataclasses.replace(true, **{name: value})
+        figures = loop.compare_with_model(frequency, phase, phase_step(underdamped)[0], true.target, true.ratio)
+        print("%s x 3, %.1f deg: phase trajectory %.1f%%, model error %.1f%%"
+              % (name.upper(), model.margins(underdamped)[1], figures["phase_trajectory_error_pct"],
+                 figures["model_error_pct"]))
+        assert model.margins(underdamped)[1] < 45
+        assert figures["phase_trajectory_error_pct"] > 25
+        assert figures["model_error_pct"] > 20
+
+    # A pump 10% weak stays inside the bar
+    weak = dataclasses.replace(true, icp=0.9 * true.icp)
+    assert loop.compare_with_model(frequency, phase, phase_step(weak)[0], true.target, true.ratio)["model_error_pct"] < 15
+
+
+def test_model_phase_matches_the_bench_reading():
+    ratio = 8.5
+    frequency = np.full(40, ratio * loop.REFERENCE_HZ * (1 - 1e-3))
+    phase = loop.model_phase(frequency, ratio)
+    assert phase[10] == pytest.approx(10 * 1e-3 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        loop.model_phase(np.array([1e9, math.inf]), ratio)
+
+
 def test_locked_control_on_the_parabola():
     controls = [0.6, 0.8, 1.0]
     linear = [800e6, 880e6, 960e6]
@@ -240,6 +279,15 @@ def test_locked_control_on_the_parabola():
         loop.locked_control(controls, linear[::-1], 840e6)
     with pytest.raises(measure.MeasureError):
         loop.locked_control(controls, [800e6, math.nan, 960e6], 840e6)
+
+
+def test_refined_lock_steps_toward_the_target():
+    assert loop.refined_lock(0.860, 848e6, 850e6, 400e6) == pytest.approx(0.865)
+    assert loop.refined_lock(0.860, 852e6, 850e6, 400e6) == pytest.approx(0.855)
+    with pytest.raises(measure.MeasureError):
+        loop.refined_lock(0.860, 848e6, 850e6, -400e6)
+    with pytest.raises(measure.MeasureError):
+        loop.refined_lock(0.860, math.nan, 850e6, 400e6)
 
 
 def test_dc_aid_leakage_bound():

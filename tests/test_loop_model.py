@@ -286,3 +286,32 @@ def test_small_step_follows_sampled_linear_loop():
     print("10 ps phase step against the sampled linear loop: largest difference %.2e of the step" % largest)
     assert largest < 1e-3
     assert np.min(expected) < -0.05
+
+
+def test_trajectory_error_of_a_known_scale():
+    decay = 1e-9 * np.exp(-np.arange(150) / 8.0)
+    assert loop.trajectory_error(decay, 0.8 * decay, 50, 50) == pytest.approx(20.0)
+    assert loop.trajectory_error(decay, 1.25 * decay, 50, 50) == pytest.approx(25.0)
+    assert loop.trajectory_error(1.25 * decay, decay, 50, 50) == pytest.approx(20.0)
+
+
+def test_trajectory_error_reads_a_swapped_sign_and_ignores_an_offset():
+    decay = 1e-9 * np.exp(-np.arange(150) / 8.0) * np.cos(np.arange(150) / 5.0)
+    assert loop.trajectory_error(decay, -decay, 50, 50) == pytest.approx(200.0)
+    assert loop.trajectory_error(decay, decay + 0.3e-9, 50, 50) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trajectory_error_refuses_bad_input():
+    decay = 1e-9 * np.exp(-np.arange(150) / 8.0)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(decay, decay[:-1], 50, 50)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(decay, np.where(np.arange(150) == 20, np.nan, decay), 50, 50)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(decay, decay, 200, 50)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(decay, decay, 50, 1)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(np.zeros(150), decay, 50, 50)
+    with pytest.raises(ValueError):
+        loop.trajectory_error(decay.reshape(3, 50), decay.reshape(3, 50), 20, 20)

@@ -1,6 +1,7 @@
 # Closed-loop transistor bench
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,17 @@ REFERENCE_HZ = 100e6
 N_INT = 8
 K_FRAC = 254
 PHASE_ERROR_S = 1e-9
-PRESET_OFFSET_V = -0.050
-STEPS_PER_CYCLE = 50
+REF_EDGE_S = 50e-12
+
+# Apply the phase step alone, with every filter node at lock. A 50 mV preset took 1.0 to 1.7 us
+# to settle at the three corners, the phase step 0.15 us.
+PRESET_OFFSET_V = 0.0
+
+# Take 25 steps a ring cycle. Against 50 this halves the time points of the settling run
+# for 1.3 times the Newton iterations a point, and slows the ring by 0.35%, which the
+# calibration at the same step takes up.
+STEPS_PER_CYCLE = 25
+SOLVER_OPTIONS = "klu method=trap reltol=4e-3 chgtol=1e-13"
 UNIT_CURRENT_A = 1.25e-6
 
 # The modulator reads 9 while in reset, up to the first falling edge of the reference
@@ -29,8 +39,9 @@ RSHUNT_OHM = 1e9
 FILTER_NODES = 3
 
 # calibration runs
-CAL_STOP_S = 60e-9
+CAL_STOP_S = 50e-9
 CAL_MEASURE_S = 30e-9
+CAL_CPU_LIMIT_S = 200
 
 # divider state, first divider edge and the settling run
 # Detector nodes in its reset state (both flip-flops cleared, up and down idle), as (net, high)
@@ -39,10 +50,12 @@ DIVIDER_NETS = ["c1", "c2", "mod1", "mod2", "m0", "p0", "pb0", "p1", "pb1", "p2"
 DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_div_last"), ("xreg", "txpll_div_reg")]
 STATE_S = 70e-9
 STATE_DELAY_S = 1e-9
+STATE_CPU_LIMIT_S = 200
 START_S = 40e-9
+START_CPU_LIMIT_S = 150
 EARLIEST_DIVIDER_S = 5e-9
-STOP_S = 2.7e-6
-LOOP_CPU_LIMIT_S = 1400
+STOP_S = 1.3e-6
+LOOP_CPU_LIMIT_S = 2000
 
 # settling and lock windows, in reference cycles
 WINDOW_CYCLES = 20
@@ -52,11 +65,13 @@ SETTLE_VC1_V = 1e-3
 SUPPLY_WINDOW_S = 1e-6
 DRIFT_WINDOW_S = 0.5e-6
 
-# model comparison, on the 20-cycle mean of the ring frequency
+# model comparison, on the 20-cycle mean of the ring frequency and on the output phase
 SETTLE_FREQUENCY_HZ = 0.5e6
+RESPONSE_CYCLES = 50
 
 LOOP_VECTORS = ["ref", "div", "vc1", "vctrl", "clk", "ivdd"]
 LOOP_PROBES = ["v(ref)", "v(div_clk)", "v(xcore.vc1)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)"]
+COSIM_FAULT = re.compile(r"unable to open input file|mismatched xspice/co-simulator", re.IGNORECASE)
 
 
 class LoopError(RuntimeError):
@@ -97,7 +112,8 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     lines += ["vdd vdd 0 %g" % vdd, "vss vss 0 0", "ven en 0 %g" % vdd]
 
     # reference through 50 ohm with 50 ps edges
-    lines.append("vrefclk refclk 0 pulse(0 %g %g 50p 50p %g %g)" % (vdd, first_edge, period / 2 - 50e-12, period))
+    lines.append("vrefclk refclk 0 pulse(0 %g %g %g %g %g %g)"
+                 % (vdd, first_edge, REF_EDGE_S, REF_EDGE_S, period / 2 - REF_EDGE_S, period))
     lines.append("rref refclk ref 50")
 
     # static codes from the register block
@@ -135,7 +151,7 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
 
     # Loosen reltol and chgtol to fit the run in its CPU budget. Against reltol 1e-3 and the
     # default chgtol this cut 200 ns of loop from 103 to 55 CPU-s and moved divider edges by under 25 ps.
-    lines.append(".options klu method=trap reltol=4e-3 chgtol=1e-13")
+    lines.append(".options %s" % SOLVER_OPTIONS)
     lines.append(".tran %g %g 0 %g" % (step, stop, step))
     lines.append(".control\nrun\nwrdata core.txt %s\n.endc\n.end\n" % " ".join(probes))
     return "\n".join(lines)
@@ -145,7 +161,13 @@ def run_core(header, netlist, folder, name, vdd, settings, stop, first_edge, pre
              state=None):
     folder = Path(folder) / name
     deck = core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, probes, state)
-    ngspice.run(deck, folder, name, cpu_limit_s=cpu_limit_s)
+    log = ngspice.run(deck, folder, name, cpu_limit_s=cpu_limit_s)
+
+    # Refuse a run without the modulator. ngspice lower-cases the model line, so a folder
+    # with capitals loses the compiled modulator, and d_cosim only warns.
+    missing = [line for line in log.splitlines() if COSIM_FAULT.search(line)]
+    if missing:
+        raise LoopError("%s: modulator not running: %s" % (name, "; ".join(missing[:3])))
     return ngspice.read_wrdata(folder / "core.txt", probes)
 
 
@@ -379,6 +401,27 @@ def model_error(transistor, modelled):
     return max(errors)
 
 
+def model_phase(frequency, ratio, period=1.0 / REFERENCE_HZ):
+    """Output phase of a modelled run at each reference edge, as the bench reads it from the ring."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError("modelled frequency must be a finite 1-D array")
+    return output_phase(np.concatenate(([0.0], np.cumsum(frequency * period))), ratio, period)
+
+
+def trajectory_error(transistor, modelled):
+    """RMS difference of the output phase over the first RESPONSE_CYCLES, in percent of the transistors' own.
+
+    No window is applied, because the output phase already leaves out the
+    modulator's excursion and the response of a phase step is over in about
+    as many cycles as a window would hold.
+    """
+    try:
+        return model.trajectory_error(transistor, modelled, RESPONSE_CYCLES, FINAL_CYCLES)
+    except ValueError as error:
+        raise measure.MeasureError(str(error))
+
+
 def plan_parameters(found, n, k):
     """Loop parameters from what the core runs measured and the plan's filter."""
     return model.LoopParameters(icp=found["code"] * UNIT_CURRENT_A, kvco=found["kvco_hz_per_v"],
@@ -415,16 +458,22 @@ def divider_nodes():
 
 
 def divider_state(header, netlist, folder, vdd, settings, preset):
-    """Voltages of every divider node just after an edge of its steady reset-ratio cycle, or None.
+    """Divider state, ring frequency and held v(ctrl) from one run with the filter at PRESET and the pump off.
 
     The divider's register and chain come out of the operating point in an
-    arbitrary state and run their first cycles at a wrong ratio. Held at these
-    voltages by .ic, they start the settling run in the cycle the model assumes.
+    arbitrary state and run their first cycles at a wrong ratio. Held at the
+    voltages returned (None when the operating point is already right), they
+    start the settling run in the cycle the model assumes. The reference stays
+    low, so the detector holds down from the first divider edge, and the pump
+    runs at code 0 to leave the filter where it was preset.
     """
     nodes = divider_nodes()
-    probes = ["v(div_clk)", "v(clk_out)"] + ["v(%s)" % node for node in nodes]
-    waves = run_core(header, netlist, folder, "state", vdd, settings, STATE_S, 1e-6, preset, probes, cpu_limit_s=90)
+    probes = ["v(div_clk)", "v(clk_out)", "v(xcore.vctrl)"] + ["v(%s)" % node for node in nodes]
+    waves = run_core(header, netlist, folder, "state", vdd, dict(settings, code=0), STATE_S, 1e-6, preset, probes,
+                     cpu_limit_s=STATE_CPU_LIMIT_S)
     time = waves["time"]
+    frequency = measure.frequency(time, waves["v(clk_out)"], vdd / 2, start=CAL_MEASURE_S)
+    held = measure.window_mean(time, waves["v(xcore.vctrl)"], CAL_MEASURE_S, time[-1])
     edges = measure.crossings(time, waves["v(div_clk)"], vdd / 2, "rise")
     ring = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
     edges = edges[(edges > ring[0]) & (edges < ring[-1])]
@@ -435,19 +484,29 @@ def divider_state(header, netlist, folder, vdd, settings, preset):
 
     # Keep the operating point when the divider starts at the reset ratio
     if edges[0] >= EARLIEST_DIVIDER_S and counts[0] == counts[1] == RESET_RATIO:
-        return None
+        return None, frequency, held
     steady = [index + 2 for index in range(counts.size - 1)
               if counts[index] == counts[index + 1] == RESET_RATIO]
     if not steady:
         raise measure.MeasureError("the divider never runs two cycles at the reset ratio")
     instant = edges[steady[0]] + STATE_DELAY_S
-    return {node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in nodes}
+    return {node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in nodes}, frequency, held
+
+
+def refined_lock(held, frequency, target, slope):
+    """Control voltage at TARGET, one Newton step from the ring's FREQUENCY at HELD volts."""
+    for name, value in (("held", held), ("frequency", frequency), ("slope", slope)):
+        if not math.isfinite(value):
+            raise measure.MeasureError("%s %r is not finite" % (name, value))
+    if slope <= 0 or frequency <= 0:
+        raise measure.MeasureError("ring at %.2f MHz with a gain of %.0f MHz/V" % (frequency / 1e6, slope / 1e6))
+    return held + (target - frequency) / slope
 
 
 def first_divider_edge(header, netlist, folder, vdd, settings, preset, state):
     """Time of the divider's first edge from the preset state, with the reference still low."""
     waves = run_core(header, netlist, folder, "start", vdd, settings, START_S, 1e-6, preset,
-                     ["v(div_clk)", "v(clk_out)"], cpu_limit_s=60, state=state)
+                     ["v(div_clk)", "v(clk_out)"], cpu_limit_s=START_CPU_LIMIT_S, state=state)
     time = waves["time"]
     edges = measure.crossings(time, waves["v(div_clk)"], vdd / 2, "rise")
     ring = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
@@ -469,7 +528,7 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     print("loop bench at %s: N = %d, k = %d, target %.3f MHz" % (corner["name"], n, k, target / 1e6), flush=True)
 
     # find band, trim, lock voltage and gain on the whole core
-    found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=60)
+    found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=CAL_CPU_LIMIT_S)
     code = found["code"]
     _, leak, static_phase = dc_aid(vdd, code * UNIT_CURRENT_A)
     print("band %d, trim count difference %d, pump code %d, lock v(ctrl) %.4f V, gain %.0f MHz/V at lock"
@@ -490,13 +549,19 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
         raise LoopError("model parameters are for N = %d, k = %d, the run for N = %d, k = %d"
                         % (parameters.n, parameters.k, n, k))
 
-    # place the reference so that the divider's first edge falls 1 ns after it
+    # Measure the ring at the calibrated lock voltage with the pump off and correct the voltage,
+    # because the parabola through the three levels misses the lock by up to 5 mV
     settings = {"band": found["band"], "code": code, "cal": 0}
-    preset = found["vctrl_lock_v"] + PRESET_OFFSET_V
-    state = divider_state(header, netlist, folder, vdd, settings, preset)
+    state, frequency, held = divider_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
+    lock = refined_lock(held, frequency, target, found["kvco_hz_per_v"])
+    print("ring at %.4f V with the pump off: %.3f MHz, so lock v(ctrl) %.4f V (%+.2f mV on the calibration)"
+          % (held, frequency / 1e6, lock, (lock - found["vctrl_lock_v"]) * 1e3), flush=True)
+
+    # place the reference's mid-swing 1 ns ahead of the divider's first edge
+    preset = lock + PRESET_OFFSET_V
     first_div = first_divider_edge(header, netlist, folder, vdd, settings, preset, state)
-    first_edge = first_div - PHASE_ERROR_S
-    print("first divider edge at %.3f ns, first reference edge at %.3f ns" % (first_div * 1e9, first_edge * 1e9),
+    first_edge = first_div - PHASE_ERROR_S - REF_EDGE_S / 2
+    print("first divider edge at %.3f ns, first reference ramp from %.3f ns" % (first_div * 1e9, first_edge * 1e9),
           flush=True)
 
     # run the whole transistor loop
@@ -509,7 +574,7 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     figures = analyse(waves, vdd, first_edge, preset, parameters)
     figures.update({
         "band": found["band"], "pump_code": code, "kvco_mhz_per_v": found["kvco_hz_per_v"] / 1e6,
-        "vctrl_lock_v": found["vctrl_lock_v"], "vctrl_preset_v": preset,
+        "vctrl_lock_v": lock, "vctrl_preset_v": preset,
         "loop_cpu_s": cpu, "transistor_cpu_s": ngspice.cpu_seconds() - started,
     })
     for name, value in figures.items():
@@ -531,22 +596,31 @@ def analyse(waves, vdd, first_edge, preset, parameters):
     divider = divider[divider >= EARLIEST_DIVIDER_S]
     if divider.size == 0:
         raise measure.MeasureError("no divider edge in the settling run")
-    figures["phase_step_ns"] = (divider[0] - first_edge) * 1e9
+    figures["phase_step_ns"] = (divider[0] - response["ref_edges"][0]) * 1e9
     figures["vctrl_step_mv"] = offset * 1e3
     print("step as applied: divider %.3f ns late, v(ctrl) preset %.2f mV off its final value"
           % (figures["phase_step_ns"], offset * 1e3), flush=True)
 
     # run the model from the same step
     cycles = response["frequency"].size
-    modelled = model.simulate(parameters, offset, PHASE_ERROR_S, cycles, reset_offset=RESET_RATIO - parameters.n)
-    transistor = response_figures(response["frequency"], parameters.target)
-    predicted = response_figures(modelled.frequency, parameters.target)
-    figures.update({
+    modelled = model.simulate(parameters, offset, figures["phase_step_ns"] * 1e-9, cycles,
+                              reset_offset=RESET_RATIO - parameters.n)
+    figures.update(compare_with_model(response["frequency"], response["phase"], modelled.frequency,
+                                      parameters.target, ratio))
+    return figures
+
+
+def compare_with_model(frequency, phase, modelled, target, ratio):
+    """Model figures of one step: settling, peak and phase trajectory, and the largest error of the three."""
+    transistor = response_figures(frequency, target)
+    predicted = response_figures(modelled, target)
+    trajectory = trajectory_error(phase, model_phase(modelled, ratio))
+    return {
         "settle_frequency_us": transistor[0] * 1e6, "peak_deviation_mhz": transistor[1] / 1e6,
         "model_settle_frequency_us": predicted[0] * 1e6, "model_peak_deviation_mhz": predicted[1] / 1e6,
-        "model_error_pct": model_error(transistor, predicted),
-    })
-    return figures
+        "phase_trajectory_error_pct": trajectory,
+        "model_error_pct": max(model_error(transistor, predicted), trajectory),
+    }
 
 
 def main():

@@ -376,6 +376,32 @@ def peak_deviation(frequency, target, window):
     return float(average[np.argmax(np.abs(average))])
 
 
+def trajectory_error(measured, modelled, span, final):
+    """RMS difference of two phase trajectories over their first SPAN samples, in percent of the measured one.
+
+    Each trajectory is taken about the mean of its own last FINAL samples, so a
+    constant offset between them does not count. The measured trajectory's RMS
+    about its final value over the same SPAN is the 100% mark.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape:
+        raise ValueError("trajectories must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise ValueError("trajectories must be finite")
+    for name, value in (("span", span), ("final", final)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 2:
+            raise ValueError("%s = %r must be a whole number of at least 2 samples" % (name, value))
+    if measured.size < max(span, final):
+        raise ValueError("%d samples, need %d" % (measured.size, max(span, final)))
+    ours = measured[:span] - measured[-final:].mean()
+    theirs = modelled[:span] - modelled[-final:].mean()
+    scale = math.sqrt(np.mean(ours ** 2))
+    if scale == 0:
+        raise ValueError("the measured trajectory never leaves its final value")
+    return float(math.sqrt(np.mean((theirs - ours) ** 2)) / scale * 100.0)
+
+
 def report(p, label):
     fc, pm = margins(p)
     fc_sampled, pm_sampled = margins(p, sampled=True)
