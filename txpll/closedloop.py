@@ -135,7 +135,8 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     lines.append(".ic v(xcore.vcp)=%.4f v(xcore.vc1)=%.4f v(xcore.vctrl)=%.4f" % (preset, preset, preset))
 
     # Start the ring off its metastable point, which it would leave only on numerical noise
-    lines.append(".ic v(xcore.xvco.n1)=0")
+    if not (state and "xcore.xvco.n1" in state):
+        lines.append(".ic v(xcore.xvco.n1)=0")
 
     # Clear the detector, whose dynamic flip-flops have more than one operating point. Left free,
     # it came up at ff_cold with up asserted and pumped v(ctrl) 110 mV before the first reference edge.
@@ -410,14 +411,16 @@ def model_phase(frequency, ratio, period=1.0 / REFERENCE_HZ):
 
 
 def trajectory_error(transistor, modelled):
-    """RMS difference of the output phase over the first RESPONSE_CYCLES, in percent of the transistors' own.
+    """RMS difference of the windowed output phase over RESPONSE_CYCLES windows, in percent of the transistors' own.
 
-    No window is applied, because the output phase already leaves out the
-    modulator's excursion and the response of a phase step is over in about
-    as many cycles as a window would hold.
+    The 20-cycle window keeps the loop's settling and ringing and drops the
+    timing of single cycles, which the model does not claim: the ring's
+    control path lags v(ctrl) by a few nanoseconds that the sampled model
+    leaves out.
     """
     try:
-        return model.trajectory_error(transistor, modelled, RESPONSE_CYCLES, FINAL_CYCLES)
+        return model.trajectory_error(window_means(transistor), window_means(modelled), RESPONSE_CYCLES,
+                                      FINAL_CYCLES - WINDOW_CYCLES + 1)
     except ValueError as error:
         raise measure.MeasureError(str(error))
 
@@ -457,17 +460,28 @@ def divider_nodes():
     return nodes
 
 
-def divider_state(header, netlist, folder, vdd, settings, preset):
-    """Divider state, ring frequency and held v(ctrl) from one run with the filter at PRESET and the pump off.
+def running_nodes():
+    """Nodes of the divider, the ring and its regulator, whose running state the settling run starts from."""
+    return (divider_nodes() + ["xcore.vreg", "xcore.vco_out"]
+            + ["xcore.xreg.%s" % net for net in cell_nodes("txpll_reg")]
+            + ["xcore.xvco.%s" % net for net in cell_nodes("txpll_vco")])
 
-    The divider's register and chain come out of the operating point in an
-    arbitrary state and run their first cycles at a wrong ratio. Held at the
-    voltages returned (None when the operating point is already right), they
-    start the settling run in the cycle the model assumes. The reference stays
-    low, so the detector holds down from the first divider edge, and the pump
-    runs at code 0 to leave the filter where it was preset.
+
+def start_state(header, netlist, folder, vdd, settings, preset):
+    """Running state, ring frequency and held v(ctrl) from one run with the filter at PRESET and the pump off.
+
+    Out of the operating point the ring is stopped, its regulator unloaded and
+    the divider's register and chain in an arbitrary state. The ring then runs
+    up to 5% fast and 0.2% slow for some tens of nanoseconds while the
+    regulator settles, and the divider runs its first cycles at a wrong ratio.
+    The state returned holds every node of the ring, its regulator and the
+    divider just after an edge of the divider's steady reset-ratio cycle, so
+    the settling run starts in the cycle the model assumes with the ring and
+    its supply already running. The reference stays low, so the detector holds
+    down from the first divider edge, and the pump runs at code 0 to leave the
+    filter where it was preset.
     """
-    nodes = divider_nodes()
+    nodes = running_nodes()
     probes = ["v(div_clk)", "v(clk_out)", "v(xcore.vctrl)"] + ["v(%s)" % node for node in nodes]
     waves = run_core(header, netlist, folder, "state", vdd, dict(settings, code=0), STATE_S, 1e-6, preset, probes,
                      cpu_limit_s=STATE_CPU_LIMIT_S)
@@ -481,10 +495,6 @@ def divider_state(header, netlist, folder, vdd, settings, preset):
         raise measure.MeasureError("%d divider edges in %g s" % (edges.size, STATE_S))
     counts = np.round(np.diff(np.interp(edges, ring, np.arange(ring.size)))).astype(int)
     print("divider from its operating point: %s ring cycles a period" % ", ".join(map(str, counts)), flush=True)
-
-    # Keep the operating point when the divider starts at the reset ratio
-    if edges[0] >= EARLIEST_DIVIDER_S and counts[0] == counts[1] == RESET_RATIO:
-        return None, frequency, held
     steady = [index + 2 for index in range(counts.size - 1)
               if counts[index] == counts[index + 1] == RESET_RATIO]
     if not steady:
@@ -552,7 +562,7 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     # Measure the ring at the calibrated lock voltage with the pump off and correct the voltage,
     # because the parabola through the three levels misses the lock by up to 5 mV
     settings = {"band": found["band"], "code": code, "cal": 0}
-    state, frequency, held = divider_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
+    state, frequency, held = start_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
     lock = refined_lock(held, frequency, target, found["kvco_hz_per_v"])
     print("ring at %.4f V with the pump off: %.3f MHz, so lock v(ctrl) %.4f V (%+.2f mV on the calibration)"
           % (held, frequency / 1e6, lock, (lock - found["vctrl_lock_v"]) * 1e3), flush=True)
