@@ -14,7 +14,7 @@ txpll_bias and txpll_reg noise on vreg with the drawn ring as load
 .include build/layout/txpll_vco.spice
 
 * The ring sits at its balanced operating point, where its supply current is about 1.9 mA against
-* about 2.4 mA when it runs, and its own devices add under 1 nV/rtHz on vreg.
+* about 2.4 mA when it runs, and its own devices add under 2 nV/rtHz on vreg.
 vsupply vdd 0 dc {supply} ac 1
 ven en 0 {supply}
 xbias vdd 0 en vref ib_cp ib_amp ib_reg txpll_bias
