@@ -563,7 +563,44 @@ Bias, regulator and output buffer
      - Lower amplifier transconductance.
      - Not kept. The corrector draws about 104 uA from vdd, also while the clock is disabled, because
        the buffer has no enable port.
-
+   * - With every source counted, the bias and regulator noise on vreg (329, 206 and 46 nV/√Hz at
+       100 kHz, 1 MHz and 10 MHz at tt) gave 24.5 to 33.1 ps of jitter through the ring's supply gain
+       (``model`` bench, model estimate).
+     - About 98% of it at 1 MHz was the bias's vref noise times the regulator's noise gain of 1.8.
+     - vref reaches the pair through a 1.6 MOhm res_high_po and a 17 pF MOS capacitor (about 6 kHz).
+       The noise gain stays 1.8, because a pair at 1.35 V would leave no drain headroom under the pass
+       gate. vreg now carries 37.9, 12.0 and 12.3 nV/√Hz at tt (39.1, 14.9, 15.9 at ss_hot and 38.2,
+       10.0, 9.6 at ff_cold), and the term is 2.3, 2.7 and 1.8 ps.
+   * - With the reference filtered, the regulator's own noise still put 35 to 48 nV/√Hz on vreg at
+       10 MHz.
+     - Thermal noise of the 7.5 kOhm divider units, times the noise gain, and the pair.
+     - A divider of 300 kOhm units (0.5 uA) bypassed by 11 pF and 8.3 pF in its own ratio, so its noise
+       falls above 13 kHz, and an lvt 160/1 pair in weak inversion from a 240 uA tail. A 20 um switch
+       between filter and pair, because its channel noise is in series with the reference (a 1 um
+       switch added 12 nV/√Hz).
+   * - The regulator's phase margin fell to 35 degrees with the new pair.
+     - Its gm raised the crossover from 28 to 43 MHz, where the output network lags 30 to 36 degrees.
+     - 14 pF on the pass gate, crossover 20 to 26 MHz, 53 to 57 degrees and 19.6 to 21.2 dB of gain
+       margin at 1.71 V.
+   * - Supply rejection at 10 MHz fell to 29 to 31 dB.
+     - The earlier 34 to 49 dB rested on vref ripple that partly cancelled the feedthrough to the pass
+       gate, and the filter removed it.
+     - 0.45 pF on the mirror node, so the mirror supplies the gate node's ripple current (45.4 to
+       53.2 dB with the ring as load at 1.71 V), and a filter on the tail gate (0.5 MOhm, 2 pF) so the
+       bias current's noise does not reach vreg at 10 MHz.
+   * - The filtered reference took about 2 us to charge from the bias's 10 uA, and after a fast start
+       the capacitive divider held a 1% ratio error for 13 us.
+     - 17 pF charged from vref, and the pair's gate charge is not linear, so the bypass capacitors
+       charge off ratio.
+     - A start pulse of 1.2 to 1.7 us after enable (kit resistor, MOS capacitor and gates) feeds the raw
+       vref to the pair, shorts the tail filter, and lets two replica dividers of 1.3 kOhm units charge
+       the filter and set the feedback node. Their 230 uA fades over 0.3 us. vreg settles within
+       0.48 to 0.72 us of enable (``benches/dev/reg_tb.sp``, schematic regulator and bias, extracted
+       ring), and the regulator draws about 260 uA of its own.
+   * - With lvt loads the amplifier's offset (-1 to -5 mV) moved vreg by up to 9 mV when the pair
+       switched from vref to the filter.
+     - A mismatch of the loads' drain voltages.
+     - Regular-threshold PMOS loads (offset under 1 mV).
 
 Loop model and behavioural loop
 -------------------------------
