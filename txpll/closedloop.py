@@ -20,10 +20,10 @@ REF_EDGE_S = 50e-12
 # to settle at the three corners, the phase step 0.15 us.
 PRESET_OFFSET_V = 0.0
 
-# Take 25 steps a ring cycle. Against 50 this halves the time points of the settling run
-# for 1.3 times the Newton iterations a point, and slows the ring by 0.35%, which the
-# calibration at the same step takes up.
-STEPS_PER_CYCLE = 25
+# Take 30 steps a ring cycle. Against 50 this cuts the Newton iterations of the settling run
+# by 26% at tt and 19% at ff_cold, and slows the ring by about 0.25%, which the calibration
+# at the same step takes up. At 25 steps ff_cold needed more iterations than at 50.
+STEPS_PER_CYCLE = 30
 SOLVER_OPTIONS = "klu method=trap reltol=4e-3 chgtol=1e-13"
 UNIT_CURRENT_A = 1.25e-6
 
@@ -51,11 +51,9 @@ DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_
 STATE_S = 70e-9
 STATE_DELAY_S = 1e-9
 STATE_CPU_LIMIT_S = 200
-START_S = 40e-9
-START_CPU_LIMIT_S = 150
 EARLIEST_DIVIDER_S = 5e-9
-STOP_S = 1.3e-6
-LOOP_CPU_LIMIT_S = 2000
+STOP_S = 1.25e-6
+LOOP_CPU_LIMIT_S = 3000
 
 # settling and lock windows, in reference cycles
 WINDOW_CYCLES = 20
@@ -468,7 +466,7 @@ def running_nodes():
 
 
 def start_state(header, netlist, folder, vdd, settings, preset):
-    """Running state, ring frequency and held v(ctrl) from one run with the filter at PRESET and the pump off.
+    """Running state, first divider edge, ring frequency and held v(ctrl) from one run at PRESET with the pump off.
 
     Out of the operating point the ring is stopped, its regulator unloaded and
     the divider's register and chain in an arbitrary state. The ring then runs
@@ -477,8 +475,9 @@ def start_state(header, netlist, folder, vdd, settings, preset):
     The state returned holds every node of the ring, its regulator and the
     divider just after an edge of the divider's steady reset-ratio cycle, so
     the settling run starts in the cycle the model assumes with the ring and
-    its supply already running. The reference stays low, so the detector holds
-    down from the first divider edge, and the pump runs at code 0 to leave the
+    its supply already running, and its first divider edge falls where the
+    next edge fell here. The reference stays low, so the detector holds down
+    from the first divider edge, and the pump runs at code 0 to leave the
     filter where it was preset.
     """
     nodes = running_nodes()
@@ -495,12 +494,13 @@ def start_state(header, netlist, folder, vdd, settings, preset):
         raise measure.MeasureError("%d divider edges in %g s" % (edges.size, STATE_S))
     counts = np.round(np.diff(np.interp(edges, ring, np.arange(ring.size)))).astype(int)
     print("divider from its operating point: %s ring cycles a period" % ", ".join(map(str, counts)), flush=True)
-    steady = [index + 2 for index in range(counts.size - 1)
+    steady = [index + 2 for index in range(counts.size - 2)
               if counts[index] == counts[index + 1] == RESET_RATIO]
     if not steady:
-        raise measure.MeasureError("the divider never runs two cycles at the reset ratio")
+        raise measure.MeasureError("the divider never runs two cycles at the reset ratio and one more")
     instant = edges[steady[0]] + STATE_DELAY_S
-    return {node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in nodes}, frequency, held
+    state = {node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in nodes}
+    return state, float(edges[steady[0] + 1] - instant), frequency, held
 
 
 def refined_lock(held, frequency, target, slope):
@@ -511,22 +511,6 @@ def refined_lock(held, frequency, target, slope):
     if slope <= 0 or frequency <= 0:
         raise measure.MeasureError("ring at %.2f MHz with a gain of %.0f MHz/V" % (frequency / 1e6, slope / 1e6))
     return held + (target - frequency) / slope
-
-
-def first_divider_edge(header, netlist, folder, vdd, settings, preset, state):
-    """Time of the divider's first edge from the preset state, with the reference still low."""
-    waves = run_core(header, netlist, folder, "start", vdd, settings, START_S, 1e-6, preset,
-                     ["v(div_clk)", "v(clk_out)"], cpu_limit_s=START_CPU_LIMIT_S, state=state)
-    time = waves["time"]
-    edges = measure.crossings(time, waves["v(div_clk)"], vdd / 2, "rise")
-    ring = measure.crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
-    if edges.size < 2:
-        raise measure.MeasureError("%d divider edges within %g s of the start" % (edges.size, START_S))
-    counts = np.round(np.diff(np.interp(edges[:2], ring, np.arange(ring.size)))).astype(int)
-    if edges[0] < EARLIEST_DIVIDER_S or counts[0] != RESET_RATIO:
-        raise measure.MeasureError("divider's first edges at %s ns do not start a cycle of %d"
-                                   % (np.round(edges[:2] * 1e9, 2), RESET_RATIO))
-    return float(edges[0])
 
 
 def main_with_model(header, netlist, folder, corner, blocks, fitted):
@@ -560,18 +544,18 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
                         % (parameters.n, parameters.k, n, k))
 
     # Measure the ring at the calibrated lock voltage with the pump off and correct the voltage,
-    # because the parabola through the three levels misses the lock by up to 5 mV
+    # because the parabola through the three levels misses the lock by up to 6 mV
     settings = {"band": found["band"], "code": code, "cal": 0}
-    state, frequency, held = start_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
+    state, first_div, frequency, held = start_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
     lock = refined_lock(held, frequency, target, found["kvco_hz_per_v"])
     print("ring at %.4f V with the pump off: %.3f MHz, so lock v(ctrl) %.4f V (%+.2f mV on the calibration)"
           % (held, frequency / 1e6, lock, (lock - found["vctrl_lock_v"]) * 1e3), flush=True)
 
-    # place the reference's mid-swing 1 ns ahead of the divider's first edge
+    # Place the reference's mid-swing 1 ns ahead of the divider's first edge. The edge moves by
+    # under 10 ps from the state run to the lock voltage, and the step is measured as applied.
     preset = lock + PRESET_OFFSET_V
-    first_div = first_divider_edge(header, netlist, folder, vdd, settings, preset, state)
     first_edge = first_div - PHASE_ERROR_S - REF_EDGE_S / 2
-    print("first divider edge at %.3f ns, first reference ramp from %.3f ns" % (first_div * 1e9, first_edge * 1e9),
+    print("first divider edge due at %.3f ns, first reference ramp from %.3f ns" % (first_div * 1e9, first_edge * 1e9),
           flush=True)
 
     # run the whole transistor loop
