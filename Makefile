@@ -85,7 +85,7 @@ lock: setup all
 	signoff sim signoff/txpll.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/txpll.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
-# Run the divider on 1000 modulator cycles at each k and corner, about 90 minutes of three cores
+# Run the divider on 1000 modulator cycles at each k and corner, about 21 CPU-minutes a corner
 divider-stream: setup all
 	@mkdir -p runs
 	status=0; signoff sim signoff/txpll.toml divider_stream --corner tt,ss_hot,ff_cold -j 3 \

@@ -55,16 +55,19 @@ Blocks
      - Beta multiplier with start-up, 0.75 V reference, three 10 uA sinks
    * - ``txpll_reg``
      - vdd vss en vref ib vreg
-     - PMOS-pass regulator, 1.35 V for the ring, 28.8 pF on vreg
+     - PMOS-pass regulator, 1.35 V for the ring, its reference filtered at about 6 kHz (1.6 MOhm and
+       17 pF) with a start pulse that bypasses the filter for 1.2 to 1.7 us after enable, a 300 kOhm
+       divider bypassed in its own ratio, an lvt 160/1 input pair
    * - ``txpll_pfd``
      - vdd vss ref div en up upb dn dnb
-     - Tri-state detector with input inverters, a short reset path and dummy gate loads on down that
-       balance the pump's larger up switches
+     - Tri-state detector with input inverters, whose outputs fall on a delayed reset through a NAND2
+       (up, dn) and a NOR2 (upb, dnb), so a pulse ends at the same time whatever its length
    * - ``txpll_cp``
-     - vdd vss en up upb dn dnb vref ib_cp ib_amp icp0..icp5 cal0 cal1 vcp vc1
-     - Current-steering pump, Icp = code × 1.25 uA from vref over res_high_po, a 1:1 up path with
-       mirrors at L = 8 um for matching, unity-gain buffer on the idle node, calibration levels of 0.60,
-       0.80 and 1.00 V
+     - vdd vss en up upb dn dnb vref ib_cp ib_amp icp0..icp6 cal0 cal1 vcp vc1
+     - Current-steering pump, Icp = code × 1.25 uA (code 1 to 127) from vref over res_high_po, a 1:1 up
+       path with mirrors at L = 8 um for matching, a driver beside each switch so both switches of a
+       pair conduct through a changeover, unity-gain buffer on the idle node, calibration levels of
+       0.60, 0.80 and 1.00 V
    * - ``txpll_lf``
      - vcp vc1 vctrl vss
      - R1 7.5 kOhm, C1 61 pF, C2 1.9 pF, R3 17.5 kOhm, C3 0.54 pF plus the ring's input
@@ -154,7 +157,7 @@ Controller
      - Prescaled ring (÷16) and divider output
    * - en, band, icp, cal, ratio
      - out
-     - 1, 3, 6, 2, 4
+     - 1, 3, 7, 2, 4
      - Analog controls. cal = 01, 10 and 11 force both filter nodes to 0.60, 0.80 and 1.00 V, 00
        releases them
    * - lock
@@ -193,7 +196,7 @@ The sequence from enable takes these steps, in reference cycles of 10 ns.
    * - Trim
      - 2 × (30 + 256) + 15
      - Both edges of pre_clk counted at 0.60 and 1.00 V. The pump code is round(182 (509 N + k) / (509
-       Δcount)). A code outside 1 to 63 fails the calibration
+       Δcount)). A code outside 1 to 127 fails the calibration
    * - Acquisition
      - 30, then at most 1000
      - The new code at 0.80 V, then the filter is released. No lock within 1000 cycles fails the

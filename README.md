@@ -3,7 +3,7 @@
 trueprime-txpll is a fractional-N transmit clock for a 1.6 to 2.0 Gb/s serial link on SKY130. It multiplies the link's 100 MHz reference by N + k/509 (N = 8 to 10, k = 0 to 508, ratio 8 to 10) and gives a 0.80 to 1.00 GHz half-rate clock to the serializer. The fraction drives a third-order MASH of error-feedback stages whose modulus is the prime 509, so every fraction is exact and every constant input gives the full sequence length of 509³. The oscillator is a three-stage current-starved ring on its own regulator, with a 3-bit band bank. A controller picks the band and trims the pump current from the ring's measured gain before it closes the loop, detects lock, and checks the output rate with a frequency monitor. It runs from 1.8 V ± 5% over -40 to 125 °C.
 
 ```
-ref ─► PFD ─► pump (unity-gain buffer, 6-bit current DAC) ─► 3rd-order filter ─► vctrl
+ref ─► PFD ─► pump (unity-gain buffer, 7-bit current DAC) ─► 3rd-order filter ─► vctrl
                 ▲                     ▲ icp, cal                                    │
                 │                     │        bias ─► regulator ─► vreg            ▼
                 │                     │                       ring + band bank + restorer ─► buffer ─► clk_out (50 fF)
