@@ -27,6 +27,10 @@ Modulator
    * - The verilated harness read ratio 0.
      - Verilator starts the reset input at 0, so the harness gave no falling edge.
      - The harness drives reset 1, then 0, then 1.
+   * - In a clean clone whose folder name held capitals the co-simulated modulator read ratio 0, and
+       ngspice warned of 0 co-simulator inputs.
+     - ngspice lowercases the model line, so the compiled modulator's full path named no file.
+     - The deck names the compiled modulator by its file name, and ngspice runs in its folder.
 
 Ring oscillator
 ---------------

@@ -100,3 +100,15 @@ def test_ratio_through_kit_buffers():
 def test_rejects_bad_request(n_int, k_frac, nodes):
     with pytest.raises(CosimError):
         modulator(FOLDER, n_int, k_frac, "ref", nodes)
+
+
+def test_a_folder_with_capitals_runs(tmp_path):
+    print("running the modulator from a folder whose name holds capitals")
+    folder = tmp_path / "Run_Folder"
+    lines = modulator(folder, N_INT, K_FRAC, "ref", RATIO)
+    assert any('sim_args=["mash_n8_k254.vvp"]' in line for line in lines)
+    text = deck(lines).replace("tran 5p %g 0 20p" % ((CYCLES + 1) * PERIOD), "tran 5p 60n 0 20p")
+    ngspice.run(text, folder, "cosim", cpu_limit_s=300)
+    waves = ngspice.read_wrdata(folder / "waves.txt", ["ref"] + BUFFERED)
+    late = waves["time"] > 40e-9
+    assert any(np.any(waves[node][late] > VDD / 2) for node in BUFFERED), "the modulator never drove a ratio bit"

@@ -48,11 +48,14 @@ def modulator(folder, n_int, k_frac, clock, ratio, name="mash", vdd=1.8,
 
     Give the transient a maximum step (20 ps to 1 ns ran cleanly). With
     ngspice's default maximum step a run stopped with "timestep too small" at
-    a clock edge.
+    a clock edge. Run ngspice in FOLDER, because the lines name the compiled
+    modulator by its file name alone.
     """
     ratio = list(ratio)
     if len(ratio) != 4:
         raise CosimError("ratio needs four nodes, got %d" % len(ratio))
+    # Name the file without its folder, because ngspice lowercases the model line and a path
+    # with capitals then names no file
     target = build(folder, n_int, k_frac)
     digital = ["%s_r%d" % (name, bit) for bit in (3, 2, 1, 0)]
 
@@ -64,7 +67,7 @@ def modulator(folder, n_int, k_frac, clock, ratio, name="mash", vdd=1.8,
         % (name, vdd / 2, vdd / 2, threshold_delay, threshold_delay),
         "a%s [%s_clk] [%s] %s_logic" % (name, name, " ".join(digital), name),
         '.model %s_logic d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
-        % (name, target, clock_to_output),
+        % (name, target.name, clock_to_output),
         "a%s_ratio [%s] [%s] %s_out" % (name, " ".join(digital), " ".join(ratio), name),
         ".model %s_out dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g"
         % (name, vdd, vdd / 2, edge, edge),
