@@ -63,7 +63,7 @@ minutes = 40
 [[bench]]
 name = "blocks"
 command = "build/venv/bin/python -u -m benches.blocks"
-cell = ["txpll_bias", "txpll_pfd", "txpll_cp", "txpll_lf", "txpll_vco"]
+cell = ["txpll_bias", "txpll_reg", "txpll_pfd", "txpll_cp", "txpll_lf", "txpll_vco"]
 
 # Regulator with the ring as load, and the buffer at the serializer's input
 [[bench]]
