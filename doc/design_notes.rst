@@ -503,7 +503,40 @@ Closed loop
      - The lock voltage came from ring copies, not from the core.
      - The lock voltage and gain come from the core at the pump's calibration levels, and the bench
        prints the step as applied (50 to 54 mV and 0.97 to 1.00 ns).
-
+   * - The loop bench took 18.5 to 21.2 CPU-min a corner, and on a host 1.73 times slower its settling
+       run stopped at its 1400 CPU-s limit at tt and ss_hot.
+     - The 50 mV preset settled in 1.04 to 1.67 us, so with the 1 us lock window the run had to last
+       2.7 us at 50 steps a ring cycle.
+     - A 1 ns phase step alone with every filter node at the core's own lock voltage, which settles in
+       about 0.15 us, and a 1.25 us run at 30 steps a ring cycle. The CPU limits are guards of at least
+       six times the slowest run seen (3000 CPU-s for the settling run).
+   * - With a phase step alone the calibrated lock voltage was itself a frequency step of 3 to 5 mV.
+     - The parabola through the three calibration levels misses the lock (-3.2 mV at tt, +5.4 mV at
+       ss_hot, +5.2 mV at ff_cold).
+     - The state run holds the filter at the calibrated voltage with the pump at code 0 and measures
+       the ring, and one Newton step with the calibration's slope gives the lock, within 0.4 to 0.7 mV
+       of the final v(ctrl).
+   * - Started from its operating point the ring ran 5% fast for 10 ns, then 0.2% slow for 20 ns.
+     - The regulator comes out of the operating point unloaded and takes up the ring's current.
+     - The settling run starts from every node of the ring, its regulator and the divider as they stood
+       1 ns after an edge of the divider's steady reset-ratio cycle in the state run, and takes the
+       first divider edge from that run.
+   * - At 25 steps a ring cycle ff_cold needed 7.9 Newton iterations a point, more in all than at 50.
+     - The step control rejects steps near the ring's edges.
+     - 30 steps a cycle. Against 70 steps the ring runs about 0.25% slower, and calibration and lock use
+       the same deck, so the lock voltage moves by 4.5 mV at tt and the lock figures do not.
+   * - Model agreement compared only settling time and peak deviation of the windowed frequency, so
+       models with C3 or C2 three times too large passed.
+     - Neither figure sees damping.
+     - A third figure, the RMS difference of the 20-cycle means of the output phase over the first 50
+       windows, in percent of the transistors' own (``phase_trajectory_error_pct``). The row takes the
+       largest of the three. C3 × 3 reads 30.7% and C2 × 3 29.5% in the unit test, the true model 0%.
+   * - Unwindowed, the phase trajectory differed from the model's by 20.6% at ss_hot (11.5% at tt).
+     - The ring's phase follows v(ctrl) about 7 ns late (an ideal 1 ns pulse into the pump-off core),
+       probably through the bias mirror of the ring, and the sampled model leaves that out.
+     - The 20-cycle window takes it out (12.1% at ss_hot). The delay is worth about 5 degrees of margin
+       at ss_hot that the model's phase margin does not see. The worst margin, 52 degrees at ss_hot,
+       keeps more than that above the 45 degree row.
 
 Bias, regulator and output buffer
 ---------------------------------
