@@ -342,6 +342,22 @@ def test_jitter_row_with_a_broken_sampled_loop_fails(monkeypatch):
         modelbench.jitter(BlockData.load(NOMINAL))
 
 
+@pytest.mark.parametrize("margin, fails", [(44.0, False), (46.0, True)])
+def test_straight_curve_check_holds_only_on_a_damped_loop(monkeypatch, capsys, margin, fails):
+    def apart(blocks, fits):
+        results, checks = fake_spectra({8: 20e-12, 9: 20e-12})(blocks, fits)
+        return results, [check * 1.1 for check in checks]
+    monkeypatch.setattr(noise, "spectra", apart)
+    monkeypatch.setattr(fit, "margin", lambda blocks, fitted: (2e6, margin))
+    if fails:
+        with pytest.raises(noise.NoiseError):
+            modelbench.jitter(BlockData.load(NOMINAL))
+    else:
+        fitted, terms, linear, total = modelbench.jitter(BlockData.load(NOMINAL))
+        assert total == pytest.approx(20e-12, rel=1e-3)
+        assert "straight-curve check is not applied: the loop has 44.0 deg" in capsys.readouterr().out
+
+
 def test_model_rows_print_every_jitter_figure(monkeypatch, capsys):
     monkeypatch.setitem(sys.modules, "txpll.logicbench", None)
     modelbench.model_rows(BlockData.load(NOMINAL))

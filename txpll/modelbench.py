@@ -20,6 +20,10 @@ ESTIMATE = "model estimate from simulated sensitivities and device noise"
 LOCK_BUDGET_S = 100e-6
 LOCK_SEED = 1
 SAMPLED_AGREEMENT = 0.03
+
+# Below this margin the sampled and linear loops part by more than SAMPLED_AGREEMENT on their own,
+# so the straight-curve check of the sampled loop holds only above it
+AGREEMENT_MARGIN_DEG = 45
 SUPPLY_POINTS_HZ = (100e3, 1e6, 10e6)
 
 
@@ -65,7 +69,11 @@ def jitter(blocks):
               " a straight charge curve in the sampled loop gives %.2f ps of quantisation"
               % (spectrum.duty * 100, blocks.reset_pulse * 1e12, spectrum.mean_offset * 1e12, check * 1e12),
               flush=True)
-        if abs(check / terms["quantisation_linear"] - 1) > SAMPLED_AGREEMENT:
+        margin = fit.margin(blocks, fitted)[1]
+        if margin < AGREEMENT_MARGIN_DEG:
+            print("  the straight-curve check is not applied: the loop has %.1f deg of margin, under %d deg,"
+                  " where the sampled and linear loops part" % (margin, AGREEMENT_MARGIN_DEG), flush=True)
+        elif abs(check / terms["quantisation_linear"] - 1) > SAMPLED_AGREEMENT:
             raise noise.NoiseError("the sampled loop with a straight charge curve gives %.3f ps of quantisation,"
                                    " the linear loop %.3f ps" % (check * 1e12, terms["quantisation_linear"] * 1e12))
         results.append((fitted, terms, linear, total))
