@@ -309,6 +309,38 @@ the filter, and runs the sampled loop driven by the bit-exact modulator at k = 1
 against a run with a linear pump of the same mean gain on the same sequence, because the modulator's
 own quantisation otherwise reads as a line in each bin. Ten mismatch samples run at tt.
 
+Jitter
+------
+
+The model bench estimates the integrated jitter from 10 kHz to 50 MHz at k = 254 from simulated
+sensitivities and device noise, because ngspice's devices are silent in transient. Each source is
+taken at the corner and shaped by the loop fitted there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - How it is measured
+   * - Ring
+     - Impulse sensitivity from 24 charge kicks in one transient of the extracted ring, and .noise at
+       twelve points of its cycle
+   * - Regulator and bias
+     - .noise of the bias and regulator on vreg, loaded by the extracted ring at the jitter case's band
+       and lock voltage, times the ring's supply gain from two runs with vreg 25 mV either side of
+       1.35 V
+   * - Pump
+     - .noise of the pump's output current, weighted by the fraction of each cycle in which it conducts
+   * - R1 and R3
+     - 4kTR at the corner's temperature through the filter
+   * - Modulator quantisation
+     - 2^16 cycles of the bit-exact modulator through the sampled loop with the detector and pump's
+       charge curve measured at the corner, so a step of that curve at zero error folds its noise into
+       the band
+
+The sources add in power. The bench prints every term, the total through a linear loop beside the
+row's total, and the ratio N of the worst case. ``doc/plots/phase_noise_tt.png`` shows the terms at
+tt.
+
 Area
 ----
 
@@ -333,8 +365,8 @@ of their schematics, which sets most of their size, and no layout figure.
    * - Loop filter MIM plates (C1, C2, C3)
      - 31 393 um²
      - Schematic
-   * - Regulator MIM plates
-     - 14 400 um²
+   * - Regulator MIM plates and MOS capacitors
+     - 24 165 um² of MIM and 5 300 um² of MOS gate
      - Schematic
    * - Pump, bias and buffer MIM plates
      - 4 178 um²

@@ -272,8 +272,8 @@ Phase detector
        and the two clears, so the output timing no longer depends on the pulse length (within 3 ps) or on
        v(ctrl) (within 1 ps). The pass gate and the output dummies are gone (68 transistors, was 50).
        With the pump's switch drivers below, the step is 1.25, 1.35 and -9.5 ps at tt, ss_hot and
-       ff_cold on ``benches/dev/charge_curve.py``, and 7.2, 7.3 and -8.3 ps on the ``model`` bench's
-       charge curve (schematic). Reset pulse 212.7, 278.1 and 169.8 ps.
+       ff_cold on ``benches/dev/charge_curve.py``, and 7.2, 14.2 and 0.3 ps on the ``model`` bench's
+       charge curve in CI (schematic). Reset pulse 212.7, 278.1 and 169.8 ps.
    * - The development bench's bend check still fails at every corner (-13.3 ps at tt, -10.4 ps at
        ss_hot, 14.4 ps at ff_cold at 50 ps).
      - It repeats one error every cycle, so the idle node sits off v(ctrl) and the check reads the
@@ -690,6 +690,12 @@ Loop model and behavioural loop
    * - Bias noise on vref also moves the pump current, which is vref over a resistor.
      - It only scales the charge of each phase error.
      - Not counted.
+   * - With the planted filter fault (16 degrees of margin) the model bench stopped at ss_hot and gave no
+       phase margin, so the fault's row could not fail.
+     - The sampled loop's own check, a straight charge curve against the linear loop within 3%, read
+       8.69 against 8.96 ps. A loop that damped parts the two models by itself.
+     - The check holds only for a case with at least 45 degrees of margin, and the bench says when it
+       is not applied. The fault now reads 15.5 degrees at ss_hot.
 
 Controller
 ----------

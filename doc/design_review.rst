@@ -300,7 +300,8 @@ stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_
        what no row reads and take shorter runs.
      - ``make test`` prints every bench run's CPU time, the same on a host 1.73 times slower, and a host
        factor from a fixed reference ring (``txpll/hostfactor.py``). The sign-off record is
-       ``runs/signoff.txt``.
+       ``runs/signoff.txt``: 128.3 CPU-minutes with the faults under CI's own load, against 174.4
+       before, which is still over the budget (``cpu_margin`` on the pending list).
    * - R-16
      - The jitter estimate left out the bias and regulator noise on vreg: 329, 206 and 46 nV/√Hz at
        100 kHz, 1 MHz and 10 MHz at tt, times the drawn ring's 928 MHz/V of vreg, is 24.5 to 33.1 ps on
@@ -317,7 +318,7 @@ stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_
      - Blocks the jitter row, and the fractional-spur stretch row
      - The quantisation term comes from the sampled loop with the charge curve measured at the corner.
        The detector's outputs now fall on a delayed reset, and each pump switch has its own driver that
-       makes both switches of a pair conduct through the changeover. The step is 7.2, 7.3 and -8.3 ps at
+       makes both switches of a pair conduct through the changeover. The step is 7.2, 14.2 and 0.3 ps at
        tt, ss_hot and ff_cold.
      - ``model`` bench: ``charge_step_size_ps`` at every corner (the project's row ``charge_step``, at most
        20 ps), ``jitter_quantisation_ps`` beside ``jitter_quantisation_linear_ps``; the ``fracspur``

@@ -16,26 +16,28 @@ ref ─► PFD ─► pump (unity-gain buffer, 7-bit current DAC) ─► 3rd-ord
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone of commit b2f5e44, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone of commit 42343b6, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
 | Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
-| Lowest frequency of the lowest band | 718.6 MHz (ff_cold) | at most 800 MHz | ring bench, CI | extracted ring |
+| Lowest frequency of the lowest band | 718.3 MHz (ff_cold) | at most 800 MHz | ring bench, CI | extracted ring |
 | Highest frequency of the highest band | 1016 MHz (ss_hot) | at least 1000 MHz | ring bench, both configurations, CI | extracted ring |
-| Smallest overlap of adjacent bands | 16.7% (ss_hot) | at least 3% | ring bench, CI | extracted ring |
+| Smallest overlap of adjacent bands | 16.6% (ss_hot) | at least 3% | ring bench, CI | extracted ring |
 | Largest forward bias of a band-bank junction | 128 mV (ss_hot) | at most 300 mV (project row) | ring bench, CI | extracted ring |
 | Ring DRC and LVS | no violation, 72 devices match | clean | `signoff/txpll_vco.toml`, CI | layout |
 | Ring area | 13 790 um² | | `signoff/txpll_vco.toml`, CI | layout |
-| Phase margin after trim, worst over N = 8 to 10 | 52.0° (ss_hot) | at least 45° | model bench, CI | model |
-| Lock time from enable, band search and trim included | 12.25 us (every corner) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
-| Integrated jitter, 10 kHz to 50 MHz, N = 8, k = 254 (estimate) | 15.2 ps (ff_cold) | at most 20 ps | model bench, CI | model |
-| Phase error about its mean, last 100 reference cycles | 2.07 ns (tt) | at most 4 ns | loop bench, N = 8, k = 254, CI | transistors, extracted ring |
-| Change of mean v(ctrl) between the last two 0.5 us windows | 0.07 mV (ff_cold) | at most 5 mV | loop bench, CI | transistors, extracted ring |
-| Time from settling to the end of the run | 1.02 us (ss_hot) | at least 1 us (project row) | loop bench, CI | transistors, extracted ring |
-| Model against transistors on a 50 mV, 1 ns step | 8.8% (tt) | at most 20% | loop bench, CI | model and transistors |
-| Supply power of the analog core in lock, tt | 6.34 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
-| Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 11.2 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
-| Duty cycle at the serializer's 50 fF, ten mismatch samples | 49.18 to 50.54% (ff_cold, tt) | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
+| Phase margin after trim, worst over N = 8 to 10 | 52.1° (ss_hot) | at least 45° | model bench, CI | model |
+| Lock time from enable, band search and trim included | 12.57 us (ff_cold) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
+| Integrated jitter, 10 kHz to 50 MHz, k = 254, every source (estimate) | 15.7 ps (ff_cold, N = 8) | at most 20 ps, 17 ps (project row) | model bench, CI | model |
+| of which the bias and regulator noise on vreg (estimate) | 2.7 ps (ss_hot) | at most 5 ps (project row) | model bench, CI | model from .noise and the extracted ring's supply gain |
+| Charge step of the detector and pump at zero phase error | 14.2 ps (ss_hot) | at most 20 ps (project row) | model bench, CI | schematic |
+| Phase error about its mean, last 100 reference cycles | 1.84 ns (ff_cold) | at most 4 ns | loop bench, N = 8, k = 254, CI | transistors, extracted ring |
+| Change of mean v(ctrl) between the last two 0.5 us windows | 0.09 mV (ff_cold) | at most 5 mV | loop bench, CI | transistors, extracted ring |
+| Time from settling to the end of the run | 1.06 us (ss_hot) | at least 1 us (project row) | loop bench, CI | transistors, extracted ring |
+| Model against transistors on a 1 ns phase step, largest of settling, peak and phase-trajectory errors | 11.0% (ff_cold) | at most 20% | loop bench, CI | model and transistors |
+| Supply power of the analog core in lock, tt | 6.48 mW | at most 40 mW | loop bench, CI | transistors, extracted ring |
+| Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd | 10.8 ps (ss_hot) | at most 50 ps | supply bench, CI | transistors and model |
+| Duty cycle at the serializer's 50 fF, ten mismatch samples | 49.16 to 50.53% (ff_cold, ss_hot) | 47 to 53% (stretch) | duty bench, CI | transistors, extracted ring |
 | Divider periods that differ from the ratio taken | 0 | 0 (project row) | divider bench, every ordered pair of 5 to 14 and 100 modulator cycles at k = 1 and 254, CI | schematic |
 | The same over 1000 modulator cycles at k = 1 and 254 | 0 of 2000 at each corner | 0 | `make divider-stream`, `runs/divider_stream.txt` | schematic |
 | Failed checks of the logic bench | 0 | 0 | logic bench, CI | RTL and model |
@@ -44,15 +46,25 @@ Every figure names the run that made it and whether it comes from the model, the
 | 200 ppm offsets that the monitor missed, N = 8, 9, 10 | 0 | 0 | logic bench, CI | RTL and model |
 | Modulator samples that differ from the Python model | 0 of 5 × 10⁶ | 0 | logic bench, verilated RTL, CI | RTL |
 | Modulator sequence length at k = 256 | 131 872 229 | 509³ | logic bench, verilated RTL, CI | RTL |
-| Reference spur after trim, five mismatch samples at each corner | -81.7 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring |
-| Pump up/down mismatch over the window, five mismatch samples at each corner | 0.69% (ff_cold) | at most 1% (project row) | pump bench, CI | schematic |
-| Largest fractional spur, k = 1 to 20, 254, 489 to 508, ten mismatch samples at tt | -32.0 dBc (k = 505), missed | at most -50 dBc (stretch) | fractional-spur bench, CI | model fitted to each sample's measured detector and pump charge |
+| Reference spur after trim, five mismatch samples at each corner | -86.4 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring |
+| Pump up/down mismatch over the window, five mismatch samples at each corner | 0.53% (ss_hot) | at most 1% (project row) | pump bench, CI | schematic |
+| Largest fractional spur, k = 1 to 20, 254, 489 to 508, ten mismatch samples at tt | -42.0 dBc (k = 505), missed | at most -50 dBc (stretch) | fractional-spur bench, CI | model fitted to each sample's measured detector and pump charge |
 | Controller routing violations after the stock OpenROAD flow | 0 | 0 | flow bench, CI | layout |
-| Controller setup and hold slack, slow and fast corners, 5% derate | 0.231 ns setup (slow), 0.167 ns hold (fast) | at least 0 | flow bench, CI | layout |
-| Slack of the ratio path against 1.95 ns at the slow corner | 0.231 ns | at least 0 (project row) | flow bench, CI | layout |
-| Controller area | 57 695 um² core, 2152 cells | | flow bench, CI | layout |
+| Controller setup and hold slack, slow and fast corners, 5% derate | 0.253 ns setup (slow), 0.150 ns hold (fast) | at least 0 | flow bench, CI | layout |
+| Slack of the ratio path against 1.95 ns at the slow corner | 0.253 ns | at least 0 (project row) | flow bench, CI | layout |
+| Controller area | 57 916 um² core, 2177 cells | | flow bench, CI | layout |
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The ring's term comes from its impulse sensitivity (30 charge kicks in one transient) and .noise at twelve points of its cycle, the pump's from .noise, and the modulator's from its bit-exact sequence through the fitted loop.
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The jitter counts the ring (impulse sensitivity from 24 charge kicks in one transient and .noise at twelve points of its cycle), the bias and regulator noise on vreg (.noise with the drawn ring as load) times the ring's supply gain measured on its extracted netlist, the pump (.noise), R1, R3, and the modulator's bit-exact sequence through the sampled loop with the detector and pump's charge curve measured at the corner. The model bench prints each term and the total through a linear loop beside the row's figure:
+
+| Term, k = 254, worst N (estimate) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Modulator quantisation, sampled loop with the charge curve | 11.8 ps | 8.9 ps | 15.2 ps |
+| Ring | 2.5 ps | 2.9 ps | 2.8 ps |
+| Bias and regulator on vreg | 2.3 ps | 2.7 ps | 1.8 ps |
+| Pump | 1.1 ps | 0.9 ps | 1.3 ps |
+| R1, R3 | 0.8, 1.2 ps | 0.7, 1.1 ps | 0.9, 1.4 ps |
+| Total, and through a linear loop | 12.4, 12.2 ps | 9.9, 9.7 ps | 15.7, 15.3 ps |
+| Worst N | 8 | 8 | 8 |
 
 ## Use
 
