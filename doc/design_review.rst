@@ -340,7 +340,11 @@ stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_
      - The crossings of the ranges never ran the regulator or the output buffer, although the regulator's
        tail has the least headroom.
      - Degrades margin
-     - The supply and duty benches run at the four crossings.
+     - The supply and duty benches run at the four crossings. The regulator holds its rows there
+       (rejection 30.4 to 49.5 dB at 10 MHz, tail 105 to 118 mV above saturation, supply jitter 4.1 to
+       24.8 ps). vreg follows the bias's reference to 1.297 to 1.435 V. The duty cycle misses its
+       stretch row in one sample at ss_cold (53.59%), which stands on the pending list
+       (``duty_crossing``).
      - ``make crossings`` (``runs/crossings.txt``).
    * - R-21
      - The lock detector declares lock at 0.5 to 1.4% frequency error, because a difference of one count
