@@ -82,14 +82,14 @@ make test
 
 Both make a Python environment in `build/venv` from `requirements.txt` and install the project's package `txpll` into it, and draw and extract the ring with Magic (`make layout`). The design needs ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the project's sign-off command `signoff`. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-The release bars were checked once with `signoff run signoff/txpll_vco.toml --release` and `signoff run signoff/txpll.toml --release` on the clean clone of commit b2f5e44. Both ended `SIGNOFF PASS` (`runs/release.txt`). The project's own items in `signoff/pending`, the missed fractional-spur stretch row among them, stay open all the same.
+The release bars were checked once with `signoff run signoff/txpll_vco.toml --release` and `signoff run signoff/txpll.toml --release` on the clean clone of commit b2f5e44, before the regulator, detector, pump and benches of this edition. Both ended `SIGNOFF PASS` (`runs/release.txt`). They were not run again on this edition. The project's own items in `signoff/pending` stay open all the same.
 
 Longer runs are make targets that record their output, failures too, under `runs/`:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make divider-stream` | the divider on 1000 modulator cycles at k = 1 and 254, at every corner | `runs/divider_stream.txt` |
-| `make crossings` | the ring, divider and block benches at the crossings of the specification's ranges | `runs/crossings.txt` |
+| `make crossings` | the ring, divider, block, supply and duty benches (ten mismatch samples) at the crossings of the specification's ranges | `runs/crossings.txt` |
 | `make ctrl` | Verilator lint and Yosys synthesis of the controller | printed |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, as the `flow` bench runs it | `build/flow` |
 | `make layout` | the ring's layout (`build/layout/txpll_vco.gds`) and its extracted netlist | built files |
