@@ -74,7 +74,7 @@ Two commands set up a fresh machine and run the design. The first runs the main 
 make lock
 ```
 
-The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run and the pending list. On a clean clone with 8 cores it took 35 to 41 minutes. Three runs of the same design used 154.2, 174.4 and 159.1 CPU-minutes for the sign-off with its faults, the longest bench run 18.8, 21.2 and 18.2 (the loop at ff_cold), against the 180 and 25 that a two-core CI machine allows (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
+The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run, a host factor from a fixed reference run and the pending list. On a clean clone with 8 cores it took 32 minutes. The sign-off with its faults used 129.0 CPU-minutes, the longest bench run 14.7 (the loop at ff_cold), against about 105 and 14.5 on this host for the 180 and 25 that a two-core CI machine 1.73 times slower allows, so the budget is still missed (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
 
 ```
 make test
