@@ -694,8 +694,8 @@ Every figure below that misses its target is printed by the named run. Rows with
      - none while disabled
      - The buffer has no enable.
    * - CPU budget of the sign-off (``cpu_margin``)
-     - 128.3 CPU-minutes with the faults, the loop at ff_cold 15.6 (clean-clone CI on 8 cores, under
-       its own load)
+     - 128.3 and 129.0 CPU-minutes with the faults, the loop at ff_cold 15.6 and 14.7 (two clean-clone
+       CI runs on 8 cores, under their own load)
      - about 105 on this host for 180 on a host 1.73 times slower, 90 to leave room for later work, and
        25 for a bench run on the slower host
      - The cuts took the sign-off from 174.4 CPU-minutes. The loop at ff_cold, the divider's pairs and
