@@ -8,8 +8,9 @@ from pathlib import Path
 
 from txpll import ngspice
 
-# CPU-s of the reference run on the host that set the CPU budget, median of three runs under sign-off load
-BUDGET_HOST_CPU_S = 21.5
+# CPU-s of the reference run on the host that set the CPU budget, the mean of two clean-clone CI
+# runs there (18.9 and 17.0), each run alone after the sign-off as CI runs it
+BUDGET_HOST_CPU_S = 18.0
 STAGES = 11
 STOP_S = 80e-9
 STEP_S = 1e-12
