@@ -55,10 +55,11 @@ build/layout/txpll_vco.spice: layout/txpll_vco_extract.tcl build/layout/txpll_vc
 		{ echo "no extracted subcircuit in build/layout/txpll_vco.fingers.spice"; exit 1; }
 	$(PYTHON) -m txpll.extraction build/layout/txpll_vco.fingers.spice $@
 
-# Lint the modulator and verilate it with its harness
+# Lint the modulator and the spread-spectrum profile, and verilate each with its harness
 MASH_HARNESS := build/mash/obj/harness
+SSC_HARNESS := build/ssc/obj/harness
 
-rtl: $(MASH_HARNESS)
+rtl: $(MASH_HARNESS) $(SSC_HARNESS)
 
 $(MASH_HARNESS): rtl/txpll_mash.sv tests/mash/harness.cpp
 	@mkdir -p build/mash
@@ -66,6 +67,14 @@ $(MASH_HARNESS): rtl/txpll_mash.sv tests/mash/harness.cpp
 	verilator --cc --exe --build -j 1 --public-flat-rw -O3 \
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
 		-Mdir build/mash/obj --top-module txpll_mash -o harness $^
+
+# Lint the spread-spectrum profile and verilate it into the modulator with its harness
+$(SSC_HARNESS): rtl/txpll_ssc.sv rtl/txpll_mash.sv tests/ssc/txpll_ssc_chain.sv tests/ssc/harness.cpp
+	@mkdir -p build/ssc
+	verilator --lint-only -Wall rtl/txpll_ssc.sv
+	verilator --cc --exe --build -j 1 -O3 \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
+		-Mdir build/ssc/obj --top-module txpll_ssc_chain -o harness $^
 
 # Lint and synthesise the controller
 CTRL_RTL := $(patsubst %,rtl/txpll_%.sv,sync gray_count regs mash pre_count trim lock_detect monitor seq ctrl)

@@ -53,8 +53,9 @@ module txpll_ssc (
   assign k_difference = {1'b0, k_copy} - {5'd0, offset};
   assign borrow = k_difference[9];
 
-  // Report the profile busy until N and k are back at their programmed values
-  assign active = position != '0 || offset != '0 || k_moved || n_moved || borrow_delay != '0;
+  // Report the profile busy while it runs and until N and k are back at
+  // their programmed values, so the top of each period does not clear it
+  assign active = running || position != '0 || offset != '0 || k_moved || n_moved || borrow_delay != '0;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from txpll import ngspice
+from txpll import calibration, ngspice, ssc_rtl, sscspectrum
+from txpll.mash_rtl import HarnessError
 from txpll.model import fit, noise, spur
+from txpll.model import ssc as profile
 from txpll.model.blocks import BlockData
 
 ESTIMATE = "model estimate from simulated sensitivities and device noise"
@@ -128,6 +130,24 @@ def lock_time(blocks):
     return fit.worst(results, key=lambda result: -result[1])
 
 
+def spread_spectrum(blocks):
+    """Spread-spectrum figures of every calibration outcome at N = 8, k = 254, printed case by case.
+
+    The RTL's profile and modulator, verilated by make rtl, give the ratio of
+    each cycle, and the loop fitted at the corner runs on it with the measured
+    charge curve, spread off and on. Returns the worst of each figure with its case.
+    """
+    fits = fit.fit(blocks, sscspectrum.N_INT, sscspectrum.K_FRAC)
+    results = sscspectrum.run(blocks, fits, ssc_rtl.harness(build=False))
+    for fitted, result in zip(fits, results):
+        print("N %d, k %d, band %d, code %d: spread %.1f ppm, overshoot %.1f ppm, rate %.3f kHz, RBW peak %.2f dB"
+              " off and %.2f dB on, reduction %.2f dB"
+              % (fitted.n, fitted.k, fitted.band, fitted.code, result.spread_ppm, result.overshoot_ppm,
+                 result.rate_hz / 1e3, result.peak_off_db, result.peak_on_db, result.reduction_db), flush=True)
+    picks = sscspectrum.worst(results, profile.rate_hz(fits[0].params.f_ref))
+    return {name: (getattr(results[index], name), fits[index]) for name, index in picks.items()}
+
+
 def print_jitter(blocks, fitted, terms, linear, total):
     """Print the worst case's jitter figures, its supply figures and the charge step."""
     print("jitter_rms_ps = %.3f" % (total * 1e12))
@@ -185,6 +205,25 @@ def model_rows(blocks):
         failures.append("jitter: calibration fails, %s" % error)
     except (noise.NoiseError, ValueError) as error:
         failures.append("jitter: %s" % error)
+
+    print("spread-spectrum at N = %d, k = %d over %d modulation periods, the loop driven by the RTL's ratio"
+          " words with the modulator's quantisation; profile apex %.1f ppm below W, rate %.3f kHz (model)"
+          % (sscspectrum.N_INT, sscspectrum.K_FRAC, sscspectrum.PERIODS,
+             profile.spread_ppm(sscspectrum.N_INT, sscspectrum.K_FRAC),
+             profile.rate_hz(calibration.REFERENCE_HZ) / 1e3), flush=True)
+    try:
+        worst = spread_spectrum(blocks)
+        print("ssc_spread_ppm = %.1f" % worst["spread_ppm"][0])
+        print("ssc_overshoot_ppm = %.1f" % worst["overshoot_ppm"][0])
+        print("ssc_rate_khz = %.3f" % (worst["rate_hz"][0] / 1e3))
+        print("ssc_reduction_db = %.2f" % worst["reduction_db"][0])
+        print("worst spread-spectrum figures at %s" % ", ".join(
+            "%s band %d, code %d" % (name.split("_")[0], fitted.band, fitted.code)
+            for name, (_, fitted) in worst.items()), flush=True)
+    except fit.CalibrationError as error:
+        failures.append("spread-spectrum: calibration fails, %s" % error)
+    except (HarnessError, noise.NoiseError, ValueError) as error:
+        failures.append("spread-spectrum: %s" % error)
 
     print("lock time from enable, RTL sequencer around the fitted model", flush=True)
     try:
