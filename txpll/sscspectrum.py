@@ -121,7 +121,8 @@ def modulation_rate(mean_ppm, f_sample):
 
 
 def rbw_trace(phase, f_sample, rbw=RBW_HZ):
-    """Power of a unit output within a resolution bandwidth RBW, at each bin of the record, in dB.
+    """Offset of each bin of the record from the carrier in Hz, and the power of a unit output within
+    a resolution bandwidth RBW centred there, in dB.
 
     The RBW is a Gaussian filter of RBW between its -3 dB points, applied to
     the power spectrum of the output's complex envelope exp(j phase): the
@@ -143,11 +144,12 @@ def rbw_trace(phase, f_sample, rbw=RBW_HZ):
     reach = int(math.ceil(KERNEL_WIDTHS * rbw / spacing))
     distance = np.arange(-reach, reach + 1) * spacing
     kernel = np.exp(-4 * math.log(2) * (distance / rbw) ** 2)
-    return 10 * np.log10(np.convolve(power, kernel, mode="same"))
+    offsets = np.fft.fftshift(np.fft.fftfreq(phase.size, 1.0 / f_sample))
+    return offsets, 10 * np.log10(np.convolve(power, kernel, mode="same"))
 
 
 def rbw_peak(phase, f_sample, rbw=RBW_HZ):
-    return float(np.max(rbw_trace(phase, f_sample, rbw)))
+    return float(np.max(rbw_trace(phase, f_sample, rbw)[1]))
 
 
 def reduction(phase_off, phase_on, f_sample, rbw=RBW_HZ):
@@ -226,19 +228,25 @@ def excursion(ratio, word):
     return np.concatenate(([0], np.cumsum(delayed[:-1]))) / profile.MODULUS
 
 
-def run(blocks, fits, binary):
-    """Figures of every fitted loop, driven by the RTL's ratios, with the measured charge curve."""
+def phases(blocks, fits, binary):
+    """Output phase in rad of every fitted loop over the record, spread off and spread on.
+
+    The loop runs on the RTL's ratios with the measured charge curve, and each
+    record starts on the edge where run rises.
+    """
     ratios = rtl_ratios(binary)
     word = profile.MODULUS * N_INT + K_FRAC
     excursions = [excursion(ratio, word) for ratio in ratios]
     params = [fitted.params for fitted in fits]
     curves = [noise.case_curve(blocks, p) for p in params]
-    settle = LEAD - START
     phase, _, _ = spur.simulate(params * 2, [excursions[0]] * len(fits) + [excursions[1]] * len(fits),
-                                curves * 2, settle)
+                                curves * 2, LEAD - START)
     length = record_length()
-    results = []
-    for index, p in enumerate(params):
-        off, on = phase[index, :length], phase[len(fits) + index, :length]
-        results.append(measure(off, on, p.target, p.f_ref))
-    return results
+    return phase[:len(fits), :length], phase[len(fits):, :length]
+
+
+def run(blocks, fits, binary):
+    """Figures of every fitted loop."""
+    off, on = phases(blocks, fits, binary)
+    return [measure(off[index], on[index], fitted.params.target, fitted.params.f_ref)
+            for index, fitted in enumerate(fits)]
