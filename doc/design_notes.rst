@@ -32,6 +32,24 @@ Modulator
      - ngspice lowercases the model line, so the compiled modulator's full path named no file.
      - The deck names the compiled modulator by its file name, and ngspice runs in its folder.
 
+Spread-spectrum profile
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - With the profile's N and k changed on the same edge, the divider phase jumped by 3 output cycles
+       at every borrow across the N boundary (-4.8 to 1.9 cycles at N = 9, k = 0, against -1.8 to 1.9
+       for the modulator alone).
+     - The modulator adds N at once and the carries of k three edges later, so for three edges the
+       ratio missed a whole unit.
+     - The profile lowers N three edges after it wraps k, so both reach the ratio on the same edge
+       (profile model, tests/test_ssc.py).
+   * - The profile's busy output fell for one edge at the top of each period with the spread on.
+     - The position and the offset are both zero there.
+     - The output also holds while run is high.
+
 Ring oscillator
 ---------------
 

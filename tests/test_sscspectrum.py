@@ -5,8 +5,14 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
-from txpll import sscspectrum
+from txpll import ssc_rtl, sscspectrum
+from txpll.mash_rtl import HarnessError
+from txpll.model import fit
+from txpll.model import ssc as profile
+from txpll.model.blocks import BlockData
 from txpll.sscspectrum import Figures
+
+ROOT = ssc_rtl.ROOT
 
 F_SAMPLE = 100e6
 F_OUT = 850e6
@@ -199,3 +205,28 @@ def test_garbled_input_fails():
         sscspectrum.rbw_peak(phase, F_SAMPLE, rbw=0.0)
     with pytest.raises(ValueError):
         sscspectrum.rbw_peak(phase[:1000], F_SAMPLE)
+
+
+def test_loop_on_the_rtl_ratios():
+    # Nominal block data, so the wiring from the RTL's ratios to the figures is tested without ngspice
+    blocks = BlockData.load(ROOT / "tests/cases/model/nominal_blockdata.json")
+    fitted = fit.fit(blocks, sscspectrum.N_INT, sscspectrum.K_FRAC, phases=1)[0]
+    off, on = sscspectrum.phases(blocks, [fitted], ssc_rtl.harness())
+    p = fitted.params
+    assert off.shape == on.shape == (1, sscspectrum.record_length())
+    still = sscspectrum.mean_frequency_ppm(off[0], p.target, p.f_ref)
+    moving = sscspectrum.mean_frequency_ppm(on[0], p.target, p.f_ref)
+    rate = sscspectrum.modulation_rate(moving, p.f_ref)
+    report("nominal loop: spread off %.1f to %.1f ppm, spread on down to %.1f ppm at %.3f kHz"
+           % (still.min(), still.max(), moving.min(), rate / 1e3))
+    assert np.abs(still).max() < 200
+    assert abs(rate / profile.rate_hz(p.f_ref) - 1) < 1e-3
+
+    # Expect the mean frequency to start at the top and fall
+    assert moving[:100].max() > -200 and moving[1500] < -4000
+
+
+def test_missing_harness_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ssc_rtl, "BINARY", tmp_path / "harness")
+    with pytest.raises(HarnessError):
+        ssc_rtl.harness(build=False)

@@ -16,20 +16,26 @@ class HarnessError(RuntimeError):
     pass
 
 
+def verilate(sources, top, folder, binary, flags=()):
+    """Build BINARY from SOURCES with Verilator, its objects in FOLDER, and return it."""
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise HarnessError("verilator is not on PATH")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    command = [tool, "--cc", "--exe", "--build", "-j", "1", *flags, "-O3",
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
+               "-Mdir", str(Path(folder) / "obj"), "--top-module", top,
+               "-o", Path(binary).name] + [str(path) for path in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise HarnessError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
+    return binary
+
+
 def harness(build=True):
     """Return the verilated harness, building it first where BUILD is set."""
     if build:
-        tool = shutil.which("verilator")
-        if tool is None:
-            raise HarnessError("verilator is not on PATH")
-        BUILD.mkdir(parents=True, exist_ok=True)
-        command = [tool, "--cc", "--exe", "--build", "-j", "1", "--public-flat-rw", "-O3",
-                   "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
-                   "-Mdir", str(BUILD / "obj"), "--top-module", "txpll_mash",
-                   "-o", "harness", str(RTL), str(HARNESS)]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise HarnessError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
+        verilate([RTL, HARNESS], "txpll_mash", BUILD, BINARY, ["--public-flat-rw"])
     if not BINARY.is_file():
         raise HarnessError("no harness binary %s" % BINARY)
     return BINARY

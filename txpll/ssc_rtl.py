@@ -1,13 +1,11 @@
 # Verilated spread-spectrum runs
-import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from txpll.mash_rtl import HarnessError, figures, run
+from txpll.mash_rtl import HarnessError, figures, run, verilate
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "ssc"
@@ -30,17 +28,7 @@ class Trace:
 def harness(build=True):
     """Return the verilated profile and modulator harness, building it first where BUILD is set."""
     if build:
-        tool = shutil.which("verilator")
-        if tool is None:
-            raise HarnessError("verilator is not on PATH")
-        BUILD.mkdir(parents=True, exist_ok=True)
-        command = [tool, "--cc", "--exe", "--build", "-j", "1", "-O3",
-                   "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
-                   "-Mdir", str(BUILD / "obj"), "--top-module", "txpll_ssc_chain",
-                   "-o", "harness"] + [str(path) for path in SOURCES]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise HarnessError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
+        verilate(SOURCES, "txpll_ssc_chain", BUILD, BINARY)
     if not BINARY.is_file():
         raise HarnessError("no harness binary %s; make rtl builds it" % BINARY)
     return BINARY
