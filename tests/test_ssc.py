@@ -125,13 +125,14 @@ def test_rtl_matches_model_with_stops_and_writes():
 def test_spread_in_proportion_to_every_word():
     words = np.array([ssc.word(n, k) for n, k in LEGAL])
     apex = ssc.offset(ssc.HALF_PERIOD, words)
-    exact = words * ssc.SCALE * ssc.HALF_PERIOD / 2**ssc.FRACTION_BITS
-    assert np.all(np.abs(apex - exact) <= 0.5)
-    ppm = ssc.spread_ppm(8, 254)
-    report("apex %.1f ppm of W at every N and k, %d to %d units" % (ppm, apex.min(), apex.max()))
+    ppm = ssc.spread_ppm()
     assert abs(ppm - APEX_PPM) < 0.1
-    assert np.allclose([ssc.spread_ppm(n, k) for n, k in LEGAL], ppm)
     assert abs(ssc.rate_hz(100e6) - RATE_HZ) < 1.0
+
+    # Expect the apex within half a unit of the same share of every word
+    assert np.all(np.abs(apex - words * ppm * 1e-6) <= 0.5)
+    report("apex %.1f ppm of W at every N and k, %d to %d units (%.0f to %.0f ppm after rounding)"
+           % (ppm, apex.min(), apex.max(), (apex / words).min() * 1e6, (apex / words).max() * 1e6))
 
 
 @pytest.mark.parametrize("n_int,k_frac", [(8, 254), (10, 0)])

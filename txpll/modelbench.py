@@ -209,7 +209,7 @@ def model_rows(blocks):
     print("spread-spectrum at N = %d, k = %d over %d modulation periods, the loop driven by the RTL's ratio"
           " words with the modulator's quantisation; profile apex %.1f ppm below W, rate %.3f kHz (model)"
           % (sscspectrum.N_INT, sscspectrum.K_FRAC, sscspectrum.PERIODS,
-             profile.spread_ppm(sscspectrum.N_INT, sscspectrum.K_FRAC),
+             profile.spread_ppm(),
              profile.rate_hz(calibration.REFERENCE_HZ) / 1e3), flush=True)
     try:
         worst = spread_spectrum(blocks)

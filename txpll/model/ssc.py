@@ -37,9 +37,9 @@ def word(n_int, k_frac):
     return MODULUS * np.asarray(n_int, dtype=np.int64) + np.asarray(k_frac, dtype=np.int64)
 
 
-def spread_ppm(n_int, k_frac):
-    """Depth of the triangle's apex below W, in ppm of W, before rounding to a unit: the same at every W."""
-    return 1e6 * SCALE * HALF_PERIOD * word(n_int, k_frac) / 2**FRACTION_BITS / word(n_int, k_frac)
+def spread_ppm():
+    """Depth of the triangle's apex below W in ppm of W, before rounding to a unit, the same at every W."""
+    return 1e6 * SCALE * HALF_PERIOD / 2**FRACTION_BITS
 
 
 def rate_hz(f_ref):
