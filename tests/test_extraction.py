@@ -46,6 +46,19 @@ def test_unequal_widths_and_other_devices_stay_apart():
     assert "C0 a b 1.5f" in merged
 
 
+def test_scale_suffixes_are_read():
+    print("extraction: junction perimeters written with k and m suffixes join to their totals")
+    text = (".subckt pump a\n"
+            "X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=2 pd=1.5k as=1 ps=500m w=4 l=8\n"
+            "X1 a g vss vss sky130_fd_pr__nfet_01v8 ad=4 pd=500 as=3 ps=1500m w=4 l=8\n.ends\n")
+    parameters = devices(extraction.merge_fingers(text))["X0"][1]
+    assert float(parameters["pd"]) == pytest.approx(1000)
+    assert float(parameters["ps"]) == pytest.approx(1.0)
+    assert float(parameters["ad"]) == pytest.approx(3)
+    with pytest.raises(extraction.ExtractionError):
+        extraction.merge_fingers(text.replace("1.5k", "1.5q"))
+
+
 def test_garbled_or_cut_netlists_fail():
     with pytest.raises(extraction.ExtractionError):
         extraction.merge_fingers(".subckt ring a\nX0 a g vdd sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")

@@ -24,9 +24,21 @@ def parse_device(words):
     return words[0], words[1:model_index], words[model_index], parameters
 
 
+SCALES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+          ("p", 1e-12), ("f", 1e-15))
+
+
 def number(parameters, key, name):
+    """Value of KEY with its SPICE scale suffix applied (Magic writes a large perimeter as 1.99k)."""
+    text = parameters.get(key, "0").lower()
+    for suffix, scale in SCALES:
+        if text.endswith(suffix):
+            text, factor = text[:-len(suffix)], scale
+            break
+    else:
+        factor = 1.0
     try:
-        return float(parameters.get(key, "0"))
+        return float(text) * factor
     except ValueError:
         raise ExtractionError("%s=%s of %s is not a number" % (key, parameters[key], name))
 
