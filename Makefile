@@ -37,23 +37,29 @@ build/netlist/%.spice: xschem/%.sch
 		-o build/netlist $<
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# Draw the ring oscillator's layout with Magic, and extract it for simulation
+# Draw the ring oscillator's and the pump's layouts with Magic, and extract them for simulation
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := txpll_vco txpll_cp
 
-layout: build/layout/txpll_vco.gds build/layout/txpll_vco.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice) build/netlist/txpll_cp.bare.spice
 
-build/layout/txpll_vco.gds: layout/txpll_vco.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout written to $@"; exit 1; }
 
-build/layout/txpll_vco.spice: layout/txpll_vco_extract.tcl build/layout/txpll_vco.gds build/venv/.done
-	rm -f $@ build/layout/txpll_vco.fingers.spice
+build/layout/%.spice: layout/%_extract.tcl layout/extract.tcl build/layout/%.gds build/venv/.done
+	rm -f $@ build/layout/$*.fingers.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@grep -q '^.subckt txpll_vco' build/layout/txpll_vco.fingers.spice || \
-		{ echo "no extracted subcircuit in build/layout/txpll_vco.fingers.spice"; exit 1; }
-	$(PYTHON) -m txpll.extraction build/layout/txpll_vco.fingers.spice $@
+	@grep -q '^.subckt $*' build/layout/$*.fingers.spice || \
+		{ echo "no extracted subcircuit in build/layout/$*.fingers.spice"; exit 1; }
+	$(PYTHON) -m txpll.extraction build/layout/$*.fingers.spice $@
+
+# Drop the estimated wire loads from a drawn cell's netlist, for LVS against its layout
+build/netlist/%.bare.spice: build/netlist/%.spice
+	grep -v '^[Cc][Ww]' $< > $@
+	@grep -q '^.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Lint the modulator and the spread-spectrum profile, and verilate each with its harness
 MASH_HARNESS := build/mash/obj/harness

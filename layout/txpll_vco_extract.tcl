@@ -1,29 +1,3 @@
 # Ring oscillator extraction for simulation
-
-# Read the drawn cell as signoff judges it, from its GDS
-set root [pwd]
-file mkdir $root/build/layout/extract
-cd $root/build/layout/extract
-drc off
-gds readonly true
-gds read $root/build/layout/txpll_vco.gds
-load txpll_vco
-select top cell
-expand
-
-# Extract capacitance only, with every coupling capacitor kept
-extract do local
-extract no resistance
-extract do aliases
-extract all
-
-# Write one instance a finger. Magic's own merge multiplies the junction areas of merged
-# fingers twice, so txpll.extraction joins the fingers afterwards.
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice merge none
-ext2spice -o $root/build/layout/txpll_vco.fingers.spice txpll_vco
-cd $root
-quit -noprompt
+set cell txpll_vco
+source layout/extract.tcl
