@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no layout written to $@"; exit 1; }
 
-build/layout/%.spice: layout/%_extract.tcl layout/extract.tcl build/layout/%.gds build/venv/.done
+build/layout/%.spice: layout/%_extract.tcl layout/extract.tcl build/layout/%.gds txpll/extraction.py build/venv/.done
 	rm -f $@ build/layout/$*.fingers.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@grep -q '^.subckt $*' build/layout/$*.fingers.spice || \

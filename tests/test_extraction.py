@@ -30,7 +30,7 @@ def test_parallel_fingers_join_and_keep_each_nets_junctions():
     merged = devices(extraction.merge_fingers(FINGERS))
     nets, parameters = merged["X0"]
     assert nets == ["a", "g", "vdd", "vdd"]
-    assert parameters["m"] == "3"
+    assert parameters["m"] == "3" and parameters["mult"] == "3"
     assert float(parameters["ad"]) * 3 == pytest.approx(1 + 1 + 3)
     assert float(parameters["pd"]) * 3 == pytest.approx(4 + 4 + 8)
     assert float(parameters["as"]) * 3 == pytest.approx(2 + 2 + 2)
@@ -41,7 +41,7 @@ def test_parallel_fingers_join_and_keep_each_nets_junctions():
 def test_unequal_widths_and_other_devices_stay_apart():
     merged = extraction.merge_fingers(FINGERS)
     found = devices(merged)
-    assert "m" not in found["X3"][1] and found["X3"][1]["w"] == "5"
+    assert "m" not in found["X3"][1] and "mult" not in found["X3"][1] and found["X3"][1]["w"] == "5"
     assert "X4 a b sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2" in merged
     assert "C0 a b 1.5f" in merged
 
@@ -68,6 +68,8 @@ def test_garbled_or_cut_netlists_fail():
         extraction.merge_fingers(".subckt ring a\nX0 a g vdd vdd sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
     with pytest.raises(extraction.ExtractionError):
         extraction.merge_fingers(".subckt ring a\nX0 a g vdd vdd sky130_fd_pr__nfet_01v8 ad=x w=1 l=0.15\n.ends\n")
+    with pytest.raises(extraction.ExtractionError):
+        extraction.merge_fingers(".subckt ring a\nX0 a g vdd vdd sky130_fd_pr__nfet_01v8 mult=2 w=1 l=0.15\n.ends\n")
 
 
 def test_command_fails_on_a_missing_file(tmp_path):

@@ -48,7 +48,8 @@ def merge_fingers(text):
 
     Fingers merge when they share model, gate, body, width and length and connect the
     same two nets in either orientation. Each net keeps the junction area and perimeter
-    that its fingers gave it, so the merged instance carries the mean per finger.
+    that its fingers gave it, so the merged instance carries the mean per finger. The
+    count goes into both m and the kit's mult, so mismatch averages over the fingers.
     """
     lines = text.replace("\n+", " ").splitlines()
     out = []
@@ -68,8 +69,9 @@ def merge_fingers(text):
         name, nets, model, parameters = parse_device(words)
         if len(nets) != 4:
             raise ExtractionError("transistor %s has %d nets" % (name, len(nets)))
-        if number(parameters, "m", name) not in (0.0, 1.0) and "m" in parameters:
-            raise ExtractionError("transistor %s is already multiplied (m=%s)" % (name, parameters["m"]))
+        for key in ("m", "mult"):
+            if key in parameters and number(parameters, key, name) != 1.0:
+                raise ExtractionError("transistor %s is already multiplied (%s=%s)" % (name, key, parameters[key]))
         drain, gate, source, body = nets
         key = (model, frozenset((drain, source)), gate, body, parameters.get("w"), parameters.get("l"))
         group = groups.setdefault(key, {"name": name, "nets": nets, "model": model, "parameters": parameters,
@@ -98,8 +100,12 @@ def merged_lines(groups):
             parameters["ad"] = parameters["as"] = "%.9g" % (group["area"][drain] / count / 2)
             parameters["pd"] = parameters["ps"] = "%.9g" % (group["perimeter"][drain] / count / 2)
         parameters.pop("m", None)
+        parameters.pop("mult", None)
+
+        # Give the kit's mismatch term the fingers' whole area too: it divides by
+        # sqrt(l w mult), and m alone would give every finger one shared draw
         if count > 1:
-            parameters["m"] = "%d" % count
+            parameters["m"] = parameters["mult"] = "%d" % count
         words = [group["name"]] + list(group["nets"]) + [group["model"]]
         words += ["%s=%s" % item for item in parameters.items()]
         lines.append(" ".join(words))
