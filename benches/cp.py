@@ -1,0 +1,4 @@
+# Drawn pump mismatch bench
+from txpll import drawnpump
+
+drawnpump.run()

@@ -1,0 +1,46 @@
+# Drawn pump bench tests
+import pytest
+
+from txpll import drawnpump, ngspice
+from txpll.measure import MeasureError
+
+
+def figures(worst):
+    return {"mismatch_max": abs(worst), "mismatch_worst": worst}
+
+
+@pytest.mark.parametrize("order", [(8, 32, 63), (63, 32, 8)])
+def test_worst_code_in_either_order(order):
+    print("drawn pump: -1.4% at code 32 outweighs +0.9% and +1.2%, whatever the order of the codes")
+    values = {8: figures(0.9), 32: figures(-1.4), 63: figures(1.2)}
+    results = {code: values[code] for code in order}
+    assert drawnpump.worst_code(results) == (32, -1.4)
+
+
+def test_worst_code_refuses_no_codes():
+    with pytest.raises(MeasureError):
+        drawnpump.worst_code({})
+
+
+def test_window_deck_drops_only_the_draw_probes(tmp_path):
+    print("drawn pump: the window deck keeps its sweeps and sources, less the schematic's draw probes")
+    deck = drawnpump.window_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 8)
+    assert "echo draw_" not in deck
+    assert deck.count("dc vhold") == 2
+    assert "wrdata window_up.txt" in deck and "wrdata window_down.txt" in deck
+    assert "vicp3 icp3_src 0 dc 1.8" in deck and "vicp2 icp2_src 0 dc 0" in deck
+    assert "xbias " in deck and "xcp " in deck and "xlf " not in deck
+
+
+def test_cells_file_reads_pump_and_bias(tmp_path, monkeypatch):
+    bias = tmp_path / "bias.spice"
+    bias.write_text(".subckt txpll_bias\n.ends\n")
+    monkeypatch.setattr(drawnpump, "BIAS_NETLIST", bias)
+    path = drawnpump.cells_file(tmp_path / "pump.spice", tmp_path)
+    assert path.read_text().splitlines()[1:] == [".include %s" % (tmp_path / "pump.spice"), ".include %s" % bias]
+
+
+def test_cells_file_fails_without_the_bias_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(drawnpump, "BIAS_NETLIST", tmp_path / "missing.spice")
+    with pytest.raises(ngspice.SimulationError):
+        drawnpump.cells_file(tmp_path / "pump.spice", tmp_path)

@@ -1,0 +1,76 @@
+# Drawn pump mismatch bench
+import sys
+
+from txpll import ngspice, pump
+from txpll import measure as waveform
+
+CODES = (8, 32, 63)
+BIAS_NETLIST = ngspice.ROOT / "build" / "netlist" / "txpll_bias.spice"
+
+
+def cells_file(netlist, folder):
+    """A netlist file that reads the drawn pump and the bias schematic that feeds it."""
+    if not BIAS_NETLIST.is_file():
+        raise ngspice.SimulationError("missing %s (make netlists)" % BIAS_NETLIST)
+    path = folder / "pump_bias.spice"
+    path.write_text("* drawn pump and bias schematic\n.include %s\n.include %s\n" % (netlist, BIAS_NETLIST))
+    return path
+
+
+def window_deck(header, cells, vdd, code):
+    """The pump bench's window deck at CODE without its draw probes.
+
+    Magic renumbers the drawn pump's devices, so the probes of the schematic's instance
+    names would find nothing.
+    """
+    text = pump.window_deck(header, cells, vdd, {"code": code, "cal": pump.NORMAL_CAL, "band": 0})
+    return "\n".join(line for line in text.splitlines() if not line.startswith("echo draw_")) + "\n"
+
+
+def worst_code(results):
+    """(code, signed mismatch) of the largest mismatch over RESULTS, a {code: window figures} map."""
+    if not results:
+        raise waveform.MeasureError("no code was measured")
+    code = max(results, key=lambda key: results[key]["mismatch_max"])
+    return code, results[code]["mismatch_worst"]
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    corner = ngspice.corner()
+    vdd = corner["vdd"]
+    low, high, _ = pump.window_span(vdd)
+    print("cp: corner %s, %g V, %g C, sample seed %s; window %.2f to %.2f V"
+          % (corner["name"], vdd, corner["temp"], corner["seed"] or "none", low, high), flush=True)
+    cells = cells_file(netlist, folder)
+
+    # Sweep up alone and down alone over the window at each code
+    results = {}
+    for code in CODES:
+        name = "window%d" % code
+        ngspice.run(window_deck(header, cells, vdd, code), folder / name, name,
+                    cpu_limit_s=pump.WINDOW_CPU_LIMIT_S)
+        sweeps = [pump.read_window(folder / name / ("window_%s.txt" % direction), vdd)
+                  for direction in ("up", "down")]
+        figures = pump.window_figures(sweeps[0], sweeps[1], (low + high) / 2)
+        for direction in ("up", "down"):
+            pump.check_current(direction, figures[direction + "_lock"], code)
+        results[code] = figures
+        print("cp: code %d, up %.3f uA, down %.3f uA mid-window, worst mismatch %+.3f%%, idle error %+.2f mV"
+              % (code, figures["up_lock"] * 1e6, figures["down_lock"] * 1e6, figures["mismatch_worst"],
+                 figures["idle_error_signed"] * 1e3), flush=True)
+
+    code, worst = worst_code(results)
+    print("cp: largest mismatch %+.3f%% at code %d" % (worst, code), flush=True)
+    print("mismatch_max_pct = %.6g" % abs(worst), flush=True)
+    print("mismatch_code = %d" % code, flush=True)
+
+
+def run():
+    try:
+        main()
+    except (ngspice.SimulationError, waveform.MeasureError, OSError, ValueError) as error:
+        print("cp: %s" % error, file=sys.stderr, flush=True)
+        sys.exit(1)
+    finally:
+        ngspice.print_cpu_time()
