@@ -128,6 +128,7 @@ crossings: setup all
 plots: lock layout
 	$(PYTHON) scripts/plot_tuning.py
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_vco.gds doc/plots/ring_layout.png
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_cp.gds doc/plots/pump_layout.png
 
 # Run the tests, then both sign-off configurations whole, and print each bench run's CPU time,
 # the host factor from a fixed reference run and the pending list

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Ring layout picture
+# Drawn cell layout picture
 import os
 import sys
 from pathlib import Path
