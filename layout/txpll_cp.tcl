@@ -443,6 +443,8 @@ for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$y - $w / 2.0 - $track_space}]
     }
     foreach span $mine {lappend spans [concat $r $span]}
+    puts [format "txpll_cp: row %d from y %.2f to %.2f um, %.1f um wide, %d tracks under it" \
+        $r $offset($r) [expr {$offset($r) + $height($r)}] $cursor($r) [llength $tracks]]
     set top [expr {$y - 1.0}]
 }
 
