@@ -204,6 +204,51 @@ ff_cold (f_min 831.5 MHz), so every bench of the ring must simulate its layout.
        with the same figures (f_min 457.4 against 457.9 MHz, f_max 1017 against 1017 MHz), and
        signoff checks this netlist against the schematic and against its own capacitance.
 
+Pump layout
+-----------
+
+The pump is drawn in sixteen rows, each with its routing channel underneath, in 318 x 252 um. The
+PMOS mirrors, the NMOS mirrors, both cascode rows and the DAC are placed as interleaved units with a
+shorted dummy at each row end, and the steering switches sit between the up and down drivers on one
+side and the idle node's capacitor on the other. On its extracted netlist the pump's largest up/down
+mismatch over the window at codes 8, 32 and 63 is 0.22 to 0.73% at tt, 0.42 to 0.73% at ss_hot and
+0.34 to 0.84% at ff_cold (cp bench, five mismatch samples at each corner, extracted layout), against
+0.37 to 0.54% at tt on the schematic netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - LVS refused the schematic.
+     - Its 89 estimated wire loads are ideal capacitors, which no layout can hold.
+     - LVS reads the schematic's netlist with the wire loads dropped (``make layout`` writes it),
+       because the drawn wires take their place.
+   * - The idle node's 36 x 36 um MIM came out 30 x 30 um and unconnected.
+     - The kit's generator caps a MIM side at 30 um, and the top plate's riser started from the
+       asked size.
+     - Two 30 x 21.6 um units in parallel, whose areas LVS adds, and a riser placed from the drawn
+       plate.
+   * - LVS found each mirror at a quarter of its width.
+     - Unit names restarted in every row, and Magic kept one instance of each name.
+     - One unit count per device across all rows.
+   * - The finger merge stopped on a junction perimeter written as 1.99148k.
+     - Magic writes large values with a scale suffix.
+     - The merge reads SPICE scale suffixes.
+   * - The extracted pump's mismatch was 1.28 to 3.89% at tt, against 0.37 to 0.54% for the
+       schematic.
+     - The merged instance multiplied one finger by m, and the kit's mismatch term divides by
+       sqrt(l w mult), so all 64 fingers of a mirror shared one draw of a single finger's spread.
+     - The merge writes the finger count as mult too. The drawn ring's merged netlist carries it
+       as well.
+   * - DRC found the MIM plates too close to metal3 straps, and thin via enclosures where a
+       resistor tap at the top of its bars drops on metal2.
+     - The straps kept 1 um from the plates against the 1.34 um rule, and the drop's metals ended
+       0.02 um past its vias.
+     - Straps keep 2 um from the plates, and the drop's metals extend 0.12 um past each via.
+
 Phase detector
 --------------
 
