@@ -43,7 +43,7 @@ DRAWN := txpll_vco txpll_cp
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice) build/netlist/txpll_cp.bare.spice
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

@@ -14,6 +14,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # Start an empty cell
 set root [pwd]
+source $root/layout/draw.tcl
 drc off
 units internal
 snap internal
@@ -31,30 +32,9 @@ array set pins {}
 array set cursor {}
 array set height {}
 
-proc snapped {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-    paint $layer
-}
-
 proc later {layer x1 y1 x2 y2} {
     global paints row
     lappend paints [list $row $layer $x1 $y1 $x2 $y2]
-}
-
-# Move an instance so its centre lands on x, y
-proc place {name x y} {
-    select clear
-    select cell $name
-    set b [box values]
-    set dx [snapped [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 400.0}]]
-    set dy [snapped [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 400.0}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
 }
 
 # Park a new instance far below at its own x at once, because Magic drops an instance
@@ -63,11 +43,6 @@ proc park {name x y} {
     global devices row
     place $name $x [expr {$y - 2000 - 100 * $row}]
     lappend devices [list $row $name $x $y]
-}
-
-proc half_size {name} {
-    set box [cellname list property [instance list celldef $name] FIXED_BBOX]
-    return [list [expr {[lindex $box 2] / 200.0}] [expr {[lindex $box 3] / 200.0}]]
 }
 
 proc new_row {} {
@@ -101,7 +76,7 @@ proc mos {name type size gate source drain body} {
     set finger [expr {$width / $fingers}]
     box values 0 0 0 0
     magic::gencell sky130::$type $name w $finger l $length nf $fingers m 1 guard 1 topc 1 botc 0 viagr 100
-    lassign [half_size $name] hx hy
+    lassign [guard_half $name] hx hy
     set cx [expr {$cursor($row) + 0.9 + $hx}]
     set cy $hy
     park $name $cx $cy
@@ -156,7 +131,7 @@ proc resistors {name type width length nets} {
     set bars [expr {[llength $nets] - 1}]
     box values 0 0 0 0
     magic::gencell sky130::$type $name l $length nx $bars guard 1 viagr 100
-    lassign [half_size $name] hx hy
+    lassign [guard_half $name] hx hy
     set cx [expr {$cursor($row) + 0.9 + $hx}]
     set cy $hy
     park $name $cx $cy
@@ -478,8 +453,6 @@ foreach item $paints {
 }
 
 # Draw the risers, the straps and their vias
-proc via12 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
-proc via23 {x y} {rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
 proc metal1_riser {x y t} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $t - 0.18)}] [expr {$x + 0.13}] [expr {max($y, $t + 0.18)}]
     via12 $x $t
@@ -519,10 +492,4 @@ foreach strap $straps {
 }
 
 # Write the cell and its devices
-catch {cellname delete (UNNAMED)}
-file mkdir $root/build/layout
-cd $root/build/layout
-writeall force
-gds write txpll_cp.gds
-cd $root
-quit -noprompt
+write_cell $root txpll_cp

@@ -25,6 +25,7 @@ set ports {vdd vreg vss en vctrl band0 band1 band2 out}
 
 # Start an empty cell
 set root [pwd]
+source $root/layout/draw.tcl
 drc off
 units internal
 snap internal
@@ -45,35 +46,9 @@ set connectors {}
 array set pins {}
 array set group_x {}
 
-proc snapped {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-    paint $layer
-}
-
 proc later {layer x1 y1 x2 y2} {
     global paints frame
     lappend paints [list $frame $layer $x1 $y1 $x2 $y2]
-}
-
-# Move an instance so its origin lands on x, y
-proc place {name x y} {
-    select clear
-    select cell $name
-    set b [box values]
-    set dx [snapped [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 400.0}]]
-    set dy [snapped [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 400.0}]]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
-}
-
-proc guard_half {name} {
-    set box [cellname list property [instance list celldef $name] FIXED_BBOX]
-    return [list [expr {[lindex $box 2] / 200.0}] [expr {[lindex $box 3] / 200.0}]]
 }
 
 # Record a riser from y to the net's track in the nearest channel
@@ -382,8 +357,6 @@ foreach item $paints {
 }
 
 # Draw the risers and their vias
-proc via12 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
-proc via23 {x y} {rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
 foreach riser $risers {
     lassign $riser where channel net x y layer
     set y [expr {$y + $offset($where)}]
@@ -433,10 +406,4 @@ via12 [expr {$core_right + 0.5}] $track_y(upper,vss)
 via12 [expr {$core_left - 0.5}] $track_y(lower,vss)
 
 # Write the cell and its devices
-catch {cellname delete (UNNAMED)}
-file mkdir $root/build/layout
-cd $root/build/layout
-writeall force
-gds write txpll_vco.gds
-cd $root
-quit -noprompt
+write_cell $root txpll_vco

@@ -1,0 +1,42 @@
+# Drawing helpers of the Magic layout scripts
+
+proc snapped {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    paint $layer
+}
+
+# Move an instance so its origin lands on x, y
+proc place {name x y} {
+    select clear
+    select cell $name
+    set b [box values]
+    set dx [snapped [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 400.0}]]
+    set dy [snapped [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 400.0}]]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+proc guard_half {name} {
+    set box [cellname list property [instance list celldef $name] FIXED_BBOX]
+    return [list [expr {[lindex $box 2] / 200.0}] [expr {[lindex $box 3] / 200.0}]]
+}
+
+# Draw via1 and via2 cuts centred on x, y
+proc via12 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc via23 {x y} {rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+
+# Write the cell and its devices into build/layout, then leave Magic
+proc write_cell {root name} {
+    catch {cellname delete (UNNAMED)}
+    file mkdir $root/build/layout
+    cd $root/build/layout
+    writeall force
+    gds write $name.gds
+    cd $root
+    quit -noprompt
+}
