@@ -387,26 +387,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set xs [lsort -real $pins($key)]
         lappend mine [list $net [expr {[lindex $xs 0] - 0.4}] [expr {[lindex $xs end] + 0.4}]]
     }
-    set tracks {}
-    foreach net {vdd vss} {
-        if {[lsearch -index 0 $mine $net] >= 0} {lappend tracks [list $net]}
-    }
-    set free {}
-    foreach span [lsort -real -index 1 $mine] {
-        lassign $span net x1 x2
-        if {$net in {vdd vss}} continue
-        set placed 0
-        for {set t 0} {$t < [llength $free]} {incr t} {
-            if {[lindex $free $t 1] < $x1 - 1.0} {
-                lset free $t 0 [concat [lindex $free $t 0] $net]
-                lset free $t 1 $x2
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {lappend free [list [list $net] $x2]}
-    }
-    foreach item $free {lappend tracks [lindex $item 0]}
+    set tracks [pack_tracks $mine {vdd vss}]
     set y [expr {$offset($r) - 1.2}]
     foreach track $tracks {
         set w $track_width
@@ -429,11 +410,7 @@ foreach span [lsort -integer -index 0 $spans] {
     lassign $span r net x1 x2
     set w $track_width
     if {[info exists track_widths($net)]} {set w $track_widths($net)}
-    set y $track_y($r,$net)
-    rect metal2 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-    box values [snapped [expr {$x1 + 0.1}]]um [snapped [expr {$y - 0.1}]]um \
-        [snapped [expr {$x1 + 0.3}]]um [snapped [expr {$y + 0.1}]]um
-    label $net c metal2
+    draw_track $net $x1 $x2 $track_y($r,$net) $w
     set index [lsearch $ports $net]
     if {$index >= 0 && ![info exists labelled($net)]} {
         port make [expr {$index + 1}]
