@@ -2,12 +2,15 @@
 
 import dataclasses
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from txpll import calibration
 from txpll import closedloop as loop
 from txpll import measure
+from txpll.model import fit
 from txpll.model import loop as model
 
 PERIOD = 10e-9
@@ -314,3 +317,65 @@ def test_detector_starts_cleared_with_up_and_down_idle(tmp_path):
     deck = loop.core_deck("h.spice", "n.spice", tmp_path, 1.8, {"band": 3, "code": 30, "cal": 0},
                                 1e-6, 20e-9, 0.8, ["v(ref)"])
     assert " ".join(loop.detector_reset(1.8)) in deck
+
+
+def band_table(centres, slope=500e6):
+    """Band table of straight tuning lines through CENTRES (Hz) at 0.80 V."""
+    voltages = [0.4, 0.6, 0.8, 1.0, 1.44]
+    return SimpleNamespace(bands={band: (voltages, [centre + slope * (v - 0.8) for v in voltages])
+                                  for band, centre in enumerate(centres)})
+
+
+def core_counter(table, scale, calls):
+    """Search count of a core that runs SCALE times the table, logging every band it runs."""
+    def count(band):
+        calls.append(band)
+        frequency = float(fit.tuning(table, band)(0.8)) * scale
+        return calibration.edge_count(frequency, calibration.SEARCH_CYCLES), frequency, 0.8
+    return count
+
+
+EVEN_TABLE = [810e6 + 60e6 * band for band in range(8)]
+
+
+def test_table_counts_scale_to_the_core():
+    table = band_table(EVEN_TABLE)
+    bounds = loop.table_counts(table, 1, 870e6 * 0.998, 0.8)
+    assert bounds[2] == (74, 74)
+    assert bounds[3] == (78, 79)
+    assert bounds[1] == (69, 69)
+    with pytest.raises(ValueError):
+        loop.table_counts(band_table(EVEN_TABLE[:5]), 1, 870e6, 0.8)
+    with pytest.raises(ValueError):
+        loop.table_counts(band_table(EVEN_TABLE[::-1], slope=-500e6), 1, 870e6, 0.8)
+
+
+def test_table_search_runs_the_core_at_its_band_alone():
+    table = band_table(EVEN_TABLE)
+    calls = []
+    count = core_counter(table, 0.998, calls)
+    band, words = loop.search_core(count, table, fit.search(table, 8, 254), 8, 254)
+    assert band == 1 and set(calls) == {1}
+    assert "1:69 core" in words and "4:83-84 table" in words and "2:74 table" in words
+    assert band == loop.search_core(core_counter(table, 0.998, []), None, None, 8, 254)[0]
+
+
+def test_table_search_moves_to_the_band_it_predicts():
+    table = band_table(EVEN_TABLE)
+    calls = []
+    band, _ = loop.search_core(core_counter(table, 0.998, calls), table, 0, 8, 254)
+    assert band == 1 and calls[0] == 0 and set(calls) == {0, 1}
+
+
+def test_table_search_falls_back_where_a_count_is_open():
+    # Band 1 sits on 70 counts, where the last step's choice of band 0 or 1 turns
+    centres = list(EVEN_TABLE)
+    centres[0] = 831.25e6 / 0.998
+    centres[1] = 875.6e6 / 0.998
+    table = band_table(centres)
+    calls = []
+    band, words = loop.search_core(core_counter(table, 0.998, calls), table, 0, 8, 254)
+    full, _ = loop.search_core(core_counter(table, 0.998, []), None, None, 8, 254)
+    assert band == full == 0
+    assert {4, 2, 1} <= set(calls)
+    assert "table" not in words

@@ -1,5 +1,6 @@
 # Closed-loop transistor bench
 import dataclasses
+import itertools
 import math
 import re
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll import calibration, cosim, measure, ngspice
+from txpll.model import fit
 from txpll.model import loop as model
 
 ROOT = ngspice.ROOT
@@ -34,6 +36,11 @@ RESET_RATIO = 9
 CAL_LEVELS = {1: 0.60, 2: 0.80, 3: 1.00}
 CENTRE_CAL = 2
 
+# Take a band's search count from the block bench's band table, scaled to the core at one band,
+# only where the count holds over this fraction of frequency. The core ran 0.16% to 0.23% below
+# the table in four bands at ff_cold, mostly from its coarser time step.
+TABLE_MARGIN = 3e-3
+
 # DC aid on every node, which leaks at most vdd / RSHUNT_OHM from each
 RSHUNT_OHM = 1e9
 FILTER_NODES = 3
@@ -50,10 +57,10 @@ DIVIDER_NETS = ["c1", "c2", "mod1", "mod2", "m0", "p0", "pb0", "p1", "pb1", "p2"
 DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_div_last"), ("xreg", "txpll_div_reg")]
 STATE_S = 70e-9
 STATE_DELAY_S = 1e-9
-STATE_CPU_LIMIT_S = 200
+STATE_CPU_LIMIT_S = 240
 EARLIEST_DIVIDER_S = 5e-9
 STOP_S = 1.25e-6
-LOOP_CPU_LIMIT_S = 3000
+LOOP_CPU_LIMIT_S = 3300
 
 # settling and lock windows, in reference cycles
 WINDOW_CYCLES = 20
@@ -70,6 +77,7 @@ RESPONSE_CYCLES = 50
 LOOP_VECTORS = ["ref", "div", "vc1", "vctrl", "clk", "ivdd"]
 LOOP_PROBES = ["v(ref)", "v(div_clk)", "v(xcore.vc1)", "v(xcore.vctrl)", "v(clk_out)", "i(vdd)"]
 COSIM_FAULT = re.compile(r"unable to open input file|mismatched xspice/co-simulator", re.IGNORECASE)
+TRANSIENT_COUNTS = re.compile(r"^Transient iterations = (\d+).*^Accepted timepoints = (\d+)", re.MULTILINE | re.DOTALL)
 
 
 class LoopError(RuntimeError):
@@ -153,7 +161,7 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     # default chgtol this cut 200 ns of loop from 103 to 55 CPU-s and moved divider edges by under 25 ps.
     lines.append(".options %s" % SOLVER_OPTIONS)
     lines.append(".tran %g %g 0 %g" % (step, stop, step))
-    lines.append(".control\nrun\nwrdata core.txt %s\n.endc\n.end\n" % " ".join(probes))
+    lines.append(".control\nrun\nrusage all\nwrdata core.txt %s\n.endc\n.end\n" % " ".join(probes))
     return "\n".join(lines)
 
 
@@ -168,6 +176,13 @@ def run_core(header, netlist, folder, name, vdd, settings, stop, first_edge, pre
     missing = [line for line in log.splitlines() if COSIM_FAULT.search(line)]
     if missing:
         raise LoopError("%s: modulator not running: %s" % (name, "; ".join(missing[:3])))
+
+    # Report Newton iterations and time points, which unlike CPU time do not depend on the host's load
+    counts = TRANSIENT_COUNTS.search(log)
+    if counts:
+        iterations, points = (int(value) for value in counts.groups())
+        print("%s: %d time points, %d Newton iterations, %.2f a point"
+              % (name, points, iterations, iterations / max(points, 1)), flush=True)
     return ngspice.read_wrdata(folder / "core.txt", probes)
 
 
@@ -209,22 +224,89 @@ def locked_control(controls, frequencies, target):
     return float(voltage), float(slope)
 
 
-def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s):
-    """Band, pump code, lock voltage and ring gain of the whole core, found as the controller does."""
+def table_counts(table, band, frequency, level):
+    """Lowest and highest search count of every band from TABLE, scaled to the core's FREQUENCY at BAND.
+
+    TABLE is the block data whose band table gives each band's ring frequency
+    against v(ctrl). LEVEL is the v(ctrl) the core held when it ran at FREQUENCY.
+    """
+    scale = frequency / float(fit.tuning(table, band)(level))
+    bounds = {}
+    for other in range(calibration.BANDS):
+        estimate = float(fit.tuning(table, other)(level)) * scale
+        bounds[other] = tuple(calibration.edge_count(estimate * (1.0 + sign * TABLE_MARGIN), calibration.SEARCH_CYCLES)
+                              for sign in (-1, 1))
+    return bounds
+
+
+def search_outcomes(bounds, known, n, k):
+    """Every band the search can keep with the counts in KNOWN and each other count anywhere in its BOUNDS."""
+    open_bands = [band for band in sorted(bounds) if band not in known and bounds[band][0] != bounds[band][1]]
+    outcomes = set()
+    for choice in itertools.product(*(range(bounds[band][0], bounds[band][1] + 1) for band in open_bands)):
+        values = dict(zip(open_bands, choice))
+
+        def count(band):
+            return known.get(band, values.get(band, bounds[band][0]))
+
+        outcomes.add(calibration.band_search(count, n, k)[0])
+    return outcomes
+
+
+def search_core(count, table, first, n, k):
+    """Band search with the core counted at FIRST and at whichever band the table cannot settle.
+
+    COUNT(band) runs the core at 0.80 V and returns (count, frequency, held
+    v(ctrl)). Without a TABLE every band the search visits is counted on the
+    core. Returns the band and a line that describes the counts.
+    """
+    target = calibration.target_count(n, k) / calibration.MODULUS
+    if table is None:
+        band, counted = calibration.band_search(lambda trial: count(trial)[0], n, k)
+        return band, "counts %s against %.2f" % (", ".join("%d:%d" % pair for pair in counted), target)
+
+    # count the table's own choice on the core, then any band the search could still turn on
+    measured, frequency, held = count(first)
+    known = {first: measured}
+    bounds = table_counts(table, first, frequency, held)
+    for _ in range(calibration.BANDS):
+        outcomes = search_outcomes(bounds, known, n, k)
+        if len(outcomes) > 1:
+            break
+        band = outcomes.pop()
+        if band in known:
+            words = [("%d:%d core" % (trial, known[trial])) if trial in known
+                     else ("%d:%s table" % (trial, "-".join(map(str, sorted(set(bounds[trial]))))))
+                     for trial in range(calibration.BANDS)]
+            return band, "counts %s against %.2f" % (", ".join(words), target)
+        known[band] = count(band)[0]
+
+    # fall back to the core's own search where the table leaves the choice open
+    print("the band table leaves the search open: counting every band it visits on the core", flush=True)
+    return search_core(count, None, first, n, k)
+
+
+def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s, table=None):
+    """Band, pump code, lock voltage and ring gain of the whole core, found as the controller does.
+
+    TABLE is the block data of the same corner. Its band table gives the search
+    counts of the bands the core does not run, where it decides the search
+    within TABLE_MARGIN.
+    """
     target = target_frequency(n, k)
     frequencies = {}
 
-    # Count a band once, because the last step of the search may return to a band already counted
+    # Run a band once, because the search may return to a band already counted
     def count(band):
         if band not in frequencies:
             frequencies[band] = core_frequency(header, netlist, folder, vdd, band, CENTRE_CAL, cpu_limit_s)
-        return calibration.edge_count(frequencies[band][0], calibration.SEARCH_CYCLES)
+        frequency, held = frequencies[band]
+        return calibration.edge_count(frequency, calibration.SEARCH_CYCLES), frequency, held
 
     # search the band at 0.80 V
-    band, counted = calibration.band_search(count, n, k)
-    print("band search counts %s against %.2f: band %d"
-          % (", ".join("%d:%d" % pair for pair in counted), calibration.target_count(n, k) / calibration.MODULUS, band),
-          flush=True)
+    first = fit.search(table, n, k) if table is not None else None
+    band, counts = search_core(count, table, first, n, k)
+    print("band search %s: band %d" % (counts, band), flush=True)
 
     # measure the band at 0.60 and 1.00 V for the trim
     points = {CENTRE_CAL: frequencies[band]}
@@ -524,7 +606,7 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     print("loop bench at %s: N = %d, k = %d, target %.3f MHz" % (corner["name"], n, k, target / 1e6), flush=True)
 
     # find band, trim, lock voltage and gain on the whole core
-    found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=CAL_CPU_LIMIT_S)
+    found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=CAL_CPU_LIMIT_S, table=blocks)
     code = found["code"]
     _, leak, static_phase = dc_aid(vdd, code * UNIT_CURRENT_A)
     print("band %d, trim count difference %d, pump code %d, lock v(ctrl) %.4f V, gain %.0f MHz/V at lock"
