@@ -525,6 +525,17 @@ Closed loop
      - The step control rejects steps near the ring's edges.
      - 30 steps a cycle. Against 70 steps the ring runs about 0.25% slower, and calibration and lock use
        the same deck, so the lock voltage moves by 4.5 mV at tt and the lock figures do not.
+   * - Solver options did not cut the settling run at ff_cold, which takes 211296 Newton iterations
+       over 34059 time points (6.2 a point) and 435 CPU-s on a quiet core.
+     - The iterations barely follow the tolerances. On a calibration run reltol 1e-2, vntol 1e-3 with
+       abstol 1e-9, and trtol moved them by under 8%, gear added 17%, and 35 or 40 steps a ring
+       cycle added 3% to 7%. The divider, prescaler and buffer switch within one step, so each point
+       needs about six iterations where a ring of kit inverters at the same step needs 3.7. The
+       divider holds about 1000 of the core's 3229 equations and a fifth of its iterations. A device
+       bypass cut the time by 30% but moved v(ctrl) by 8.9 mV and the ring's edges by 0.5 ns in 150 ns.
+     - Not found. The bench's calibration was cut instead. The block bench's band table, scaled to the
+       core at the band it picks, gives every search count that it fixes within 0.3%, so at ff_cold
+       the core runs three calibration runs in place of six.
    * - Model agreement compared only settling time and peak deviation of the windowed frequency, so
        models with C3 or C2 three times too large passed.
      - Neither figure sees damping.
