@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from txpll import calibration, logic, logicbench
-from txpll.analog_model import (FORCE_TAU, AnalogModel, TuningCurve, gain_bands, reach_bands,
+from txpll.analog_model import (FORCE_TAU, AnalogModel, TuningCurve, gain_bands, pchip, reach_bands,
                                 synthetic_blocks)
 from txpll.model import loop
 
@@ -36,6 +36,25 @@ def test_tuning_curve_of_a_straight_table():
     # straight extension beyond the table
     assert curve.frequency(0.2) == pytest.approx(560e6, rel=1e-9)
     assert curve.frequency(1.6) == pytest.approx(1120e6, rel=1e-9)
+
+
+def test_monotone_cubic_matches_scipy():
+    from scipy.interpolate import PchipInterpolator
+
+    tables = [([0.4, 0.6, 0.8, 1.0, 1.35], [563.6e6, 619.3e6, 689.3e6, 758.4e6, 842.9e6]),
+              ([0.4, 0.6, 0.8, 1.0, 1.35], [640e6, 700e6, 700e6, 690e6, 900e6]),
+              ([0.0, 0.3, 0.5, 1.2], [5.0, -1.0, 2.0, 2.5]),
+              ([0.4, 1.35], [640e6, 1020e6])]
+    for volts, frequencies in tables:
+        volts, frequencies = np.array(volts), np.array(frequencies)
+        at = np.linspace(volts[0], volts[-1], 301)
+        values, slopes = pchip(volts, frequencies, at)
+        curve = PchipInterpolator(volts, frequencies)
+        scale = np.max(np.abs(frequencies))
+        print("%d points: value error %.1e, slope error %.1e" % (volts.size, np.max(np.abs(values - curve(at))) / scale,
+                                                                  np.max(np.abs(slopes - curve.derivative()(at))) / scale))
+        assert values == pytest.approx(curve(at), rel=1e-12, abs=1e-12 * scale)
+        assert slopes == pytest.approx(curve.derivative()(at), rel=1e-12, abs=1e-12 * scale)
 
 
 def test_tuning_curve_refuses_bad_tables():

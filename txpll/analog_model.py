@@ -2,7 +2,6 @@
 import math
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 from txpll import calibration
 from txpll.model import loop
@@ -22,6 +21,49 @@ class ModelError(RuntimeError):
     pass
 
 
+def pchip_slopes(x, y):
+    """Knot slopes of the monotone cubic of Fritsch and Butland, with the three-point end rule.
+
+    They are the slopes of scipy.interpolate.PchipInterpolator, written out because the
+    controller bench's simulator loads this module, and importing scipy.interpolate there
+    costs more CPU than every lock-time case it then runs.
+    """
+    steps = np.diff(x)
+    secants = np.diff(y) / steps
+    if x.size == 2:
+        return np.full(2, secants[0])
+    slopes = np.zeros_like(y)
+    first, second = secants[:-1], secants[1:]
+    weight_left, weight_right = 2 * steps[1:] + steps[:-1], steps[1:] + 2 * steps[:-1]
+    monotone = (np.sign(first) == np.sign(second)) & (first != 0) & (second != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (weight_left + weight_right) / (weight_left / first + weight_right / second)
+    slopes[1:-1] = np.where(monotone, mean, 0.0)
+    for end, (near, far, step_near, step_far) in ((0, (secants[0], secants[1], steps[0], steps[1])),
+                                                   (-1, (secants[-1], secants[-2], steps[-1], steps[-2]))):
+        slope = ((2 * step_near + step_far) * near - step_near * far) / (step_near + step_far)
+        if np.sign(slope) != np.sign(near):
+            slope = 0.0
+        elif np.sign(near) != np.sign(far) and abs(slope) > abs(3 * near):
+            slope = 3 * near
+        slopes[end] = slope
+    return slopes
+
+
+def pchip(x, y, at):
+    """Values and slopes at AT, inside X, of the monotone cubic through the points (X, Y)."""
+    slopes = pchip_slopes(x, y)
+    index = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    step = x[index + 1] - x[index]
+    t = (at - x[index]) / step
+    y0, y1, d0, d1 = y[index], y[index + 1], slopes[index] * step, slopes[index + 1] * step
+    values = (y0 * (2 * t**3 - 3 * t**2 + 1) + d0 * (t**3 - 2 * t**2 + t)
+              + y1 * (-2 * t**3 + 3 * t**2) + d1 * (t**3 - t**2))
+    derivatives = (y0 * (6 * t**2 - 6 * t) + d0 * (3 * t**2 - 4 * t + 1)
+                   + y1 * (-6 * t**2 + 6 * t) + d1 * (3 * t**2 - 2 * t)) / step
+    return values, derivatives
+
+
 class TuningCurve:
     """Ring frequency against v(ctrl) for one band, on a fine grid.
 
@@ -39,12 +81,11 @@ class TuningCurve:
             raise ValueError("tuning-curve voltages must rise")
         if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
             raise ValueError("tuning-curve frequencies must be finite and positive")
-        curve = PchipInterpolator(volts, frequencies)
-        slope = curve.derivative()
         grid = np.arange(0.0, vdd + GRID_V, GRID_V)
         inside = np.clip(grid, volts[0], volts[-1])
-        self.frequency_grid = (curve(inside) + slope(inside) * (grid - inside)).tolist()
-        self.slope_grid = slope(inside).tolist()
+        values, slopes = pchip(volts, frequencies, inside)
+        self.frequency_grid = (values + slopes * (grid - inside)).tolist()
+        self.slope_grid = slopes.tolist()
         self.last = len(grid) - 1
 
     def at(self, v):

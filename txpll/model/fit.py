@@ -183,12 +183,10 @@ def fit(blocks, n, k, phases=PHASES):
 def margin(blocks, fitted):
     """Return (fc in Hz, phase margin in degrees) with the half-period delay and the detector's own delay.
 
-    This is loop.margins with the open loop built once. Rebuilding it at every
-    step of the crossover search took most of the model bench's own CPU time.
+    This is loop.margins, evaluated without building a transfer function.
     """
     p = fitted.params
-    gain = loop.open_loop(p)
-    response = lambda f: gain(2j * np.pi * f) * np.exp(-1j * np.pi * f * p.period)
+    response = lambda f: loop.open_loop_gain(p, 2j * np.pi * f) * np.exp(-1j * np.pi * f * p.period)
     fc = loop.crossover(response, p.f_ref)
     pm = float((180.0 + np.degrees(np.angle(response(fc))) + 180.0) % 360.0 - 180.0)
     return fc, pm - 360.0 * fc * blocks.pfd_delay

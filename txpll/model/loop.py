@@ -9,10 +9,7 @@ from dataclasses import dataclass
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
-import control  # noqa: E402
 import numpy as np  # noqa: E402
-from scipy.linalg import expm  # noqa: E402
-from scipy.optimize import brentq  # noqa: E402
 
 from txpll.model import mash  # noqa: E402
 
@@ -84,25 +81,45 @@ def validate(p):
         raise ValueError("N + k/509 = %.4f exceeds %d" % (p.n + p.k / MODULUS, N_RANGE[1]))
 
 
+# Import python-control and scipy where they are used. The controller bench's simulator loads this
+# module for the filter alone, and those imports cost more CPU than its lock-time cases.
+
+def expm(matrix):
+    from scipy.linalg import expm as exponential
+
+    return exponential(matrix)
+
+
 # Frequency domain
 
+def impedance(p, s):
+    """Z(s) = v(ctrl) / pump current of the third-order passive filter at complex frequencies S."""
+    first, third = 1 + s * p.r1 * p.c1, 1 + s * p.r3 * p.c3
+    return first / (s * p.c2 * first * third + s * p.c1 * third + s * p.c3 * first)
+
+
 def filter_impedance(p):
-    """Z(s) = v(ctrl) / pump current of the third-order passive filter."""
+    """Z(s) of impedance() as a transfer function."""
+    import control
+
     s = control.tf("s")
-    numerator = 1 + s * p.r1 * p.c1
-    denominator = (s * p.c2 * (1 + s * p.r1 * p.c1) * (1 + s * p.r3 * p.c3)
-                   + s * p.c1 * (1 + s * p.r3 * p.c3)
-                   + s * p.c3 * (1 + s * p.r1 * p.c1))
-    return control.minreal(numerator / denominator, verbose=False)
+    return control.minreal(impedance(p, s), verbose=False)
 
 
-def open_loop(p):
-    """Continuous open-loop gain without the sampling delay.
+def open_loop_gain(p, s):
+    """Continuous open-loop gain without the sampling delay at complex frequencies S.
 
     The detector and pump give Icp / 2 pi per radian and the ring 2 pi Kvco / s,
     so the two factors of 2 pi cancel. The divider's mean ratio is the whole
     N + k/509, which at N = 9, k = 508 lowers the gain by 10% against N alone.
     """
+    return p.icp * impedance(p, s) * p.kvco / (s * p.ratio)
+
+
+def open_loop(p):
+    """open_loop_gain() as a transfer function."""
+    import control
+
     s = control.tf("s")
     return p.icp * filter_impedance(p) * p.kvco / (s * p.ratio)
 
@@ -110,7 +127,7 @@ def open_loop(p):
 def open_loop_response(p, frequency, delay=True):
     """Open-loop gain at FREQUENCY in Hz, with the half-period sampling delay."""
     frequency = np.asarray(frequency, dtype=float)
-    gain = open_loop(p)(2j * np.pi * frequency)
+    gain = open_loop_gain(p, 2j * np.pi * frequency)
     if delay:
         gain = gain * np.exp(-1j * np.pi * frequency * p.period)
     return gain
@@ -132,6 +149,8 @@ def sampled_open_loop(p):
     step = expm(a * p.period)
     output = np.array([[0.0, 0.0, 0.0, 1.0 / p.ratio]])
     charge = p.icp / (2 * np.pi * p.f_ref)
+    import control
+
     return control.ss(step, step @ b * charge, output, 0.0, dt=p.period)
 
 
@@ -146,6 +165,8 @@ def crossover(response, f_ref):
     excess = lambda f: abs(response(f)) - 1.0
     if excess(low) <= 0 or excess(high) >= 0:
         raise ValueError("open-loop gain does not cross unity between %g and %g Hz" % (low, high))
+    from scipy.optimize import brentq
+
     return brentq(excess, low, high, xtol=1e-3)
 
 
@@ -166,8 +187,9 @@ def margins(p, sampled=False):
 
 def closed_loop(p):
     """Discrete closed loop from reference phase to output phase (N + k/509 times the divided phase)."""
-    loop = sampled_open_loop(p)
-    return p.ratio * control.feedback(loop, 1)
+    import control
+
+    return p.ratio * control.feedback(sampled_open_loop(p), 1)
 
 
 def closed_loop_bandwidth(p):
@@ -180,6 +202,8 @@ def closed_loop_bandwidth(p):
     if above.size == 0:
         raise ValueError("closed loop does not fall 3 dB below f_ref / 2")
     first = above[0]
+    from scipy.optimize import brentq
+
     return brentq(drop, frequencies[first - 1], frequencies[first])
 
 
@@ -269,6 +293,8 @@ def simulate(p, vctrl_offset, phase_error, cycles, offsets=None, reset_offset=0)
     offsets = np.asarray(offsets, dtype=np.int64)
     if offsets.size < cycles + 2:
         raise ValueError("%d ratio offsets for %d cycles" % (offsets.size, cycles))
+    from scipy.optimize import brentq
+
     period = p.period
     loop = _Loop(p, p.v_lock + vctrl_offset)
     if loop.frequency(loop.state) <= 0:
