@@ -6,7 +6,7 @@ from pathlib import Path
 import control
 import numpy as np
 import pytest
-from scipy.signal import lfilter
+from scipy.signal import lfilter, welch
 
 from txpll.model import fit, loop, noise
 from txpll.model.blocks import BlockData
@@ -101,6 +101,27 @@ def test_quantisation_spectrum_by_hand():
         error_db = 10 * np.log10(density[index] / hand)
         print("%.0f MHz: %.2f dB from the hand spectrum" % (frequency / 1e6, error_db))
         assert abs(error_db) < 1.0
+
+
+def test_welch_matches_scipy():
+    rng = np.random.default_rng(3)
+    for size, segment in ((2**16 + 2048, noise.SEGMENT), (5000, 999), (4096, 1000)):
+        values = np.cumsum(rng.normal(size=size)) + 0.5
+        expected = welch(values, fs=100e6, window="hann", nperseg=segment, detrend="constant")
+        found = noise.welch(values, 100e6, segment)
+        print("%d samples in segments of %d: largest density error %.1e"
+              % (size, segment, np.max(np.abs(found[1] / expected[1] - 1))))
+        assert np.array_equal(found[0], expected[0])
+        assert found[1] == pytest.approx(expected[1], rel=1e-9)
+
+
+def test_welch_reads_a_white_level():
+    # a white sequence of variance 4 at 100 MHz has a one-sided density of 8 / 100e6 per Hz
+    values = np.random.default_rng(4).normal(scale=2.0, size=2**18)
+    bins, density = noise.welch(values, 100e6, 2**12)
+    level = np.mean(density[1:-1]) * 100e6
+    print("white level %.3f, expected 8" % level)
+    assert level == pytest.approx(8.0, rel=0.02)
 
 
 def test_quantisation_jitter_zero_at_integer_ratio():

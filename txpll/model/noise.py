@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 import numpy as np
-from scipy.signal import welch
 
 from txpll.model import loop, spur
 
@@ -198,8 +197,25 @@ def quantisation_density(excursion, f_ref, segment=SEGMENT):
     if excursion.size < 4 * segment or not np.all(np.isfinite(excursion)):
         raise ValueError("%d excursion samples are too few or not finite for segments of %d"
                          % (excursion.size, segment))
-    bins, density = welch(excursion, fs=f_ref, window="hann", nperseg=segment, detrend="constant")
+    bins, density = welch(excursion, f_ref, segment)
     return bins[1:], density[1:]
+
+
+def welch(values, f_sample, segment):
+    """One-sided Welch PSD of VALUES: periodic Hann segments, half overlapped, each less its mean.
+
+    It is scipy.signal.welch with those settings, written out because importing
+    scipy.signal costs more CPU than the model bench's whole noise estimate.
+    """
+    step = segment - segment // 2
+    count = (values.size - segment) // step + 1
+    starts = step * np.arange(count)
+    segments = values[starts[:, None] + np.arange(segment)]
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(segment) / segment)
+    spectra = np.fft.rfft((segments - segments.mean(axis=1, keepdims=True)) * window, axis=1)
+    density = np.mean(np.abs(spectra) ** 2, axis=0) / (f_sample * np.sum(window ** 2))
+    density[1:-1 if segment % 2 == 0 else None] *= 2
+    return np.fft.rfftfreq(segment, 1 / f_sample), density
 
 
 def quantisation_noise(p, frequency, bins, density):
