@@ -5,12 +5,12 @@ import numpy as np
 
 from txpll import measure, ngspice, ring
 
-# Kick 24 times at 100 steps a cycle. The kicked ring and its copy share every time step, so this
-# reads L(1 MHz) within 0.2 dB of 30 kicks at 150 steps (tt and ss_hot) in half the CPU time.
+# Kick 24 times at 60 steps a cycle. The kicked ring and its copy share every time step, so this
+# reads L(1 MHz) within 0.01 dB of 100 steps at tt in 70% of the CPU time. At 50 steps it moves 0.1 dB.
 KICKS = 24
 GOLDEN = (math.sqrt(5) - 1) / 2
 CYCLES_PER_KICK = 5
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 60
 KICK_SETTLE_S = 8e-9
 KICK_V = 1.0
 KICK_EDGE_S = 20e-12
