@@ -78,6 +78,7 @@ module txpll_ctrl (
   txpll_mash mash (
     .ref_clk(ref_clk),
     .rst_n(reset_n),
+    .clear(accepted),
     .n_int(mash_n),
     .k_frac(mash_k),
     .ratio(ratio)
@@ -148,9 +149,8 @@ module txpll_ctrl (
     .locked(lock),
     .window_end(monitor_end),
     .rise_step(rise_step),
-    .n_int(n_int),
-    .fraction(arith_result),
-    .k_nonzero(k_nonzero),
+    .word_n(mash_n),
+    .word_k(mash_k),
     .mon_count(mon_count),
     .mon_pass(mon_pass),
     .mon_fail(mon_fail)

@@ -11,13 +11,11 @@ module txpll_lock_detect (
   output logic found
 );
 
-  localparam int WINDOWS = 4;
+  localparam int WINDOWS = 8;
 
-  logic [3:0]        div_gray, div_sync, div_binary, div_last, div_edges;
-  logic signed [1:0] difference;
-  logic signed [4:0] difference_next;
-  logic              slipped, window_good;
-  logic [1:0]        good_windows;
+  logic [3:0] div_gray, div_sync, div_binary, div_last, div_edges;
+  logic       changed, window_good;
+  logic [2:0] good_windows;
 
   // Count divider edges in Gray code
   txpll_gray_count #(.WIDTH(4)) div_counter (
@@ -38,20 +36,17 @@ module txpll_lock_detect (
     for (int i = 0; i < 4; i++) div_binary[i] = ^(div_sync >> i);
   end
 
-  // Add one reference edge and take the divider edges of each sample
-  assign difference_next = 5'(difference) + 5'sd1 - $signed({1'b0, div_edges});
-
-  // Once locked, any change is a slip. Sampled on the falling edge, a locked loop gives
-  // exactly one divider edge a cycle, and one swallowed divider edge moves the
-  // difference by one only, because the detector pulls the lost cycle back.
-  assign slipped = found ? difference_next != 5'sd0
-                         : difference_next > 5'sd1 || difference_next < -5'sd1;
+  // The difference of reference and divider edges is zeroed on entry and
+  // again after each change, so it changes exactly when a sample holds other
+  // than one divider edge. Any change counts, in the search for lock as in
+  // lock: a loop more than 1/256 off frequency moves its divider edge across
+  // the falling edge within the eight windows.
+  assign changed = div_edges != 4'd1;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       div_last     <= '0;
       div_edges    <= '0;
-      difference   <= '0;
       slip         <= 1'b0;
       window_good  <= 1'b0;
       good_windows <= '0;
@@ -61,30 +56,23 @@ module txpll_lock_detect (
       div_last  <= div_binary;
       div_edges <= div_binary - div_last;
       if (clear) begin
-        difference   <= '0;
         slip         <= 1'b0;
         window_good  <= 1'b1;
         good_windows <= '0;
         found        <= 1'b0;
       end else begin
-        // Start the difference again after a slip
-        slip       <= slipped;
-        difference <= slipped ? 2'sd0 : difference_next[1:0];
+        slip <= changed;
 
-        // Declare lock after four good windows in a row
+        // Declare lock after eight windows in a row without a change
         if (window_end) begin
           window_good <= 1'b1;
-          if (window_good && !slipped) begin
-            if (good_windows == 2'(WINDOWS - 1)) begin
-              found      <= 1'b1;
-              difference <= '0;
-            end else begin
-              good_windows <= good_windows + 2'd1;
-            end
+          if (window_good && !changed) begin
+            if (good_windows == 3'(WINDOWS - 1)) found <= 1'b1;
+            else                                 good_windows <= good_windows + 3'd1;
           end else begin
             good_windows <= '0;
           end
-        end else if (slipped) begin
+        end else if (changed) begin
           window_good <= 1'b0;
         end
       end

@@ -4,6 +4,7 @@
 module txpll_mash (
   input  logic       ref_clk,
   input  logic       rst_n,
+  input  logic       clear,
   input  logic [3:0] n_int,
   input  logic [8:0] k_frac,
   output logic [3:0] ratio
@@ -31,19 +32,17 @@ module txpll_mash (
   // Update on the falling edge, half a cycle ahead of the divider
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      error1    <= '0;
-      error2    <= '0;
-      error3    <= '0;
-      carry1    <= '0;
-      carry2    <= '0;
-      carry3    <= '0;
-      carry1_d  <= '0;
-      carry2_d  <= '0;
-      carry3_d  <= '0;
-      carry1_d2 <= '0;
-      carry2_d2 <= '0;
-      carry3_d2 <= '0;
-      ratio     <= 4'd9;
+      {error1, error2, error3} <= '0;
+      {carry1, carry2, carry3} <= '0;
+      {carry1_d, carry2_d, carry3_d, carry1_d2, carry2_d2, carry3_d2} <= '0;
+      ratio <= 4'd9;
+    end else if (clear) begin
+      // Start every stage from zero on a new N and k, so that k = 0 gives
+      // a constant ratio whatever fraction ran before
+      {error1, error2, error3} <= '0;
+      {carry1, carry2, carry3} <= '0;
+      {carry1_d, carry2_d, carry3_d, carry1_d2, carry2_d2, carry3_d2} <= '0;
+      ratio <= ratio_next;
     end else begin
       error1    <= sum1[8:0];
       error2    <= sum2[8:0];

@@ -22,6 +22,7 @@ module txpll_mash_cosim #(
   txpll_mash mash (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
+    .clear(1'b0),
     .n_int(4'(N_INT)),
     .k_frac(9'(K_FRAC)),
     .ratio(ratio)

@@ -200,7 +200,7 @@ module txpll_seq (
       cal_fail <= state_next == FAILED;
 
       // Run the arithmetic ahead of its use
-      start_fraction <= begin_search || (state_next == ACQUIRE && state != ACQUIRE);
+      start_fraction <= begin_search;
       start_product  <= state_next == LOW_SETTLE && state != LOW_SETTLE;
       start_divide   <= state_next == DIVIDE && state != DIVIDE;
 

@@ -17,7 +17,8 @@ module tb_arith;
   logic        locked = 1'b0;
   logic        window_end = 1'b0;
   logic [2:0]  rise_step = '0;
-  logic [12:0] fraction = '0;
+  logic [3:0]  word_n = 4'd9;
+  logic [8:0]  word_k = '0;
   logic [17:0] mon_count;
   logic        mon_pass, mon_fail;
 
@@ -30,9 +31,8 @@ module tb_arith;
     .locked(locked),
     .window_end(window_end),
     .rise_step(rise_step),
-    .n_int(n_int),
-    .fraction(fraction),
-    .k_nonzero(k_frac != '0),
+    .word_n(word_n),
+    .word_k(word_k),
     .mon_count(mon_count),
     .mon_pass(mon_pass),
     .mon_fail(mon_fail)
@@ -95,8 +95,12 @@ module tb_arith;
                         '{10, 0, 15, 121}, '{10, 0, 14, -1}, '{8, 0, 11, -1}, '{8, 0, 1000, 1}};
   int k_values [6] = '{0, 1, 6, 254, 300, 508};
   int delta_values [12] = '{1, 2, 28, 29, 46, 51, 52, 102, 203, 400, 700, 1023};
-  longint expected;
+  longint expected, word_sum, total, lowest, highest, count_end;
+  logic summing = 1'b0;
   int k;
+
+  // Add up the words the monitor takes while a window runs
+  always @(posedge ref_clk) if (summing && monitor.summing) word_sum += longint'(monitor.word);
 
   initial begin
     #12 rst_n = 1'b1;
@@ -163,7 +167,9 @@ module tb_arith;
     end
     tally("codes about 63 and 127, none past 127");
 
-    // Monitor verdict on counts about the expected value
+    // Monitor verdict on counts about the expected value. The count and the
+    // word sum of all but the window's last two cycles are set in place, and
+    // the verdict follows two cycles after the window's end.
     cases = 0;
     errors = 0;
     locked = 1'b1;
@@ -171,18 +177,20 @@ module tb_arith;
       for (int step = 0; step < 40; step++) begin
         k = step == 0 ? 0 : (step * 13) % 509;
         if (n_values[i] == 10 && k > 0) continue;
-        n_int = 4'(n_values[i]);
-        k_frac = 9'(k);
-        run(0);
-        fraction = quotient;
+        @(negedge ref_clk);
+        word_n = 4'(n_values[i]);
+        word_k = 9'(k);
+        repeat (2) @(negedge ref_clk);
         expected = 8192 * ratio_target(n_values[i], k) / 509;
         for (longint count = expected - 9; count <= expected + 9; count++) begin
-          @(negedge ref_clk);
           monitor.count = 18'(count);
+          monitor.target = 18'(131070 * ratio_target(n_values[i], k) / 8144);
+          monitor.residue = 13'(131070 * ratio_target(n_values[i], k) % 8144);
+          monitor.carry_last = 1'b0;
           window_end = 1'b1;
           @(negedge ref_clk);
           window_end = 1'b0;
-          @(negedge ref_clk);
+          repeat (2) @(negedge ref_clk);
           cases++;
           if (mon_count != 18'(count) || mon_pass != monitor_pass(count, n_values[i], k)
               || mon_fail == mon_pass) begin
@@ -194,28 +202,55 @@ module tb_arith;
     end
     tally("monitor verdict against |509 c - 8192 (509 N + k)| <= 6 x 509");
 
-    // Monitor window accumulated from steps
-    cases = 1;
+    // Monitor windows of 300 cycles with a word that moves every cycle: the
+    // steps alone, then counts at each end of the passing range
+    cases = 0;
     errors = 0;
-    locked = 1'b0;
-    @(negedge ref_clk);
-    locked = 1'b1;
-    rise_step = 3'd3;
-    repeat (100) @(negedge ref_clk);
-    window_end = 1'b1;
-    @(negedge ref_clk);
-    window_end = 1'b0;
-    rise_step = '0;
-
-    // The window holds the steps of its 100 cycles and of the closing one
-    if (mon_count != 18'd303) errors++;
-    @(negedge ref_clk);
-    if (!mon_fail) errors++;
+    for (int trial = 0; trial < 5; trial++) begin
+      cases++;
+      locked = 1'b0;
+      repeat (2) @(negedge ref_clk);
+      word_sum = 0;
+      summing = 1'b1;
+      locked = 1'b1;
+      rise_step = 3'd3;
+      for (int cycle = 0; cycle < 300; cycle++) begin
+        word_n = 4'(8 + cycle % 3);
+        word_k = cycle % 3 == 2 ? '0 : 9'((cycle * 37) % 509);
+        if (cycle == 299) begin
+          // The window's last two words are the one in the register and the one sampled
+          total = word_sum + longint'(monitor.word) + ratio_target(monitor.n_sample, monitor.k_sample);
+          lowest = (total - 48864 + 8143) / 8144;
+          highest = (total + 48864) / 8144;
+          case (trial)
+            1: count_end = highest;
+            2: count_end = highest + 1;
+            3: count_end = lowest;
+            4: count_end = lowest - 1;
+            default: count_end = 900;
+          endcase
+          if (trial > 0) monitor.count = 18'(count_end - 3);
+          window_end = 1'b1;
+        end
+        @(negedge ref_clk);
+      end
+      window_end = 1'b0;
+      rise_step = '0;
+      @(negedge ref_clk);
+      summing = 1'b0;
+      @(negedge ref_clk);
+      if (word_sum != total || mon_count != 18'(count_end) || mon_fail == mon_pass
+          || mon_pass != (count_end >= lowest && count_end <= highest)) begin
+        errors++;
+        $display("  trial %0d: sum %0d of %0d, count %0d in %0d..%0d, pass %b fail %b",
+                 trial, word_sum, total, mon_count, lowest, highest, mon_pass, mon_fail);
+      end
+    end
     locked = 1'b0;
     @(negedge ref_clk);
     @(negedge ref_clk);
     if (mon_pass || mon_fail) errors++;
-    tally("monitor sums its steps and clears on loss of lock");
+    tally("monitor sums its steps and moving words, and clears on loss of lock");
 
     $display("ctrl arithmetic: %0d passed, %0d failed", passed, failed);
     $finish;

@@ -21,6 +21,7 @@ struct Harness {
     Harness(int n, int k) : n_int(n) {
         top.n_int = n;
         top.k_frac = k;
+        top.clear = 0;
         top.ref_clk = 1;
         top.rst_n = 1;
         top.eval();
