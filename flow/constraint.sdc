@@ -52,8 +52,17 @@ set ratio_budget [expr $divider_window - $divider_setup - $duty_error - $phase_o
 set_output_delay -clock ref_clk -clock_fall -max [expr $ref_period - $ratio_budget] [get_ports {ratio[*]}]
 set_output_delay -clock ref_clk -clock_fall -min 0.0 [get_ports {ratio[*]}]
 
-# Gray counts into ref_clk: each bit arrives within one div_clk period, so a sample is off by one step at most
-set_max_delay 3.0 -ignore_clock_latency -from [get_clocks {pre_clk div_clk}] -to [get_clocks ref_clk]
+# Gray counts of pre_clk into ref_clk: each bit arrives within 3 ns, so a sample is off by one step at most
+set_max_delay 3.0 -ignore_clock_latency -from [get_clocks pre_clk] -to [get_clocks ref_clk]
+
+# Divider edges into the lock detector's falling-edge samplers. In lock the
+# divider edge comes at most 2.5 ns after the reference's rising edge, and the
+# falling edge follows that edge by half a period less the duty error, so
+# the Gray step must reach the samplers within the rest. Both clocks' latency
+# counts here, because the sample must take every edge in the cycle it falls in.
+set sample_budget [expr $ref_period / 2 - $divider_window - $duty_error]
+set_max_delay $sample_budget -from [get_clocks div_clk] -to [get_clocks ref_clk]
+
 # Gray samples need no hold check, because a late bit is read one sample later
 set_false_path -hold -from [get_clocks {pre_clk div_clk}] -to [get_clocks ref_clk]
 # Reset release into the counters' clocks is only bounded, because the first edge out of zero changes one bit

@@ -1,7 +1,7 @@
 # Report by corner
 
-# Write each corner's slack by path group, the ratio path and power on their
-# own, because the stock report gives only the worst over both corners
+# Write each corner's slack by path group, the ratio path, the lock detector's
+# sample path and power on their own, because the stock report gives only the worst over both corners
 set report $::env(REPORTS_DIR)/6_corners.rpt
 set out [open $report w]
 puts $out "txpll_ctrl final timing by corner"
@@ -21,6 +21,9 @@ foreach corner $::env(CORNERS) {
   section $report "ratio $corner"
   report_checks -path_delay max -scenes $corner -to [get_ports {ratio[*]}] -digits 4 \
     -format full_clock_expanded >> $report
+  section $report "lock_sample $corner"
+  report_checks -path_delay max -scenes $corner -from [get_clocks div_clk] -to [get_clocks ref_clk] \
+    -digits 4 -format full_clock_expanded >> $report
   section $report "power $corner"
   report_power -scene $corner -digits 6 >> $report
 }

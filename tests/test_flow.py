@@ -46,6 +46,9 @@ def test_known_figures():
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.1355)
     assert figures["hold_slack_ns"] == pytest.approx(0.1355)
     assert figures["ratio_slack_ns"] == pytest.approx(-0.8520)
+    assert figures["lock_sample_slack_slow_ns"] == pytest.approx(1.7634)
+    assert figures["lock_sample_slack_fast_ns"] == pytest.approx(2.2380)
+    assert figures["lock_sample_slack_ns"] == pytest.approx(1.7634)
     assert figures["cells"] == 2138
     assert figures["area_um2"] == pytest.approx(19316.03)
     assert figures["core_area_um2"] == pytest.approx(49153.39)
@@ -67,6 +70,20 @@ def test_ratio_path_is_read_at_the_slow_corner():
     assert figures["ratio_slack_ns"] == pytest.approx(0.9783)
 
 
+def test_lock_sample_path_takes_the_worse_corner_in_both_orders():
+    text = corners_text().replace("1.7634   slack (MET)", "-0.2000   slack (VIOLATED)")
+    assert flow.corner_figures(text)["lock_sample_slack_ns"] == pytest.approx(-0.2000)
+    swapped = flow.corner_figures(swap(text, "lock_sample slow", "lock_sample fast"))
+    assert swapped["lock_sample_slack_fast_ns"] == pytest.approx(-0.2000)
+    assert swapped["lock_sample_slack_ns"] == pytest.approx(-0.2000)
+
+
+def test_lock_sample_path_must_end_at_the_samplers():
+    text = corners_text().replace("Endpoint: lock_detect.div_sample.first[1]", "Endpoint: monitor.count[1]", 1)
+    with pytest.raises(flow.ReportError, match="does not end at"):
+        flow.corner_figures(text)
+
+
 def test_met_ratio_path_reads_positive():
     text = corners_text().replace("-0.8520   slack (VIOLATED)", "0.0410   slack (MET)")
     assert flow.corner_figures(text)["ratio_slack_ns"] == pytest.approx(0.0410)
@@ -78,7 +95,8 @@ def test_slack_sign_must_match_its_verdict():
         flow.corner_figures(text)
 
 
-@pytest.mark.parametrize("title", ["setup fast", "hold fast", "ratio slow", "power slow", "area"])
+@pytest.mark.parametrize("title", ["setup fast", "hold fast", "ratio slow", "lock_sample fast", "power slow",
+                                   "area"])
 def test_missing_section_fails(title):
     with pytest.raises(flow.ReportError, match="no "):
         flow.corner_figures(drop(corners_text(), title))
@@ -86,7 +104,7 @@ def test_missing_section_fails(title):
 
 def test_missing_corner_fails():
     text = corners_text()
-    for kind in ("setup", "hold", "ratio", "power"):
+    for kind in ("setup", "hold", "ratio", "lock_sample", "power"):
         text = drop(text, kind + " fast")
     with pytest.raises(flow.ReportError, match="fast corner"):
         flow.corner_figures(text)

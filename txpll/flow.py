@@ -11,9 +11,10 @@ CORNERS = ("slow", "fast")
 PLATFORM = "sky130hd"
 DESIGN = "txpll_ctrl"
 VARIANT = "base"
+SAMPLERS = "lock_detect.div_sample."
 FLOW_TIMEOUT_S = 960
 
-SECTION = re.compile(r"^== (setup|hold|ratio|power|area)(?: (\S+))?$")
+SECTION = re.compile(r"^== (setup|hold|ratio|lock_sample|power|area)(?: (\S+))?$")
 GROUP_ROW = re.compile(r"^(\S.*?)\s+(-?\d+\.\d+)$")
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)$")
 POWER_TOTAL = re.compile(r"^Total(\s+-?\d+\.\d+e[-+]\d+){4}\s+[\d.]+%$")
@@ -117,16 +118,18 @@ def area(lines):
 
 
 def corner_figures(text):
-    """Figures from the corner report: worst slacks of both corners, the ratio path at slow, area and power."""
+    """Figures from the corner report: worst slacks of both corners, the ratio path at slow,
+    the lock detector's sample path at both, area and power."""
     found = sections(text)
     figures = {}
-    setup, hold, power = {}, {}, {}
+    setup, hold, sample, power = {}, {}, {}, {}
     for corner in CORNERS:
-        for kind in ("setup", "hold", "ratio", "power"):
+        for kind in ("setup", "hold", "ratio", "lock_sample", "power"):
             if (kind, corner) not in found:
                 raise ReportError("no %s section for the %s corner" % (kind, corner))
         setup[corner] = min(group_slacks(found[("setup", corner)], "setup " + corner).values())
         hold[corner] = min(group_slacks(found[("hold", corner)], "hold " + corner).values())
+        sample[corner] = path_slack(found[("lock_sample", corner)], "lock_sample " + corner, SAMPLERS)
         power[corner] = power_total(found[("power", corner)], "power " + corner)
     ratio = path_slack(found[("ratio", "slow")], "ratio slow", "ratio[")
     if ("area", None) not in found:
@@ -136,9 +139,11 @@ def corner_figures(text):
     figures["setup_slack_ns"] = min(setup.values())
     figures["hold_slack_ns"] = min(hold.values())
     figures["ratio_slack_ns"] = ratio
+    figures["lock_sample_slack_ns"] = min(sample.values())
     for corner in CORNERS:
         figures["setup_slack_%s_ns" % corner] = setup[corner]
         figures["hold_slack_%s_ns" % corner] = hold[corner]
+        figures["lock_sample_slack_%s_ns" % corner] = sample[corner]
     figures["area_um2"] = sizes["cell_area_um2"]
     figures["core_area_um2"] = sizes["core_area_um2"]
     figures["cells"] = int(sizes["cells"])
