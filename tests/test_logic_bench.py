@@ -195,6 +195,42 @@ def test_calibration_comparison():
     assert not bench.compare_calibration()["match"]
 
 
+def test_trim_deltas_from_the_count_log():
+    # pre_clk edges at 2 a cycle through the 0.60 V window and 3 a cycle after it
+    bench = logicbench.Bench(None)
+    bench.dwells = [(0, 2, 5), (100, 1, 5), (386, 3, 5), (672, 2, 5)]
+    bench.edges = {cycle: 2 * cycle if cycle < 386 else 772 + 3 * (cycle - 386) for cycle in range(700)}
+    assert logicbench.trim_deltas(bench) == [[256]]
+
+    # a falling ring gives a negative difference, and a missing log none
+    bench.edges = {cycle: 3 * cycle if cycle < 386 else 1158 + 2 * (cycle - 386) for cycle in range(700)}
+    assert logicbench.trim_deltas(bench) == [[-256]]
+    bench.edges = {cycle: value for cycle, value in bench.edges.items() if cycle > 400}
+    assert logicbench.trim_deltas(bench) == [[]]
+
+
+def test_divider_edge_span_on_both_sides_in_both_orders():
+    for edges in ((2.4e-9, 8.0e-9, 0.5e-9), (0.5e-9, 8.0e-9, 2.4e-9)):
+        bench = logicbench.Bench(None)
+        bench.edge_span = (math.inf, -math.inf)
+        for edge in edges:
+            bench.note_edge(edge)
+        assert bench.edge_span[0] == pytest.approx(-2.0e-9)
+        assert bench.edge_span[1] == pytest.approx(2.4e-9)
+
+
+def test_case_table_blocks_stop_at_their_top():
+    table = {"name": "pinned", "first_hz": 520e6, "step": 0.07, "gain_hz_per_v": 400e6, "top_hz": 893.7e6}
+    blocks = logicbench.table_blocks(table)
+    top = TuningCurve(*blocks.bands[7], blocks.vdd)
+    assert top.frequency(0.80) == pytest.approx(520e6 * 1.07**7, rel=1e-3)
+    assert top.frequency(1.35) == pytest.approx(893.7e6, rel=1e-9)
+    assert top.frequency(1.70) == pytest.approx(893.7e6, rel=1e-9)
+    assert max(max(frequencies) for _, frequencies in blocks.bands.values()) == pytest.approx(893.7e6)
+    del table["top_hz"]
+    assert TuningCurve(*logicbench.table_blocks(table).bands[7], 1.8).frequency(1.35) > 1e9
+
+
 def test_report_counts_failures_and_crashes():
     results = [
         {"name": "one", "checks": [{"label": "a", "ok": True, "detail": ""},
@@ -239,4 +275,5 @@ def test_case_files_name_known_kinds():
     names = [case["name"] for case in cases]
     print("cases: %s" % ", ".join(names))
     assert {"lock", "monitor", "reset", "impossible", "timeout", "config_error", "enable_low",
-            "search_gap", "trim"} <= {case["kind"] for case in cases}
+            "search_gap", "trim", "off_frequency", "trim_failure", "modulator_clear", "sample_delay",
+            "monitor_write"} <= {case["kind"] for case in cases}

@@ -14,7 +14,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from txpll import calibration
-from txpll.analog_model import PRESCALE, AnalogModel, ModelError, TuningCurve
+from txpll.analog_model import PRESCALE, AnalogModel, ModelError, TuningCurve, gain_bands, synthetic_blocks
 from txpll.model.blocks import BlockData
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,6 +28,7 @@ PERIOD_FS = 10_000_000
 FIRST_EDGE_FS = 5_000_000
 SAMPLE_FS = 1_000
 LOCK_BUDGET_S = 20e-6
+LOCK_HOLD = 2000
 MONITOR_CYCLES = 131072
 MONITOR_UNIT = 8192
 RATE_EDGES = 10 * MODULUS
@@ -124,6 +125,10 @@ class Bench:
         self.last_cal = None
         self.trace = None
         self.enabled_at = None
+        self.lock_rises = 0
+        self.lock_falls = 0
+        self.edge_span = None
+        self.div_delay_ns = 0.0
 
     # Status fields
 
@@ -187,11 +192,16 @@ class Bench:
     def sample(self):
         """Read the controller's outputs and pass them to the model."""
         model = self.model
+        was_locked = self.lock
         try:
             self.status = int(self.status_port.value)
         except ValueError:
             self.unknown_status += 1
             self.status = 0
+        if self.lock and not was_locked:
+            self.lock_rises += 1
+        elif was_locked and not self.lock:
+            self.lock_falls += 1
         if model.phase != self.pre_written:
             self.pre_written = model.phase
             self.prescaler_port.value = self.pre_offset + half_periods(model.phase)
@@ -229,6 +239,8 @@ class Bench:
                 sampled = True
                 if not model.running:
                     continue
+            if self.edge_span is not None and self.lock:
+                self.note_edge(edge)
             ratio = int(self.ratio_port.value)
             visible = self.hidden_edges == 0
             if not visible:
@@ -247,6 +259,12 @@ class Bench:
         if self.trace is not None:
             self.trace.append((self.cycle, self.en, self.cal, self.band, self.icp, self.lock,
                                model.vctrl, frequency))
+
+    def note_edge(self, edge):
+        """Widen the span of divider edges about the reference's rising edge, in seconds."""
+        offset = edge if edge < 0.5 * PERIOD_FS * 1e-15 else edge - PERIOD_FS * 1e-15
+        early, late = self.edge_span
+        self.edge_span = (min(early, offset), max(late, offset))
 
     async def run(self, cycles, until=None):
         """Step up to CYCLES cycles; with UNTIL, return the cycle at which it first holds, else None."""
@@ -283,6 +301,8 @@ class Bench:
         self.n, self.k = 9, 0
         self.edges, self.dwells, self.releases, self.calibrations = {}, [], [], []
         self.last_cal = None
+        self.edge_span = None
+        dut.div_delay.value = self.div_delay_ns
         await self.run(cycles)
         dut.rst_n.value = 1
         await self.run(4)
@@ -396,18 +416,29 @@ class Bench:
         case.check(label + ": ratios taken match N = %d, k = %d" % (self.n, self.k),
                    abs(error) <= RATE_TOLERANCE, "sum of %d ratios is %.1f off" % (edges, error))
 
-    async def acquire(self, case, label, budget_s=LOCK_BUDGET_S, start=None):
-        """Run until lock and return the time to lock from START, or None."""
+    async def acquire(self, case, label, budget_s=LOCK_BUDGET_S, start=None, hold=0):
+        """Run until lock and return the time to lock from START, or None.
+
+        With HOLD the lock must then hold that many cycles. A lock that falls
+        sooner does not count, and the search goes on within the budget.
+        """
         start = self.cycle if start is None else start
         budget = int(round(budget_s / (PERIOD_FS * 1e-15)))
-        found = await self.run(max(budget - (self.cycle - start), 1), until=lambda bench: bench.lock)
-        if found is None:
-            case.check(label + ": lock within %.1f us" % (budget_s * 1e6), False,
-                       "cal %d band %d icp %d cal_fail %d v(ctrl) %.3f V"
-                       % (self.cal, self.band, self.icp, self.cal_fail, self.model.vctrl))
-            return None
+        while True:
+            found = await self.run(max(budget - (self.cycle - start), 1), until=lambda bench: bench.lock)
+            if found is None or found - start > budget:
+                case.check(label + ": lock within %.1f us" % (budget_s * 1e6), False,
+                           "cal %d band %d icp %d cal_fail %d v(ctrl) %.3f V"
+                           % (self.cal, self.band, self.icp, self.cal_fail, self.model.vctrl))
+                return None
+            lost = await self.run(hold, until=lambda bench: not bench.lock) if hold else None
+            if lost is None:
+                break
+            print("%s: lock at %.2f us fell %d cycles later" % (label, self.time_s(found - start) * 1e6,
+                                                                lost - found), flush=True)
         seconds = self.time_s(found - start)
-        case.check(label + ": lock within %.1f us" % (budget_s * 1e6), True)
+        case.check(label + ": lock within %.1f us%s" % (budget_s * 1e6, ", held %d cycles" % hold if hold else ""),
+                   True)
         return seconds
 
     async def enable_and_lock(self, case, label, blocks, n, k, phase, budget_s=LOCK_BUDGET_S):
@@ -419,14 +450,15 @@ class Bench:
         self.set_enable(1)
         start = self.cycle
         self.enabled_at = start
-        seconds = await self.acquire(case, label, budget_s, start)
+        seconds = await self.acquire(case, label, budget_s, start, LOCK_HOLD)
         if seconds is not None:
             case.add("lock_time_us", seconds * 1e6)
             print("%s: lock %.2f us after enable" % (label, seconds * 1e6), flush=True)
         return seconds
 
-    async def hold(self, case, label, cycles):
-        lost = await self.run(cycles, until=lambda bench: not bench.lock)
+    async def hold(self, case, label, cycles, held=0):
+        """Check that lock holds CYCLES cycles from lock, of which HELD have passed."""
+        lost = await self.run(max(cycles - held, 0), until=lambda bench: not bench.lock)
         case.check(label + ": lock held %d cycles" % cycles, lost is None,
                    "lost at cycle %s" % lost)
         return lost is None
@@ -464,6 +496,24 @@ def project_root():
 def load_blocks(name):
     path = Path(name)
     return BlockData.load(path if path.is_absolute() else project_root() / CASES / path)
+
+
+def table_blocks(table):
+    """Eight bands of gain_bands() from a case's table, none above its top_hz."""
+    bands = gain_bands(table["first_hz"], table["step"], table["gain_hz_per_v"])
+    top = table.get("top_hz")
+    if top is not None:
+        bands = {band: (volts, [min(value, top) for value in frequencies])
+                 for band, (volts, frequencies) in bands.items()}
+    return synthetic_blocks(bands, corner=table["name"])
+
+
+def case_blocks(spec):
+    return table_blocks(spec["table"]) if "table" in spec else load_blocks(spec["blocks"])
+
+
+def target_hz(n, k):
+    return calibration.REFERENCE_HZ * (n + k / MODULUS)
 
 
 async def case_reset(bench, case, spec):
@@ -511,7 +561,7 @@ async def case_lock(bench, case, spec):
             if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
                 bench.check_calibrations(case)
                 continue
-            await bench.hold(case, label, spec["hold_cycles"])
+            await bench.hold(case, label, spec["hold_cycles"], LOCK_HOLD)
             if index == 0 and spec.get("disturb", False):
                 bench.hidden_edges = 1
                 dropped = await bench.run(spec["slip_cycles"], until=lambda b: not b.lock)
@@ -579,7 +629,7 @@ async def case_search_gap(bench, case, spec):
         nearest = min(blocks.bands, key=lambda band: abs(bench_frequency(blocks, band, 0.80) - target))
         seconds = await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"])
         if seconds is not None:
-            await bench.hold(case, label, spec["hold_cycles"])
+            await bench.hold(case, label, spec["hold_cycles"], LOCK_HOLD)
         first = bench.calibrations[0] if bench.calibrations else {"band": None}
         case.check(label + ": band %s is the nearest at 0.80 V (%d)" % (first["band"], nearest),
                    first["band"] == nearest)
@@ -607,7 +657,7 @@ async def case_trim(bench, case, spec):
                 if await bench.enable_and_lock(case, label, blocks, n, k, phase) is None:
                     bench.check_calibrations(case)
                     continue
-                await bench.hold(case, label, spec["hold_cycles"])
+                await bench.hold(case, label, spec["hold_cycles"], LOCK_HOLD)
                 model = bench.model
                 _, slope = model.curves[bench.band].at(model.vctrl)
                 current = 0.5 * (model.icp_up[bench.icp - 1] + model.icp_down[bench.icp - 1])
@@ -625,14 +675,16 @@ async def case_trim(bench, case, spec):
 
 
 async def case_impossible(bench, case, spec):
-    """Every band far above the target: three tries, then cal_fail with lock low."""
-    blocks = load_blocks(spec["blocks"])
+    """A ring that cannot reach the target: three tries, then cal_fail with lock low throughout."""
+    blocks = case_blocks(spec)
     n, k = spec["ratio"]
     await bench.reset(blocks)
     await bench.write(n, k)
+    rises = bench.lock_rises
     bench.set_enable(1)
     failed = await bench.run(spec["budget_cycles"], until=lambda b: b.cal_fail)
     case.check("cal_fail set", failed is not None)
+    case.check("lock never rose", bench.lock_rises == rises, "%d rises" % (bench.lock_rises - rises))
     case.check("exactly three tries before cal_fail", len(bench.releases) == 3,
                "%d releases of the filter" % len(bench.releases))
     stayed = await bench.run(spec["after_cycles"], until=lambda b: b.lock or not b.cal_fail or b.cal == 0)
@@ -645,6 +697,157 @@ async def case_impossible(bench, case, spec):
     await bench.write(n, k)
     cleared = await bench.run(10, until=lambda b: not b.cal_fail)
     case.check("valid write clears cal_fail", cleared is not None)
+
+
+async def case_off_frequency(bench, case, spec):
+    """The ring held a fixed fraction off the target from the filter's release: no lock, then a time-out."""
+    blocks = case_blocks(spec)
+    n, k = spec["ratio"]
+    for error in spec["errors"]:
+        label = "ring held %+.1f%% off" % (100 * error)
+        await bench.reset(blocks)
+        bench.set_phase(spec["phase"])
+        await bench.write(n, k)
+        await bench.run(2)
+        bench.set_enable(1)
+        released = await bench.run(spec["budget_cycles"], until=lambda b: b.releases)
+        case.check(label + ": filter released", released is not None)
+        if released is None:
+            continue
+        bench.model.hold = (1.0 + error) * target_hz(n, k)
+        rises = bench.lock_rises
+        ended = await bench.run(spec["timeout_cycles"] + 100, until=lambda b: b.cal != 0)
+        bench.model.hold = None
+        print("%s: %d lock rises, acquisition ended %s cycles after release"
+              % (label, bench.lock_rises - rises, None if ended is None else ended - released), flush=True)
+        case.check(label + ": lock never rose", bench.lock_rises == rises,
+                   "%d rises" % (bench.lock_rises - rises))
+        case.check(label + ": acquisition timed out after %d cycles" % spec["timeout_cycles"],
+                   ended is not None and abs(ended - released - spec["timeout_cycles"]) <= 40,
+                   "ended %s" % (None if ended is None else ended - released))
+        bench.set_enable(0)
+        await bench.run(4)
+
+
+def trim_deltas(bench):
+    """The 1.00 V less 0.60 V count of each trim, at every count alignment the bench allows."""
+    lows = [start for start, cal, _ in bench.dwells if cal == 1]
+    highs = [start for start, cal, _ in bench.dwells if cal == 3]
+    deltas = []
+    for low_start, high_start in zip(lows, highs):
+        found = set()
+        for shift in COUNT_SHIFTS:
+            low = bench.window_count(low_start + SEARCH_SETTLE, TRIM_COUNT, shift)
+            high = bench.window_count(high_start + SEARCH_SETTLE, TRIM_COUNT, shift)
+            if low is not None and high is not None:
+                found.add(high - low)
+        deltas.append(sorted(found))
+    return deltas
+
+
+async def case_trim_failure(bench, case, spec):
+    """Rings whose trim must fail: three trims, no release, the code kept, then cal_fail."""
+    n, k = spec["ratio"]
+    for table in spec["tables"]:
+        label = table["name"]
+        await bench.reset(table_blocks(table))
+        await bench.write(n, k)
+        rises = bench.lock_rises
+        bench.set_enable(1)
+        failed = await bench.run(spec["budget_cycles"], until=lambda b: b.cal_fail)
+        deltas = trim_deltas(bench)
+        codes = sorted({calibration.trim_code(delta, n, k) is None for found in deltas for delta in found})
+        print("%s: trim counts %s, cal_fail %s" % (label, deltas, failed is not None), flush=True)
+        case.check(label + ": cal_fail set", failed is not None)
+        case.check(label + ": three trims", len(deltas) == 3, "%d trims" % len(deltas))
+        case.check(label + ": txpll.calibration refuses every count", codes == [True] and all(deltas),
+                   "counts %s" % deltas)
+        case.check(label + ": filter never released", not bench.releases, "%d releases" % len(bench.releases))
+        case.check(label + ": lock never rose", bench.lock_rises == rises)
+        case.check(label + ": code kept at %d" % spec["kept_code"], bench.icp == spec["kept_code"],
+                   "code %d" % bench.icp)
+        bench.set_enable(0)
+        await bench.run(4)
+
+
+async def case_modulator_clear(bench, case, spec):
+    """Each accepted write starts the modulator from zero, so k = 0 gives a constant ratio."""
+    blocks = case_blocks(spec)
+    n, k = spec["ratio"]
+    if await bench.enable_and_lock(case, "N %d, k %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+        return
+    for n, k in spec["writes"]:
+        label = "write N = %d, k = %d" % (n, k)
+        await bench.write(n, k)
+        await bench.run(spec["skip_cycles"])
+        seen = set()
+        for _ in range(spec["watch_cycles"]):
+            await bench.step()
+            seen.add(int(bench.ratio_port.value))
+        print("%s: ratios %s over %d cycles" % (label, sorted(seen), spec["watch_cycles"]), flush=True)
+        case.check(label + ": ratio constant at %d" % n, seen == {n}, "ratios %s" % sorted(seen))
+        if await bench.acquire(case, label, hold=LOCK_HOLD) is not None:
+            await bench.measure_rate(case, label)
+        bench.check_calibrations(case)
+
+
+async def case_sample_delay(bench, case, spec):
+    """div_clk reaches the lock detector late by the flow's bound on that path: lock holds."""
+    blocks = case_blocks(spec)
+    n, k = spec["ratio"]
+    bench.div_delay_ns = spec["delay_ns"]
+    label = "N %d, k %d, div_clk %.2f ns late" % (n, k, spec["delay_ns"])
+    try:
+        if await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"]) is None:
+            return
+        bench.edge_span = (math.inf, -math.inf)
+        falls = bench.lock_falls
+        await bench.hold(case, label, spec["hold_cycles"])
+        early, late = bench.edge_span
+        margin = 0.5 * PERIOD_FS * 1e-6 - spec["delay_ns"] - late * 1e9
+        print("%s: divider edges %+.3f to %+.3f ns about the reference's rising edge in lock, the latest"
+              " reaching the samplers %.3f ns before the falling edge; %d losses of lock"
+              % (label, early * 1e9, late * 1e9, margin, bench.lock_falls - falls), flush=True)
+        case.check(label + ": no loss of lock", bench.lock_falls == falls)
+        case.check(label + ": every divider edge before the falling edge", margin > 0, "%.3f ns" % margin)
+        bench.check_calibrations(case)
+    finally:
+        bench.div_delay_ns = 0.0
+        bench.edge_span = None
+
+
+async def case_monitor_write(bench, case, spec):
+    """A write on a monitor window's last cycle gives no mon_fail."""
+    blocks = case_blocks(spec)
+    n, k = spec["ratio"]
+    if await bench.enable_and_lock(case, "N %d, k %d" % (n, k), blocks, n, k, spec["phase"]) is None:
+        return
+    timer = bench.dut.ctrl.seq.timer
+    last = MONITOR_CYCLES - 1
+    await bench.run(max(last - int(timer.value) - 2, 0), until=lambda b: not b.lock)
+    for _ in range(4):
+        if int(timer.value) == last or not bench.lock:
+            break
+        await bench.step()
+    case.check("window's last cycle reached in lock", bench.lock and int(timer.value) == last,
+               "timer %d, lock %d" % (int(timer.value), bench.lock))
+    before = bench.mon_count()
+    new_n, new_k = spec["write"]
+    await bench.write(new_n, new_k)
+    taken = int(bench.dut.ctrl.n_int.value) == new_n
+    count = bench.mon_count()
+    verdicts = [(bench.mon_pass, bench.mon_fail)]
+    for _ in range(spec["watch_cycles"]):
+        await bench.step()
+        verdicts.append((bench.mon_pass, bench.mon_fail))
+    error = count - monitor_target(n, k)
+    print("write of N = %d, k = %d on the window's last cycle: mon_count %d (%+.2f counts for N = %d, k = %d),"
+          " mon_pass %s, mon_fail %s" % (new_n, new_k, count, error, n, k,
+                                         [p for p, _ in verdicts], [f for _, f in verdicts]), flush=True)
+    case.check("write and window end on the same edge", taken and count != before,
+               "N taken %s, mon_count %d from %d" % (taken, count, before))
+    case.check("no mon_fail", not any(f for _, f in verdicts))
+    case.check("mon_count within 6 of the old ratio's", abs(error) <= 6, "%+.2f counts" % error)
 
 
 async def case_timeout(bench, case, spec):
@@ -731,7 +934,7 @@ async def case_enable_low(bench, case, spec):
 
 
 async def case_lock_time(bench, case, spec):
-    """Time from enable to lock, with start phases drawn from the seed.
+    """Time from enable to a lock that holds LOCK_HOLD cycles, with start phases drawn from the seed.
 
     With trace_after_s the bench also logs every cycle from enable to that long
     after lock, as trace_* figures.
@@ -746,9 +949,12 @@ async def case_lock_time(bench, case, spec):
     if seconds is not None:
         case.figures["lock_time_s"] = [seconds]
     if tracing:
+        after = int(round(spec["trace_after_s"] / (PERIOD_FS * 1e-15)))
+        end = bench.cycle
         if seconds is not None:
-            await bench.run(int(round(spec["trace_after_s"] / (PERIOD_FS * 1e-15))))
-        rows = [row for row in bench.trace if row[0] >= bench.enabled_at]
+            end = bench.enabled_at + int(round(seconds / (PERIOD_FS * 1e-15))) + after
+            await bench.run(max(end - bench.cycle, 0))
+        rows = [row for row in bench.trace if bench.enabled_at <= row[0] <= end]
         bench.trace = None
         case.figures["trace_enable_cycle"] = [bench.enabled_at]
         for index, name in enumerate(TRACE_FIELDS):
@@ -766,6 +972,11 @@ CASE_KINDS = {
     "config_error": case_config_error,
     "enable_low": case_enable_low,
     "lock_time": case_lock_time,
+    "off_frequency": case_off_frequency,
+    "trim_failure": case_trim_failure,
+    "modulator_clear": case_modulator_clear,
+    "sample_delay": case_sample_delay,
+    "monitor_write": case_monitor_write,
 }
 
 

@@ -12,6 +12,7 @@ module tb_ctrl;
   logic        pre_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        div_toggle = 1'b0;
+  real         div_delay = 0.0;
   real         pre_to = 0.0;
   real         pre_last = 0.0;
   real         pre_from, pre_end, pre_next, pre_at, pre_due;
@@ -53,10 +54,11 @@ module tb_ctrl;
   // Reference, rising at 5 ns and every 10 ns after
   always #5 ref_clk = ~ref_clk;
 
-  // Divider output, one pulse on each toggle from the model
+  // Divider output, one pulse on each toggle from the model, reaching the
+  // controller div_delay ns later
   always @(div_toggle) begin
-    div_clk = 1'b1;
-    #1.2 div_clk = 1'b0;
+    div_clk <= #(div_delay) 1'b1;
+    div_clk <= #(div_delay + 1.2) 1'b0;
   end
 
   // Prescaler output. At the start of each cycle the model writes the
