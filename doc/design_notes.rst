@@ -727,6 +727,46 @@ Controller
    * - Icarus reported a wide concatenation of output ports as unknown under ``$isunknown``.
      - A simulator fault.
      - The reset test checks each output on its own.
+   * - Lock was declared on a loop that was off frequency. With the ring held 0.5% or 1.2% off after
+       the filter's release, lock rose and fell again, and with the top band 0.7% short of 900 MHz
+       it rose three times before cal_fail.
+     - The search for lock accepted a running difference of one edge either way and needed four
+       windows of 32 cycles, so a loop that slipped only every 128 cycles or more passed.
+     - The difference must not change at all over eight windows of 32 cycles, and any change starts
+       the windows again. A loop more than 1/256 off frequency moves its divider edge across the
+       falling edge within them. The lock time counts only a lock that then holds for 2000 cycles.
+       Logic bench cases ``k_pinned_short`` (no lock, cal_fail after three tries),
+       ``l_off_frequency`` (no lock at +-0.5% and +-1.2%) and ``m_trim_failure`` (a count difference
+       of zero or less and a code above 127 each fail the trim without a release; a code of 0 needs
+       a difference that the sequencer refuses first).
+   * - After a write of k = 0 following k = 254 the ratio kept running over 6 to 12, and over 7 to 13
+       after a later write of N = 10, k = 0.
+     - The modulator kept its errors and carries across a write.
+     - Every accepted write clears the modulator's registers on the next falling edge, the edge that
+       takes the new N and k. Logic bench case ``n_modulator_clear`` (a constant ratio after each
+       write).
+   * - The lock detector's samplers were timed with clock latency ignored, against 3.0 ns.
+     - The samplers take the divider's Gray count on the reference's falling edge, so the path from
+       the div_clk pin must end within 5 ns less the divider edge's 2.5 ns and the duty error's
+       0.2 ns, and the clock trees on both sides count.
+     - The SDC bounds div_clk to ref_clk by 2.3 ns with latency included, and the flow bench prints
+       that path's slack (``flow.lock_sample_slack_ns``). Logic bench case ``o_sample_delay`` runs
+       N = 8, k = 6 with div_clk 2.3 ns late for 15 000 cycles after lock: the divider edges span
+       -2.39 to +2.45 ns about the reference's rising edge, so the latest reaches the samplers
+       0.25 ns before the falling edge (model).
+   * - A write of N = 8 on a monitor window's last cycle, locked at N = 9, gave mon_fail for one cycle
+       with the exact N = 9 count.
+     - The count was judged a cycle after the window's end against N and k as they stood then.
+     - The monitor sums the modulator's words 509 N + k over its window, divided by 8144 as it goes,
+       and latches that expected count with the window's last word. The verdict follows two cycles
+       after the window's end and only while lock holds, so a window that a write cut gets none.
+       Logic bench case ``p_monitor_write`` (no mon_fail, mon_count within 6 of the old ratio's).
+   * - Judging the count on the edge that took it missed setup by 1.6 ps at the slow corner
+       (development run of the flow).
+     - The path ran from the word register through the remainder's adder and compare, the expected
+       count's increment, the subtraction and both bounds, about 9.6 ns.
+     - Each carry reaches the expected count a cycle late, the sum of words closes one cycle after
+       the count, and the verdict comes a cycle after that from registers.
 
 Controller layout
 -----------------
