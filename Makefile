@@ -77,7 +77,7 @@ $(SSC_HARNESS): rtl/txpll_ssc.sv rtl/txpll_mash.sv tests/ssc/txpll_ssc_chain.sv 
 		-Mdir build/ssc/obj --top-module txpll_ssc_chain -o harness $^
 
 # Lint and synthesise the controller
-CTRL_RTL := $(patsubst %,rtl/txpll_%.sv,sync gray_count regs mash pre_count trim lock_detect monitor seq ctrl)
+CTRL_RTL := $(patsubst %,rtl/txpll_%.sv,sync gray_count regs mash pre_count trim lock_detect monitor ssc seq ctrl)
 
 ctrl: build/ctrl/txpll_ctrl.v
 

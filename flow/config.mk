@@ -5,7 +5,7 @@ export DESIGN_NAME = txpll_ctrl
 FLOW_DIR := $(patsubst %/,%,$(dir $(realpath $(DESIGN_CONFIG))))
 RTL_DIR := $(realpath $(FLOW_DIR)/../rtl)
 
-export VERILOG_FILES = $(foreach part,sync gray_count regs mash pre_count trim lock_detect monitor seq ctrl,$(RTL_DIR)/txpll_$(part).sv)
+export VERILOG_FILES = $(foreach part,sync gray_count regs mash pre_count trim lock_detect monitor ssc seq ctrl,$(RTL_DIR)/txpll_$(part).sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

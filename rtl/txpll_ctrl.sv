@@ -8,6 +8,8 @@ module txpll_ctrl (
   input  logic        wr_en,
   input  logic [3:0]  wr_n,
   input  logic [8:0]  wr_k,
+  input  logic        ssc_wr,
+  input  logic        ssc_on,
   input  logic        pre_clk,
   input  logic        div_clk,
   output logic        en,
@@ -24,7 +26,7 @@ module txpll_ctrl (
 );
 
   logic [1:0]  reset_sync;
-  logic        reset_n, enable_sync, accepted, k_nonzero;
+  logic        reset_n, enable_sync, accepted, k_nonzero, ssc_en, spread_active;
   logic [3:0]  n_int, mash_n;
   logic [8:0]  k_frac, mash_k;
   logic [2:0]  rise_step, edge_step;
@@ -55,25 +57,30 @@ module txpll_ctrl (
     .wr_en(wr_en),
     .wr_n(wr_n),
     .wr_k(wr_k),
+    .ssc_wr(ssc_wr),
+    .ssc_on(ssc_on),
     .n_int(n_int),
     .k_frac(k_frac),
     .cfg_err(cfg_err),
-    .accepted(accepted)
+    .accepted(accepted),
+    .ssc_en(ssc_en)
   );
 
   assign k_nonzero = k_frac != '0;
 
-  // Copy N and k on the falling edge, so that the modulator's adders get a
-  // whole cycle from their inputs instead of half of one
-  always_ff @(negedge ref_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      mash_n <= 4'd9;
-      mash_k <= 9'd0;
-    end else begin
-      mash_n <= n_int;
-      mash_k <= k_frac;
-    end
-  end
+  // Spread the ratio only in lock. The profile's falling-edge outputs give
+  // the modulator's adders a whole cycle from their inputs.
+  txpll_ssc ssc (
+    .clk(ref_clk),
+    .rst_n(reset_n),
+    .clear(accepted),
+    .run(ssc_en && lock),
+    .n_int(n_int),
+    .k_frac(k_frac),
+    .n_out(mash_n),
+    .k_out(mash_k),
+    .active(spread_active)
+  );
 
   txpll_mash mash (
     .ref_clk(ref_clk),
@@ -120,6 +127,7 @@ module txpll_ctrl (
     .rst_n(reset_n),
     .enable(enable_sync),
     .restart(accepted),
+    .spread_active(spread_active),
     .n_int(n_int),
     .k_nonzero(k_nonzero),
     .edge_step(edge_step),

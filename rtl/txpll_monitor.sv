@@ -20,7 +20,7 @@ module txpll_monitor (
   localparam logic signed [18:0] LOWEST = -19'sd6;
 
   logic [3:0]         n_sample;
-  logic [8:0]         k_sample;
+  logic [35:0]        k_line;
   logic [12:0]        word, residue, residue_next;
   logic [13:0]        residue_sum;
   logic [17:0]        count, count_next, target, target_next, target_end;
@@ -46,7 +46,7 @@ module txpll_monitor (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       n_sample      <= '0;
-      k_sample      <= '0;
+      k_line        <= '0;
       word          <= '0;
       count         <= '0;
       target        <= '0;
@@ -62,10 +62,13 @@ module txpll_monitor (
       mon_pass      <= 1'b0;
       mon_fail      <= 1'b0;
     end else begin
-      // Sample the modulator's falling-edge input, then form 509 N + k
+      // Sample the modulator's falling-edge input, then form 509 N + k with
+      // k three cycles late, because the modulator adds N at once and the
+      // carries of k three edges later. The spread profile lowers N three
+      // edges after k borrows, so this is the word that the ratio follows.
       n_sample <= word_n;
-      k_sample <= word_k;
-      word     <= {n_sample, 9'b0} - {8'b0, n_sample, 1'b0} - {9'b0, n_sample} + {4'b0, k_sample};
+      k_line   <= {k_line[26:0], word_k};
+      word     <= {n_sample, 9'b0} - {8'b0, n_sample, 1'b0} - {9'b0, n_sample} + {4'b0, k_line[35:27]};
 
       // Take the window's count and start the next window at once. The
       // first window opens on the edge that declares lock.

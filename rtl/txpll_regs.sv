@@ -7,10 +7,13 @@ module txpll_regs (
   input  logic       wr_en,
   input  logic [3:0] wr_n,
   input  logic [8:0] wr_k,
+  input  logic       ssc_wr,
+  input  logic       ssc_on,
   output logic [3:0] n_int,
   output logic [8:0] k_frac,
   output logic       cfg_err,
-  output logic       accepted
+  output logic       accepted,
+  output logic       ssc_en
 );
 
   logic legal;
@@ -25,6 +28,7 @@ module txpll_regs (
       k_frac   <= 9'd0;
       cfg_err  <= 1'b0;
       accepted <= 1'b0;
+      ssc_en   <= 1'b0;
     end else begin
       accepted <= wr_en && legal;
       if (wr_en) begin
@@ -34,6 +38,9 @@ module txpll_regs (
           k_frac <= wr_k;
         end
       end
+
+      // Take the spread bit at any time, apart from N and k
+      if (ssc_wr) ssc_en <= ssc_on;
     end
   end
 

@@ -6,6 +6,7 @@ module txpll_seq (
   input  logic        rst_n,
   input  logic        enable,
   input  logic        restart,
+  input  logic        spread_active,
   input  logic [3:0]  n_int,
   input  logic        k_nonzero,
   input  logic [2:0]  edge_step,
@@ -149,7 +150,8 @@ module txpll_seq (
           else         failed = 1'b1;
         end
       end
-      ACQUIRE:       if (timer == last(HOLD_CYCLES)) state_next = DETECT;
+      // Release the filter with the spread back at the programmed ratio
+      ACQUIRE:       if (timer >= last(HOLD_CYCLES) && !spread_active) state_next = DETECT;
       DETECT: begin
         if (lock_found)                            state_next = LOCKED;
         else if (timer == last(ACQUIRE_CYCLES))    failed = 1'b1;

@@ -13,7 +13,7 @@ test -f "$LIBERTY" || { echo "missing Liberty file: $LIBERTY"; exit 1; }
 mkdir -p "$OUT"
 
 SOURCES=""
-for part in sync gray_count regs mash pre_count trim lock_detect monitor seq ctrl; do
+for part in sync gray_count regs mash pre_count trim lock_detect monitor ssc seq ctrl; do
   SOURCES="$SOURCES $ROOT/rtl/txpll_$part.sv"
 done
 

@@ -11,7 +11,7 @@ from txpll import mash_rtl
 ROOT = mash_rtl.ROOT
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "ctrl"
-PARTS = ["sync", "gray_count", "regs", "mash", "pre_count", "trim", "lock_detect", "monitor", "seq", "ctrl"]
+PARTS = ["sync", "gray_count", "regs", "mash", "pre_count", "trim", "lock_detect", "monitor", "ssc", "seq", "ctrl"]
 SOURCES = [RTL / ("txpll_%s.sv" % part) for part in PARTS]
 TIME_LIMIT_S = 120
 

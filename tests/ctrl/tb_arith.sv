@@ -180,7 +180,7 @@ module tb_arith;
         @(negedge ref_clk);
         word_n = 4'(n_values[i]);
         word_k = 9'(k);
-        repeat (2) @(negedge ref_clk);
+        repeat (6) @(negedge ref_clk);
         expected = 8192 * ratio_target(n_values[i], k) / 509;
         for (longint count = expected - 9; count <= expected + 9; count++) begin
           monitor.count = 18'(count);
@@ -219,7 +219,7 @@ module tb_arith;
         word_k = cycle % 3 == 2 ? '0 : 9'((cycle * 37) % 509);
         if (cycle == 299) begin
           // The window's last two words are the one in the register and the one sampled
-          total = word_sum + longint'(monitor.word) + ratio_target(monitor.n_sample, monitor.k_sample);
+          total = word_sum + longint'(monitor.word) + ratio_target(monitor.n_sample, monitor.k_line[35:27]);
           lowest = (total - 48864 + 8143) / 8144;
           highest = (total + 48864) / 8144;
           case (trial)

@@ -18,6 +18,8 @@ module tb_ctrl;
   logic        wr_en = 1'b0;
   logic [3:0]  wr_n = '0;
   logic [8:0]  wr_k = '0;
+  logic        ssc_wr = 1'b0;
+  logic        ssc_on = 1'b0;
   logic        pre_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        en, lock, mon_pass, mon_fail, cal_fail, cfg_err;

@@ -25,6 +25,7 @@ module tb_search;
     .rst_n(rst_n),
     .enable(enable),
     .restart(restart),
+    .spread_active(1'b0),
     .n_int(n_int),
     .k_nonzero(k_frac != '0),
     .edge_step(edge_step),

@@ -26,9 +26,12 @@ module txpll_ssc_chain (
     .active(active)
   );
 
+  // The controller also clears the modulator on a write. This chain keeps it
+  // running, as txpll.model.ssc.ratio does.
   txpll_mash mash (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
+    .clear(1'b0),
     .n_int(n_out),
     .k_frac(k_out),
     .ratio(ratio)
