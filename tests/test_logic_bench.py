@@ -8,7 +8,7 @@ import pytest
 from txpll import calibration, logic, logicbench
 from txpll.analog_model import (FORCE_TAU, AnalogModel, TuningCurve, gain_bands, reach_bands,
                                 synthetic_blocks)
-from txpll.model import loop
+from txpll.model import loop, ssc
 
 NOMINAL = synthetic_blocks(gain_bands(760e6, 0.07, 400e6))
 
@@ -231,6 +231,22 @@ def test_case_table_blocks_stop_at_their_top():
     assert TuningCurve(*logicbench.table_blocks(table).bands[7], 1.8).frequency(1.35) > 1e9
 
 
+def test_spread_words_follow_lock():
+    n, k = 8, 6
+    word = 509 * n + k
+    period = 2 * ssc.HALF_PERIOD
+    still = logicbench.spread_words([False] * 100, n, k)
+    assert list(still) == [word] * 100
+
+    # a whole period in lock dips to the apex and comes back, and the mean lies half the apex below
+    words = logicbench.spread_words([False] * 10 + [True] * (period + 20), n, k)
+    apex = int(ssc.offset(ssc.HALF_PERIOD, word))
+    assert words.min() == word - apex and words[-1] == word
+    mean_ppm = 1e6 * (words[10:10 + period].mean() / word - 1)
+    print("apex %d units, mean %.0f ppm over a period" % (apex, mean_ppm))
+    assert mean_ppm == pytest.approx(-ssc.spread_ppm() / 2, abs=60)
+
+
 def test_report_counts_failures_and_crashes():
     results = [
         {"name": "one", "checks": [{"label": "a", "ok": True, "detail": ""},
@@ -276,4 +292,4 @@ def test_case_files_name_known_kinds():
     print("cases: %s" % ", ".join(names))
     assert {"lock", "monitor", "reset", "impossible", "timeout", "config_error", "enable_low",
             "search_gap", "trim", "off_frequency", "trim_failure", "modulator_clear", "sample_delay",
-            "monitor_write"} <= {case["kind"] for case in cases}
+            "monitor_write", "spread_lock", "spread_monitor"} <= {case["kind"] for case in cases}

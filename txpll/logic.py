@@ -12,7 +12,8 @@ from txpll.model.mash import MODULUS, output
 EXACT_CASES = ((8, 1), (8, 254), (9, 256), (9, 508), (10, 0))
 EXACT_SAMPLES = 10**6
 LENGTH_INPUT = 256
-EXPECTED_FIGURES = {"reset_unknowns": 1, "monitor_error": 4, "offset_miss": 6}
+EXPECTED_FIGURES = {"reset_unknowns": 1, "monitor_error": 4, "offset_miss": 6, "ssc_lock_losses": 5,
+                    "ssc_monitor_error": 1}
 
 
 def mismatches(binary, folder):
@@ -116,6 +117,8 @@ def main():
     print("failures = %d" % failures)
     print("reset_unknowns = %d" % sum(figures.get("reset_unknowns", [999])))
     print("monitor_error_max = %.2f" % max(figures.get("monitor_error", [999.0])))
+    print("ssc_lock_losses = %d" % sum(figures.get("ssc_lock_losses", [999])))
+    print("ssc_monitor_error_max = %.2f" % max(figures.get("ssc_monitor_error", [999.0])))
     offsets = figures.get("offset_miss", [])
     print("offset_misses = %d" % (sum(offsets) + max(0, EXPECTED_FIGURES["offset_miss"] - len(offsets))))
     trim = figures.get("trim_gain_error_pct", [])

@@ -15,6 +15,7 @@ from cocotb.triggers import Timer
 
 from txpll import calibration
 from txpll.analog_model import PRESCALE, AnalogModel, ModelError, TuningCurve, gain_bands, synthetic_blocks
+from txpll.model import ssc as ssc_model
 from txpll.model.blocks import BlockData
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,6 +130,7 @@ class Bench:
         self.lock_falls = 0
         self.edge_span = None
         self.div_delay_ns = 0.0
+        self.lock_log = None
 
     # Status fields
 
@@ -255,6 +257,8 @@ class Bench:
             await self.wait_fs(base + PERIOD_FS - SAMPLE_FS)
             self.sample()
         frequency = model.end_cycle()
+        if self.lock_log is not None:
+            self.lock_log.append(self.lock)
         self.cycle += 1
         if self.trace is not None:
             self.trace.append((self.cycle, self.en, self.cal, self.band, self.icp, self.lock,
@@ -276,6 +280,13 @@ class Bench:
 
     # Inputs
 
+    async def write_spread(self, on):
+        dut = self.dut
+        dut.ssc_on.value = int(on)
+        dut.ssc_wr.value = 1
+        await self.step()
+        dut.ssc_wr.value = 0
+
     async def write(self, n, k):
         dut = self.dut
         dut.wr_n.value = n
@@ -294,6 +305,7 @@ class Bench:
         dut = self.dut
         dut.enable.value = 0
         dut.wr_en.value = 0
+        dut.ssc_wr.value = 0
         dut.rst_n.value = 0
         self.new_model(blocks)
         self.scale = 1.0
@@ -441,11 +453,13 @@ class Bench:
                    True)
         return seconds
 
-    async def enable_and_lock(self, case, label, blocks, n, k, phase, budget_s=LOCK_BUDGET_S):
-        """Reset, write N and k with enable low, enable, and run to lock."""
+    async def enable_and_lock(self, case, label, blocks, n, k, phase, budget_s=LOCK_BUDGET_S, spread=False):
+        """Reset, write N and k (and with SPREAD the spread bit) with enable low, enable, and run to lock."""
         await self.reset(blocks)
         self.set_phase(phase)
         await self.write(n, k)
+        if spread:
+            await self.write_spread(True)
         await self.run(2)
         self.set_enable(1)
         start = self.cycle
@@ -850,6 +864,96 @@ async def case_monitor_write(bench, case, spec):
     case.check("mon_count within 6 of the old ratio's", abs(error) <= 6, "%+.2f counts" % error)
 
 
+async def case_spread_lock(bench, case, spec):
+    """The spread on for whole modulation periods at each ratio, then off, and toggled: lock holds."""
+    blocks = case_blocks(spec)
+    period = 2 * ssc_model.HALF_PERIOD
+    for index, (n, k) in enumerate(spec["ratios"]):
+        label = "N %d, k %d" % (n, k)
+        if await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"]) is None:
+            case.add("ssc_lock_losses", 1)
+            continue
+        falls, steps = bench.lock_falls, len(bench.dwells)
+
+        # Mean ratio over the second period, which lies half the apex's depth below N + k/509
+        await bench.write_spread(True)
+        await bench.run(period)
+        bench.taken = []
+        bench.keep_ratios = True
+        await bench.run(period)
+        bench.keep_ratios = False
+        await bench.run((spec["periods"] - 2) * period)
+        taken = bench.taken
+        mean_ppm = 1e6 * (sum(taken) / len(taken) / (n + k / MODULUS) - 1.0) if taken else 0.0
+        await bench.write_spread(False)
+        await bench.run(spec["off_cycles"])
+        if index == 0:
+            for on, cycles in spec["toggles"]:
+                await bench.write_spread(on)
+                await bench.run(cycles)
+        losses = bench.lock_falls - falls
+        case.add("ssc_lock_losses", losses)
+        print("%s: spread on for %d periods, mean ratio %+.0f ppm over the second, %d losses of lock"
+              % (label, spec["periods"], mean_ppm, losses), flush=True)
+        case.check(label + ": no loss of lock with the spread on and off", losses == 0, "%d losses" % losses)
+        case.check(label + ": no calibration with the spread on and off", len(bench.dwells) == steps,
+                   "%d calibration steps" % (len(bench.dwells) - steps))
+        case.check(label + ": mean ratio %.0f ppm below over a period" % spec["mean_ppm"],
+                   abs(mean_ppm + spec["mean_ppm"]) <= spec["mean_tolerance_ppm"], "%+.0f ppm" % mean_ppm)
+        bench.check_calibrations(case)
+
+
+def spread_words(lock_log, n, k):
+    """The profile's words 509 N + k after each falling edge from txpll.model.ssc, with the spread bit set.
+
+    LOCK_LOG holds lock for each cycle from a cycle with the profile at rest
+    on N and k. The profile runs while lock is high.
+    """
+    clear = [True] + [False] * (len(lock_log) - 1)
+    profile = ssc_model.profile(clear, lock_log, [n] * len(lock_log), [k] * len(lock_log))
+    return profile.word
+
+
+async def case_spread_monitor(bench, case, spec):
+    """A whole monitor window with the spread on, against the sum of the profile's words over it."""
+    blocks = case_blocks(spec)
+    n, k = spec["ratio"]
+    label = "N %d, k %d, spread on" % (n, k)
+    bench.lock_log = []
+    first = bench.cycle
+    try:
+        if await bench.enable_and_lock(case, label, blocks, n, k, spec["phase"], spread=True) is None:
+            return
+        result = await bench.window(case, label)
+    finally:
+        log, bench.lock_log = bench.lock_log, None
+    if result is None:
+        return
+    count, passed, failed = result
+
+    # The window opened with the last rise of lock. Words reach the ring about
+    # two cycles later and the count lags the ring by a few cycles; a shift of
+    # five cycles moves the sum by under 0.02 count, because the word moves by
+    # one unit a cycle at most.
+    start = bench.enabled_at - first
+    opened = max(index for index in range(1, len(log)) if log[index] and not log[index - 1])
+    words = spread_words(log[start:], n, k)
+    window = words[opened - start + 1:opened - start + 1 + MONITOR_CYCLES]
+    if len(window) < MONITOR_CYCLES:
+        case.check(label + ": whole window logged", False, "%d cycles" % len(window))
+        return
+    expected = int(window.sum()) / (16 * MODULUS)
+    error = count - expected
+    depth = 1e6 * (1.0 - window.min() / (MODULUS * n + k))
+    case.add("ssc_monitor_error", abs(error))
+    print("%s: mon_count %d against %.2f from the profile's words, %+.2f counts, pass %d fail %d,"
+          " deepest word %.0f ppm below" % (label, count, expected, error, passed, failed, depth), flush=True)
+    case.check(label + ": monitor passes", passed and not failed)
+    case.check(label + ": count within 2 of the words' sum", abs(error) <= 2, "%+.2f counts" % error)
+    case.check(label + ": spread ran the whole window", depth > spec["depth_ppm"], "%.0f ppm" % depth)
+    bench.check_calibrations(case)
+
+
 async def case_timeout(bench, case, spec):
     """The ring lies during the first calibration only, so the first acquisition times out."""
     blocks = load_blocks(spec["blocks"])
@@ -977,6 +1081,8 @@ CASE_KINDS = {
     "modulator_clear": case_modulator_clear,
     "sample_delay": case_sample_delay,
     "monitor_write": case_monitor_write,
+    "spread_lock": case_spread_lock,
+    "spread_monitor": case_spread_monitor,
 }
 
 

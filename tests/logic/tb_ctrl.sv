@@ -9,6 +9,8 @@ module tb_ctrl;
   logic        wr_en = 1'b0;
   logic [3:0]  wr_n = 4'd0;
   logic [8:0]  wr_k = 9'd0;
+  logic        ssc_wr = 1'b0;
+  logic        ssc_on = 1'b0;
   logic        pre_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        div_toggle = 1'b0;
@@ -33,6 +35,8 @@ module tb_ctrl;
     .wr_en(wr_en),
     .wr_n(wr_n),
     .wr_k(wr_k),
+    .ssc_wr(ssc_wr),
+    .ssc_on(ssc_on),
     .pre_clk(pre_clk),
     .div_clk(div_clk),
     .en(en),
