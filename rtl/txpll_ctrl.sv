@@ -26,7 +26,7 @@ module txpll_ctrl (
 );
 
   logic [1:0]  reset_sync;
-  logic        reset_n, enable_sync, accepted, k_nonzero, ssc_en, spread_active;
+  logic        reset_n, enable_sync, accepted, k_nonzero, ssc_en, spread_active, spread_busy;
   logic [3:0]  n_int, mash_n;
   logic [8:0]  k_frac, mash_k;
   logic [2:0]  rise_step, edge_step;
@@ -82,6 +82,12 @@ module txpll_ctrl (
     .active(spread_active)
   );
 
+  // Take the profile's state on the rising edge, which the sequencer uses
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) spread_busy <= 1'b0;
+    else          spread_busy <= spread_active;
+  end
+
   txpll_mash mash (
     .ref_clk(ref_clk),
     .rst_n(reset_n),
@@ -127,7 +133,7 @@ module txpll_ctrl (
     .rst_n(reset_n),
     .enable(enable_sync),
     .restart(accepted),
-    .spread_active(spread_active),
+    .spread_active(spread_busy),
     .n_int(n_int),
     .k_nonzero(k_nonzero),
     .edge_step(edge_step),

@@ -900,7 +900,27 @@ async def case_spread_lock(bench, case, spec):
                    "%d calibration steps" % (len(bench.dwells) - steps))
         case.check(label + ": mean ratio %.0f ppm below over a period" % spec["mean_ppm"],
                    abs(mean_ppm + spec["mean_ppm"]) <= spec["mean_tolerance_ppm"], "%+.0f ppm" % mean_ppm)
+        if index == 0:
+            await spread_unlock(bench, case, label, spec["unlock_after"])
         bench.check_calibrations(case)
+
+
+async def spread_unlock(bench, case, label, cycles):
+    """Lose lock CYCLES into the spread: the filter is released only with the profile back at zero offset."""
+    await bench.write_spread(True)
+    await bench.run(cycles)
+    if not await bench.force_unlock(case, label + ", spread on"):
+        return
+    unlocked = bench.cycle
+    released = await bench.run(4 * ssc_model.HALF_PERIOD, until=lambda b: b.cal == 0)
+    active = int(bench.dut.ctrl.ssc.active.value)
+    print("%s: lock lost %d cycles into the spread, filter released %s cycles later with the profile %s"
+          % (label, cycles, None if released is None else released - unlocked, "active" if active else "at rest"),
+          flush=True)
+    case.check(label + ": filter released after the loss of lock", released is not None)
+    case.check(label + ": profile at rest at the release", not active)
+    await bench.acquire(case, label + ", spread on, after the loss of lock", hold=LOCK_HOLD)
+    await bench.write_spread(False)
 
 
 def spread_words(lock_log, n, k):
