@@ -812,6 +812,14 @@ Controller layout
        the tree builder skip ref_clk, leaving 255 sinks on one buffer.
      - The tool took the inserted buffer for an existing tree (CTS-0105).
      - The move is made after the tree is built, as above.
+   * - With the spread-spectrum profile in, setup missed by 1.38 ns at the slow corner into 75
+       endpoints, most of them the sequencer's count, and the flow ran out of time in repair.
+     - The profile's activity flag, formed from its falling-edge registers, reached the sequencer's
+       next-state logic in half a cycle.
+     - The controller takes the flag on the rising edge before the sequencer uses it.
+   * - The monitor's word register missed setup by 0.36 ns at the slow corner (development run).
+     - It formed 509 N + k from the modulator's falling-edge N and k in half a cycle.
+     - The monitor samples N and k on the rising edge first and forms the word a cycle later.
    * - The flow took 784 CPU-s, over its 600.
      - At 35% utilisation and a placement density of 0.60 the detailed router's first pass left 1124 to
        1269 violations, mostly metal 1 shorts.
