@@ -771,7 +771,7 @@ Controller
        that path's slack (``flow.lock_sample_slack_ns``). Logic bench case ``o_sample_delay`` runs
        N = 8, k = 6 with div_clk 2.3 ns late for 15 000 cycles after lock: the divider edges span
        -2.39 to +2.45 ns about the reference's rising edge, so the latest reaches the samplers
-       0.25 ns before the falling edge (model).
+       0.25 ns before the falling edge (logic bench, model).
    * - A write of N = 8 on a monitor window's last cycle, locked at N = 9, gave mon_fail for one cycle
        with the exact N = 9 count.
      - The count was judged a cycle after the window's end against N and k as they stood then.
