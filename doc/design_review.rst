@@ -276,9 +276,10 @@ Findings of the review of the finished specification
 The finished design was run on a slower machine of the same kind from a clean clone, every leaf netlist,
 bench, model and RTL file was read, and single blocks and small controller benches were run at tt. Each
 finding below gives its failing case, severity, fix, and the test or run that covers it. R-21 to R-24
-concern the lock detector, the modulator's state and the monitor. Their fixes are *not built* yet and
-stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_timing``,
-``monitor_write``).
+concern the lock detector, the modulator's state and the monitor. The cases ``k_pinned_short``,
+``l_off_frequency``, ``n_modulator_clear`` and ``p_monitor_write`` failed on the controller before
+its fix and pass after it in the ``logic`` bench (development runs of both). ``m_trim_failure`` passed
+before the fix too, and ``o_sample_delay`` was run only after it.
 
 .. list-table::
    :header-rows: 1
@@ -352,23 +353,28 @@ stand on the pending list (``lock_window``, ``modulator_clear``, ``lock_sampler_
      - A figure that is not what it claims (lock, lock time)
      - No change at all of the zeroed difference over eight windows of 32 cycles; the lock time counts a
        lock that then holds.
-     - *Not built* (``lock_window`` on the pending list).
+     - ``logic`` bench cases ``k_pinned_short`` (top band 0.7% short with v(ctrl) pinned: no lock, cal_fail
+       after exactly three tries), ``l_off_frequency`` (0.5% and 1.2% either way: no lock) and
+       ``m_trim_failure`` (count difference of zero or less, code above 127), and a 2000-cycle hold on
+       every lock the bench times (``lock_time`` rows).
    * - R-22
      - After a write of k = 0 the modulator keeps its state and the ratio keeps running over 6 to 12.
      - Degrades margin (jitter and spurs of integer ratios)
      - Every accepted write clears the modulator's registers.
-     - *Not built* (``modulator_clear``).
+     - ``logic`` bench case ``n_modulator_clear``: k = 254, then k = 0, then N = 10, k = 0 gives a constant
+       ratio of 9, then of 10.
    * - R-23
      - The lock detector's falling-edge samplers are not constrained with clock latency; 2.8 ns of delay
        on div_clk gives false losses of lock.
      - Degrades margin
      - Constrain div_clk to the samplers with latency, and print that slack from the flow bench.
-     - *Not built* (``lock_sampler_timing``).
+     - ``flow`` bench row ``lock_sample_slack`` (2.3 ns from div_clk to the samplers, latency included), and
+       ``logic`` bench case ``o_sample_delay`` (div_clk 2.3 ns late at N = 8, k = 6: no loss of lock).
    * - R-24
      - A write on a monitor window's last cycle gives a false mon_fail.
      - Cosmetic
      - Latch the expected value with the count, or give no verdict for a window a write cut.
-     - *Not built* (``monitor_write``).
+     - ``logic`` bench case ``p_monitor_write``: N = 8 written on a window's last cycle gives no mon_fail.
    * - R-25
      - At ss_rc_low the top band's gain gives trim codes 61 to 65 at N = 10, k = 0, and a code above 63 was
        a failed calibration.
