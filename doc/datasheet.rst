@@ -151,6 +151,11 @@ Controller
      - 1, 4, 9
      - One write sets N and k together on ref_clk, with enable high or low. A valid write while enabled
        restarts calibration
+   * - ssc_wr, ssc_on
+     - in
+     - 1, 1
+     - Writes ssc_on into the spread-spectrum enable ssc_en on ref_clk, at any time. It never restarts
+       calibration and leaves cfg_err alone
    * - pre_clk, div_clk
      - in
      - 1, 1
@@ -202,14 +207,65 @@ The sequence from enable takes these steps, in reference cycles of 10 ns.
      - The new code at 0.80 V, then the filter is released. No lock within 1000 cycles fails the
        calibration
    * - Lock detection
-     - 4 × 32
-     - Reference and divider edges are counted, both sampled on the reference's falling edge. Lock is
-       declared when their difference stays within one count for four windows, and any change of it
-       afterwards is a loss of lock
+     - 8 × 32
+     - Reference and divider edges are counted, both sampled on the reference's falling edge. Their
+       difference is zeroed on entry, and lock is declared when it does not change at all for eight
+       windows. Any change restarts the windows, so a loop more than 1/256 off frequency slips within
+       them and is never declared locked. In lock any change is a loss of lock
 
 A failed calibration or a loss of lock restarts from band search. The retry count clears once lock
-has held for one monitor window. The monitor passes when the magnitude of 509 count - 8192 (509 N + k) is at most 6 × 509,
-which flags 200 ppm at every N.
+has held for one monitor window. Every accepted write of N and k clears the modulator's registers, so
+k = 0 gives a constant ratio after any earlier fraction.
+
+The monitor sums the ratio words 509 N + k that the modulator was given over each 131 072-cycle
+window, and latches that sum with the window's count. It passes when the magnitude of 509 count - S/16
+is at most 6 × 509, where S is the sum, which flags 200 ppm at every N. The verdict follows two cycles
+after the window's end, and only while lock holds, so a window that a write or a loss of lock cut gets
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset
+     - Function
+   * - N
+     - 4
+     - 9
+     - Integer part of the ratio, 8 to 10
+   * - k
+     - 9
+     - 0
+     - Fraction in units of 1/509, 0 to 508 (0 only at N = 10)
+   * - ssc_en
+     - 1
+     - 0
+     - Spread-spectrum requested. The spread runs while ssc_en and lock are both high
+
+Spread-spectrum mode
+--------------------
+
+The output can be spread downwards in a triangle of 31.5 kHz, as serial links with spread-spectrum
+clocking expect. Setting ssc_en starts the spread at the next lock, and clearing it stops the spread,
+and neither recalibrates nor drops lock. The profile (``rtl/txpll_ssc.sv``) sits between the registers
+and the modulator. It subtracts from the ratio word W = 509 N + k an offset that falls from zero to
+4824 ppm of W in 1587 reference cycles and climbs back in as many, so the period is 3174 cycles
+(31.506 kHz at 100 MHz) at every N and k. A 24-bit fractional accumulator adds 51 W / 2\ :sup:`24`
+of a unit each cycle, and its carry moves the offset, so the word moves by at most one unit of 1/509
+a cycle and its mean follows the triangle to within half a unit. The modulator's N and k follow the
+word, with a borrow from N across a whole number, and the modulator is not reset when the word moves.
+The rounded apex lies 4707 to 4941 ppm below W over every legal word (4854 ppm at N = 8, k = 254).
+
+When ssc_en or lock falls, the profile turns back at once and holds at zero offset when it gets
+there, so the frequency never steps. After a loss of lock with the spread on, the filter is released
+only once the profile is back at rest. An accepted write of N and k puts the profile at zero offset at
+once. Band search and trim always run with the spread off, and the 2% band-reach margin covers the
+0.5% spread. The monitor checks the programmed profile exactly, because it sums the words the
+modulator was given. Jitter is specified with the spread off.
+
+``doc/plots/ssc.png`` shows the output frequency over two modulation periods and the spectrum with the
+spread off and on, from the loop model fitted at tt and driven by the RTL's words (model).
 
 Controller layout
 -----------------
