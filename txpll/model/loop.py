@@ -9,7 +9,6 @@ from dataclasses import dataclass
 for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_name, "1")
 
-import control  # noqa: E402
 import numpy as np  # noqa: E402
 from scipy.linalg import expm  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
@@ -88,6 +87,10 @@ def validate(p):
 
 def filter_impedance(p):
     """Z(s) = v(ctrl) / pump current of the third-order passive filter."""
+    # Import python-control where it is used, because loading it (scipy.signal and matplotlib) takes
+    # about 2 CPU-s, and the pump and fractional-spur benches import this module without needing it
+    import control
+
     s = control.tf("s")
     numerator = 1 + s * p.r1 * p.c1
     denominator = (s * p.c2 * (1 + s * p.r1 * p.c1) * (1 + s * p.r3 * p.c3)
@@ -103,6 +106,8 @@ def open_loop(p):
     so the two factors of 2 pi cancel. The divider's mean ratio is the whole
     N + k/509, which at N = 9, k = 508 lowers the gain by 10% against N alone.
     """
+    import control
+
     s = control.tf("s")
     return p.icp * filter_impedance(p) * p.kvco / (s * p.ratio)
 
@@ -132,6 +137,8 @@ def sampled_open_loop(p):
     step = expm(a * p.period)
     output = np.array([[0.0, 0.0, 0.0, 1.0 / p.ratio]])
     charge = p.icp / (2 * np.pi * p.f_ref)
+    import control
+
     return control.ss(step, step @ b * charge, output, 0.0, dt=p.period)
 
 
@@ -166,6 +173,8 @@ def margins(p, sampled=False):
 
 def closed_loop(p):
     """Discrete closed loop from reference phase to output phase (N + k/509 times the divided phase)."""
+    import control
+
     loop = sampled_open_loop(p)
     return p.ratio * control.feedback(loop, 1)
 

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 import numpy as np
-from scipy.signal import welch
 
 from txpll.model import loop, spur
 
@@ -198,6 +197,11 @@ def quantisation_density(excursion, f_ref, segment=SEGMENT):
     if excursion.size < 4 * segment or not np.all(np.isfinite(excursion)):
         raise ValueError("%d excursion samples are too few or not finite for segments of %d"
                          % (excursion.size, segment))
+
+    # Import scipy.signal here, because it takes about a CPU-second to load and the pump and
+    # fractional-spur benches import this module without needing it
+    from scipy.signal import welch
+
     bins, density = welch(excursion, fs=f_ref, window="hann", nperseg=segment, detrend="constant")
     return bins[1:], density[1:]
 
