@@ -19,17 +19,19 @@ def stage(inputs, feedback=FEEDBACK):
     e = s mod 512. With feedback 3 one carry removes 509, and with feedback 0
     the stage is the plain 9-bit accumulator of modulus 512.
     """
-    count = len(inputs)
-    carries = np.zeros(count, dtype=np.int8)
-    errors = np.zeros(count, dtype=np.int16)
+    mask = 2**WIDTH - 1
     error = carry = 0
-    for n, x in enumerate(np.asarray(inputs).tolist()):
+
+    # Collect the sums in a list and split them after the loop, because storing into numpy
+    # arrays one sample at a time took half the time of this loop
+    totals = []
+    for x in np.asarray(inputs).tolist():
         total = x + error + feedback * carry
+        totals.append(total)
         carry = total >> WIDTH
-        error = total & (2**WIDTH - 1)
-        carries[n] = carry
-        errors[n] = error
-    return Stage(carries, errors)
+        error = total & mask
+    totals = np.array(totals, dtype=np.int64)
+    return Stage((totals >> WIDTH).astype(np.int8), (totals & mask).astype(np.int16))
 
 
 def difference(sequence):
