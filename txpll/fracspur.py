@@ -28,7 +28,7 @@ MISMATCH_AGREEMENT_PCT = 0.01
 CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, -0.02, 0, 0.02, 0.05, 0.1, 0.3, 1, 2.4))
 CHARGE_WARMUP = 3
 CHARGE_FOLLOWERS = 2
-CHARGE_STEP_S = 40e-12
+CHARGE_STEP_S = 200e-12
 CHARGE_CPU_LIMIT_S = 180
 CHARGE_SKEW_S = 2e-12
 
@@ -54,10 +54,10 @@ def reset_deck(header, netlist, vdd, settings, control):
     lines = pump.head("* detector reset pulse with aligned inputs", header, netlist)
     lines += pump.bench_lines(vdd, settings, RESET_BLOCKS, held=control, clocks=clocks)
     lines += pump.start_lines(vdd, control, False)
-    lines += [".options klu method=trap", ".control", "op"] + pump.draw_lines(RESET_BLOCKS) + ["destroy all"]
+    lines += [".options klu method=trap", ".control"]
     lines.append("tran %g %g 0 %g" % (RESET_STEP_S, stop, RESET_STEP_S))
     lines.append("wrdata reset.txt v(ref) v(up) v(dn)")
-    lines += [".endc", ".end", ""]
+    lines += pump.draw_lines(RESET_BLOCKS) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -105,13 +105,14 @@ def charge_deck(header, netlist, vdd, settings, control, schedule):
     lines += pump.bench_lines(vdd, settings, RESET_BLOCKS, held=control, clocks=clocks)
     lines += pump.start_lines(vdd, control, False)
 
-    # Bound the step at 40 ps, which read every point of a tt sample within 1 ps of a 20 ps bound in 60% of
-    # the CPU time. Tighten reltol to 1e-4, because the default one has stopped on a reference edge in long
-    # runs of this deck.
-    lines += [".options klu method=trap reltol=1e-4", ".control", "op"] + pump.draw_lines(RESET_BLOCKS)
-    lines += ["destroy all", "tran %g %g 0 %g" % (CHARGE_STEP_S, stop, CHARGE_STEP_S)]
+    # Tighten reltol to 1e-4, because the default one has stopped on a reference edge in long runs of
+    # this deck. The truncation error then places the points, and a 200 ps bound read every point of a
+    # tt sample within 0.9 ps of a 20 ps bound (a 40 ps bound within 1.3 ps) in 57% of the iterations
+    # of the 40 ps bound.
+    lines += [".options klu method=trap reltol=1e-4", ".control"]
+    lines.append("tran %g %g 0 %g" % (CHARGE_STEP_S, stop, CHARGE_STEP_S))
     lines.append("wrdata charge.txt i(vhold) v(ref) v(div)")
-    lines += [".endc", ".end", ""]
+    lines += pump.draw_lines(RESET_BLOCKS) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 

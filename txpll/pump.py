@@ -31,7 +31,13 @@ LEVEL_CPU_LIMIT_S = 20
 SEARCH_OFFSETS_S = (-30e-12, 30e-12)
 SEARCH_RUNS = 3
 SEARCH_WARMUP = 1
-SEARCH_MAX_STEP_S = 20e-12
+
+# Bound the step at 200 ps and tighten reltol to 1e-4, so the truncation error places the points.
+# In two tt samples this read the zero-charge offset within 0.25 ps of runs at reltol 1e-5 and the
+# charge slope within 0.7% (a 20 ps bound at the default reltol: 0.41 ps and 4.1%), in 40% of the
+# iterations.
+SEARCH_MAX_STEP_S = 200e-12
+SEARCH_RELTOL = 1e-4
 SEARCH_CPU_LIMIT_S = 30
 SEARCH_TOLERANCE_S = 2e-12
 
@@ -143,11 +149,19 @@ def bench_lines(vdd, settings, count, held=None, drive=None, clocks=None):
     # Shunt every node through 1 Gohm, because the detector's dynamic nodes have no static path.
     # A filter node then leaks under 2 nA against the pump's 1.25 uA least step.
     lines.append(".options rshunt=%g" % RSHUNT_OHM)
+
+    # Go straight to gmin stepping, because plain Newton iteration never finds the operating point
+    # of these decks and spent about 100 iterations failing at every one
+    lines.append(".options noopiter")
     return lines
 
 
 def draw_lines(count):
-    """Echo the threshold shift that mismatch gave a few devices of the blocks present."""
+    """Echo the threshold shift that mismatch gave a few devices of the blocks present.
+
+    The draws are set when the deck is read, so the echo follows the deck's analyses and needs no
+    operating point of its own.
+    """
     present = BLOCK_ORDER[:count]
     return ["echo draw_%s_%s = $&@m.%s.%s.msky130_fd_pr__%s[delvto]" % (block, device, block, device, model)
             for block, device, model in DRAW_PROBES if block in present]
@@ -170,11 +184,11 @@ def level_deck(header, netlist, vdd):
     """Pump and bias with the filter nodes free: the level each calibration code forces on vcp."""
     lines = head("* pump calibration levels", header, netlist)
     lines += bench_lines(vdd, {"code": 32, "cal": 0, "band": 0}, 2)
-    lines += [".options klu", ".control", "op"] + draw_lines(2)
+    lines += [".options klu", ".control"]
     for cal in sorted(closedloop.CAL_LEVELS):
         lines += ["alter vcal%d dc=%g" % (bit, vdd * value) for bit, value in enumerate(bits(cal, 2))]
         lines += ["op", "echo level_%d = $&v(vcp)" % cal, "destroy all"]
-    lines += [".endc", ".end", ""]
+    lines += draw_lines(2) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -198,7 +212,7 @@ def gain_deck(header, netlist, vdd, band, levels):
         lines.extend(line.format("", index) for line in ring.LOAD)
     for node in ("vref", "vreg", "vctrl", "out"):
         lines.append("cw_%s %s 0 %g" % (node, node, WIRES[node]))
-    lines += [".ic v(xvco.n1)=0", ".options klu method=trap", ".control"]
+    lines += [".ic v(xvco.n1)=0", ".options klu method=trap noopiter", ".control"]
     for index, level in enumerate(levels):
         lines += ["alter vhold dc=%.4f" % level,
                   "tran %g %g 0 %g" % (step, GAIN_STOP_S, step),
@@ -217,10 +231,10 @@ def search_deck(header, netlist, vdd, settings, control, offsets):
     lines = head("* detector and pump charge against divider offset", header, netlist)
     lines += bench_lines(vdd, settings, 4, held=control, clocks=clocks)
     lines += start_lines(vdd, control, False)
-    lines += [".options klu method=trap", ".control", "op"] + draw_lines(4) + ["destroy all"]
+    lines += [".options klu method=trap reltol=%g" % SEARCH_RELTOL, ".control"]
     lines.append("tran %g %g 0 %g" % (SEARCH_MAX_STEP_S, stop, SEARCH_MAX_STEP_S))
     lines.append("wrdata search.txt i(vhold) v(ref) v(div)")
-    lines += [".endc", ".end", ""]
+    lines += draw_lines(4) + [".endc", ".end", ""]
     return "\n".join(lines), schedule, stop
 
 
@@ -236,11 +250,10 @@ def spur_deck(header, netlist, vdd, settings, control, offset):
     # Loosen reltol and chgtol, as the loop bench does. Against the defaults this cut the run by a
     # fifth and moved the largest ripple term at tt from 7.2 to 5.3 uV, about 3 dB on a spur some
     # 60 dB inside its limit.
-    lines += [".options klu method=trap reltol=4e-3 chgtol=1e-13", ".control", "op"]
-    lines += draw_lines(len(BLOCK_ORDER)) + ["destroy all"]
+    lines += [".options klu method=trap reltol=4e-3 chgtol=1e-13", ".control"]
     lines.append("tran %g %g 0 %g" % (step, stop, step))
     lines.append("wrdata spur.txt v(vctrl) v(vc1) v(ref) v(div)")
-    lines += [".endc", ".end", ""]
+    lines += draw_lines(len(BLOCK_ORDER)) + [".endc", ".end", ""]
     return "\n".join(lines), stop
 
 
@@ -256,14 +269,14 @@ def window_deck(header, netlist, vdd, settings):
     low, high, step = window_span(vdd)
     lines = head("* pump currents and idle node over the window", header, netlist)
     lines += bench_lines(vdd, settings, 2, held=low, drive={"up": 1, "upb": 0, "dn": 0, "dnb": 1})
-    lines += [".options klu", ".control", "op"] + draw_lines(2) + ["destroy all"]
+    lines += [".options klu", ".control"]
     for direction, up, down in (("up", 1, 0), ("down", 0, 1)):
         levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
         lines += ["alter v%s dc=%g" % (name, vdd * level) for name, level in levels.items()]
         lines.append("dc vhold %.6f %.6f %.6f" % (low, high + step / 2, step))
         lines.append("wrdata window_%s.txt i(vhold) v(vcp) v(xcp.vidle)" % direction)
         lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+    lines += draw_lines(2) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -65,7 +65,7 @@ def wave_deck(bench, settings, control):
     schedule = fracspur.charge_schedule(WAVE_ERRORS_S)
     deck = fracspur.charge_deck(bench.header, bench.netlist, bench.vdd, settings, control, schedule)
     probes = " ".join(WAVE_NODES + ["@m.xcp.%s.msky130_fd_pr__%s[id]" % pair for pair in SWITCHES])
-    edits = [("destroy all\ntran %g" % fracspur.CHARGE_STEP_S, "destroy all\nsave %s\ntran %g" % (probes, WAVE_STEP_S)),
+    edits = [(".control\ntran %g" % fracspur.CHARGE_STEP_S, ".control\nsave %s\ntran %g" % (probes, WAVE_STEP_S)),
              ("wrdata charge.txt i(vhold) v(ref) v(div)", "wrdata waves.txt %s" % probes)]
     for old, new in edits:
         if old not in deck:
