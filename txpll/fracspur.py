@@ -16,7 +16,10 @@ GROUPS = (("k 1 to 20", tuple(range(1, 21))), ("k 254", (254,)), ("k 489 to 508"
 # Detector and pump with both inputs together, read on the second edge pair
 RESET_CYCLES = 2
 RESET_TAIL_S = 2e-9
-RESET_STEP_S = 10e-12
+
+# A 20 ps bound read the reset pulse of a tt sample within 0.12 ps of a 5 ps bound, in 55% of the
+# iterations of a 10 ps bound
+RESET_STEP_S = 20e-12
 RESET_CPU_LIMIT_S = 20
 RESET_BLOCKS = 4
 MISMATCH_AGREEMENT_PCT = 0.01

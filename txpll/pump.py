@@ -212,7 +212,7 @@ def gain_deck(header, netlist, vdd, band, levels):
         lines.extend(line.format("", index) for line in ring.LOAD)
     for node in ("vref", "vreg", "vctrl", "out"):
         lines.append("cw_%s %s 0 %g" % (node, node, WIRES[node]))
-    lines += [".ic v(xvco.n1)=0", ".options klu method=trap noopiter", ".control"]
+    lines += [".ic v(xvco.n1)=0", ".options klu method=trap", ".control"]
     for index, level in enumerate(levels):
         lines += ["alter vhold dc=%.4f" % level,
                   "tran %g %g 0 %g" % (step, GAIN_STOP_S, step),
