@@ -3,9 +3,11 @@ import math
 import os
 import re
 import resource
+import select
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -106,6 +108,105 @@ def run(deck, folder, name, cpu_limit_s):
         failed = [line for line in log.splitlines() if "failed" in line.lower()]
         raise SimulationError("%s: measure failed: %s" % (name, "; ".join(failed[:5])))
     return log
+
+
+class Session:
+    """One ngspice process that reads DECK once and then runs each group of commands it is sent.
+
+    Runs of one circuit that differ only in their sources save the start-up of a process each
+    (reading the models and cells, about 0.7 CPU-s). CPU_LIMIT_S bounds the whole session's CPU
+    time, and each group must answer within three times that of wall-clock time. The output of
+    every group goes to FOLDER/NAME.log and is refused on an error line, as in run.
+    """
+
+    def __init__(self, deck, folder, name, cpu_limit_s):
+        if not cpu_limit_s > 0:
+            raise SimulationError("%s: CPU limit %r s must be positive" % (name, cpu_limit_s))
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / (name + ".sp")
+        path.write_text(deck)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.limit = int(math.ceil(cpu_limit_s))
+        self.groups = 0
+        self.log = []
+        self.pending = b""
+
+        def bound():
+            resource.setrlimit(resource.RLIMIT_CPU, (self.limit, self.limit + 5))
+
+        print("ngspice %s: session started, CPU limit %d s" % (name, self.limit), file=sys.stderr, flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, preexec_fn=bound)
+        self.send([], "deck read")
+
+    def send(self, commands, label):
+        """Run COMMANDS and return their output once ngspice echoes the group's end marker."""
+        self.groups += 1
+        marker = "%s_group_%d_done" % (self.name, self.groups)
+        before = self.cpu()
+        try:
+            self.process.stdin.write(("\n".join(list(commands) + ["echo " + marker]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail(label)
+        lines = []
+        deadline = time.monotonic() + 3 * self.limit + 60
+        while marker not in lines:
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                self.process.kill()
+                self.process.wait()
+                self.write_log(lines)
+                raise SimulationError("%s: %s gave no result within %d s of wall-clock time"
+                                      % (self.name, label, 3 * self.limit + 60))
+            ready, _, _ = select.select([self.process.stdout], [], [], remaining)
+            if not ready:
+                continue
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.write_log(lines)
+                self.fail(label)
+            *done, self.pending = (self.pending + chunk).split(b"\n")
+            lines += [line.decode(errors="replace").strip() for line in done]
+        output = lines[:lines.index(marker)]
+        self.write_log(output)
+        print("ngspice %s: %s in %.1f CPU-s" % (self.name, label, self.cpu() - before), file=sys.stderr, flush=True)
+        bad = [line for line in output if FATAL.search(line) and not benign(line)]
+        if bad:
+            raise SimulationError("%s: %s: %s" % (self.name, label, "; ".join(bad[:5])))
+        return "\n".join(output)
+
+    def cpu(self):
+        """CPU time of the running process, from /proc."""
+        try:
+            fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return 0.0
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def write_log(self, lines):
+        self.log += lines
+        (self.folder / (self.name + ".log")).write_text("\n".join(self.log) + "\n")
+
+    def fail(self, label):
+        """Raise for a process that ended while a group was under way."""
+        code = self.process.wait()
+        if code == -signal.SIGXCPU or code == -signal.SIGKILL:
+            raise SimulationError("%s: stopped at its CPU limit of %d s during %s" % (self.name, self.limit, label))
+        raise SimulationError("%s: ngspice ended with exit %d during %s\n%s" % (self.name, code, label,
+                                                                               "\n".join(self.log[-20:])))
+
+    def close(self):
+        """End the process and wait for it, so its CPU time counts among this process's children."""
+        if self.process.poll() is None:
+            self.process.stdin.close()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process.stdout.close()
 
 
 def cpu_seconds():

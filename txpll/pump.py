@@ -25,6 +25,9 @@ GAIN_SETTLE_S = 3e-9
 GAIN_STEPS_PER_CYCLE = 40
 GAIN_LEAST_CYCLES = 3
 GAIN_CPU_LIMIT_S = 20
+
+# The gain runs of a sample share one ngspice session: up to four bands of the search and the trim
+GAIN_SESSION_RUNS = 5
 LEVEL_CPU_LIMIT_S = 20
 
 # Static offset search on a held v(ctrl), one divider offset a reference cycle
@@ -192,34 +195,39 @@ def level_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def gain_deck(header, netlist, vdd, band, levels):
-    """Bias, regulator and ring at BAND, its input held at each level in turn.
+def gain_deck(header, netlist, vdd, level):
+    """Bias, regulator and ring with its input held at LEVEL, to be run by gain_commands.
 
     The pump is left out to keep these runs short, so the bias and ring take other draws
     of the same seed here than in the pump's decks. The levels come from the pump's own run.
     """
-    step = 1.0 / TARGET_HZ / GAIN_STEPS_PER_CYCLE
     lines = head("* ring gain at the pump's calibration levels", header, netlist)
     lines += ["vdd vdd 0 %g" % vdd]
     lines += source("en", "en", "dc %g" % vdd)
-    lines += static_sources(vdd, {"code": 0, "cal": 0, "band": band})
+    lines += static_sources(vdd, {"code": 0, "cal": 0, "band": 0})
     lines += ["xbias vdd 0 en vref ib_cp ib_amp ib_reg txpll_bias",
               "xreg vdd 0 en vref ib_reg vreg txpll_reg",
               "xvco vdd vreg 0 en vctrl band0 band1 band2 out txpll_vco",
               "vbias_cp vdd ib_cp 0", "vbias_amp vdd ib_amp 0",
-              "vhold hold 0 dc %.4f" % levels[0], "rsense hold vctrl %g" % SENSE_OHM]
+              "vhold hold 0 dc %.4f" % level, "rsense hold vctrl %g" % SENSE_OHM]
     for index in range(3):
         lines.extend(line.format("", index) for line in ring.LOAD)
     for node in ("vref", "vreg", "vctrl", "out"):
         lines.append("cw_%s %s 0 %g" % (node, node, WIRES[node]))
-    lines += [".ic v(xvco.n1)=0", ".options klu method=trap", ".control"]
+    lines += [".ic v(xvco.n1)=0", ".options klu method=trap", ".end", ""]
+    return "\n".join(lines)
+
+
+def gain_commands(vdd, band, levels, name):
+    """Commands that set BAND and run the ring at each level, writing NAME_INDEX.txt."""
+    step = 1.0 / TARGET_HZ / GAIN_STEPS_PER_CYCLE
+    lines = ["alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd))]
     for index, level in enumerate(levels):
         lines += ["alter vhold dc=%.4f" % level,
                   "tran %g %g 0 %g" % (step, GAIN_STOP_S, step),
-                  "wrdata gain_%d.txt v(out)" % index,
+                  "wrdata %s_%d.txt v(out)" % (name, index),
                   "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def search_deck(header, netlist, vdd, settings, control, offsets):
@@ -492,6 +500,8 @@ def check_current(name, current, code):
 # Bench steps
 
 class Bench:
+    gain = None
+
     def __init__(self, header, netlist, folder, corner):
         self.header, self.netlist, self.folder = header, netlist, folder
         self.corner = corner
@@ -509,10 +519,14 @@ class Bench:
         return forced_levels(values)
 
     def frequencies(self, band, levels, name):
-        self.run(gain_deck(self.header, self.netlist, self.vdd, band, levels), name, GAIN_CPU_LIMIT_S)
+        # Start the gain session on the first run, as the levels are known only then
+        if self.gain is None:
+            self.gain = ngspice.Session(gain_deck(self.header, self.netlist, self.vdd, levels[0]), self.folder / "gain",
+                                        "gain", GAIN_SESSION_RUNS * GAIN_CPU_LIMIT_S)
+        self.gain.send(gain_commands(self.vdd, band, levels, name), name)
         result = []
         for index in range(len(levels)):
-            waves = ngspice.read_wrdata(self.folder / name / ("gain_%d.txt" % index), ["out"])
+            waves = ngspice.read_wrdata(self.folder / "gain" / ("%s_%d.txt" % (name, index)), ["out"])
             result.append(waveform.frequency(waves["time"], waves["out"], self.vdd / 2, start=GAIN_SETTLE_S,
                                              least_cycles=GAIN_LEAST_CYCLES))
         return result
@@ -528,8 +542,13 @@ class Bench:
                 print("pump: band %d at %.4f V runs %.2f MHz" % (band, levels[1], centre[band] / 1e6), flush=True)
             return calibration.edge_count(centre[band], calibration.SEARCH_CYCLES)
 
-        band, counted = calibration.band_search(count, n, k)
-        low, high = self.frequencies(band, [levels[0], levels[2]], "trim")
+        try:
+            band, counted = calibration.band_search(count, n, k)
+            low, high = self.frequencies(band, [levels[0], levels[2]], "trim")
+        finally:
+            if self.gain is not None:
+                self.gain.close()
+                self.gain = None
         delta = (calibration.edge_count(high, calibration.TRIM_CYCLES)
                  - calibration.edge_count(low, calibration.TRIM_CYCLES))
         code = calibration.trim_code(delta, n, k)
