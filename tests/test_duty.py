@@ -224,15 +224,17 @@ def test_next_point_refuses_garbled_points():
         duty.tune(controls, lambda batch, round_index: [800e6])
 
 
-def test_scan_and_final_decks_hold_one_circuit():
-    print("duty: scan and final decks")
-    scan = duty.deck("* scan", "h.spice", "n.spice", 1.71, [(0, 0.8), (7, 0.4)], duty.SCAN_STOP_S,
-                     duty.SCAN_STEP_S, "v(out)", "scan0")
-    final = duty.deck("* final", "h.spice", "n.spice", 1.71, [(6, 0.9)], duty.STOP_S, duty.STEP_S,
-                      "v(out) v(clk)", "duty")
-
-    def circuit(text):
-        return [line for line in text.splitlines()[1:] if not line.startswith((".save", "alter", "tran", "wrdata", "destroy"))]
-
-    assert circuit(scan) == circuit(final)
-    assert ".ic v(xbuf.avg)=0.855 v(xbuf.av1)=0.855 v(xbuf.vc)=0.7866" in scan.splitlines()
+def test_scan_and_final_runs_change_only_sources():
+    print("duty: one circuit, scan and final runs that alter its sources")
+    circuit = duty.deck("h.spice", "n.spice", 1.71)
+    assert ".ic v(xbuf.avg)=0.855 v(xbuf.av1)=0.855 v(xbuf.vc)=0.7866" in circuit.splitlines()
+    assert ".save %s" % duty.PROBES in circuit.splitlines()
+    assert ".control" not in circuit
+    scan = duty.runs(1.71, [(0, 0.8), (7, 0.4)], duty.SCAN_STOP_S, duty.SCAN_STEP_S, "v(out)", "scan0")
+    final = duty.runs(1.71, [(6, 0.9)], duty.STOP_S, duty.STEP_S, duty.PROBES, "duty")
+    for commands in (scan, final):
+        assert all(line.startswith(("alter vband", "alter vctrl", "tran", "wrdata", "destroy")) for line in commands)
+    assert scan[:4] == ["alter vband0 dc=0", "alter vband1 dc=0", "alter vband2 dc=0", "alter vctrl dc=0.8"]
+    assert scan[7:10] == ["alter vband0 dc=1.71", "alter vband1 dc=1.71", "alter vband2 dc=1.71"]
+    assert "wrdata scan0_1.txt v(out)" in scan
+    assert "wrdata duty_0.txt %s" % duty.PROBES in final

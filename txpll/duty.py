@@ -38,9 +38,10 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of each ngspice run, about eight times what the slowest corner took
-SCAN_CPU_S = 50
-FINAL_CPU_S = 80
+# CPU allowance of a sample's ngspice session, its scan rounds and final run together, about ten
+# times what the slowest sample took
+CPU_LIMIT_S = 200
+PROBES = "v(out) v(clk) i(vdd) i(vddbuf)"
 
 # Bound on the rounds of the band scan, enough to visit every point of every band
 SCAN_ROUNDS = 48
@@ -75,14 +76,13 @@ def bench_lines(vdd, band, control):
     return lines
 
 
-def deck(title, header, netlist, vdd, points, stop, step, probes, prefix):
-    """One transient per (band, v(ctrl)) point, each written to PREFIX_INDEX.txt.
+def deck(header, netlist, vdd):
+    """Circuit of every duty run, read once by the session that runs the scan and the final run.
 
-    Every deck holds the same circuit and changes only its sources, so that a
-    mismatch sample draws the same devices in the scan and in the final run.
-    The final run checks its own frequency all the same.
+    The runs change only its sources, so a mismatch sample draws the same devices in the
+    scan and in the final run. The final run checks its own frequency all the same.
     """
-    lines = [title, ".include %s" % header, ".include %s" % netlist]
+    lines = ["* duty bench", ".include %s" % header, ".include %s" % netlist]
     lines.extend(bench_lines(vdd, 0, ring.CENTRE))
 
     # Start the duty corrector near its working point
@@ -90,16 +90,21 @@ def deck(title, header, netlist, vdd, points, stop, step, probes, prefix):
 
     # Keep only the probes, and solve with KLU, which gives the same waveforms in less time
     lines.append(".options klu")
-    lines.append(".save %s" % probes)
-    lines.append(".control")
+    lines.append(".save %s" % PROBES)
+    lines.extend([".end", ""])
+    return "\n".join(lines)
+
+
+def runs(vdd, points, stop, step, probes, prefix):
+    """Commands of one transient per (band, v(ctrl)) point, each written to PREFIX_INDEX.txt."""
+    lines = []
     for index, (band, control) in enumerate(points):
         lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
         lines.append("alter vctrl dc=%g" % control)
         lines.append("tran %g %g 0 %g" % (step, stop, step))
         lines.append("wrdata %s_%d.txt %s" % (prefix, index, probes))
         lines.append("destroy all")
-    lines.extend([".endc", ".end", ""])
-    return "\n".join(lines)
+    return lines
 
 
 def choose_point(table, target, centre=ring.CENTRE):
@@ -280,28 +285,30 @@ def main():
     # Scan every band at the centre, then only the points that each target's search asks for
     def scan(batch, round_index):
         name = "scan%d" % round_index
-        ngspice.run(deck("* duty bench band scan", header, netlist, vdd, batch, SCAN_STOP_S, SCAN_STEP_S,
-                         "v(out)", name), folder, "duty_" + name, cpu_limit_s=SCAN_CPU_S)
+        session.send(runs(vdd, batch, SCAN_STOP_S, SCAN_STEP_S, "v(out)", name), name)
         freqs = []
         for index in range(len(batch)):
             waves = ngspice.read_wrdata(folder / ("%s_%d.txt" % (name, index)), ["out"])
             freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SCAN_SETTLE_S))
         return freqs
 
-    chosen, targets, known, rounds = tune(scan_controls(vdd), scan)
-    for band, points in sorted(known.items()):
-        print("duty: band %d  %s" % (band, ", ".join("%.0f MHz at %.2f V" % (points[control] / 1e6, control)
-                                                     for control in sorted(points))), flush=True)
-    print("duty: %d scan runs in %d rounds" % (sum(len(points) for points in known.values()), rounds), flush=True)
-    for target, used in zip(TARGETS_HZ, targets):
-        if used != target:
-            print("duty: no band reaches %.0f MHz in this sample, so it is measured at %.1f MHz"
-                  % (target / 1e6, used / 1e6), flush=True)
+    session = ngspice.Session(deck(header, netlist, vdd), folder, "duty", CPU_LIMIT_S)
+    try:
+        chosen, targets, known, rounds = tune(scan_controls(vdd), scan)
+        for band, points in sorted(known.items()):
+            print("duty: band %d  %s" % (band, ", ".join("%.0f MHz at %.2f V" % (points[control] / 1e6, control)
+                                                         for control in sorted(points))), flush=True)
+        print("duty: %d scan runs in %d rounds" % (sum(len(points) for points in known.values()), rounds), flush=True)
+        for target, used in zip(TARGETS_HZ, targets):
+            if used != target:
+                print("duty: no band reaches %.0f MHz in this sample, so it is measured at %.1f MHz"
+                      % (target / 1e6, used / 1e6), flush=True)
 
-    # Run each target until the restorer's bias and the duty corrector settle
-    probes = "v(out) v(clk) i(vdd) i(vddbuf)"
-    ngspice.run(deck("* duty bench", header, netlist, vdd, chosen, STOP_S, STEP_S, probes, "duty"),
-                folder, "duty", cpu_limit_s=FINAL_CPU_S)
+        # Run each target until the restorer's bias and the duty corrector settle
+        session.send(runs(vdd, chosen, STOP_S, STEP_S, PROBES, "duty"), "final run")
+    finally:
+        session.close()
+
     figures = {}
     clock, restored = [], []
     for index, (nominal, target, (band, control)) in enumerate(zip(TARGETS_HZ, targets, chosen)):
