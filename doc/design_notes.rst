@@ -435,6 +435,19 @@ Divider
      - About 227 s of CPU per simulated microsecond for the divider and prescaler at 0.85 to 1.76 GHz.
      - CI runs every ordered pair and 100 stream cycles at each k. The 1000-cycle run at each k is the
        make target ``divider-stream``, whose results stand in ``runs/divider_stream.txt``.
+   * - Running the prescaler in a short run of its own did not make the pairs run cheaper. At ff_cold
+       the pairs run without it took 162 CPU-s against 174 (both on one loaded host at once) and
+       3% more Newton iterations, and the prescaler's own run took 25.
+     - Device bypass already skips the prescaler's idle stages, so it costs little beside the divider,
+       and the stand-in for its clock input added time points.
+     - The prescaler stays in the pairs run.
+   * - With trtol 7, reltol 2e-3 and chgtol 1e-13 together the pairs run read one period of 8 input
+       cycles as 7 at ff_cold, where a run at 10 ps steps read 8. The three settings had cut the
+       Newton iterations by a quarter.
+     - Truncation error on the cells' dynamic nodes. Each setting alone moved the output edges by 7 to
+       24 ps against the 10 ps run, where the bench's settings move them by 2 to 5 ps.
+     - The divider runs keep trtol 2 and the default reltol and chgtol. For the streams, trtol 4 and 7
+       gave as many iterations as trtol 2, and a smooth clock source without breakpoints gave more.
 
 Closed loop
 -----------
