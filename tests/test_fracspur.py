@@ -253,29 +253,31 @@ def instances(deck):
     return [line for line in deck.splitlines() if line.startswith("x")]
 
 
-def test_reset_deck_lists_the_blocks_as_the_pump_bench_does():
-    print("fracspur: reset deck holds cp, bias, pfd and lf in the pump bench's order and echoes their draws")
-    settings = {"code": 29, "cal": 0, "band": 3}
-    deck = fracspur.reset_deck("header.spice", "cells.spice", 1.8, settings, 0.8080)
-    lines = instances(deck)
-    assert [line.split()[0] for line in lines] == pump_bench.BLOCK_ORDER[:4]
-    assert instances(pump_bench.window_deck("header.spice", "cells.spice", 1.8, settings)) == lines[:2]
-    spur_deck, _ = pump_bench.spur_deck("header.spice", "cells.spice", 1.8, settings, 0.8080, 0.0)
-    assert instances(spur_deck)[:4] == lines
-    assert sum("echo draw_" in line for line in deck.splitlines()) == 7
-    assert "vhold hold 0 dc 0.8080" in deck
-    assert "wrdata reset.txt v(ref) v(up) v(dn)" in deck
+def charge_file(case, folder):
+    """A detector case of ref, up and dn written as the charge run writes it, with no current."""
+    waves = ngspice.read_wrdata(CASES / case, ["ref", "up", "dn"])
+    time = waves["time"]
+    columns = [time, np.zeros_like(time), time, waves["ref"], time, waves["ref"], time, waves["up"], time, waves["dn"]]
+    path = folder / case
+    np.savetxt(path, np.column_stack(columns))
+    return path
 
 
-def test_reset_run_reads_the_second_edge_pair():
+def test_reset_pulse_is_read_on_the_second_edge_pair(tmp_path):
     print("fracspur: overlaps of 140 ps and then 200 ps, the second is read")
-    assert fracspur.read_reset(CASES / "reset_two.txt", 1.8) == pytest.approx(200e-12, abs=1e-12)
+    assert fracspur.read_reset(charge_file("reset_two.txt", tmp_path), 1.8) == pytest.approx(200e-12, abs=1e-12)
 
 
-def test_reset_run_with_a_stuck_pulse_fails():
+def test_reset_pulse_that_sticks_on_the_second_edge_pair_fails(tmp_path):
     print("fracspur: dn that stays high on the second edge pair is refused")
     with pytest.raises(MeasureError):
-        fracspur.read_reset(CASES / "reset_stuck.txt", 1.8)
+        fracspur.read_reset(charge_file("reset_stuck.txt", tmp_path), 1.8)
+
+
+def test_reset_pulse_without_up_and_dn_fails():
+    print("fracspur: a detector file of ref, up and dn alone is not a charge record")
+    with pytest.raises(ngspice.SimulationError):
+        fracspur.read_reset(CASES / "reset_two.txt", 1.8)
 
 
 def test_reset_pulse_of_aligned_inputs():
@@ -394,7 +396,8 @@ def test_charge_file_reads_as_the_record(tmp_path):
     print("fracspur: the record written as wrdata columns reads the same step")
     time, current, reference, divided, schedule = charge_record(two_sided)
     path = tmp_path / "charge.txt"
-    np.savetxt(path, np.column_stack([time, current, time, reference, time, divided]))
+    low = np.zeros_like(time)
+    np.savetxt(path, np.column_stack([time, current, time, reference, time, divided, time, low, time, low]))
     curve = fracspur.read_charge(path, 1.8, schedule)
     assert curve.step == pytest.approx(STEP, abs=0.2e-12)
 
@@ -410,7 +413,8 @@ def test_missing_or_garbled_charge_file_fails(tmp_path):
         fracspur.read_charge(short, 1.8, schedule)
     cut = tmp_path / "cut.txt"
     half = time.size // 2
-    np.savetxt(cut, np.column_stack([time, current, time, reference, time, divided])[:half])
+    low = np.zeros_like(time)
+    np.savetxt(cut, np.column_stack([time, current, time, reference, time, divided, time, low, time, low])[:half])
     with pytest.raises(MeasureError):
         fracspur.read_charge(cut, 1.8, schedule)
     broken = current.copy()
@@ -500,9 +504,11 @@ def test_charge_deck_lists_the_blocks_as_the_pump_bench_does():
     deck = fracspur.charge_deck("header.spice", "cells.spice", 1.8, settings, 0.8080, schedule)
     lines = instances(deck)
     assert [line.split()[0] for line in lines] == pump_bench.BLOCK_ORDER[:4]
-    assert lines == instances(fracspur.reset_deck("header.spice", "cells.spice", 1.8, settings, 0.8080))
+    assert instances(pump_bench.window_deck("header.spice", "cells.spice", 1.8, settings)) == lines[:2]
+    spur_deck, _ = pump_bench.spur_deck("header.spice", "cells.spice", 1.8, settings, 0.8080, 0.0)
+    assert instances(spur_deck)[:4] == lines
     assert sum("echo draw_" in line for line in deck.splitlines()) == 7
     assert "vhold hold 0 dc 0.8080" in deck
-    assert "wrdata charge.txt i(vhold) v(ref) v(div)" in deck
+    assert "wrdata charge.txt i(vhold) v(ref) v(div) v(up) v(dn)" in deck
     assert "error" not in deck.lower()
     assert len(schedule) == fracspur.CHARGE_WARMUP + 13 * (fracspur.CHARGE_FOLLOWERS + 1)

@@ -13,15 +13,10 @@ K_CAL = 254
 TARGET_HZ = calibration.REFERENCE_HZ * (N_INT + K_CAL / calibration.MODULUS)
 GROUPS = (("k 1 to 20", tuple(range(1, 21))), ("k 254", (254,)), ("k 489 to 508", tuple(range(489, 509))))
 
-# Detector and pump with both inputs together, read on the second edge pair
+# Detector reset pulse with both inputs together, read on the second edge pair of the charge run's
+# warm-up. In a tt sample a run of its own at 5 to 20 ps steps read it 0.4 to 0.5 ps shorter.
 RESET_CYCLES = 2
-RESET_TAIL_S = 2e-9
-
-# A 20 ps bound read the reset pulse of a tt sample within 0.12 ps of a 5 ps bound, in 55% of the
-# iterations of a 10 ps bound
-RESET_STEP_S = 20e-12
-RESET_CPU_LIMIT_S = 20
-RESET_BLOCKS = 4
+DETECTOR_BLOCKS = 4
 MISMATCH_AGREEMENT_PCT = 0.01
 
 # Detector and pump charge against phase error, one isolated event per error. The pump's
@@ -34,6 +29,7 @@ CHARGE_FOLLOWERS = 2
 CHARGE_STEP_S = 200e-12
 CHARGE_CPU_LIMIT_S = 180
 CHARGE_SKEW_S = 2e-12
+CHARGE_VECTORS = ["current", "ref", "div", "up", "dn"]
 
 # Record of the sampled loop, whole periods of the modulus so every fractional offset has its own bin
 PERIODS = spur.PERIODS
@@ -46,24 +42,6 @@ def progress(text):
 
 # Detector
 
-def reset_deck(header, netlist, vdd, settings, control):
-    """Detector, pump, bias and filter of the pump bench with the reference and divider together.
-
-    The blocks come in the pump bench's order, so the pump, bias and detector carry
-    the same mismatch draw as in its decks. The pump drives v(ctrl) held at CONTROL.
-    """
-    clocks = (pump.clock(vdd, RESET_CYCLES), pump.clock(vdd, RESET_CYCLES))
-    stop = pump.FIRST_EDGE_S + (RESET_CYCLES - 1) * pump.PERIOD_S + RESET_TAIL_S
-    lines = pump.head("* detector reset pulse with aligned inputs", header, netlist)
-    lines += pump.bench_lines(vdd, settings, RESET_BLOCKS, held=control, clocks=clocks)
-    lines += pump.start_lines(vdd, control, False)
-    lines += [".options klu method=trap", ".control"]
-    lines.append("tran %g %g 0 %g" % (RESET_STEP_S, stop, RESET_STEP_S))
-    lines.append("wrdata reset.txt v(ref) v(up) v(dn)")
-    lines += pump.draw_lines(RESET_BLOCKS) + [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def reset_overlap(waves, level, after):
     """Time that up and dn are both high after the first edges past AFTER, with the inputs together."""
     up = blocks.pulse_edges(waves["time"], waves["up"], level, after)
@@ -75,15 +53,11 @@ def reset_overlap(waves, level, after):
 
 
 def read_reset(path, vdd):
-    """Reset pulse on the last edge pair of the reset run."""
-    waves = ngspice.read_wrdata(path, ["ref", "up", "dn"])
+    """Reset pulse on the second edge pair of the charge run, which lies in its warm-up at zero error."""
+    if RESET_CYCLES > CHARGE_WARMUP:
+        raise waveform.MeasureError("edge pair %d lies past the warm-up of %d cycles" % (RESET_CYCLES, CHARGE_WARMUP))
+    waves = ngspice.read_wrdata(path, CHARGE_VECTORS)
     return reset_overlap(waves, vdd / 2, pump.FIRST_EDGE_S + (RESET_CYCLES - 1.5) * pump.PERIOD_S)
-
-
-def measure_reset(bench, settings, control):
-    deck = reset_deck(bench.header, bench.netlist, bench.vdd, settings, control)
-    bench.run(deck, "reset", RESET_CPU_LIMIT_S)
-    return read_reset(bench.folder / "reset" / "reset.txt", bench.vdd)
 
 
 # Charge curve
@@ -105,7 +79,7 @@ def charge_deck(header, netlist, vdd, settings, control, schedule):
     stop = pump.FIRST_EDGE_S + cycles * pump.PERIOD_S - 2.9e-9
     clocks = (pump.clock(vdd, cycles + 1), pump.clock(vdd, cycles + 1, list(schedule) + [schedule[-1]]))
     lines = pump.head("* detector and pump charge of isolated divider offsets", header, netlist)
-    lines += pump.bench_lines(vdd, settings, RESET_BLOCKS, held=control, clocks=clocks)
+    lines += pump.bench_lines(vdd, settings, DETECTOR_BLOCKS, held=control, clocks=clocks)
     lines += pump.start_lines(vdd, control, False)
 
     # Tighten reltol to 1e-4, because the default one has stopped on a reference edge in long runs of
@@ -114,8 +88,8 @@ def charge_deck(header, netlist, vdd, settings, control, schedule):
     # of the 40 ps bound.
     lines += [".options klu method=trap reltol=1e-4", ".control"]
     lines.append("tran %g %g 0 %g" % (CHARGE_STEP_S, stop, CHARGE_STEP_S))
-    lines.append("wrdata charge.txt i(vhold) v(ref) v(div)")
-    lines += pump.draw_lines(RESET_BLOCKS) + [".endc", ".end", ""]
+    lines.append("wrdata charge.txt i(vhold) v(ref) v(div) v(up) v(dn)")
+    lines += pump.draw_lines(DETECTOR_BLOCKS) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -148,7 +122,7 @@ def event_curve(time, current, reference, divided, vdd, schedule):
 
 
 def read_charge(path, vdd, schedule):
-    waves = ngspice.read_wrdata(path, ["current", "ref", "div"])
+    waves = ngspice.read_wrdata(path, CHARGE_VECTORS)
     return event_curve(waves["time"], waves["current"], waves["ref"], waves["div"], vdd, schedule)
 
 
@@ -207,8 +181,8 @@ def main():
 
     # Measure pump, detector and filter at the trimmed code and lock voltage
     window = bench.window(settings, lock)
-    reset = measure_reset(bench, settings, lock)
     curve = measure_charge(bench, settings, lock)
+    reset = read_reset(bench.folder / "charge" / "charge.txt", vdd)
     draws = pump.check_draws(bench.records)
     values, worst_fit = blocks.measure_filter(header, netlist, folder / "filter")
     charge = lock_pump(window, reset)

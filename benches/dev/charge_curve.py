@@ -66,7 +66,7 @@ def wave_deck(bench, settings, control):
     deck = fracspur.charge_deck(bench.header, bench.netlist, bench.vdd, settings, control, schedule)
     probes = " ".join(WAVE_NODES + ["@m.xcp.%s.msky130_fd_pr__%s[id]" % pair for pair in SWITCHES])
     edits = [(".control\ntran %g" % fracspur.CHARGE_STEP_S, ".control\nsave %s\ntran %g" % (probes, WAVE_STEP_S)),
-             ("wrdata charge.txt i(vhold) v(ref) v(div)", "wrdata waves.txt %s" % probes)]
+             ("wrdata charge.txt i(vhold) v(ref) v(div) v(up) v(dn)", "wrdata waves.txt %s" % probes)]
     for old, new in edits:
         if old not in deck:
             raise ngspice.SimulationError("charge deck has no line %r to extend" % old.splitlines()[-1])
@@ -96,8 +96,8 @@ def main():
     print("charge curve: %s, code %d, v(ctrl) %.4f V" % (args.corner, code, control), flush=True)
 
     # Measure the reset pulse and the charge curve as the fractional-spur bench does
-    reset = fracspur.measure_reset(bench, settings, control)
     curve = fracspur.measure_charge(bench, settings, control)
+    reset = fracspur.read_reset(folder / "charge" / "charge.txt", bench.vdd)
     print("charge curve: late slope %.3f uA, early %.3f uA (%+.3f%%)" % (
         curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, 100 * curve.slope_difference))
     for error, value in zip(curve.errors, curve.charges):
