@@ -25,10 +25,10 @@ GAIN_SETTLE_S = 3e-9
 GAIN_STEPS_PER_CYCLE = 40
 GAIN_LEAST_CYCLES = 3
 GAIN_CPU_LIMIT_S = 20
+LEVEL_CPU_LIMIT_S = 20
 
 # The gain runs of a sample share one ngspice session: up to four bands of the search and the trim
 GAIN_SESSION_RUNS = 5
-LEVEL_CPU_LIMIT_S = 20
 
 # Static offset search on a held v(ctrl), one divider offset a reference cycle
 SEARCH_OFFSETS_S = (-30e-12, 30e-12)
