@@ -130,15 +130,19 @@ plots: lock layout
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_vco.gds doc/plots/ring_layout.png
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py build/layout/txpll_cp.gds doc/plots/pump_layout.png
 
-# Run the tests, then both sign-off configurations whole, and print each bench run's CPU time,
-# the host factor from a fixed reference run and the pending list
+# Run the tests, then every sign-off configuration whole, and print each bench run's CPU time,
+# the host factor from a fixed reference run and the pending list. Four cores at most, because
+# eight concurrent ngspice runs here cost about 1.6 times the CPU of one run alone.
+SIGNOFF_CORES := 4
+
 test: setup all
 	$(PYTHON) -m pytest -v tests
 	@status=0; \
-		echo "== sign-off of the drawn ring"; signoff run signoff/txpll_vco.toml || status=$$?; \
-		echo "== sign-off of the whole clock"; signoff run signoff/txpll.toml || status=$$?; \
+		echo "== sign-off of the drawn ring"; signoff run signoff/txpll_vco.toml -j $(SIGNOFF_CORES) || status=$$?; \
+		echo "== sign-off of the drawn pump"; signoff run signoff/txpll_cp.toml -j $(SIGNOFF_CORES) || status=$$?; \
+		echo "== sign-off of the whole clock"; signoff run signoff/txpll.toml -j $(SIGNOFF_CORES) || status=$$?; \
 		times > build/signoff_times.txt; \
-		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll_vco build/signoff/txpll \
+		echo "== CPU time"; $(PYTHON) -m txpll.cpureport build/signoff/txpll_vco build/signoff/txpll_cp build/signoff/txpll \
 			--times build/signoff_times.txt --host-folder build/host_reference || status=$$?; \
 		echo "== pending"; cat signoff/pending; exit $$status
 
