@@ -132,7 +132,8 @@ plots: lock layout
 
 # Run the tests, then every sign-off configuration whole, and print each bench run's CPU time,
 # the host factor from a fixed reference run and the pending list. Four cores at most, because
-# eight concurrent ngspice runs here cost about 1.6 times the CPU of one run alone.
+# eight concurrent ngspice runs here took about 1.4 times the CPU of the same run alone (the loop
+# at ff_cold: 882 against 642 CPU-s).
 SIGNOFF_CORES := 4
 
 test: setup all
