@@ -9,9 +9,12 @@ module tb_ctrl;
   logic        wr_en = 1'b0;
   logic [3:0]  wr_n = 4'd0;
   logic [8:0]  wr_k = 9'd0;
+  logic        ssc_wr = 1'b0;
+  logic        ssc_on = 1'b0;
   logic        pre_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        div_toggle = 1'b0;
+  real         div_delay = 0.0;
   real         pre_to = 0.0;
   real         pre_last = 0.0;
   real         pre_from, pre_end, pre_next, pre_at, pre_due;
@@ -32,6 +35,8 @@ module tb_ctrl;
     .wr_en(wr_en),
     .wr_n(wr_n),
     .wr_k(wr_k),
+    .ssc_wr(ssc_wr),
+    .ssc_on(ssc_on),
     .pre_clk(pre_clk),
     .div_clk(div_clk),
     .en(en),
@@ -53,10 +58,11 @@ module tb_ctrl;
   // Reference, rising at 5 ns and every 10 ns after
   always #5 ref_clk = ~ref_clk;
 
-  // Divider output, one pulse on each toggle from the model
+  // Divider output, one pulse on each toggle from the model, reaching the
+  // controller div_delay ns later
   always @(div_toggle) begin
-    div_clk = 1'b1;
-    #1.2 div_clk = 1'b0;
+    div_clk <= #(div_delay) 1'b1;
+    div_clk <= #(div_delay + 1.2) 1'b0;
   end
 
   // Prescaler output. At the start of each cycle the model writes the

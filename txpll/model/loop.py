@@ -189,7 +189,8 @@ def closed_loop(p):
     """Discrete closed loop from reference phase to output phase (N + k/509 times the divided phase)."""
     import control
 
-    return p.ratio * control.feedback(sampled_open_loop(p), 1)
+    loop = sampled_open_loop(p)
+    return p.ratio * control.feedback(loop, 1)
 
 
 def closed_loop_bandwidth(p):
