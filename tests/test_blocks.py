@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from txpll import blocks, blocks_ring
+from txpll import blocks, blocks_ring, fracspur, pump
+from txpll.ngspice import SimulationError
 from txpll.measure import MeasureError
 from txpll.model import loop
 
@@ -490,3 +491,40 @@ def test_jitter_cases_that_fail_to_calibrate_give_no_points(monkeypatch, capsys)
     monkeypatch.setattr(fit, "fit", refuse)
     assert blocks.jitter_fits(None) == []
     assert "fail to calibrate" in capsys.readouterr().out
+
+
+def charge_waves(delay=250e-12, reset=200e-12, skew=-15e-12):
+    """Charge-run vectors of the model bench's schedule: up and dn pulses of an ideal detector."""
+    schedule = fracspur.charge_schedule(blocks.CHARGE_ERRORS_S)
+    time = np.arange(0, pump.FIRST_EDGE_S + len(schedule) * pump.PERIOD_S, 2e-12)
+    ref, div, up, dn = (np.zeros_like(time) for _ in range(4))
+    for cycle, offset in enumerate(schedule):
+        edge = pump.FIRST_EDGE_S + cycle * pump.PERIOD_S
+        ref[(time >= edge) & (time < edge + 5e-9)] = 1.8
+        div[(time >= edge + offset) & (time < edge + offset + 5e-9)] = 1.8
+        rises = (edge + delay, edge + offset + delay - skew)
+        end = max(rises) + reset
+        up[(time >= rises[0]) & (time < end)] = 1.8
+        dn[(time >= rises[1]) & (time < end)] = 1.8
+    return time, [np.zeros_like(time), ref, div, up, dn]
+
+
+def test_charge_timing_of_known_edges(tmp_path):
+    print("blocks: detector delay, reset pulse and skew from the charge run")
+    for skew in (-15e-12, 15e-12):
+        time, vectors = charge_waves(skew=skew)
+        np.savetxt(tmp_path / "charge.txt", np.column_stack([column for wave in vectors for column in (time, wave)]))
+        delay, reset, found = blocks.charge_timing(tmp_path, 1.8)
+        assert delay == pytest.approx(250e-12, abs=3e-12)
+        assert reset == pytest.approx(200e-12, abs=3e-12)
+        assert found == pytest.approx(skew, abs=3e-12)
+
+
+def test_charge_timing_without_its_run_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        blocks.charge_timing(tmp_path, 1.8)
+    time, vectors = charge_waves()
+    vectors[3] = np.zeros_like(time)
+    np.savetxt(tmp_path / "charge.txt", np.column_stack([column for wave in vectors for column in (time, wave)]))
+    with pytest.raises(MeasureError):
+        blocks.charge_timing(tmp_path, 1.8)

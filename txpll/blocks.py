@@ -393,12 +393,12 @@ def pulse_edges(time, wave, level, after):
     return rises[0], falls[0]
 
 
-def pfd_timing(waves, level, edge_time):
+def pfd_timing(waves, level, edge_time, zero_time=None):
     """Propagation delay, reset pulse and up-minus-down skew of the detector.
 
     The delay runs from the reference input's crossing at EDGE_TIME's edge to up rising
     when the reference leads. The reset pulse is the overlap of up and dn when both
-    inputs arrive together.
+    inputs arrive together, at ZERO_TIME's edge (EDGE_TIME's when not given).
     """
     time = waves["time"]
     before = edge_time - 0.5 / REFERENCE_HZ
@@ -413,6 +413,7 @@ def pfd_timing(waves, level, edge_time):
     if up_fall - up_rise < LEAD_S / 2:
         raise waveform.MeasureError("up lasts %g s with the reference %g s ahead" % (up_fall - up_rise, LEAD_S))
     zero_ref = waveform.crossings(time, waves["ref_zero"], level, "rise")
+    before = (edge_time if zero_time is None else zero_time) - 0.5 / REFERENCE_HZ
     zero_ref = zero_ref[zero_ref >= before]
     if zero_ref.size == 0:
         raise waveform.MeasureError("no reference edge after %g s in the aligned case" % before)
@@ -446,6 +447,27 @@ def measure_charge(header, netlist, folder, corner, band, code, control):
     print("blocks: charge curve at code %d, %.3f V: late slope %.3f uA, early %.3f uA, step %.2f ps at zero"
           % (code, control, curve.late_line[0] * 1e6, curve.early_line[0] * 1e6, curve.step * 1e12), flush=True)
     return {"errors": curve.errors.tolist(), "charges": curve.charges.tolist(), "code": code, "control": control}
+
+
+def charge_timing(folder, vdd):
+    """Detector delay, reset pulse and skew from the charge run in FOLDER, as pfd_timing reads them.
+
+    The delay is read on the event where the reference leads by LEAD_S, and the reset
+    pulse and skew on the warm-up edge pair that the fractional-spur bench reads.
+    """
+    from txpll import fracspur, pump
+
+    schedule = fracspur.charge_schedule(CHARGE_ERRORS_S)
+    leads = [index for index, offset in enumerate(schedule) if abs(offset - LEAD_S) < 1e-15]
+    if len(leads) != 1:
+        raise waveform.MeasureError("the charge schedule holds %d events of %g s" % (len(leads), LEAD_S))
+    waves = ngspice.read_wrdata(folder / "charge.txt", fracspur.CHARGE_VECTORS)
+    pairs = {"time": waves["time"]}
+    for case in ("lead", "zero"):
+        pairs.update({"ref_" + case: waves["ref"], "up_" + case: waves["up"], "dn_" + case: waves["dn"]})
+    edge = pump.FIRST_EDGE_S + leads[0] * pump.PERIOD_S
+    zero = pump.FIRST_EDGE_S + (fracspur.RESET_CYCLES - 1) * pump.PERIOD_S
+    return pfd_timing(pairs, vdd / 2, edge, zero)
 
 
 # Operating points of the jitter cases
@@ -514,8 +536,6 @@ def measure(header, netlist, folder, corner, noise=True):
     notes.update(pump_notes)
     values, worst = step("filter", measure_filter, header, netlist, folder / "filter")
     notes["filter_fit_error_pct"] = 100 * worst
-    delay, reset, skew = step("pfd", measure_pfd, header, netlist, folder / "pfd", vdd)
-    notes["pfd_skew_s"] = skew
 
     # Estimate the ring's phase noise at a typical lock
     # Without noise the ring terms stay zero and notes say so, because the dataclass takes no NaN.
@@ -530,9 +550,10 @@ def measure(header, netlist, folder, corner, noise=True):
         ring_white = sum(terms[0] for terms in result["groups"].values())
         ring_flicker = sum(terms[1] for terms in result["groups"].values())
 
-        # Measure vreg noise, supply gain and charge curve where the jitter cases lock
+        # Measure vreg noise, supply gain and charge curve where the jitter cases lock. The fits pick
+        # band and code without the detector's timing, which the charge run then gives.
         provisional = BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
-                                icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
+                                icp_up=up, icp_down=down, pfd_delay=0.0, reset_pulse=0.0,
                                 ring_white=ring_white, ring_flicker=ring_flicker,
                                 pump_white=pump_white, pump_corner=pump_corner, **values)
         fits = jitter_fits(provisional)
@@ -545,6 +566,13 @@ def measure(header, netlist, folder, corner, noise=True):
             first = fits[0]
             charge = step("charge", measure_charge, header, netlist, folder, corner, first.band, first.code,
                           first.v_lock)
+            timing = charge_timing(folder / "charge", vdd)
+    if not charge:
+        timing = step("pfd", measure_pfd, header, netlist, folder / "pfd", vdd)
+    delay, reset, notes["pfd_skew_s"] = timing
+    print("blocks: detector delay %.1f ps, reset pulse %.1f ps, skew %.1f ps, from the %s run"
+          % (delay * 1e12, reset * 1e12, notes["pfd_skew_s"] * 1e12, "charge" if charge else "detector"),
+          flush=True)
     notes["cpu_s"] = cpu
     return BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
                      icp_up=up, icp_down=down, pfd_delay=delay, reset_pulse=reset,
