@@ -28,6 +28,10 @@ BAND_SETTLE_S = 6.5e-9
 BAND_STEP_S = 20e-12
 BAND_LEAST_CYCLES = 3
 
+# Ramp the ring's control input at 20 ps steps, which reads its capacitance within 0.01% of 10 ps
+# steps (tt) in 58% of the iterations
+CIN_STEP_S = 20e-12
+
 SENSE_OHM = 10.0
 EDGE_S = 50e-12
 SOURCE_OHM = 50
@@ -141,7 +145,7 @@ def current_gain(controls, freqs, currents, control):
 # Control input
 
 def measure_cin(header, netlist, folder, vdd):
-    ngspice.run(ring.ramp_deck(header, netlist, vdd), folder, "cin", cpu_limit_s=120)
+    ngspice.run(ring.ramp_deck(header, netlist, vdd, CIN_STEP_S), folder, "cin", cpu_limit_s=120)
     waves = ngspice.read_wrdata(folder / "ramp.txt", ["out_up", "ictrl_up", "out_down", "ictrl_down"])
     capacitance = ring.input_capacitance(waves, vdd / 2)
     if not capacitance > 0:

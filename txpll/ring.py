@@ -101,7 +101,7 @@ def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, pl
     return "\n".join(lines)
 
 
-def ramp_deck(header, netlist, vdd):
+def ramp_deck(header, netlist, vdd, step=MAX_STEP_S):
     """Two rings at the current band, v(ctrl) ramping up through 0.80 V on one and down on the other."""
     stop = RAMP_START_S + RAMP_S
     lines = ["* ring control input ramps", ".include %s" % header, ".include %s" % netlist]
@@ -111,7 +111,7 @@ def ramp_deck(header, netlist, vdd):
         lines.extend(ring_lines(suffix, vdd, CURRENT_BAND, ramp))
     lines.append(".options klu")
     lines.append(".control")
-    lines.append("tran %g %g 0 %g" % (MAX_STEP_S, stop, MAX_STEP_S))
+    lines.append("tran %g %g 0 %g" % (step, stop, step))
     lines.append("wrdata ramp.txt v(out_up) i(vctrl_up) v(out_down) i(vctrl_down)")
     lines.extend([".endc", ".end", ""])
     return "\n".join(lines)
