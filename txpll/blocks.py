@@ -48,10 +48,11 @@ NOMINAL_FILTER = {"r1": 7.5e3, "c1": 61e-12, "c2": 1.9e-12, "r3": 17.5e3, "c3": 
 FILTER_NAMES = ("r1", "c1", "c2", "r3", "c3")
 OFFSET_HZ = 1e6
 
-# The fractional-spur bench's errors less the four at 20 and 50 ps. Leaving out the pair at 20 ps moved
-# the quantisation jitter by 0.1% and the charge step by 1% at tt, and cut a sixth of the run. The step
-# itself moves by up to 3% with the order of the events, which reaches each event through the pump's tail.
-CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, 0, 0.1, 0.3, 1, 2.4))
+# The fractional-spur bench's errors less the two at 50 ps, which moved the quantisation jitter by
+# under 0.2% at tt, ss_hot and ff_cold and cost a seventh of the run. Leaving out the pair at 20 ps as
+# well cut a sixth more, but moved the charge step by 0.2 ps (3% at tt, 21% at ff_cold), because the pump's
+# tail carries each event's charge into the next.
+CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.02, 0, 0.02, 0.1, 0.3, 1, 2.4))
 
 
 def code_levels(code, vdd):
