@@ -41,7 +41,7 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := txpll_vco txpll_cp
 
-layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice) build/netlist/txpll_cp.bare.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -55,11 +55,6 @@ build/layout/%.spice: layout/%_extract.tcl layout/extract.tcl build/layout/%.gds
 	@grep -q '^.subckt $*' build/layout/$*.fingers.spice || \
 		{ echo "no extracted subcircuit in build/layout/$*.fingers.spice"; exit 1; }
 	$(PYTHON) -m txpll.extraction build/layout/$*.fingers.spice $@
-
-# Drop the estimated wire loads from a drawn cell's netlist, for LVS against its layout
-build/netlist/%.bare.spice: build/netlist/%.spice
-	grep -v '^[Cc][Ww]' $< > $@
-	@grep -q '^.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Lint the modulator and the spread-spectrum profile, and verilate each with its harness
 MASH_HARNESS := build/mash/obj/harness

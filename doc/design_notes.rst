@@ -224,8 +224,8 @@ mismatch over the window at codes 8, 32 and 63 is 0.22 to 0.73% at tt, 0.42 to 0
      - Fix
    * - LVS refused the schematic.
      - Its 89 estimated wire loads are ideal capacitors, which no layout can hold.
-     - LVS reads the schematic's netlist with the wire loads dropped (``make layout`` writes it),
-       because the drawn wires take their place.
+     - The wire loads are taken out of the pump's schematic, as they were from the ring's, because
+       the drawn wires take their place and every bench simulates the extracted pump.
    * - The idle node's 36 x 36 um MIM came out 30 x 30 um and unconnected.
      - The kit's generator caps a MIM side at 30 um, and the top plate's riser started from the
        asked size.
