@@ -41,12 +41,18 @@ cells = ["txpll_bias", "txpll_reg", "txpll_pfd", "txpll_cp", "txpll_lf", "txpll_
          "txpll_div23", "txpll_div_last", "txpll_div_reg", "txpll_div16", "txpll_buf"]
 schematic = "build/netlist/{cell}.spice"
 
-# The ring as drawn, from the project's extraction (make layout)
+# The ring and the pump as drawn, from the project's extraction (make layout)
 [[cell]]
 name = "txpll_vco"
 layout = "build/layout/txpll_vco.gds"
 parasitics = "c"
 extracted = "build/layout/txpll_vco.spice"
+
+[[cell]]
+name = "txpll_cp"
+layout = "build/layout/txpll_cp.gds"
+parasitics = "c"
+extracted = "build/layout/txpll_cp.spice"
 
 [[bench]]
 name = "ring"
