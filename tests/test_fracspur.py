@@ -262,7 +262,7 @@ def test_reset_deck_lists_the_blocks_as_the_pump_bench_does():
     assert instances(pump_bench.window_deck("header.spice", "cells.spice", 1.8, settings)) == lines[:2]
     spur_deck, _ = pump_bench.spur_deck("header.spice", "cells.spice", 1.8, settings, 0.8080, 0.0)
     assert instances(spur_deck)[:4] == lines
-    assert sum("echo draw_" in line for line in deck.splitlines()) == 7
+    assert sum("echo draw_" in line for line in deck.splitlines()) == 2
     assert "vhold hold 0 dc 0.8080" in deck
     assert "wrdata reset.txt v(ref) v(up) v(dn)" in deck
 
@@ -501,7 +501,7 @@ def test_charge_deck_lists_the_blocks_as_the_pump_bench_does():
     lines = instances(deck)
     assert [line.split()[0] for line in lines] == pump_bench.BLOCK_ORDER[:4]
     assert lines == instances(fracspur.reset_deck("header.spice", "cells.spice", 1.8, settings, 0.8080))
-    assert sum("echo draw_" in line for line in deck.splitlines()) == 7
+    assert sum("echo draw_" in line for line in deck.splitlines()) == 2
     assert "vhold hold 0 dc 0.8080" in deck
     assert "wrdata charge.txt i(vhold) v(ref) v(div)" in deck
     assert "error" not in deck.lower()

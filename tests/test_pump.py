@@ -255,13 +255,22 @@ def test_forced_levels():
 
 def test_check_draws():
     print("pump: mismatch draws alike, different and absent")
-    same = {"levels": {"draw_xcp_xmpu": 1e-3, "level_1": 0.6}, "spur": {"draw_xcp_xmpu": 1e-3, "draw_xpfd_xm2": 2e-3}}
+    same = {"levels": {"draw_xbias_xm1": 1e-3, "level_1": 0.6}, "spur": {"draw_xbias_xm1": 1e-3, "draw_xpfd_xm2": 2e-3}}
     assert pump.check_draws(same) == 2
-    different = {"levels": {"draw_xcp_xmpu": 1e-3}, "spur": {"draw_xcp_xmpu": 1.1e-3}}
+    different = {"levels": {"draw_xbias_xm1": 1e-3}, "spur": {"draw_xbias_xm1": 1.1e-3}}
     with pytest.raises(MeasureError):
         pump.check_draws(different)
     with pytest.raises(MeasureError):
         pump.check_draws({"band4": {}})
+
+
+def test_draw_probes_leave_the_drawn_pump_alone():
+    print("pump: probes on the bias and detector only, behind the pump in every deck")
+    assert pump.BLOCK_ORDER[0] == "xcp"
+    assert [block for block, _, _ in pump.DRAW_PROBES] == ["xbias", "xpfd"]
+    lines = pump.draw_lines(2)
+    assert lines == ["echo draw_xbias_xm1 = $&@m.xbias.xm1.msky130_fd_pr__nfet_01v8[delvto]"]
+    assert not [line for line in pump.draw_lines(len(pump.BLOCK_ORDER)) if ".xcp." in line]
 
 
 # Decks

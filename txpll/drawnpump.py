@@ -20,8 +20,7 @@ def cells_file(netlist, folder):
 def window_deck(header, cells, vdd, code):
     """The pump bench's window deck at CODE without its draw probes.
 
-    Magic renumbers the drawn pump's devices, so the probes of the schematic's instance
-    names would find nothing.
+    A sample of this bench runs one deck, so there are no draws to compare across decks.
     """
     text = pump.window_deck(header, cells, vdd, {"code": code, "cal": pump.NORMAL_CAL, "band": 0})
     return "\n".join(line for line in text.splitlines() if not line.startswith("echo draw_")) + "\n"

@@ -63,10 +63,11 @@ WINDOW_STEP_V = 0.2
 CURRENT_SPREAD = 0.3
 WINDOW_CPU_LIMIT_S = 20
 
-# Devices whose mismatch draw every deck of one sample must repeat, as (block, device, model)
-DRAW_PROBES = [("xcp", "xmpu", "pfet_01v8"), ("xcp", "xmpi", "pfet_01v8"), ("xcp", "xmmu", "nfet_01v8"),
-               ("xcp", "xmmd", "nfet_01v8"), ("xcp", "xmsd1", "nfet_01v8_lvt"), ("xbias", "xm1", "nfet_01v8"),
-               ("xpfd", "xm2", "nfet_01v8")]
+# Devices whose mismatch draw every deck of one sample must repeat, as (block, device, model).
+# The pump has no probe, because Magic numbers its extracted devices anew and it is the first
+# block of every deck, so it takes the seed's first draws; the bias reads the same only if the
+# pump took the same number of draws before it.
+DRAW_PROBES = [("xbias", "xm1", "nfet_01v8"), ("xpfd", "xm2", "nfet_01v8")]
 
 # Blocks in the order that every deck lists them
 BLOCK_ORDER = ["xcp", "xbias", "xpfd", "xlf", "xreg", "xvco"]
