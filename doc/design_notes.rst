@@ -249,6 +249,91 @@ mismatch over the window at codes 8, 32 and 63 is 0.22 to 0.73% at tt, 0.42 to 0
        0.02 um past its vias.
      - Straps keep 2 um from the plates, and the drop's metals extend 0.12 um past each via.
 
+Extracted pump in the loop
+--------------------------
+
+Every bench of the clock simulates the pump from its extracted layout, as it does the ring. The
+pump's schematic no longer carries estimated wire loads, and LVS compares the layout against its
+plain netlist. The pump bench's mismatch probes leave the pump out, because Magic numbers its
+devices anew. The pump is the first block of every deck, so it takes the first draws of the seed,
+and the bias's probe reads the same in every deck only if the pump took the same number of draws.
+
+The figures below come from one run of each bench with the ring and pump extracted and every other
+block from its schematic (``signoff sim signoff/txpll.toml BENCH --corner C -j 1``), against the
+same runs with the pump's schematic and its wire loads. The pump and fractional-spur benches draw
+other mismatch for the extracted pump, so their samples do not pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Schematic pump
+     - Extracted pump
+     - Extracted, 77 fF reset MIM
+   * - Largest up/down mismatch at tt, pump bench, five samples (%)
+     - 0.11 to 0.43
+     - 0.085 to 0.37
+     - 0.085 to 0.37
+   * - Reference spur at tt, pump bench, five samples (dBc)
+     - -101.4 to -93.7
+     - -103.1 to -96.2
+     - -94.4 to -89.8
+   * - Fractional spur at tt, two samples (dBc)
+     - -42.1, -43.4
+     - -33.4, -33.2
+     - -40.8, -40.7
+   * - Charge step at tt and ss_hot, model bench (ps)
+     - 7.15, 14.15
+     - 35.57, 42.94
+     - 5.88, 16.49
+   * - Detector reset pulse at tt and ss_hot, model bench (ps)
+     - 212, 279
+     - 210, 279
+     - 406, 543
+   * - Jitter at tt and ss_hot, model bench (ps)
+     - 12.40, 9.85
+     - 13.00, 10.36
+     - 12.36, 9.86
+   * - Phase margin at tt and ss_hot (deg)
+     - 55.75, 52.06
+     - 55.74, 52.06
+     - 55.74, 52.06
+   * - Loop at tt: largest phase error (ns), v(ctrl) drift (mV), model agreement (%)
+     - 1.819, 0.067, 10.0
+     - 1.833, 0.148, 11.4
+     - 1.829, 0.235, 13.4
+
+Every row these runs judge is met in all three columns but the charge step, and the fractional
+spur, a stretch row missed before. The longer reset keeps both pump currents on for about 200 ps
+more each cycle, so the pump's mismatch reaches the filter for longer. The reference spur rose by
+about 5 dB and the fractional spur by 1.3 to 2.7 dB against the schematic pump, and the loop model's
+agreement with the transistor loop moved from 10.0 to 13.4% (at most 20%). The extracted pump with
+the longer reset also costs CPU at tt: the pump bench's five samples took 152 against 114 CPU-s, the
+two fractional-spur samples 127 against 107, the model bench 168 against 134 (173 against 150 at
+ss_hot) and the loop bench 944 against 818.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - With the extracted pump the charge step was 35.6 ps at tt and 42.9 ps at ss_hot (model
+       bench, against 20 ps), and the fractional spur -33.4 and -33.2 dBc at tt (two samples, was
+       -42.1 and -43.4 dBc).
+     - The drawn switch nets hold more capacitance than their estimates: the gate nets su1, su2,
+       sd1 and sd2 6.8 to 8.7 fF against 2 fF, and the switch sources np and nn 108 and 67 fF
+       against 6 fF. The switches then settle for longer than the 210 ps reset pulse, so the charge
+       of a pulse still grows past it. On the charge-curve development bench (tt, without mismatch)
+       the step was 35.9 ps, 14.1 ps without the np and nn capacitance, 5.5 ps without the gate
+       nets' capacitance and 4.2 ps for the schematic. Drivers 1.5 times wider on the up switches'
+       gates left it at 35.7 ps.
+     - A 6 x 6 um MIM (about 77 fF) on the detector's reset net holds the reset for 406 ps at tt
+       and 543 ps at ss_hot, so both pulses settle before they end. A 4.5 x 4.5 um MIM (43 fF) was
+       tried first and gave 8.64 ps at tt but 18.94 ps at ss_hot.
+
 Phase detector
 --------------
 
