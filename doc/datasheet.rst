@@ -13,11 +13,12 @@ The controller calibrates the loop from enable. It picks the ring's band with v(
 sets the pump current from the ring's gain counted at 0.60 and 1.00 V, releases the filter, declares
 lock, and then checks the output rate against the reference with a frequency monitor.
 
-This edition covers the calibrated loop with the ring oscillator drawn. The ring, its band bank and
-its level restorer (``txpll_vco``) are simulated from their extracted layout in every bench. Every
-other analog block is a schematic of SKY130 devices with junction areas and estimated wire loads. The
-whole transistor loop locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring
-and the modulator acting in the run, and the loop model fitted at each corner agrees with it. The
+This edition covers the calibrated loop with the ring oscillator and the charge pump drawn. The ring,
+its band bank and its level restorer (``txpll_vco``) and the pump with its DAC and buffer
+(``txpll_cp``) are simulated from their extracted layout in every bench. Every other analog block is a
+schematic of SKY130 devices with junction areas and estimated wire loads. The whole transistor loop
+locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring and pump and the
+modulator acting in the run, and the loop model fitted at each corner agrees with it. The
 controller is placed and routed by the stock OpenROAD flow with no violation and positive slack at the
 slow and fast corners. The reference spur meets its row with mismatch at every corner, and the
 fractional spur misses its stretch row (see the misses below).
@@ -122,6 +123,38 @@ with the fingers of each transistor joined into one instance with m by ``txpll.e
 keeps the junction area and perimeter of its fingers. The sign-off checks this netlist against the
 schematic and against Magic's own capacitance. ``doc/plots/ring_layout.png`` shows the cell
 (``scripts/plot_layout.py``, KLayout in batch).
+
+Pump layout
+-----------
+
+The pump is drawn by ``layout/txpll_cp.tcl`` in Magic from the kit's device generators, with the
+drawing procedures it shares with the ring in ``layout/draw.tcl`` (``make layout``). Its 318.1 ×
+251.9 um (80 127 um²) hold sixteen rows, each above its own routing channel. The PMOS and NMOS mirrors
+and their cascodes sit in common-centroid rows (ABBAABBA and IDUUDI patterns) with a shorted dummy at
+each end, and the DAC's seven binary-weighted units are placed symmetrically about the centre of two
+rows. The up and down switches and their drivers sit beside the output node, the second pair beside
+the buffer's idle node, and the buffer's input pairs are interleaved ABBA. The idle node's capacitor is
+drawn as two MIM units in parallel, because the kit's generator stops at 30 um a side. Every port is
+labelled on metal 2 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cell area (layout)
+     - 80 127 um²
+   * - DRC (KLayout deck and Magic's full rules), LVS against the schematic (``signoff/txpll_cp.toml``,
+       CI)
+     - no violation
+   * - Wiring capacitance of vctrl, vc1 and the idle node (extracted)
+     - 21.0, 12.4 and 235 fF
+
+The drawn wiring loads the switch gates and the switch sources far more than the schematic's estimates
+did (7 to 9 fF against 2 fF on the gates, 67 and 108 fF against 6 fF on the sources), so the switches
+did not settle within the detector's 210 ps reset pulse and the charge step grew from 7 to 36 ps at
+tt. A 77 fF MIM on the detector's reset net now holds the pulse at about 400 ps (tt) to 540 ps
+(ss_hot). ``doc/plots/pump_layout.png`` shows the cell (``scripts/plot_layout.py``, KLayout in batch).
 
 Controller
 ----------
