@@ -14,9 +14,23 @@ ref ─► PFD ─► pump (unity-gain buffer, 7-bit current DAC) ─► 3rd-ord
                           band search, trim, lock detect, frequency monitor ◄── pre_clk, div_clk
 ```
 
+## Blocks
+
+| Block | Cell | Source in every bench |
+|---|---|---|
+| Bias | `txpll_bias` | schematic with estimated wire loads |
+| Regulator | `txpll_reg` | schematic with estimated wire loads |
+| Phase detector | `txpll_pfd` | schematic with estimated wire loads |
+| Charge pump, 7-bit DAC and buffer | `txpll_cp` | extracted layout (`layout/txpll_cp.tcl`, capacitance only) |
+| Loop filter | `txpll_lf` | schematic with estimated wire loads |
+| Ring, band bank and restorer | `txpll_vco` | extracted layout (`layout/txpll_vco.tcl`, capacitance only) |
+| Divider, ratio register and prescaler | `txpll_div23`, `txpll_div_last`, `txpll_div_reg`, `txpll_div16` | schematics with estimated wire loads |
+| Output buffer | `txpll_buf` | schematic with estimated wire loads |
+| Controller with the modulator and the spread-spectrum profile | `txpll_ctrl` | SystemVerilog, placed and routed by the stock OpenROAD flow |
+
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) is drawn in Magic and every bench simulates its extracted netlist. The other analog blocks are schematics with estimated wire loads. The figures marked CI come from `make test` on a clean clone of commit 42343b6, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) and the charge pump (`txpll_cp`) are drawn in Magic, and every bench simulates their extracted netlists. The other analog blocks are schematics with estimated wire loads (see the table of blocks below). The figures marked CI come from `make test` on a clean clone of commit 42343b6, which runs both sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
 | Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -92,15 +106,15 @@ Longer runs are make targets that record their output, failures too, under `runs
 | `make crossings` | the ring, divider, block, supply and duty benches (ten mismatch samples) at the crossings of the specification's ranges | `runs/crossings.txt` |
 | `make ctrl` | Verilator lint and Yosys synthesis of the controller | printed |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, as the `flow` bench runs it | `build/flow` |
-| `make layout` | the ring's layout (`build/layout/txpll_vco.gds`) and its extracted netlist | built files |
-| `make plots` | the plots in `doc/plots`, the drawn ring's among them | `doc/plots` |
+| `make layout` | the layouts of the ring and the pump (`build/layout/txpll_vco.gds`, `build/layout/txpll_cp.gds`) and their extracted netlists | built files |
+| `make plots` | the plots in `doc/plots`, the drawn ring's and pump's among them | `doc/plots` |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics |
-| `layout/` | Magic scripts that draw the ring and extract it |
+| `layout/` | Magic scripts that draw the ring and the pump and extract them |
 | `flow/` | The controller's OpenROAD flow settings, constraints and hooks |
 | `spice/` | Hand-written SPICE levels above the leaves (divider, analog core) |
 | `rtl/` | SystemVerilog: the controller `txpll_ctrl`, its parts and the HK-MASH modulator |
