@@ -116,7 +116,7 @@ crossings: setup all
 	@mkdir -p runs
 	status=0; $(CROSSINGS) > build/crossings.log 2>&1 || status=$$?; \
 		$(CROSSINGS_DUTY) >> build/crossings.log 2>&1 || status=$$?; \
-	{ echo "# Written by make crossings, the ring from its extracted layout and every other block from its schematic, exit status $$status"; \
+	{ echo "# Written by make crossings, the ring and the pump from their extracted layouts and every other block from its schematic, exit status $$status"; \
 		echo "# $(CROSSINGS)"; echo "# $(CROSSINGS_DUTY)"; cat build/crossings.log; } > runs/crossings.txt; \
 	cat runs/crossings.txt; exit $$status
 
