@@ -690,14 +690,15 @@ at tt). ``ring_layout.png`` shows the drawn ring.
 
 Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
 at every corner with no wrong period (``runs/divider_stream.txt``, schematic divider), and ``make
-crossings`` ran the ring (extracted), divider, block, supply and duty benches at the crossings of the
-specification's ranges (``runs/crossings.txt``). Every range row holds there (lowest band 421.5 to
-659.6 MHz, highest 1042 to 1699 MHz, overlap at least 12.8%), every divider pair is right at 1.1 times
-the ring's top, the detector's reset pulse stays within 170 to 279 ps, and the regulator rejects 30.4
-to 49.5 dB of 10 MHz ripple with its tail 105 to 118 mV above saturation (supply jitter 4.1 to
-24.8 ps). vreg follows the bias's reference there, from 1.297 V (ff_hot_low) to 1.435 V (ss_rc_low).
-The duty cycle holds 49.02 to 50.70% in ten mismatch samples at every crossing but ss_cold, where one
-sample reads 53.59% at 1.00 GHz (``duty_crossing`` on the pending list). The logic bench's case
+crossings`` ran the ring, divider, block, supply and duty benches at the crossings of the
+specification's ranges, with the ring and the pump extracted (``runs/crossings.txt``). Every range row
+holds there (lowest band 421.5 to 659.6 MHz, highest 1042 to 1699 MHz, overlap at least 12.8%), every
+divider pair is right at 1.1 times the ring's top, the detector's reset pulse stays within 351 to
+539 ps, and the regulator rejects 30.5 to 48.5 dB of 10 MHz ripple with its tail 105 to 118 mV above
+saturation (supply jitter 3.4 to 24.7 ps). vreg follows the bias's reference there, from 1.297 V
+(ff_hot_low) to 1.435 V (ss_rc_low). The duty cycle holds 49.02 to 50.70% in ten mismatch samples at
+every crossing but ss_cold, where one sample reads 53.79% at 1.00 GHz (``duty_crossing`` on the pending
+list). The logic bench's case
 ``j_trim_low_gain`` trims on the ss_rc_low block table at N = 10, k = 0 and locks with codes 61 to 65
 over the count phases.
 
@@ -731,7 +732,7 @@ Every figure below that misses its target is printed by the named run. Rows with
      - The up cascode and up switch lose headroom at the window's top. The sign-off corners trim to
        codes 22 to 47, and the ss_rc_low crossing to 61 to 65, where the lock voltage is about 1.0 V.
    * - Duty cycle at the ss_cold crossing (``duty_crossing``)
-     - 53.59% at 1.00 GHz in one of ten mismatch samples (``make crossings``, extracted ring)
+     - 53.79% at 1.00 GHz in one of ten mismatch samples (``make crossings``, extracted ring)
      - 47 to 53% (stretch)
      - Not yet analysed. The other crossings read 49.02 to 50.70%.
    * - Top of the ring's range at ss_hot (``ring_top_margin``)
