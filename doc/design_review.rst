@@ -342,9 +342,10 @@ before the fix too, and ``o_sample_delay`` was run only after it.
        tail has the least headroom.
      - Degrades margin
      - The supply and duty benches run at the four crossings. The regulator holds its rows there
-       (rejection 30.4 to 49.5 dB at 10 MHz, tail 105 to 118 mV above saturation, supply jitter 4.1 to
-       24.8 ps). vreg follows the bias's reference to 1.297 to 1.435 V. The duty cycle misses its
-       stretch row in one sample at ss_cold (53.59%), which stands on the pending list
+       (rejection 30.5 to 48.5 dB at 10 MHz, tail 105 to 118 mV above saturation, supply jitter 3.4 to
+       24.7 ps, in the run with the drawn pump). vreg follows the bias's reference to 1.297 to 1.435 V.
+       The duty cycle misses its stretch row in one sample at ss_cold (53.79%), which stands on the
+       pending list
        (``duty_crossing``).
      - ``make crossings`` (``runs/crossings.txt``).
    * - R-21
