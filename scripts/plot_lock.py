@@ -57,7 +57,7 @@ def main(folder, output, corner):
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(True, alpha=0.3)
     figure.suptitle("Loop bench run at %s: N = %d, k = %d, v(ctrl) preset %+.1f mV off lock, divider %.2f ns late\n"
-                    "transistors, ring from its extracted layout, settled at the dashed line"
+                    "transistors, ring and pump from their extracted layouts, settled at the dashed line"
                     % (corner, loop.N_INT, loop.K_FRAC, offset * 1e3, late * 1e9), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
