@@ -245,6 +245,9 @@ def test_window_refuses_garbled_or_missing_sweeps():
 def test_forced_levels():
     print("pump: calibration levels")
     assert pump.forced_levels({"level_1": 0.597, "level_2": 0.791, "level_3": 0.985}) == [0.597, 0.791, 0.985]
+    assert pump.forced_levels({"level_1": 0.643, "level_2": 0.853, "level_3": 1.060}) == [0.643, 0.853, 1.060]
+    with pytest.raises(MeasureError):
+        pump.forced_levels({"level_1": 0.597, "level_2": 0.791, "level_3": 1.11})
     with pytest.raises(MeasureError):
         pump.forced_levels({"level_1": 0.597, "level_3": 0.985})
     with pytest.raises(MeasureError):

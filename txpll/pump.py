@@ -297,6 +297,12 @@ def finite(name, *values):
             raise waveform.MeasureError("%s %r is not a finite number" % (name, value))
 
 
+# The levels scale with the bias's reference, which moves them by up to about 7% in a mismatch
+# sample (the fractional-spur bench at tt, seed 9: 0.643, 0.853 and 1.060 V). The trim measures
+# the gain between the levels it gets, so only a level further off than this is a broken run.
+LEVEL_SPREAD = 0.10
+
+
 def forced_levels(values):
     """Calibration levels on vcp for codes 1, 2 and 3 from the level run, rising."""
     levels = []
@@ -305,7 +311,7 @@ def forced_levels(values):
         if name not in values:
             raise waveform.MeasureError("level run printed no %s" % name)
         finite(name, values[name])
-        if abs(values[name] - closedloop.CAL_LEVELS[cal]) > 0.05:
+        if abs(values[name] / closedloop.CAL_LEVELS[cal] - 1) > LEVEL_SPREAD:
             raise waveform.MeasureError("calibration %d forces %.4f V, not %.2f V"
                                         % (cal, values[name], closedloop.CAL_LEVELS[cal]))
         levels.append(values[name])
