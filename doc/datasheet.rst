@@ -465,10 +465,11 @@ of their schematics, which sets most of their size, and no layout figure.
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit 42343b6, which runs ``signoff run
-signoff/txpll_vco.toml`` and ``signoff run signoff/txpll.toml`` (their output is kept in
-``runs/signoff.txt``), unless a row names another run. Ring, divider, loop, supply and duty figures are
-transistor runs with the ring from its extracted layout and every other block from its schematic.
+The figures below come from ``make test`` on a clean clone of commit 1a382ef, which runs ``signoff run``
+on ``signoff/txpll_vco.toml``, ``signoff/txpll_cp.toml`` and ``signoff/txpll.toml`` (their output is
+kept in ``runs/signoff.txt``), unless a row names another run. Ring, divider, pump, loop, supply and
+duty figures are transistor runs with the ring and the pump from their extracted layouts and every
+other block from its schematic.
 Model figures come from the sampled loop model fitted at each corner to the block benches of the model
 bench (band table, control-input capacitance, pump current for every code, filter impedance, detector
 timing, ring, pump and regulator noise, the ring's supply gain, the detector and pump's charge curve),
@@ -523,14 +524,35 @@ edge minus the reference edge.
      - 57.7°
      - at least 45°
    * - Lock time from enable (RTL sequencer around the model)
-     - 12.25 us
-     - 12.25 us
-     - 12.57 us
+     - 13.85 us
+     - 13.85 us
+     - 14.17 us
      - at most 20 us
+   * - Spread-spectrum depth below the programmed rate, lowest 1 us mean, N = 8, k = 254 (model driven
+       by the RTL's words)
+     - 4810 ppm
+     - 4795 ppm
+     - 4824 ppm
+     - 4000 to 5000 ppm
+   * - Spread-spectrum overshoot above the programmed rate, highest 1 us mean (model)
+     - 1.3 ppm
+     - 0.0 ppm
+     - 1.7 ppm
+     - at most 100 ppm
+   * - Spread-spectrum modulation rate (model)
+     - 31.506 kHz
+     - 31.506 kHz
+     - 31.506 kHz
+     - 30 to 33 kHz
+   * - Spectral peak in a 100 kHz bandwidth, spread off less on (model)
+     - 13.76 dB
+     - 13.76 dB
+     - 13.75 dB
+     - at least 10 dB
    * - Integrated jitter, 10 kHz to 50 MHz, k = 254, every source, worst N (model estimate)
      - 12.4 ps (N = 8)
      - 9.9 ps (N = 8)
-     - 15.7 ps (N = 8)
+     - 16.1 ps (N = 8)
      - at most 20 ps, 17 ps (project row)
    * - the same through a linear loop
      - 12.2 ps
@@ -538,9 +560,9 @@ edge minus the reference edge.
      - 15.3 ps
      -
    * - of which quantisation through the sampled loop, ring, regulator and bias, pump, R1, R3
-     - 11.8, 2.5, 2.3, 1.1, 0.8, 1.2 ps
-     - 8.9, 2.9, 2.7, 0.9, 0.7, 1.1 ps
-     - 15.2, 2.8, 1.8, 1.3, 0.9, 1.4 ps
+     - 11.7, 2.5, 2.3, 1.2, 0.8, 1.2 ps
+     - 8.9, 2.9, 2.7, 1.0, 0.7, 1.1 ps
+     - 15.6, 2.8, 1.8, 1.4, 0.9, 1.4 ps
      - regulator and bias at most 5 ps (project row)
    * - Bias and regulator noise on vreg at 100 kHz, 1 MHz, 10 MHz (schematic, .noise)
      - 37.9, 12.0, 12.2 nV/√Hz
@@ -552,10 +574,10 @@ edge minus the reference edge.
      - 858 MHz/V
      - 928 MHz/V
      -
-   * - Charge step of the detector and pump at zero phase error, no mismatch (schematic)
-     - 7.2 ps
-     - 14.2 ps
-     - 0.3 ps
+   * - Charge step of the detector and pump at zero phase error, no mismatch (extracted pump)
+     - 5.9 ps
+     - 16.5 ps
+     - 12.6 ps
      - at most 20 ps (project row)
    * - Band and pump code in the loop
      - 3, 32
@@ -563,50 +585,50 @@ edge minus the reference edge.
      - 0, 23
      -
    * - Phase error about its mean, last 100 reference cycles (extracted ring)
+     - 1.83 ns
      - 1.82 ns
      - 1.83 ns
-     - 1.84 ns
      - at most 4 ns
    * - Change of mean v(ctrl) between the last two 0.5 us windows (extracted ring)
-     - 0.07 mV
-     - 0.07 mV
-     - 0.09 mV
+     - 0.23 mV
+     - 0.00 mV
+     - 0.10 mV
      - at most 5 mV
    * - Settling time, and the run's stop less it (extracted ring)
-     - 0.16, 1.08 us
+     - 0.17, 1.07 us
      - 0.18, 1.06 us
-     - 0.14, 1.10 us
+     - 0.15, 1.09 us
      - at least 1 us left
    * - Step as applied: divider late, and v(ctrl) off its final value
-     - 1.005 ns, 1.1 mV
+     - 1.005 ns, 1.0 mV
      - 1.004 ns, 3.9 mV
-     - 0.977 ns, -0.04 mV
+     - 0.979 ns, -0.01 mV
      -
    * - Model against transistors, largest of the settling-time, peak-deviation and phase-trajectory
        errors
-     - 10.0%
-     - 7.5%
-     - 11.0%
+     - 13.4%
+     - 5.8%
+     - 14.2%
      - at most 20%
    * - Supply power of the analog core in lock (extracted ring)
-     - 6.48 mW
-     - 5.60 mW
-     - 7.03 mW
+     - 6.52 mW
+     - 5.63 mW
+     - 7.08 mW
      - at most 40 mW at tt
    * - Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd, shaped by the loop (extracted ring and model)
-     - 9.2 ps
-     - 10.8 ps
-     - 7.0 ps
+     - 8.7 ps
+     - 10.4 ps
+     - 6.8 ps
      - at most 50 ps
    * - of which the ring's supply gain at 10 MHz, and the ripple on vreg
-     - 21.8 MHz/V, 0.20 mV pp
-     - 26.1 MHz/V, 0.17 mV pp
-     - 16.5 MHz/V, 0.13 mV pp
+     - 20.7 MHz/V, 0.21 mV pp
+     - 25.2 MHz/V, 0.18 mV pp
+     - 16.0 MHz/V, 0.14 mV pp
      -
    * - Regulator's rejection at 10 MHz, and its tail's Vds - vdsat (schematic)
-     - 39.9 dB, 112 mV
-     - 41.2 dB, 104 mV
-     - 43.5 dB, 120 mV
+     - 39.4 dB, 112 mV
+     - 40.7 dB, 104 mV
+     - 42.9 dB, 120 mV
      -
    * - Duty cycle at the serializer's 50 fF, 0.80 and 1.00 GHz, ten mismatch samples (extracted ring)
      - 49.45 to 50.52%
@@ -618,40 +640,40 @@ edge minus the reference edge.
      - 0
      - 0
      - 0
-   * - Reference spur after trim, worst of five mismatch samples (extracted ring)
-     - -92.3 dBc
-     - -103.8 dBc
-     - -86.4 dBc
+   * - Reference spur after trim, worst of five mismatch samples (extracted ring and pump)
+     - -89.8 dBc
+     - -91.4 dBc
+     - -87.0 dBc
      - at most -35 dBc
-   * - Pump up/down mismatch over the window at the trimmed code, five mismatch samples (schematic)
-     - 0.11 to 0.43%
-     - 0.20 to 0.53%
-     - 0.14 to 0.52%
+   * - Pump up/down mismatch over the window at the trimmed code, five mismatch samples (extracted pump)
+     - 0.09 to 0.37%
+     - 0.22 to 0.52%
+     - 0.12 to 0.44%
      - at most 1% (project row)
-   * - Static phase offset at the detector's inputs, five mismatch samples (schematic)
-     - -7.9 to 9.7 ps
-     - -26.3 to 8.0 ps
-     - 1.9 to 19.0 ps
+   * - Static phase offset at the detector's inputs, five mismatch samples (extracted pump)
+     - -12.0 to 84.0 ps
+     - 0.3 to 74.6 ps
+     - -17.6 to 75.7 ps
      -
-   * - Buffer's idle-node error at the window's edges, five mismatch samples (schematic)
-     - 28.1 to 35.5 mV
-     - 32.8 to 38.2 mV
-     - 27.4 to 33.1 mV
+   * - Buffer's idle-node error at the window's edges, five mismatch samples (extracted pump)
+     - 26.5 to 37.0 mV
+     - 30.3 to 39.5 mV
+     - 26.2 to 36.3 mV
      -
    * - Ring gain and pump code in the pump bench, N = 9, k = 254 (extracted ring)
-     - 484 to 503 MHz/V, 27 to 29
-     - 341 to 353 MHz/V, 38 to 40
-     - 601 to 627 MHz/V, 22 to 23
+     - 486 to 497 MHz/V, 27 to 29
+     - 341 to 350 MHz/V, 39 to 42
+     - 614 to 624 MHz/V, 22 to 23
      -
    * - Largest fractional spur, k = 1 to 20, 254 and 489 to 508, ten mismatch samples (model fitted to
        each sample's measured detector and pump charge)
-     - -42.0 dBc (k = 505), missed
+     - -39.8 dBc (sample 9), missed
      - not run
      - not run
      - at most -50 dBc (stretch)
    * - Step of the detector and pump's charge curve at zero phase error, ten mismatch samples
-       (schematic)
-     - 4.4 to 11.7 ps
+       (extracted pump)
+     - 1.0 to 9.0 ps
      - not run
      - not run
      -
@@ -659,8 +681,8 @@ edge minus the reference edge.
 The power figure is the current from vdd of the analog core in the loop bench: bias, regulator, ring
 with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer with its
 duty corrector into the serializer's 50 fF. It leaves out the controller. The flow bench bounds the
-controller's power at 4.02 mW (slow) and 5.81 mW (fast) with the flow's default switching activity,
-so the whole clock stays under 12.4 mW at tt against the 40 mW limit.
+controller's power at FLOWSLOW mW (slow) and FLOWFAST mW (fast) with the flow's default switching
+activity, so the whole clock stays under FLOWTOTAL mW at tt against the 40 mW limit.
 
 The supply bench runs the bias, the regulator and the extracted ring at the lock of N = 8, k = 254,
 with the pump idle and the filter charged to the lock voltage. The ring drives the input devices of
@@ -677,16 +699,22 @@ The logic bench closes the controller's loops around the loop model in Icarus. I
 found no failed check over its cases (lock at N = 8, 9 and 10 with k = 0, 1, 6, 254 and 508 held for
 10 000 cycles, a swallowed divider edge and a 1% push that each drop lock, the band search on a 13%
 step, trim at 250 and 600 MHz/V, out-of-range writes, enable low, an impossible target, an
-acquisition time-out, four forced losses of lock, and the monitor at ±200 ppm), no unknown output bit
-after reset, a largest monitor error of 0.95 counts in lock, and no missed 200 ppm offset. The
+acquisition time-out, four forced losses of lock, the monitor at ±200 ppm, the top band 0.7% short
+with v(ctrl) pinned, loops 0.5% and 1.2% off frequency, trim failures, the modulator's clear on a
+write, div_clk 2.3 ns late at the samplers, a write on a monitor window's last cycle, and the spread
+turned on and off at every N), no unknown output bit after reset, a largest monitor error of 0.95
+counts in lock, and no missed 200 ppm offset. Every lock it times then holds for 2000 cycles. With the
+spread on it saw no loss of lock, and the monitor read within 0.21 counts of the sum of the modulated
+words. The
 modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and its sequence length at
 k = 256 is 131 872 229.
 
-The plots in ``doc/plots`` come from the same run (CI of commit 42343b6) at tt: the ring's tuning curves
+The plots in ``doc/plots`` come from the same run (CI of commit 1a382ef) at tt: the ring's tuning curves
 (``ring_tuning_tt.png``, extracted ring), the transistor loop's settling (``lock_tt.png``, extracted
-ring), the locked phase noise by source (``phase_noise_tt.png``, model estimate) and the lock from
+ring and pump), the locked phase noise by source (``phase_noise_tt.png``, model estimate), the lock from
 enable through band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted
-at tt). ``ring_layout.png`` shows the drawn ring.
+at tt) and the spread-spectrum mode (``ssc.png``, model). ``ring_layout.png`` and ``pump_layout.png``
+show the drawn ring and pump.
 
 Outside CI, ``make divider-stream`` ran the divider on 1000 modulator cycles at k = 1 and at k = 254
 at every corner with no wrong period (``runs/divider_stream.txt``, schematic divider), and ``make
