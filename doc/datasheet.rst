@@ -149,6 +149,9 @@ labelled on metal 2 in the top cell.
      - no violation
    * - Wiring capacitance of vctrl, vc1 and the idle node (extracted)
      - 21.0, 12.4 and 235 fF
+   * - Up/down mismatch over the window at codes 8, 32 and 63, five mismatch samples at each corner
+       (``cp`` bench on the extracted pump alone, CI)
+     - 0.22 to 0.73% (tt), 0.42 to 0.73% (ss_hot), 0.34 to 0.84% (ff_cold), at most 1%
 
 The drawn wiring loads the switch gates and the switch sources far more than the schematic's estimates
 did (7 to 9 fF against 2 fF on the gates, 67 and 108 fF against 6 fF on the sources), so the switches
@@ -465,7 +468,7 @@ of their schematics, which sets most of their size, and no layout figure.
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit 1a382ef, which runs ``signoff run``
+The figures below come from ``make test`` on a clean clone of commit 7772130, which runs ``signoff run``
 on ``signoff/txpll_vco.toml``, ``signoff/txpll_cp.toml`` and ``signoff/txpll.toml`` (their output is
 kept in ``runs/signoff.txt``), unless a row names another run. Ring, divider, pump, loop, supply and
 duty figures are transistor runs with the ring and the pump from their extracted layouts and every
@@ -709,7 +712,7 @@ words. The
 modulator's verilated RTL matches the Python model over 5 × 10⁶ samples, and its sequence length at
 k = 256 is 131 872 229.
 
-The plots in ``doc/plots`` come from the same run (CI of commit 1a382ef) at tt: the ring's tuning curves
+The plots in ``doc/plots`` come from the same run (CI of commit 7772130) at tt: the ring's tuning curves
 (``ring_tuning_tt.png``, extracted ring), the transistor loop's settling (``lock_tt.png``, extracted
 ring and pump), the locked phase noise by source (``phase_noise_tt.png``, model estimate), the lock from
 enable through band search and trim (``lock_enable_tt.png``, the RTL sequencer around the model fitted

@@ -30,7 +30,7 @@ ref ─► PFD ─► pump (unity-gain buffer, 7-bit current DAC) ─► 3rd-ord
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) and the charge pump (`txpll_cp`) are drawn in Magic, and every bench simulates their extracted netlists. The other analog blocks are schematics with estimated wire loads (see the table of blocks below). The figures marked CI come from `make test` on a clean clone of commit 1a382ef, which runs the three sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll_cp.toml` for the drawn pump, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
+Every figure names the run that made it and whether it comes from the model, the RTL, a schematic or an extracted layout. The ring oscillator (`txpll_vco`) and the charge pump (`txpll_cp`) are drawn in Magic, and every bench simulates their extracted netlists. The other analog blocks are schematics with estimated wire loads (see the table of blocks below). The figures marked CI come from `make test` on a clean clone of commit 7772130, which runs the three sign-off configurations whole (`signoff/txpll_vco.toml` for the drawn ring, `signoff/txpll_cp.toml` for the drawn pump, `signoff/txpll.toml` for the whole clock); its output is kept in `runs/signoff.txt`. Model figures are the loop model fitted at each corner to block benches run on the same netlists. What is still open stands in `signoff/pending`, which CI prints after the sign-off.
 
 | Figure | Worst value (corner) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | Ring area | 13 790 um² | | `signoff/txpll_vco.toml`, CI | layout |
 | Pump DRC and LVS | no violation | clean | `signoff/txpll_cp.toml`, CI | layout |
 | Pump area | 80 127 um² | | `signoff/txpll_cp.toml`, CI | layout |
-| Drawn pump's up/down mismatch at codes 8, 32 and 63, five mismatch samples at each corner | 0.84% (ff_cold) | at most 1% | cp bench, CI | extracted pump |
+| Drawn pump's up/down mismatch at codes 8, 32 and 63, five mismatch samples at each corner | 0.84% (ff_cold) | at most 1% (tt, and a project row at every corner) | cp bench, CI | extracted pump |
 | Phase margin after trim, worst over N = 8 to 10 | 52.1° (ss_hot) | at least 45° | model bench, CI | model |
 | Lock time from enable, band search and trim included, lock then held for 2000 cycles | 14.17 us (ff_cold) | at most 20 us | model bench (RTL sequencer around the fitted model), CI | model and RTL |
 | Integrated jitter, 10 kHz to 50 MHz, k = 254, spread off, every source (estimate) | 16.1 ps (ff_cold, N = 8) | at most 20 ps, 17 ps (project row) | model bench, CI | model |
