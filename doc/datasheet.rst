@@ -354,25 +354,36 @@ timing again. The project's own row ``ratio_slack`` holds this path.
      -
      - 0
    * - Worst setup slack
-     - 0.253 ns
-     - 1.420 ns
+     - 0.110 ns
+     - 1.365 ns
      - at least 0
    * - Worst hold slack
-     - 0.236 ns
-     - 0.150 ns
+     - 0.428 ns
+     - 0.157 ns
      - at least 0
    * - Slack of the ratio path against its 1.95 ns
-     - 0.253 ns
+     - 0.110 ns
      -
      - at least 0 (project row)
+   * - Slack of div_clk's Gray count into the lock detector's samplers against 2.3 ns, clock latency
+       included
+     - 1.920 ns
+     - 2.299 ns
+     - at least 0 (project row)
    * - Logic power with the default switching activity
-     - 4.02 mW
-     - 5.81 mW
+     - 10.02 mW
+     - 14.45 mW
      -
 
-The routed controller has 2177 standard cells (19 709 um², without taps and fill) in a core of
-57 916 um² at 30% utilisation, with the seven-bit pump code. The flow used 648 CPU-s in CI
-(``flow_cpu_s``).
+The routed controller has 3632 standard cells (34 536 um² by the router's report, 36% utilisation) in a
+core of 97 278 um², with the spread-spectrum profile (about 700 cells in synthesis) and the monitor's
+sum of the ratio words (about 380). The flow used 1417 CPU-s in CI (``flow_cpu_s``).
+
+The lock detector samples div_clk's Gray count on the reference's falling edge, 5 ns from the divider
+edges, and in lock a divider edge lies up to 2.5 ns after the reference's rising edge. The constraints
+therefore bound the path from div_clk through the Gray count to the samplers by 2.3 ns (5 ns less
+2.5 ns and the reference's 0.2 ns duty error) with clock latency included, and the project's own row
+``lock_sample_slack`` holds it.
 
 The flow's own LVS target fails as installed and was not run, and the sign-off of this configuration
 runs no DRC or LVS of the controller's GDS. The power figure uses the flow's default switching activity
@@ -437,7 +448,7 @@ tt.
 Area
 ----
 
-Only the ring and the controller are laid out. For the other blocks the table gives the MIM plate area
+Only the ring, the pump and the controller are laid out. For the other blocks the table gives the MIM plate area
 of their schematics, which sets most of their size, and no layout figure.
 
 .. list-table::
@@ -449,12 +460,15 @@ of their schematics, which sets most of their size, and no layout figure.
    * - Ring, band bank and restorer (``txpll_vco``)
      - 13 790 um²
      - Layout, ``signoff/txpll_vco.toml`` in CI
+   * - Pump, DAC and buffer (``txpll_cp``)
+     - 80 127 um²
+     - Layout, ``signoff/txpll_cp.toml`` in CI
    * - Controller (``txpll_ctrl``), core
-     - 57 916 um²
-     - Flow bench in CI, at 30% utilisation
-   * - Controller, standard cells
-     - 19 709 um²
+     - 97 278 um²
      - Flow bench in CI
+   * - Controller, standard cells
+     - 34 536 um²
+     - Flow bench in CI, router's report
    * - Loop filter MIM plates (C1, C2, C3)
      - 31 393 um²
      - Schematic
@@ -684,8 +698,8 @@ edge minus the reference edge.
 The power figure is the current from vdd of the analog core in the loop bench: bias, regulator, ring
 with its restorer, detector, pump with its buffer, divider, prescaler and the output buffer with its
 duty corrector into the serializer's 50 fF. It leaves out the controller. The flow bench bounds the
-controller's power at FLOWSLOW mW (slow) and FLOWFAST mW (fast) with the flow's default switching
-activity, so the whole clock stays under FLOWTOTAL mW at tt against the 40 mW limit.
+controller's power at 10.02 mW (slow) and 14.45 mW (fast) with the flow's default switching
+activity, so the whole clock stays under 21 mW at tt against the 40 mW limit.
 
 The supply bench runs the bias, the regulator and the extracted ring at the lock of N = 8, k = 254,
 with the pump idle and the filter charged to the lock voltage. The ring drives the input devices of
@@ -748,12 +762,14 @@ Every figure below that misses its target is printed by the named run. Rows with
      - Target
      - Reason and attempts
    * - Fractional spur (``frac_spur``)
-     - -42.0 dBc at k = 505, ten samples at tt (fractional-spur bench in CI, model fitted to each
-       sample's measured charge curve)
+     - -39.8 dBc in sample 9, ten samples at tt (fractional-spur bench in CI, extracted pump, model
+       fitted to each sample's measured charge curve)
      - at most -50 dBc (stretch)
      - Three detector changes gave charge steps of 55.9, 48.1 and 52.7 ps and were not kept. The fourth,
        a detector whose outputs fall on the reset and pump switches with their own drivers, brought the
-       step to 4.4 to 11.7 ps in these samples and the spur from -32.0 to -42.0 dBc. What remains is an
+       step to 4.4 to 11.7 ps in these samples and the spur from -32.0 to -42.0 dBc on the schematic
+       pump. The drawn pump's wiring first raised the step to 36 ps (-33 dBc), and the longer reset
+       brought it back to 1.0 to 9.0 ps and the spur to -39.8 dBc. What remains is an
        S-shaped bend of about 10 ps within 0.3 ns of zero error. Holding the loop off zero error (a bleed
        current or a delayed down pulse) was not tried.
    * - Pump window at high codes (``pump_window_high_code``)
@@ -782,15 +798,16 @@ Every figure below that misses its target is printed by the named run. Rows with
      - Mirrors at 0.7 um made the estimated L(1 MHz) 2.5 dB worse, and the bias lines carry the control
        current, so a slow filter would sit in the tuning path. The jitter row holds.
    * - Controller size
-     - 2177 cells (flow bench in CI)
+     - 3632 cells (flow bench in CI)
      - about 800 cells (plan)
-     - Narrow Gray counters and exact comparisons brought synthesis from 1739 to 1449 cells; the flow
-       adds buffers, hold repair and the ratio path's repair.
+     - Narrow Gray counters and exact comparisons brought synthesis from 1739 to 1449 cells. The
+       spread-spectrum profile adds about 700 and the monitor's sum of the ratio words about 380, and
+       the flow adds buffers, hold repair and the ratio path's repair.
    * - Logic power
-     - 4.02 mW (slow) and 5.81 mW (fast) with default activity (flow bench in CI)
+     - 10.02 mW (slow) and 14.45 mW (fast) with default activity (flow bench in CI)
      - 2 mW (plan)
      - The figure takes the flow's default switching activity with div_clk at 3.3 ns and is not a
-       lock-state estimate. The whole clock stays under 12.4 mW at tt against 40 mW.
+       lock-state estimate. The whole clock stays under 21 mW at tt against 40 mW.
    * - Slow corner of the flow
      - timed at 1.60 V and 100 °C
      - 1.71 V and 125 °C (specification's slow corner)
