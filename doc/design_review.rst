@@ -102,7 +102,8 @@ Findings of the first review
      - Cosmetic
      - Table redone, 15.8 us in all.
      - The ``model`` bench's ``lock_time`` row, from the RTL sequencer run around the model fitted at
-       each corner (12.25 to 12.57 us in the sequencer's fixed steps).
+       each corner (13.85 to 14.17 us in the sequencer's fixed steps, each lock then held for 2000
+       cycles).
 
 Cases of the second review
 --------------------------
@@ -319,8 +320,9 @@ before the fix too, and ``o_sample_delay`` was run only after it.
      - Blocks the jitter row, and the fractional-spur stretch row
      - The quantisation term comes from the sampled loop with the charge curve measured at the corner.
        The detector's outputs now fall on a delayed reset, and each pump switch has its own driver that
-       makes both switches of a pair conduct through the changeover. The step is 7.2, 14.2 and 0.3 ps at
-       tt, ss_hot and ff_cold.
+       makes both switches of a pair conduct through the changeover. The step was 7.2, 14.2 and 0.3 ps at
+       tt, ss_hot and ff_cold with the schematic pump. With the drawn pump and a 77 fF MIM that holds
+       the detector's reset near 400 ps it is 5.9, 16.5 and 12.6 ps.
      - ``model`` bench: ``charge_step_size_ps`` at every corner (the project's row ``charge_step``, at most
        20 ps), ``jitter_quantisation_ps`` beside ``jitter_quantisation_linear_ps``; the ``fracspur``
        bench.
