@@ -74,7 +74,7 @@ def main(blocks_path, output, run, work):
         print("note: %s holds synthetic block data, not block simulations" % blocks_path, flush=True)
         basis = "synthetic block data"
     else:
-        basis = "block benches, ring extracted"
+        basis = "block benches, ring and pump extracted"
 
     # run the sequencer from enable to past lock
     print("running the RTL sequencer around the %s model, N %d, k %d, seed %d"
