@@ -832,9 +832,11 @@ Every figure below that misses its target is printed by the named run. Rows with
      - none while disabled
      - The buffer has no enable.
    * - CPU budget of the sign-off (``cpu_margin``)
-     - 128.3 and 129.0 CPU-minutes with the faults, the loop at ff_cold 15.6 and 14.7 (two clean-clone
-       CI runs on 8 cores, under their own load)
+     - about 140 CPU-minutes before the faults, the loop at ff_cold 16.0 (clean-clone CI run of bad1741
+       on 8 cores at four cores a configuration, with other runs on the machine for part of it)
      - about 105 on this host for 180 on a host 1.73 times slower, 90 to leave room for later work, and
        25 for a bench run on the slower host
-     - The cuts took the sign-off from 174.4 CPU-minutes. The loop at ff_cold, the divider's pairs and
-       the faults' reruns are what remains to cut.
+     - Cuts to the loop, pump, fractional-spur, duty and model benches and to the faults' reruns were
+       taken up by the drawn pump's extracted netlist, the larger controller's flow (1417 CPU-s) and the
+       spread-spectrum fault. The loop's settling run, the flow's routing and the divider's pairs are
+       what remains to cut.

@@ -303,7 +303,9 @@ before the fix too, and ``o_sample_delay`` was run only after it.
      - ``make test`` prints every bench run's CPU time, the same on a host 1.73 times slower, and a host
        factor from a fixed reference ring (``txpll/hostfactor.py``). The sign-off record is
        ``runs/signoff.txt``: 128.3 and 129.0 CPU-minutes with the faults in two runs under CI's own
-       load, against 174.4 before, which is still over the budget (``cpu_margin`` on the pending list).
+       load, against 174.4 before. With the drawn pump, the spread-spectrum mode and the larger
+       controller the benches took about 140 CPU-minutes before the faults in the CI run of bad1741,
+       still over the budget (``cpu_margin`` on the pending list).
    * - R-16
      - The jitter estimate left out the bias and regulator noise on vreg: 329, 206 and 46 nV/√Hz at
        100 kHz, 1 MHz and 10 MHz at tt, times the drawn ring's 928 MHz/V of vreg, is 24.5 to 33.1 ps on

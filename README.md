@@ -95,7 +95,7 @@ Two commands set up a fresh machine and run the design. The first runs the main 
 make lock
 ```
 
-The second builds everything from source, runs the tests and both sign-off configurations whole, and prints the CPU time of every bench run, a host factor from a fixed reference run and the pending list. On a clean clone with 8 cores it took 32 minutes. The sign-off with its faults used 129.0 CPU-minutes, the longest bench run 14.7 (the loop at ff_cold), against about 105 and 14.5 on this host for the 180 and 25 that a two-core CI machine 1.73 times slower allows, so the budget is still missed (`runs/signoff.txt`, and `cpu_margin` in `signoff/pending`):
+The second builds everything from source, runs the tests and the three sign-off configurations whole, each on four cores, and prints the CPU time of every bench run, a host factor from a fixed reference run and the pending list. In the clean-clone CI run of commit bad1741 on 8 cores the benches took about 140 CPU-minutes before the faults, the longest run 16.0 (the loop at ff_cold), while other runs shared the machine for part of it. That is over the budget of about 105 and 14.5 on this host for the 180 and 25 that a two-core CI machine 1.73 times slower allows (`cpu_margin` in `signoff/pending`):
 
 ```
 make test
