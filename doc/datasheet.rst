@@ -635,17 +635,17 @@ edge minus the reference edge.
    * - Peak-to-peak jitter for 20 mV pp of 10 MHz on vdd, shaped by the loop (extracted ring and model)
      - 8.7 ps
      - 10.4 ps
-     - 6.8 ps
+     - 8.0 ps
      - at most 50 ps
    * - of which the ring's supply gain at 10 MHz, and the ripple on vreg
      - 20.7 MHz/V, 0.21 mV pp
      - 25.2 MHz/V, 0.18 mV pp
-     - 16.0 MHz/V, 0.14 mV pp
+     - 18.7 MHz/V, 0.15 mV pp
      -
    * - Regulator's rejection at 10 MHz, and its tail's Vds - vdsat (schematic)
      - 39.4 dB, 112 mV
      - 40.7 dB, 104 mV
-     - 42.9 dB, 120 mV
+     - 42.7 dB, 120 mV
      -
    * - Duty cycle at the serializer's 50 fF, 0.80 and 1.00 GHz, ten mismatch samples (extracted ring)
      - 49.45 to 50.52%
