@@ -1092,3 +1092,12 @@ Block benches
      - Band runs of 15 ns at 20 ps (frequencies within 0.15%), the detector at 20 ps steps, 24 kicks at
        100 steps a cycle (L(1 MHz) within 0.13 dB), the seven lock-time cases in one controller run, and
        the open loop built once for the phase margin. 1.6 to 2.3 CPU-min a corner with the new terms.
+Repeatability
+-------------
+
+The supply bench's peak-to-peak jitter at ff_cold read 6.83 ps in the clean-clone CI run of bad1741
+and 7.98 ps in that of 7772130, with no change to the bench, the circuits or their netlists between
+the two (the ring's supply gain at 10 MHz read 16.0 and 18.7 MHz/V). Every other figure of the two
+runs agrees to the printed digits. The cause was not analysed. The figure takes the peak-to-peak of
+the ring's edge-by-edge frequency over three ripple cycles, so it is sensitive to a few edges, and the
+row's limit of 50 ps leaves room. The datasheet gives the run of 7772130.
