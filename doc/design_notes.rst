@@ -1092,6 +1092,7 @@ Block benches
      - Band runs of 15 ns at 20 ps (frequencies within 0.15%), the detector at 20 ps steps, 24 kicks at
        100 steps a cycle (L(1 MHz) within 0.13 dB), the seven lock-time cases in one controller run, and
        the open loop built once for the phase margin. 1.6 to 2.3 CPU-min a corner with the new terms.
+
 Repeatability
 -------------
 
