@@ -97,35 +97,35 @@ def test_ngspice_run_needs_a_positive_limit(tmp_path):
         ngspice.run("empty\n.end\n", tmp_path, "empty", cpu_limit_s=0)
 
 
-def test_ngspice_session_runs_each_group_on_the_circuit_read_once(tmp_path):
-    print("ngspice: one session, a divider read at two supplies in turn")
+def test_ngspice_interactive_runs_each_group_on_the_circuit_read_once(tmp_path):
+    print("ngspice: one interactive run, a divider read at two supplies in turn")
     deck = "divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n.end\n"
-    session = ngspice.Session(deck, tmp_path, "divider", cpu_limit_s=30)
+    spice = ngspice.Interactive(deck, tmp_path, "divider", cpu_limit_s=30)
     try:
-        values = [ngspice.values(session.send(["alter v1 dc=%g" % level, "op", "echo level = $&v(b)", "destroy all"],
-                                              "level %g" % level))["level"] for level in (1.0, 2.0)]
+        values = [ngspice.values(spice.send(["alter v1 dc=%g" % level, "op", "echo level = $&v(b)", "destroy all"],
+                                            "level %g" % level))["level"] for level in (1.0, 2.0)]
     finally:
-        session.close()
+        spice.close()
     assert values == [pytest.approx(0.75), pytest.approx(1.5)]
     assert "level = 0.75" in (tmp_path / "divider.log").read_text()
 
 
-def test_ngspice_session_refuses_an_error_line(tmp_path):
-    print("ngspice: a session group that names a missing vector fails")
-    session = ngspice.Session("divider\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n", tmp_path, "divider", cpu_limit_s=30)
+def test_ngspice_interactive_refuses_an_error_line(tmp_path):
+    print("ngspice: a group of an interactive run that names a missing vector fails")
+    spice = ngspice.Interactive("divider\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n", tmp_path, "divider", cpu_limit_s=30)
     try:
         with pytest.raises(ngspice.SimulationError):
-            session.send(["op", "echo level = $&v(nosuchnode)"], "missing node")
+            spice.send(["op", "echo level = $&v(nosuchnode)"], "missing node")
     finally:
-        session.close()
+        spice.close()
 
 
-def test_ngspice_session_over_its_cpu_limit_fails(tmp_path):
-    print("ngspice: a session stops at its CPU limit")
+def test_ngspice_interactive_over_its_cpu_limit_fails(tmp_path):
+    print("ngspice: an interactive run stops at its CPU limit")
     deck = "long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
-    session = ngspice.Session(deck, tmp_path, "long", cpu_limit_s=2)
+    spice = ngspice.Interactive(deck, tmp_path, "long", cpu_limit_s=2)
     try:
         with pytest.raises(ngspice.SimulationError, match="CPU limit"):
-            session.send(["tran 1p 100u"], "long transient")
+            spice.send(["tran 1p 100u"], "long transient")
     finally:
-        session.close()
+        spice.close()

@@ -38,7 +38,7 @@ TOP_BACKOFF = 0.99
 # kit's edge bias of 0.15 um), so it follows the capacitor corner
 LOAD_W_UM = 4.85
 
-# CPU allowance of a sample's ngspice session, its scan rounds and final run together, about ten
+# CPU allowance of a sample's interactive ngspice run, its scan rounds and final run together, about ten
 # times what the slowest sample took
 CPU_LIMIT_S = 200
 PROBES = "v(out) v(clk) i(vdd) i(vddbuf)"
@@ -77,7 +77,7 @@ def bench_lines(vdd, band, control):
 
 
 def deck(header, netlist, vdd):
-    """Circuit of every duty run, read once by the session that runs the scan and the final run.
+    """Circuit of every duty run, read once by the interactive run that does the scan and the final run.
 
     The runs change only its sources, so a mismatch sample draws the same devices in the
     scan and in the final run. The final run checks its own frequency all the same.
@@ -285,14 +285,14 @@ def main():
     # Scan every band at the centre, then only the points that each target's search asks for
     def scan(batch, round_index):
         name = "scan%d" % round_index
-        session.send(runs(vdd, batch, SCAN_STOP_S, SCAN_STEP_S, "v(out)", name), name)
+        spice.send(runs(vdd, batch, SCAN_STOP_S, SCAN_STEP_S, "v(out)", name), name)
         freqs = []
         for index in range(len(batch)):
             waves = ngspice.read_wrdata(folder / ("%s_%d.txt" % (name, index)), ["out"])
             freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SCAN_SETTLE_S))
         return freqs
 
-    session = ngspice.Session(deck(header, netlist, vdd), folder, "duty", CPU_LIMIT_S)
+    spice = ngspice.Interactive(deck(header, netlist, vdd), folder, "duty", CPU_LIMIT_S)
     try:
         chosen, targets, known, rounds = tune(scan_controls(vdd), scan)
         for band, points in sorted(known.items()):
@@ -305,9 +305,9 @@ def main():
                       % (target / 1e6, used / 1e6), flush=True)
 
         # Run each target until the restorer's bias and the duty corrector settle
-        session.send(runs(vdd, chosen, STOP_S, STEP_S, PROBES, "duty"), "final run")
+        spice.send(runs(vdd, chosen, STOP_S, STEP_S, PROBES, "duty"), "final run")
     finally:
-        session.close()
+        spice.close()
 
     figures = {}
     clock, restored = [], []

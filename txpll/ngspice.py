@@ -110,11 +110,11 @@ def run(deck, folder, name, cpu_limit_s):
     return log
 
 
-class Session:
+class Interactive:
     """One ngspice process that reads DECK once and then runs each group of commands it is sent.
 
     Runs of one circuit that differ only in their sources save the start-up of a process each
-    (reading the models and cells, about 0.7 CPU-s). CPU_LIMIT_S bounds the whole session's CPU
+    (reading the models and cells, about 0.7 CPU-s). CPU_LIMIT_S bounds the whole interactive run's CPU
     time, and each group must answer within three times that of wall-clock time. The output of
     every group goes to FOLDER/NAME.log and is refused on an error line, as in run.
     """
@@ -135,7 +135,7 @@ class Session:
         def bound():
             resource.setrlimit(resource.RLIMIT_CPU, (self.limit, self.limit + 5))
 
-        print("ngspice %s: session started, CPU limit %d s" % (name, self.limit), file=sys.stderr, flush=True)
+        print("ngspice %s: interactive run started, CPU limit %d s" % (name, self.limit), file=sys.stderr, flush=True)
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, preexec_fn=bound)
         self.send([], "deck read")

@@ -27,8 +27,8 @@ GAIN_LEAST_CYCLES = 3
 GAIN_CPU_LIMIT_S = 20
 LEVEL_CPU_LIMIT_S = 20
 
-# The gain runs of a sample share one ngspice session: up to four bands of the search and the trim
-GAIN_SESSION_RUNS = 5
+# The gain runs of a sample share one interactive ngspice run: up to four bands of the search and the trim
+GAIN_INTERACTIVE_RUNS = 5
 
 # Static offset search on a held v(ctrl), one divider offset a reference cycle
 SEARCH_OFFSETS_S = (-30e-12, 30e-12)
@@ -526,10 +526,10 @@ class Bench:
         return forced_levels(values)
 
     def frequencies(self, band, levels, name):
-        # Start the gain session on the first run, as the levels are known only then
+        # Start the gain run on the first run, as the levels are known only then
         if self.gain is None:
-            self.gain = ngspice.Session(gain_deck(self.header, self.netlist, self.vdd, levels[0]), self.folder / "gain",
-                                        "gain", GAIN_SESSION_RUNS * GAIN_CPU_LIMIT_S)
+            self.gain = ngspice.Interactive(gain_deck(self.header, self.netlist, self.vdd, levels[0]), self.folder / "gain",
+                                        "gain", GAIN_INTERACTIVE_RUNS * GAIN_CPU_LIMIT_S)
         self.gain.send(gain_commands(self.vdd, band, levels, name), name)
         result = []
         for index in range(len(levels)):
