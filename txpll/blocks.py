@@ -256,7 +256,7 @@ def fit_flicker_corner(frequencies, psd):
 
 
 def measure_pump(header, netlist, folder, vdd):
-    log = ngspice.run(pump_deck(header, netlist, vdd), folder, "pump", cpu_limit_s=150)
+    log = ngspice.run(pump_deck(header, netlist, vdd), folder, "pump", cpu_limit_s=240)
     values = ngspice.values(log)
     up, down = pump_currents(values)
     mismatch = mismatch_pct(up, down)

@@ -48,7 +48,7 @@ FILTER_NODES = 3
 # calibration runs
 CAL_STOP_S = 50e-9
 CAL_MEASURE_S = 30e-9
-CAL_CPU_LIMIT_S = 200
+CAL_CPU_LIMIT_S = 320
 
 # divider state, first divider edge and the settling run
 # Detector nodes in its reset state (both flip-flops cleared, up and down idle), as (net, high)
@@ -57,10 +57,10 @@ DIVIDER_NETS = ["c1", "c2", "mod1", "mod2", "m0", "p0", "pb0", "p1", "pb1", "p2"
 DIVIDER_CELLS = [("xc0", "txpll_div23"), ("xc1", "txpll_div23"), ("xc2", "txpll_div_last"), ("xreg", "txpll_div_reg")]
 STATE_S = 70e-9
 STATE_DELAY_S = 1e-9
-STATE_CPU_LIMIT_S = 240
+STATE_CPU_LIMIT_S = 400
 EARLIEST_DIVIDER_S = 5e-9
 STOP_S = 1.25e-6
-LOOP_CPU_LIMIT_S = 3300
+LOOP_CPU_LIMIT_S = 5600
 
 # settling and lock windows, in reference cycles
 WINDOW_CYCLES = 20

@@ -45,7 +45,7 @@ LEVEL = 0.9
 
 # CPU allowance of one ngspice run, six times or more what the slowest corner took
 CPU_BASE_S = 120
-CPU_PER_WORD_S = 6
+CPU_PER_WORD_S = 10
 
 
 def debruijn(symbols, order=2):

@@ -12,7 +12,7 @@ PLATFORM = "sky130hd"
 DESIGN = "txpll_ctrl"
 VARIANT = "base"
 SAMPLERS = "lock_detect.div_sample."
-FLOW_TIMEOUT_S = 7260
+FLOW_TIMEOUT_S = 9660
 
 SECTION = re.compile(r"^== (setup|hold|ratio|lock_sample|power|area)(?: (\S+))?$")
 GROUP_ROW = re.compile(r"^(\S.*?)\s+(-?\d+\.\d+)$")

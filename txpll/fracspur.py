@@ -27,7 +27,7 @@ CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, 
 CHARGE_WARMUP = 3
 CHARGE_FOLLOWERS = 2
 CHARGE_STEP_S = 200e-12
-CHARGE_CPU_LIMIT_S = 180
+CHARGE_CPU_LIMIT_S = 300
 CHARGE_SKEW_S = 2e-12
 CHARGE_VECTORS = ["current", "ref", "div", "up", "dn"]
 

@@ -41,7 +41,7 @@ SEARCH_WARMUP = 1
 # iterations.
 SEARCH_MAX_STEP_S = 200e-12
 SEARCH_RELTOL = 1e-4
-SEARCH_CPU_LIMIT_S = 30
+SEARCH_CPU_LIMIT_S = 45
 SEARCH_TOLERANCE_S = 2e-12
 
 # The modulator moves the divider edge by about two ring cycles either way in lock
@@ -56,12 +56,12 @@ SPUR_MEASURE_CYCLES = 2
 SPUR_HARMONICS = 5
 SPUR_STEPS_PER_CYCLE = 25
 SPUR_SAMPLES_PER_CYCLE = 400
-SPUR_CPU_LIMIT_S = 40
+SPUR_CPU_LIMIT_S = 120
 
 # Pump window
 WINDOW_STEP_V = 0.2
 CURRENT_SPREAD = 0.3
-WINDOW_CPU_LIMIT_S = 20
+WINDOW_CPU_LIMIT_S = 40
 
 # Devices whose mismatch draw every deck of one sample must repeat, as (block, device, model).
 # The pump has no probe, because Magic numbers its extracted devices anew and it is the first

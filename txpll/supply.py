@@ -28,14 +28,14 @@ RIPPLE_CYCLES = 3
 LEAST_CYCLES = 3
 FREQUENCY_TOLERANCE = 0.02
 ATTEMPTS = 2
-RIPPLE_CPU_LIMIT_S = 400
+RIPPLE_CPU_LIMIT_S = 460
 EDGE_S = 50e-12
 
 # Short run without ripple that finds the regulated ring's own lock voltage
 PRESET_STOP_S = 0.09e-6
 PRESET_WINDOW_S = 30e-9
 PRESET_STEPS_PER_CYCLE = 40
-PRESET_CPU_LIMIT_S = 80
+PRESET_CPU_LIMIT_S = 110
 
 # Band table of the loop fit, from short runs: the shaping factor reads the ring's gain, and the
 # preset run moves v(ctrl) to the regulated ring's own lock point. Against the 20 ns, 10 ps
