@@ -154,10 +154,11 @@ labelled on metal 2 in the top cell.
      - 0.22 to 0.73% (tt), 0.42 to 0.73% (ss_hot), 0.34 to 0.84% (ff_cold), at most 1%
 
 The drawn wiring loads the switch gates and the switch sources far more than the schematic's estimates
-did (7 to 9 fF against 2 fF on the gates, 67 and 108 fF against 6 fF on the sources), so the switches
-did not settle within the detector's 210 ps reset pulse and the charge step grew from 7 to 36 ps at
-tt. A 77 fF MIM on the detector's reset net now holds the pulse at about 400 ps (tt) to 540 ps
-(ss_hot). ``doc/plots/pump_layout.png`` shows the cell (``scripts/plot_layout.py``, KLayout in batch).
+did (7 to 9 fF against 2 fF on the gates, 67 and 108 fF against 6 fF on the sources, extracted), so
+the switches did not settle within the detector's 210 ps reset pulse and the charge step grew from 7
+to 36 ps at tt (model bench, development runs with the schematic and the extracted pump). A 77 fF MIM
+on the detector's reset net now holds the pulse at about 400 ps (tt) to 540 ps (ss_hot) (model bench
+in CI, schematic detector with the extracted pump). ``doc/plots/pump_layout.png`` shows the cell (``scripts/plot_layout.py``, KLayout in batch).
 
 Controller
 ----------
@@ -291,7 +292,8 @@ and the modulator. It subtracts from the ratio word W = 509 N + k an offset that
 of a unit each cycle, and its carry moves the offset, so the word moves by at most one unit of 1/509
 a cycle and its mean follows the triangle to within half a unit. The modulator's N and k follow the
 word, with a borrow from N across a whole number, and the modulator is not reset when the word moves.
-The rounded apex lies 4707 to 4941 ppm below W over every legal word (4854 ppm at N = 8, k = 254).
+By the profile's Python model, which matches the RTL bit for bit, the rounded apex lies 4707 to 4941 ppm
+below W over every legal word (4854 ppm at N = 8, k = 254).
 
 When ssc_en or lock falls, the profile turns back at once and holds at zero offset when it gets
 there, so the frequency never steps. After a loss of lock with the spread on, the filter is released
