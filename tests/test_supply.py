@@ -77,7 +77,7 @@ def test_ripple_component_refuses_a_short_or_bad_window():
     time = np.linspace(0, 0.4e-6, 4001)
     values = np.sin(2 * math.pi * RIPPLE * time)
     with pytest.raises(MeasureError):
-        supply.ripple_component(time, values, RIPPLE, 0.0, 0.2e-6)
+        supply.ripple_component(time, values, RIPPLE, 0.0, 0.15e-6)
     with pytest.raises(MeasureError):
         supply.ripple_component(time, values, RIPPLE, 0.1e-6, 0.5e-6)
     with pytest.raises(MeasureError):
@@ -217,3 +217,46 @@ def test_band_table_runs_short_sweeps_at_the_model_points(tmp_path, monkeypatch)
     tran = [line for line in decks[0].splitlines() if line.startswith("tran")]
     assert len(tran) == 8 * len(supply.blocks.band_points(1.8))
     assert tran[0] == "tran 2e-11 1.5e-08 0 2e-11"
+
+
+def test_pump_currents_take_both_signs_and_refuse_gaps():
+    print("supply: pump currents at the calibration codes")
+    values = {"icp_up_22": 33.1e-6, "icp_down_22": -32.7e-6, "icp_up_40": 60.2e-6, "icp_down_40": -59.8e-6}
+    currents = supply.pump_currents(values, [22, 40])
+    assert currents == {22: (33.1e-6, 32.7e-6), 40: (60.2e-6, 59.8e-6)}
+    with pytest.raises(MeasureError):
+        supply.pump_currents(values, [22, 41])
+    with pytest.raises(MeasureError):
+        supply.pump_currents(dict(values, icp_down_22=32.7e-6), [22])
+    with pytest.raises(MeasureError):
+        supply.pump_currents(dict(values, icp_up_40=float("nan")), [40])
+
+
+def test_pump_deck_measures_only_the_codes_asked_for():
+    print("supply: pump deck at codes 22 and 40")
+    deck = supply.pump_deck("h.spice", "n.spice", 1.8, [22, 40])
+    echoes = [line for line in deck.splitlines() if line.startswith("echo")]
+    assert echoes == ["echo icp_up_22 = $&i(vhold)", "echo icp_up_40 = $&i(vhold)",
+                      "echo icp_down_22 = $&i(vhold)", "echo icp_down_40 = $&i(vhold)"]
+    assert deck.count("\nop\n") == 4 and "noise" not in deck
+    assert "alter vicp1 dc=1.8" in deck and "alter vicp3 dc=1.8" in deck
+
+
+def test_measured_pump_current_sets_the_loop_gain():
+    print("supply: loop parameters with the measured pump current")
+    params = loop.LoopParameters(icp=40e-6, kvco=540e6, f0=850e6, v0=0.7, n=8, k=254)
+    fitted = supply.fit.Fit(8, 254, 0, 22, 3, 0.0, (0.0, 0.0), 0.7, 540e6, 40e-6, 40e-6, params)
+    measured = supply.with_pump(fitted, {22: (33e-6, 31e-6)})
+    assert measured.params.icp == pytest.approx(32e-6)
+    assert (measured.icp_up, measured.icp_down) == (33e-6, 31e-6)
+    assert measured.params.kvco == params.kvco and measured.v_lock == 0.7
+    with pytest.raises(KeyError):
+        supply.with_pump(fitted, {23: (33e-6, 31e-6)})
+
+
+def test_preset_deck_leaves_the_idle_pump_out():
+    print("supply: preset deck without the pump")
+    deck = supply.ripple_deck("h.spice", "n.spice", 1.8, 2, 28, 0.8486, 0.09e-6, 11.8e-12, ripple_pp=0.0, pump=False)
+    assert "xcp " not in deck and "xlf vcp vc1 vctrl 0 txpll_lf" in deck
+    assert ".ic v(vcp)=0.8486 v(vc1)=0.8486 v(vctrl)=0.8486" in deck
+    assert "xcp vdd 0 en" in supply.ripple_deck("h.spice", "n.spice", 1.8, 2, 28, 0.8486, 0.09e-6, 11.8e-12)

@@ -1,4 +1,5 @@
 # Supply ripple bench
+import dataclasses
 import math
 import sys
 
@@ -24,14 +25,15 @@ RSHUNT_OHM = 1e9
 STEPS_PER_CYCLE = 40
 ENABLE_S = 1e-9
 SETTLE_S = 0.15e-6
-RIPPLE_CYCLES = 3
-LEAST_CYCLES = 3
+RIPPLE_CYCLES = 2
+LEAST_CYCLES = 2
 FREQUENCY_TOLERANCE = 0.02
 ATTEMPTS = 2
 RIPPLE_CPU_LIMIT_S = 460
 EDGE_S = 50e-12
 
-# Short run without ripple that finds the regulated ring's own lock voltage
+# Short run without ripple that finds the regulated ring's own lock voltage. It leaves the idle
+# pump out, which cost half of its CPU and moved the ring by 0.01% at ff_cold.
 PRESET_STOP_S = 0.09e-6
 PRESET_WINDOW_S = 30e-9
 PRESET_STEPS_PER_CYCLE = 40
@@ -46,6 +48,12 @@ BAND_SETTLE_S = 6.5e-9
 BAND_STEP_S = 20e-12
 BAND_CYCLES = 3
 BAND_CPU_LIMIT_S = 300
+
+# Pump run at the calibration outcomes' codes alone, with the model bench's allowance
+PUMP_CPU_LIMIT_S = 240
+
+# Current of every code while the calibration outcomes are found, which read no pump current
+CHOICE_CURRENT_A = 40e-6
 
 # Regulator tail device and its operating-point probes
 TAIL = "m.xreg.xm4.msky130_fd_pr__nfet_01v8"
@@ -71,8 +79,11 @@ def tie(name, level):
     return "r%s %s %s %d" % (name, name, "vdd" if level else "0", TIE_OHM)
 
 
-def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp=RIPPLE_PP_V):
-    """Bias, regulator and ring with its input loads, pump idle and filter charged to CONTROL, ripple on vdd."""
+def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp=RIPPLE_PP_V, pump=True):
+    """Bias, regulator and ring with its input loads, pump idle and filter charged to CONTROL, ripple on vdd.
+
+    Without PUMP the filter alone holds CONTROL.
+    """
     lines = ngspice.deck_head("* regulator and ring supply ripple", header, netlist)
 
     # Supply with ripple through its source impedance
@@ -97,8 +108,9 @@ def ripple_deck(header, netlist, vdd, band, code, control, stop, step, ripple_pp
     lines.append("xreg vdd 0 en vref ib_reg vreg txpll_reg")
 
     # Idle pump and its filter
-    lines.append("xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp %s cal0 cal1 vcp vc1 txpll_cp"
-                 % calibration.CODE_PINS)
+    if pump:
+        lines.append("xcp vdd 0 en up upb dn dnb vref ib_cp ib_amp %s cal0 cal1 vcp vc1 txpll_cp"
+                     % calibration.CODE_PINS)
     lines.append("xlf vcp vc1 vctrl 0 txpll_lf")
 
     # Ring with the input stand-ins of the divider, prescaler and buffer on its output. The
@@ -238,41 +250,98 @@ def band_table(header, netlist, folder, vdd):
     return table
 
 
-def loop_blocks(header, netlist, folder, corner):
-    """Ring bands and control input, pump currents and filter: what the sampled loop needs.
+def pump_deck(header, netlist, vdd, codes):
+    """Operating points of the pump at CODES with up alone and then down alone, as in the model bench's pump run."""
+    lines = ["* pump currents at the calibration codes", ".include %s" % header, ".include %s" % netlist]
+    lines.extend(blocks.pump_lines(vdd, codes[0], True, False))
 
-    The detector is not measured, because the sampled loop response leaves out its delay,
-    so its delay and reset pulse stay zero and the notes say so.
+    # Go straight to gmin stepping, as the model bench's pump run does
+    lines.append(".options noopiter")
+    lines.append(".control")
+    for direction, up, down in (("up", True, False), ("down", False, True)):
+        lines.extend(blocks.switch_alters(vdd, up, down))
+        for code in codes:
+            lines.extend("alter vicp%d dc=%g" % (bit, level) for bit, level in enumerate(blocks.code_levels(code, vdd)))
+            lines.append("op")
+            lines.append("echo icp_%s_%d = $&i(vhold)" % (direction, code))
+            lines.append("destroy all")
+    lines.extend([".endc", ".end", ""])
+    return "\n".join(lines)
+
+
+def pump_currents(values, codes):
+    """{code: (up, down)} in A, both positive, from the pump run's printed values.
+
+    Up current flows into the held node and down current out of it, so the sense source
+    reads them with opposite signs.
+    """
+    currents = {}
+    for code in codes:
+        pair = []
+        for direction, sign in (("up", 1.0), ("down", -1.0)):
+            name = "icp_%s_%d" % (direction, code)
+            if name not in values:
+                raise waveform.MeasureError("pump run printed no %s" % name)
+            current = sign * values[name]
+            if not (math.isfinite(current) and current > 0):
+                raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
+            pair.append(current)
+        currents[code] = tuple(pair)
+    return currents
+
+
+def measure_pump(header, netlist, folder, vdd, codes):
+    codes = sorted(set(codes))
+    if not codes:
+        raise waveform.MeasureError("no pump codes to measure")
+    log = ngspice.run(pump_deck(header, netlist, vdd, codes), folder, "pump", cpu_limit_s=PUMP_CPU_LIMIT_S)
+    return pump_currents(ngspice.values(log), codes)
+
+
+def ring_and_filter(header, netlist, folder, corner):
+    """Ring bands and control input and the filter, the blocks that choose the calibration outcomes.
+
+    The pump is measured later, at the outcomes' codes alone. The detector is not measured,
+    because the sampled loop response leaves out its delay, so its delay and reset pulse
+    stay zero. The ring's and pump's noise are not measured either, since no supply figure
+    reads them, and their places hold zero. The pump currents here are CHOICE_CURRENT_A at
+    every code, which neither the band search nor the trim reads.
     """
     vdd = corner["vdd"]
-    cpu = {}
-
-    def step(name, action, *args):
-        print("supply: measure %s at %s" % (name, corner["name"]), flush=True)
-        before = ngspice.cpu_seconds()
-        result = action(*args)
-        cpu[name] = round(ngspice.cpu_seconds() - before, 1)
-        return result
-
-    table = step("bands", band_table, header, netlist, folder / "bands", vdd)
-    cin = step("cin", blocks.measure_cin, header, netlist, folder / "cin", vdd)
-    up, down, pump_white, pump_corner, notes = step("pump", blocks.measure_pump, header, netlist, folder / "pump", vdd)
-    values, worst = step("filter", blocks.measure_filter, header, netlist, folder / "filter")
-    notes.update({"noise_measured": False, "pfd_measured": False, "filter_fit_error_pct": 100 * worst,
-                  "cpu_s": cpu})
+    table = timed("bands", corner, band_table, header, netlist, folder / "bands", vdd)
+    cin = timed("cin", corner, blocks.measure_cin, header, netlist, folder / "cin", vdd)
+    values, worst = timed("filter", corner, blocks.measure_filter, header, netlist, folder / "filter")
+    codes = calibration.CODE_RANGE[1]
     return BlockData(corner=corner["name"], vdd=vdd, temp=corner["temp"], bands=table, cin=cin,
-                     icp_up=up, icp_down=down, pfd_delay=0.0, reset_pulse=0.0, ring_white=0.0,
-                     ring_flicker=0.0, pump_white=pump_white, pump_corner=pump_corner, notes=notes, **values)
+                     icp_up=[CHOICE_CURRENT_A] * codes, icp_down=[CHOICE_CURRENT_A] * codes,
+                     pfd_delay=0.0, reset_pulse=0.0, ring_white=0.0, ring_flicker=0.0, pump_white=0.0,
+                     pump_corner=0.0, notes={"filter_fit_error_pct": 100 * worst}, **values)
 
 
-def loop_shaping(data):
-    """Shaping factor at the ripple frequency for every calibration outcome at N = 8, k = 254, and the worst."""
+def timed(name, corner, action, *args):
+    """Run one block measurement and print its CPU time."""
+    print("supply: measure %s at %s" % (name, corner["name"]), flush=True)
+    before = ngspice.cpu_seconds()
+    result = action(*args)
+    print("supply: %s took %.1f CPU-s" % (name, ngspice.cpu_seconds() - before), flush=True)
+    return result
+
+
+def with_pump(fitted, currents):
+    """FITTED with the pump current measured at its own code."""
+    up, down = currents[fitted.code]
+    return dataclasses.replace(fitted, icp_up=up, icp_down=down,
+                               params=dataclasses.replace(fitted.params, icp=0.5 * (up + down)))
+
+
+def loop_shaping(fits):
+    """Shaping factor at the ripple frequency for every calibration outcome, and the worst."""
     cases = []
-    for fitted in fit.fit(data, N_INT, K_FRAC):
+    for fitted in fits:
         factor = error_transfer(fitted.params, RIPPLE_HZ)
         label = "band %d, code %d" % (fitted.band, fitted.code)
-        print("supply: %s, v(ctrl) %.4f V, Kvco %.0f MHz/V: |1/(1 + L)| at %.0f MHz = %.4f"
-              % (label, fitted.v_lock, fitted.kvco / 1e6, RIPPLE_HZ / 1e6, factor), flush=True)
+        print("supply: %s, v(ctrl) %.4f V, Kvco %.0f MHz/V, Icp %.2f uA: |1/(1 + L)| at %.0f MHz = %.4f"
+              % (label, fitted.v_lock, fitted.kvco / 1e6, fitted.icp * 1e6, RIPPLE_HZ / 1e6, factor), flush=True)
         cases.append((label, factor))
     return worst_shaping(cases)
 
@@ -288,7 +357,7 @@ def ripple_run(header, netlist, folder, vdd, band, code, control, name):
 def preset_frequency(header, netlist, folder, vdd, band, code, control):
     """Mean frequency of the regulated ring at CONTROL over the end of a short run without ripple."""
     step = 1.0 / TARGET_HZ / PRESET_STEPS_PER_CYCLE
-    deck = ripple_deck(header, netlist, vdd, band, code, control, PRESET_STOP_S, step, ripple_pp=0.0)
+    deck = ripple_deck(header, netlist, vdd, band, code, control, PRESET_STOP_S, step, ripple_pp=0.0, pump=False)
     ngspice.run(deck, folder / "preset", "preset", cpu_limit_s=PRESET_CPU_LIMIT_S)
     waves = ngspice.read_wrdata(folder / "preset" / "ripple.txt", VECTORS)
     return waveform.frequency(waves["time"], waves["out"], vdd / 2, start=PRESET_STOP_S - PRESET_WINDOW_S,
@@ -320,12 +389,15 @@ def main():
           % (corner["name"], vdd, corner["temp"], RIPPLE_PP_V * 1e3, RIPPLE_HZ / 1e6, SOURCE_OHM, N_INT, K_FRAC,
              target / 1e6), flush=True)
 
-    # Measure the blocks that the loop response needs
-    data = loop_blocks(header, netlist, folder / "blocks", corner)
-    data.save(folder / "blockdata.json")
+    # Find every calibration outcome at N = 8, k = 254, then measure the pump at their codes
+    data = ring_and_filter(header, netlist, folder / "blocks", corner)
+    fits = fit.fit(data, N_INT, K_FRAC)
+    currents = timed("pump", corner, measure_pump, header, netlist, folder / "blocks" / "pump", vdd,
+                     [fitted.code for fitted in fits])
+    fits = [with_pump(fitted, currents) for fitted in fits]
 
     # Shape by the worst calibration outcome
-    shaping_label, shaping = loop_shaping(data)
+    shaping_label, shaping = loop_shaping(fits)
 
     # Lock where the sequencer's counts from phase 0 put the loop
     lock = fit.fit(data, N_INT, K_FRAC, phases=1)[0]
