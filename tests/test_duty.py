@@ -187,7 +187,8 @@ def test_staged_scan_visits_few_points_in_a_typical_sample():
     chosen, targets, _, rounds = duty.tune(controls, fake_scan(table, controls, asked))
     assert chosen == [duty.choose_point(table, target) for target in duty.TARGETS_HZ]
     assert targets == list(duty.TARGETS_HZ)
-    assert len(asked) == 10 and rounds == 2
+    assert len(asked) == 7 and rounds == 4
+    assert sorted(band for band, control in asked if control == 0.8) == [1, 2, 3, 4, 5]
 
 
 def test_staged_scan_backs_off_under_a_short_top():
@@ -214,10 +215,16 @@ def test_next_point_refuses_garbled_points():
     controls = duty.scan_controls(1.8)
     known = {band: {0.8: 700e6 * 1.08 ** band} for band in range(8)}
     assert duty.next_point(known, 0.8e9, controls)[0] == "scan"
+    assert duty.next_point({}, 0.8e9, controls) == ("scan", 3, 0.8)
+    assert duty.next_point({3: {0.8: 900e6}}, 0.8e9, controls) == ("scan", 1, 0.8)
+    assert duty.next_point({3: {0.8: 700e6}}, 0.8e9, controls) == ("scan", 5, 0.8)
     known[2][0.6] = 900e6
     with pytest.raises(measure.MeasureError):
         duty.next_point(known, 0.8e9, controls)
     known = {band: {0.6: 700e6 * 1.08 ** band} for band in range(8)}
+    with pytest.raises(measure.MeasureError):
+        duty.next_point(known, 0.8e9, controls)
+    known = {1: {0.8: 900e6}, 3: {0.8: 850e6}}
     with pytest.raises(measure.MeasureError):
         duty.next_point(known, 0.8e9, controls)
     with pytest.raises(measure.MeasureError):

@@ -17,10 +17,11 @@ LEAST_CYCLES = 20
 
 # Steps of the scan and of the final runs. Against a 5 ps step, a 20 ps step moved the duty by
 # under 0.02% and the ring by under 0.1%, and a 30 ps step moved the scanned frequencies by under 0.2%.
-# The scan leaves out the ring's first two cycles, which at ss_hot ran up to 1.5% slow at the top
-# of band 7 and set the 1.00 GHz point 2% high.
+# Against 20 ps, the final runs' 30 ps step moved the duty by 0.04% and the ring by 0.1% at ff_cold,
+# and read the 20 to 80% edges about 5 ps slower. The scan leaves out the ring's first two cycles,
+# which at ss_hot ran up to 1.5% slow at the top of band 7 and set the 1.00 GHz point 2% high.
 SCAN_STEP_S = 30e-12
-STEP_S = 20e-12
+STEP_S = 30e-12
 
 # The duty corrector starts from its averaging nodes at vdd/2 and its control at this share of
 # vdd, which it settled to within 0.03 of at every corner (0.45 at ss_hot, 0.47 at tt and ff_cold).
@@ -131,13 +132,15 @@ def choose_point(table, target, centre=ring.CENTRE):
     return best[1], best[2]
 
 
-def next_point(known, target, controls, centre=ring.CENTRE):
+def next_point(known, target, controls, centre=ring.CENTRE, bands=ring.BANDS):
     """Next scan point that the search for TARGET needs, or the band and v(ctrl) it settles on.
 
-    KNOWN is {band: {control: frequency}} and holds every band at CENTRE. Bands are tried
-    nearest first by their frequency at CENTRE, and each is walked from CENTRE toward TARGET
-    one point of CONTROLS at a time until two points bracket it or the window ends. Where
-    frequency rises with v(ctrl), this gives what choose_point gives on the full scan.
+    KNOWN is {band: {control: frequency}}, and every band in it holds a point at CENTRE. Bands
+    are tried nearest first by their frequency at CENTRE, and each is walked from CENTRE toward
+    TARGET one point of CONTROLS at a time until two points bracket it or the window ends.
+    A band not yet scanned is scanned at CENTRE before a known band is tried, wherever its
+    known neighbours leave room for it to lie as near; bisection picks which. Where frequency
+    rises with v(ctrl) and with band, this gives what choose_point gives on the full scan.
     Returns ("scan", band, control), ("chosen", band, control) or ("none", None, None).
     """
     controls = sorted(controls)
@@ -149,9 +152,32 @@ def next_point(known, target, controls, centre=ring.CENTRE):
         freqs = [points[control] for control in sorted(points)]
         if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
             raise measure.MeasureError("band %d: frequency must rise with v(ctrl)" % band)
+    centres = [known[band][centre] for band in sorted(known)]
+    if np.any(np.diff(centres) <= 0):
+        raise measure.MeasureError("frequency at %.2f V must rise with band" % centre)
 
-    order = sorted(known, key=lambda band: (abs(np.log(known[band][centre] / target)), band))
+    def distance(band):
+        return abs(np.log(known[band][centre] / target))
+
+    def bound(band):
+        """Least distance that an unscanned BAND can have, from its scanned neighbours."""
+        low = max([known[other][centre] for other in known if other < band], default=0.0)
+        high = min([known[other][centre] for other in known if other > band], default=np.inf)
+        if low <= target <= high:
+            return 0.0
+        return np.log(low / target) if target < low else np.log(target / high)
+
+    def pick(candidates):
+        least = min(bound(band) for band in candidates)
+        closest = sorted(band for band in candidates if bound(band) == least)
+        return "scan", closest[(len(closest) - 1) // 2], centre
+
+    unknown = [band for band in range(bands) if band not in known]
+    order = sorted(known, key=lambda band: (distance(band), band))
     for band in order:
+        nearer = [other for other in unknown if bound(other) < distance(band)]
+        if nearer:
+            return pick(nearer)
         points = known[band]
         index = controls.index(centre)
         step = -1 if target < points[centre] else 1
@@ -164,6 +190,8 @@ def next_point(known, target, controls, centre=ring.CENTRE):
         else:
             keys = sorted(points)
             return ("chosen",) + choose_point({band: (keys, [points[key] for key in keys])}, target, centre)
+    if unknown:
+        return pick(unknown)
     return "none", None, None
 
 
@@ -198,19 +226,13 @@ def tune(controls, scan, targets=TARGETS_HZ):
     """Band and v(ctrl) for each target, scanning only the points that its search needs.
 
     SCAN(batch, round) returns the ring frequency at each (band, control) of the batch.
-    The first round holds every band at the centre. Returns the chosen points, the
-    targets used, the points scanned {band: {control: frequency}} and the rounds run.
+    Each round holds the next point of every target still open. Returns the chosen points,
+    the targets used, the points scanned {band: {control: frequency}} and the rounds run.
     """
     known = {}
     targets = list(targets)
     chosen = [None] * len(targets)
-    batch = [(band, ring.CENTRE) for band in range(ring.BANDS)]
-    for round_index in range(SCAN_ROUNDS):
-        freqs = scan(batch, round_index)
-        if len(freqs) != len(batch):
-            raise measure.MeasureError("%d frequencies for %d scan points" % (len(freqs), len(batch)))
-        for (band, control), freq in zip(batch, freqs):
-            known.setdefault(band, {})[control] = freq
+    for round_index in range(SCAN_ROUNDS + 1):
         batch = []
         for number, target in enumerate(targets):
             if chosen[number] is not None:
@@ -226,7 +248,14 @@ def tune(controls, scan, targets=TARGETS_HZ):
             elif (band, control) not in batch:
                 batch.append((band, control))
         if not batch:
-            return chosen, targets, known, round_index + 1
+            return chosen, targets, known, round_index
+        if round_index == SCAN_ROUNDS:
+            break
+        freqs = scan(batch, round_index)
+        if len(freqs) != len(batch):
+            raise measure.MeasureError("%d frequencies for %d scan points" % (len(freqs), len(batch)))
+        for (band, control), freq in zip(batch, freqs):
+            known.setdefault(band, {})[control] = freq
     raise measure.MeasureError("band scan still open after %d rounds" % SCAN_ROUNDS)
 
 
