@@ -810,6 +810,29 @@ Bias, regulator and output buffer
        switched from vref to the filter.
      - A mismatch of the loads' drain voltages.
      - Regular-threshold PMOS loads (offset under 1 mV).
+   * - The duty bench took 33 to 42 CPU-s a sample at ff_cold (6.1 CPU-min for ten samples, extracted
+       ring), 15 to 19 of them in the band scan, whose first round ran all eight bands.
+     - The choice reads only the bands nearest each target at 0.80 V, and the final runs' 20 ps step
+       was finer than the duty needs.
+     - The scan bisects the bands at 0.80 V, because frequency rises with band, and runs a band only
+       where its neighbours leave room for it to lie nearer the target than a band already run. It
+       chose the same band and v(ctrl) in all ten samples with 6 or 7 runs in place of 9 to 11. The
+       final runs take 30 ps steps. 20 to 25 CPU-s a sample (3.7 CPU-min for ten), duty 49.15 to
+       50.28% against 49.16 to 50.33%, the ring within 0.1% and the 20 to 80% edges about 5 ps slower.
+   * - The supply bench took 5.8 CPU-min at ff_cold (extracted ring and pump), 62 CPU-s of it in a pump
+       run at every code with .noise, 39 in the preset run and 177 in the ripple run.
+     - The shaping factor reads the pump current at the calibration outcomes' codes alone and no pump
+       noise. The idle pump cost half of each preset step (0.01% on the ring). Three ripple cycles
+       were one more than the sine fit needs.
+     - The pump is run at the outcomes' codes alone (2.3 CPU-s), the preset leaves the pump out, and
+       the ripple run holds two cycles after the same 0.15 us. 3.9 CPU-min, with the same band, code
+       and shaping factor (1.1397). Jitter read 6.97 ps against 6.83. Two cycles of the earlier run's
+       own waveform read the free-running figure 0.07% higher, and the rest follows v(ctrl) starting
+       0.14 mV lower, to which the figure is as sensitive as under Repeatability. Rejection 42.7
+       against 42.9 dB, and v(ctrl)'s drift, now taken over one ripple cycle, is half as large.
+   * - 30 steps a ring cycle in the supply bench's ripple run saved only 8% of its CPU (ff_cold).
+     - Step-size control already sets most steps (10174 points, 804 of them rejected).
+     - Not kept, and 40 steps a cycle stay.
 
 Loop model and behavioural loop
 -------------------------------
