@@ -833,6 +833,13 @@ Bias, regulator and output buffer
    * - 30 steps a ring cycle in the supply bench's ripple run saved only 8% of its CPU (ff_cold).
      - Step-size control already sets most steps (10174 points, 804 of them rejected).
      - Not kept, and 40 steps a cycle stay.
+   * - Shorter settling before the duty bench's measured window (35 ns in place of 50 ns) held the
+       duty within 0.01% at ff_cold but not at ss_hot.
+     - At ss_hot the corrector rings for longer, and two samples read up to 0.05% off, with a drift of
+       up to 0.17% across the window, from 35 ns (within 0.03% from 40 ns).
+     - Not kept, and the window still starts at 50 ns. A ripple window from 0.10 us in the supply bench
+       read within 0.5% at ff_cold on the earlier run's waveform, but was not run at ss_hot, so it
+       still starts at 0.15 us.
 
 Loop model and behavioural loop
 -------------------------------
