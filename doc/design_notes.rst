@@ -818,7 +818,8 @@ Bias, regulator and output buffer
        where its neighbours leave room for it to lie nearer the target than a band already run. It
        chose the same band and v(ctrl) in all ten samples with 6 or 7 runs in place of 9 to 11. The
        final runs take 30 ps steps. 20 to 25 CPU-s a sample (3.7 CPU-min for ten), duty 49.15 to
-       50.28% against 49.16 to 50.33%, the ring within 0.1% and the 20 to 80% edges about 5 ps slower.
+       50.28% against 49.16 to 50.33%. The step moved each sample's duty by -0.11 to +0.05%, the ring by
+       up to 0.2%, and read the 20 to 80% edges 3 to 5 ps slower.
    * - The supply bench took 5.8 CPU-min at ff_cold (extracted ring and pump), 62 CPU-s of it in a pump
        run at every code with .noise, 39 in the preset run and 177 in the ripple run.
      - The shaping factor reads the pump current at the calibration outcomes' codes alone and no pump

@@ -17,8 +17,8 @@ LEAST_CYCLES = 20
 
 # Steps of the scan and of the final runs. Against a 5 ps step, a 20 ps step moved the duty by
 # under 0.02% and the ring by under 0.1%, and a 30 ps step moved the scanned frequencies by under 0.2%.
-# Against 20 ps, the final runs' 30 ps step moved the duty by 0.04% and the ring by 0.1% at ff_cold,
-# and read the 20 to 80% edges about 5 ps slower. The scan leaves out the ring's first two cycles,
+# Against 20 ps, the final runs' 30 ps step moved the duty by up to 0.11% and the ring by 0.2% in ten
+# ff_cold samples, and read the 20 to 80% edges 3 to 5 ps slower. The scan leaves out the ring's first two cycles,
 # which at ss_hot ran up to 1.5% slow at the top of band 7 and set the 1.00 GHz point 2% high.
 SCAN_STEP_S = 30e-12
 STEP_S = 30e-12
