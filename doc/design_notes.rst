@@ -838,9 +838,10 @@ Bias, regulator and output buffer
        duty within 0.01% at ff_cold but not at ss_hot.
      - At ss_hot the corrector rings for longer, and two samples read up to 0.05% off, with a drift of
        up to 0.17% across the window, from 35 ns (within 0.03% from 40 ns).
-     - Not kept, and the window still starts at 50 ns. A ripple window from 0.10 us in the supply bench
-       read within 0.5% at ff_cold on the earlier run's waveform, but was not run at ss_hot, so it
-       still starts at 0.15 us.
+     - Not kept, and the window still starts at 50 ns. In the supply bench a ripple window from
+       0.10 us read within 0.5% at ff_cold, but 10% high at ss_hot, where the regulator still
+       recovers from the ring's start, so it still starts at 0.15 us. The two-cycle bench at ss_hot
+       read 10.47 ps of jitter (three codes, band 6, shaping 1.1046) in 3.4 CPU-min.
 
 Loop model and behavioural loop
 -------------------------------
