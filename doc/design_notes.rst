@@ -836,7 +836,7 @@ Bias, regulator and output buffer
      - Not kept, and 40 steps a cycle stay.
    * - Shorter settling before the duty bench's measured window (35 ns in place of 50 ns) held the
        duty within 0.01% at ff_cold but not at ss_hot.
-     - At ss_hot the corrector rings for longer, and two samples read up to 0.05% off, with a drift of
+     - At ss_hot the corrector rings for longer, and two samples read up to 0.07% off, with a drift of
        up to 0.17% across the window, from 35 ns (within 0.03% from 40 ns).
      - Not kept, and the window still starts at 50 ns. In the supply bench a ripple window from
        0.10 us read within 0.5% at ff_cold, but 10% high at ss_hot, where the regulator still
