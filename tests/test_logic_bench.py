@@ -289,10 +289,14 @@ def test_signed_worst_in_both_orders():
 
 
 def test_bench_refuses_missing_tools_and_rtl(monkeypatch, tmp_path):
-    monkeypatch.setattr(logicbench.shutil, "which", lambda name: None)
-    with pytest.raises(logicbench.BenchError):
-        logicbench.sources()
+    for missing in ("iverilog", "verilator", "make"):
+        monkeypatch.setattr(logicbench.shutil, "which", lambda name: None if name == missing else "/bin/" + name)
+        simulator = "icarus" if missing == "iverilog" else "verilator"
+        with pytest.raises(logicbench.BenchError):
+            logicbench.sources(simulator)
     monkeypatch.undo()
+    with pytest.raises(logicbench.BenchError):
+        logicbench.simulate([], tmp_path, "xcelium")
     monkeypatch.setattr(logicbench, "project_root", lambda: tmp_path)
     with pytest.raises(logicbench.BenchError):
         logicbench.sources()
@@ -303,6 +307,17 @@ def test_lock_time_refuses_bad_input():
         logicbench.lock_time(NOMINAL, 10, 1)
     with pytest.raises(TypeError):
         logicbench.lock_time({"bands": {}}, 9, 0)
+
+
+def test_only_the_reset_case_needs_icarus():
+    cases = logicbench.plan_cases()
+    simulators = {case["name"]: logicbench.simulator_for(case) for case in cases}
+    print("simulators: %s" % simulators)
+    assert simulators["a_reset"] == "icarus"
+    assert [name for name, simulator in simulators.items() if simulator == "icarus"] == ["a_reset"]
+    assert logicbench.simulator_for({"kind": "lock_time"}) == "verilator"
+    with pytest.raises(KeyError):
+        logicbench.simulator_for({"name": "no kind"})
 
 
 def test_case_files_name_known_kinds():

@@ -92,12 +92,16 @@ def main():
     if not folder:
         raise SystemExit("SIGNOFF_DIR is unset: the logic bench runs under signoff")
 
-    # controller cases in Icarus around the model
+    # controller cases around the model, the reset case in Icarus for its unknown bits
     cases = logicbench.plan_cases()
     if not cases:
         raise SystemExit("no controller cases in %s" % (logicbench.project_root() / logicbench.CASES))
+    results = []
     try:
-        results = logicbench.simulate(cases, os.path.join(folder, "logic"))
+        for simulator in logicbench.SIMULATORS:
+            group = [case for case in cases if logicbench.simulator_for(case) == simulator]
+            if group:
+                results += logicbench.simulate(group, os.path.join(folder, "logic", simulator), simulator)
     except logicbench.BenchError as error:
         raise SystemExit("logic bench failed: %s" % error)
     failures, crashed, figures = report(results)

@@ -11,6 +11,10 @@ import traceback
 from pathlib import Path
 
 import cocotb
+from cocotb._base_triggers import Trigger
+from cocotb._gpi_triggers import GPITrigger
+from cocotb.handle import Immediate
+from cocotb.simulator import get_precision, register_timed_callback
 from cocotb.triggers import Timer
 
 from txpll import calibration
@@ -22,6 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = Path("tests") / "logic" / "tb_ctrl.sv"
 RTL = Path("rtl")
 CASES = Path("tests") / "cases" / "logic"
+SIMULATORS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator", "make")}
+FOUR_STATE_KINDS = ("reset",)
 PLAN_VARIABLE = "TXPLL_LOGIC_PLAN"
 
 MODULUS = calibration.MODULUS
@@ -89,8 +95,94 @@ class Case:
                 "crashed": self.crashed}
 
 
+# cocotb's set actions
+DEPOSIT, IMMEDIATE = 0, 3
+
+
+class Port:
+    """Direct reads and writes of one signal.
+
+    These go through the simulator handle under cocotb's value objects, which
+    cost more than the rest of the bench's own work each cycle. The handle
+    belongs to cocotb's internals, so requirements.txt pins cocotb.
+    """
+
+    __slots__ = ("handle", "action")
+
+    def __init__(self, signal, action):
+        self.handle = signal._handle
+        self.action = action
+
+    def read(self):
+        """The value as an integer; ValueError for an unknown bit."""
+        return int(self.handle.get_signal_val_binstr(), 2)
+
+    def write(self, value):
+        self.handle.set_signal_val_int(self.action, value)
+
+    def write_real(self, value):
+        self.handle.set_signal_val_real(self.action, value)
+
+
+class Cycles(GPITrigger):
+    """A run of reference cycles, stepped from the simulator's timer callbacks.
+
+    A cocotb Timer at every wake-up costs more than the bench's own work in a
+    cycle, so the run registers its callbacks with the simulator directly and
+    wakes the case that awaits it only at its end. GPITrigger is cocotb's own
+    base for such triggers, which requirements.txt pins with cocotb.
+    """
+
+    def __init__(self, bench, cycles, until):
+        super().__init__()
+        self.bench = bench
+        self.left = cycles
+        self.until = until
+        self.wakes = None
+        self.found = None
+        self.error = None
+
+    def _prime(self):
+        if not self.advance():
+            Trigger._react(self)
+
+    def _unprime(self):
+        if self._cbhdl is not None:
+            self._cbhdl.deregister()
+            self._cbhdl = None
+
+    def wake(self):
+        self._cbhdl = None
+        if not self.advance():
+            self._react()
+
+    def advance(self):
+        """Step to the next wake-up and register it; False once the run has ended."""
+        bench = self.bench
+        try:
+            while True:
+                if self.wakes is None:
+                    if self.left == 0:
+                        return False
+                    self.wakes = bench.cycle_wakes()
+                try:
+                    until = next(self.wakes)
+                except StopIteration:
+                    self.wakes = None
+                    self.left -= 1
+                    if self.until is not None and self.until(bench):
+                        self.found = bench.cycle
+                        return False
+                    continue
+                self._cbhdl = register_timed_callback(bench.delay_to(until), self.wake)
+                return True
+        except Exception as error:
+            self.error = error
+            return False
+
+
 class Bench:
-    """The controller in Icarus with the analog model closing its loops.
+    """The controller in a simulator with the analog model closing its loops.
 
     Each reference cycle the bench reads the controller's outputs, steps the
     model through the cycle and drives every divider edge at the time the
@@ -99,12 +191,18 @@ class Bench:
 
     def __init__(self, dut):
         self.dut = dut
+
+        # Verilator applies a deposit only after it has evaluated the time
+        # step, so a write made on a reference edge would miss that edge, where
+        # Icarus takes it first. Immediate writes give Verilator Icarus's order.
+        self.immediate = dut is not None and cocotb.SIM_NAME.lower().startswith("verilator")
         if dut is not None:
-            self.status_port = dut.status
-            self.ratio_port = dut.ratio
-            self.toggle_port = dut.div_toggle
-            self.prescaler_port = dut.pre_to
-            self.edges_port = dut.pre_edges
+            action = IMMEDIATE if self.immediate else DEPOSIT
+            self.status_port = Port(dut.status, action)
+            self.ratio_port = Port(dut.ratio, action)
+            self.toggle_port = Port(dut.div_toggle, action)
+            self.prescaler_port = Port(dut.pre_to, action)
+            self.edges_port = Port(dut.pre_edges, action)
         self.cycle = 0
         self.now = 0
         self.toggle = 0
@@ -173,14 +271,13 @@ class Bench:
     def mon_count(self):
         return int(self.dut.mon_count.value)
 
+    def put(self, signal, value):
+        signal.value = Immediate(value) if self.immediate else value
+
     # Time
 
     async def wait_fs(self, until):
-        delay = until - self.now
-        if delay < 1:
-            delay = 1
-        await Timer(delay, "fs")
-        self.now += delay
+        await Timer(self.delay_to(until))
 
     async def start(self):
         self.cycle = 0
@@ -196,7 +293,7 @@ class Bench:
         model = self.model
         was_locked = self.lock
         try:
-            self.status = int(self.status_port.value)
+            self.status = self.status_port.read()
         except ValueError:
             self.unknown_status += 1
             self.status = 0
@@ -206,7 +303,7 @@ class Bench:
             self.lock_falls += 1
         if model.phase != self.pre_written:
             self.pre_written = model.phase
-            self.prescaler_port.value = self.pre_offset + half_periods(model.phase)
+            self.prescaler_port.write_real(self.pre_offset + half_periods(model.phase))
         en = self.status & 1
         cal = (self.status >> CAL_SHIFT) & 3
         model.set_controls(en, cal, (self.status >> 1) & 7, (self.status >> 4) & CODE_MASK)
@@ -214,8 +311,8 @@ class Bench:
             self.observe(cal)
         self.fast = bool(en) and cal == 0
 
-    async def step(self):
-        """One reference cycle, from its rising edge to the next.
+    def cycle_wakes(self):
+        """One reference cycle, from its rising edge to the next, yielding each time to wake at in fs.
 
         While calibrating, the outputs are read 1 ps after the rising edge, so
         that the prescaler's edge count is taken at the edge. With the filter
@@ -227,7 +324,7 @@ class Bench:
         base = FIRST_EDGE_FS + self.cycle * PERIOD_FS
         sampled = not self.fast
         if sampled:
-            await self.wait_fs(base + SAMPLE_FS)
+            yield base + SAMPLE_FS
             self.sample()
         model.reference_edge()
 
@@ -235,7 +332,7 @@ class Bench:
             edge = model.next_divider_edge()
             if edge is None:
                 break
-            await self.wait_fs(base + max(int(round(edge * 1e15)), SAMPLE_FS))
+            yield base + max(int(round(edge * 1e15)), SAMPLE_FS)
             if not sampled:
                 self.sample()
                 sampled = True
@@ -243,18 +340,18 @@ class Bench:
                     continue
             if self.edge_span is not None and self.lock:
                 self.note_edge(edge)
-            ratio = int(self.ratio_port.value)
+            ratio = self.ratio_port.read()
             visible = self.hidden_edges == 0
             if not visible:
                 self.hidden_edges -= 1
             model.divider_edge(ratio, self.scale, visible)
             if visible:
                 self.toggle ^= 1
-                self.toggle_port.value = self.toggle
+                self.toggle_port.write(self.toggle)
             if self.keep_ratios:
                 self.taken.append(ratio)
         if not sampled:
-            await self.wait_fs(base + PERIOD_FS - SAMPLE_FS)
+            yield base + PERIOD_FS - SAMPLE_FS
             self.sample()
         frequency = model.end_cycle()
         if self.lock_log is not None:
@@ -270,43 +367,54 @@ class Bench:
         early, late = self.edge_span
         self.edge_span = (min(early, offset), max(late, offset))
 
+    def delay_to(self, until):
+        """Steps from now to UNTIL fs, at least one, and move now there."""
+        delay = max(until - self.now, 1)
+        self.now += delay
+        return delay
+
     async def run(self, cycles, until=None):
         """Step up to CYCLES cycles; with UNTIL, return the cycle at which it first holds, else None."""
-        for _ in range(cycles):
-            await self.step()
-            if until is not None and until(self):
-                return self.cycle
-        return None
+        if cycles <= 0:
+            return None
+        cycles = Cycles(self, cycles, until)
+        await cycles
+        if cycles.error is not None:
+            raise cycles.error
+        return cycles.found
+
+    async def step(self):
+        await self.run(1)
 
     # Inputs
 
     async def write_spread(self, on):
         dut = self.dut
-        dut.ssc_on.value = int(on)
-        dut.ssc_wr.value = 1
+        self.put(dut.ssc_on, int(on))
+        self.put(dut.ssc_wr, 1)
         await self.step()
-        dut.ssc_wr.value = 0
+        self.put(dut.ssc_wr, 0)
 
     async def write(self, n, k):
         dut = self.dut
-        dut.wr_n.value = n
-        dut.wr_k.value = k
-        dut.wr_en.value = 1
+        self.put(dut.wr_n, n)
+        self.put(dut.wr_k, k)
+        self.put(dut.wr_en, 1)
         await self.step()
-        dut.wr_en.value = 0
+        self.put(dut.wr_en, 0)
         if valid_ratio(n, k):
             self.n, self.k = n, k
 
     def set_enable(self, value):
-        self.dut.enable.value = value
+        self.put(self.dut.enable, value)
 
     async def reset(self, blocks, cycles=4):
         """Assert rst_n with the analog model rebuilt from BLOCKS, then release it."""
         dut = self.dut
-        dut.enable.value = 0
-        dut.wr_en.value = 0
-        dut.ssc_wr.value = 0
-        dut.rst_n.value = 0
+        self.put(dut.enable, 0)
+        self.put(dut.wr_en, 0)
+        self.put(dut.ssc_wr, 0)
+        self.put(dut.rst_n, 0)
         self.new_model(blocks)
         self.scale = 1.0
         self.hidden_edges = 0
@@ -314,9 +422,9 @@ class Bench:
         self.edges, self.dwells, self.releases, self.calibrations = {}, [], [], []
         self.last_cal = None
         self.edge_span = None
-        dut.div_delay.value = self.div_delay_ns
+        self.put(dut.div_delay, self.div_delay_ns)
         await self.run(cycles)
-        dut.rst_n.value = 1
+        self.put(dut.rst_n, 1)
         await self.run(4)
 
     def new_model(self, blocks):
@@ -336,7 +444,7 @@ class Bench:
     def observe(self, cal):
         """Log each cycle's calibration state and prescaler edges, and check each release."""
         if cal != 0:
-            self.edges[self.cycle] = int(self.edges_port.value)
+            self.edges[self.cycle] = self.edges_port.read()
         state = (cal, (self.status >> 1) & 7)
         if not self.dwells or self.dwells[-1][1:] != state:
             self.dwells.append((self.cycle,) + state)
@@ -546,19 +654,19 @@ async def case_reset(bench, case, spec):
         case.check("outputs known %s" % where, bits == 0, "%d unknown bits" % bits)
 
     for enable in (0, 1):
-        dut.enable.value = enable
-        dut.rst_n.value = 0
+        bench.put(dut.enable, enable)
+        bench.put(dut.rst_n, 0)
         await bench.wait_fs(bench.now + 1000)
         sample("1 ps into rst_n, enable %d" % enable)
         bench.new_model(blocks)
         await bench.run(3)
         sample("in rst_n, enable %d" % enable)
-        dut.rst_n.value = 1
+        bench.put(dut.rst_n, 1)
         await bench.run(6)
         sample("after rst_n, enable %d" % enable)
         await bench.run(spec["cycles"])
         sample("%d cycles after rst_n, enable %d" % (spec["cycles"], enable))
-    dut.enable.value = 0
+    bench.put(dut.enable, 0)
     await bench.run(4)
     sample("after enable falls")
     case.figures["reset_unknowns"] = [unknown]
@@ -797,7 +905,7 @@ async def case_modulator_clear(bench, case, spec):
         seen = set()
         for _ in range(spec["watch_cycles"]):
             await bench.step()
-            seen.add(int(bench.ratio_port.value))
+            seen.add(bench.ratio_port.read())
         print("%s: ratios %s over %d cycles" % (label, sorted(seen), spec["watch_cycles"]), flush=True)
         case.check(label + ": ratio constant at %d" % n, seen == {n}, "ratios %s" % sorted(seen))
         if await bench.acquire(case, label, hold=LOCK_HOLD) is not None:
@@ -1114,6 +1222,8 @@ async def logic_cases(dut):
         raise BenchError("%s is unset" % PLAN_VARIABLE)
     with open(plan_path) as handle:
         plan = json.load(handle)
+    if get_precision() != -15:
+        raise BenchError("simulator precision is 1e%d s, not 1 fs" % get_precision())
     bench = Bench(dut)
     await bench.start()
     results = []
@@ -1139,9 +1249,10 @@ async def logic_cases(dut):
 
 # Runner
 
-def sources():
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise BenchError("iverilog or vvp is not on PATH")
+def sources(simulator="icarus"):
+    tool = SIMULATORS[simulator]
+    if any(shutil.which(name) is None for name in tool):
+        raise BenchError("%s is not on PATH" % " or ".join(tool))
     root = project_root()
     rtl, testbench = root / RTL, root / TESTBENCH
     if not (rtl / "txpll_ctrl.sv").is_file():
@@ -1153,18 +1264,28 @@ def sources():
     return files + [testbench]
 
 
-def simulate(cases, folder):
-    """Build the controller with its testbench in FOLDER and run CASES; return the results."""
+def simulate(cases, folder, simulator="icarus"):
+    """Build the controller with its testbench in FOLDER and run CASES; return the results.
+
+    Icarus keeps unknown bits, so the reset case runs there. Verilator runs
+    the long cases several times faster but starts every bit at 0.
+    """
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     build = folder / "sim_build"
-    runner = get_runner("icarus")
+    if simulator not in SIMULATORS:
+        raise BenchError("unknown simulator %r" % simulator)
+    runner = get_runner(simulator)
     log = folder / "build.log"
+
+    # build from clean, since make would reuse a previous run's objects
+    shutil.rmtree(build, ignore_errors=True)
+    arguments = ["-g2012"] if simulator == "icarus" else ["--timing", "--sched-zero-delay"]
     try:
-        runner.build(sources=sources(), hdl_toplevel="tb_ctrl", build_dir=build, always=True,
-                     timescale=("1ns", "1fs"), build_args=["-g2012"], log_file=log)
+        runner.build(sources=sources(simulator), hdl_toplevel="tb_ctrl", build_dir=build, always=True,
+                     timescale=("1ns", "1fs"), build_args=arguments, log_file=log)
     except SystemExit as error:
         raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
     except RuntimeError as error:
@@ -1183,7 +1304,7 @@ def simulate(cases, folder):
         results.unlink()
     with open(plan, "w") as handle:
         json.dump({"cases": cases, "results": str(results)}, handle, indent=1)
-    # Writes go straight to Icarus: every write is made from a timer callback,
+    # Writes go straight to the simulator: every write is made from a timer callback,
     # and queueing each one for a ReadWrite phase costs a wake-up of its own.
     environment = {PLAN_VARIABLE: str(plan), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
                    "COCOTB_LOG_LEVEL": "WARNING", "COCOTB_TRUST_INERTIAL_WRITES": "1"}
@@ -1242,6 +1363,11 @@ def lock_run(blocks, n, k, seed, folder, budget_s, extra=None):
         raise BenchError("no lock within %.0f us at N = %d, k = %d" % (budget_s * 1e6, n, k))
     shutil.rmtree(work, ignore_errors=True)
     return result["figures"]
+
+
+def simulator_for(case):
+    """Icarus for a case that counts unknown bits, Verilator for the rest."""
+    return "icarus" if case["kind"] in FOUR_STATE_KINDS else "verilator"
 
 
 def plan_cases(names=None):
