@@ -4,6 +4,7 @@ import math
 import os
 import random
 import shutil
+import subprocess
 import tempfile
 import time
 import tomllib
@@ -28,6 +29,7 @@ RTL = Path("rtl")
 CASES = Path("tests") / "cases" / "logic"
 SIMULATORS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator", "make")}
 FOUR_STATE_KINDS = ("reset",)
+VERILATOR_RUNTIME = ("verilated", "verilated_vpi", "verilated_timing", "verilated_threads")
 PLAN_VARIABLE = "TXPLL_LOGIC_PLAN"
 
 MODULUS = calibration.MODULUS
@@ -1264,6 +1266,32 @@ def sources(simulator="icarus"):
     return files + [testbench]
 
 
+def verilate(files, build, log):
+    """Build the testbench in Verilator around cocotb's main loop, as cocotb's runner does.
+
+    The runtime library is compiled as one file, which reads its headers once,
+    and without its DPI part, which the testbench does not use. This saves
+    about a quarter of the build's CPU time.
+    """
+    from cocotb_tools import config
+
+    libraries = config.libs_dir
+    main = config.share_dir / "lib" / "verilator" / "verilator.cpp"
+    build.mkdir(parents=True)
+    (build / "verilated_all.cpp").write_text("".join('#include "%s.cpp"\n' % name for name in VERILATOR_RUNTIME))
+    commands = [
+        ["verilator", "-cc", "--exe", "--vpi", "--public-flat-rw", "--timing", "--sched-zero-delay",
+         "--timescale", "1ns/1fs", "-Mdir", str(build), "--top-module", "tb_ctrl", "--prefix", "Vtop",
+         "-o", "tb_ctrl", "-LDFLAGS", "-Wl,-rpath,%s -L%s -lcocotbvpi_verilator" % (libraries, libraries),
+         str(main)] + [str(path) for path in files],
+        ["make", "-C", str(build), "-f", "Vtop.mk", "VM_TRACE=0", "VM_GLOBAL_FAST=verilated_all"],
+    ]
+    with open(log, "w") as handle:
+        for command in commands:
+            if subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode != 0:
+                raise BenchError("controller build failed (%s), see %s" % (command[0], log))
+
+
 def simulate(cases, folder, simulator="icarus"):
     """Build the controller with its testbench in FOLDER and run CASES; return the results.
 
@@ -1282,14 +1310,16 @@ def simulate(cases, folder, simulator="icarus"):
 
     # build from clean, since make would reuse a previous run's objects
     shutil.rmtree(build, ignore_errors=True)
-    arguments = ["-g2012"] if simulator == "icarus" else ["--timing", "--sched-zero-delay"]
-    try:
-        runner.build(sources=sources(simulator), hdl_toplevel="tb_ctrl", build_dir=build, always=True,
-                     timescale=("1ns", "1fs"), build_args=arguments, log_file=log)
-    except SystemExit as error:
-        raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
-    except RuntimeError as error:
-        raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
+    if simulator == "verilator":
+        verilate(sources(simulator), build, log)
+    else:
+        try:
+            runner.build(sources=sources(simulator), hdl_toplevel="tb_ctrl", build_dir=build, always=True,
+                         timescale=("1ns", "1fs"), build_args=["-g2012"], log_file=log)
+        except SystemExit as error:
+            raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
+        except RuntimeError as error:
+            raise BenchError("controller build failed (%s), see %s" % (error, log)) from None
     # name each case's block data in full, since the simulator runs in FOLDER
     cases = json.loads(json.dumps(cases))
     for case in cases:
@@ -1308,7 +1338,7 @@ def simulate(cases, folder, simulator="icarus"):
     # and queueing each one for a ReadWrite phase costs a wake-up of its own.
     environment = {PLAN_VARIABLE: str(plan), "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1",
                    "COCOTB_LOG_LEVEL": "WARNING", "COCOTB_TRUST_INERTIAL_WRITES": "1"}
-    runner.test(test_module="txpll.logicbench", hdl_toplevel="tb_ctrl", build_dir=build,
+    runner.test(test_module="txpll.logicbench", hdl_toplevel="tb_ctrl", hdl_toplevel_lang="verilog", build_dir=build,
                 test_dir=folder, extra_env=environment, results_xml=str(folder / "results.xml"))
     if not results.is_file():
         raise BenchError("the simulation wrote no results")
