@@ -939,6 +939,28 @@ Controller
        count's increment, the subtraction and both bounds, about 9.6 ns.
      - Each carry reaches the expected count a cycle late, the sum of words closes one cycle after
        the count, and the verdict comes a cycle after that from registers.
+   * - The logic bench took 859.5 CPU-s on the development host (11.2 CPU-min in the last CI), far
+       over its share of the sign-off budget.
+     - In Icarus the controller took about 45 us of each reference cycle and the prescaler's edges
+       about 100 us more, and every cocotb Timer and value object about 30 us a wake-up, on top of the
+       analog model's own Python (about 60 us a cycle).
+     - Every case but ``a_reset`` runs in one verilated testbench, and ``a_reset`` stays in Icarus,
+       which keeps unknown bits. A run of cycles registers its timer callbacks with the simulator and
+       wakes the case only at its end, and the bench reads and writes signals through the simulator's
+       handles. The runtime library is compiled as one file (33 to 35 CPU-s for the build against 46).
+       The bench took 324.3 CPU-s (logic bench at tt, development run, RTL and model): 254 for the
+       cases, 31 for the modulator checks and the rest for the two builds and start-up. Every printed
+       figure, lock time and case length in cycles is the one Icarus gave, and three lock-time traces
+       matched cycle by cycle in both simulators.
+   * - In Verilator the write of N = 8 in ``p_monitor_write`` missed the window's last edge.
+     - The bench's last wake-up in a cycle fell on the next reference edge to the femtosecond, and
+       Verilator applies a deposit after it has evaluated that time step, where Icarus takes it first.
+     - The bench writes with immediate effect in Verilator, which keeps Icarus's order.
+   * - The bench still takes over 5 CPU-min.
+     - The analog model's Python takes about half of the case time, the modulator's sequence-length
+       run 24 CPU-s and the Verilator build about 33. A Python garbage-collection threshold of 100 000
+       and a public set limited to the bench's signals showed no clear change in the host's load noise.
+     - Not fixed here. A faster model step would cut the most.
 
 Controller layout
 -----------------
