@@ -80,23 +80,31 @@ def test_pump_currents_are_positive_and_in_code_order():
     assert up[99] == pytest.approx(100 * 1.25e-6) and down[126] == pytest.approx(127 * 1.26e-6)
 
 
-def test_pump_run_measures_the_lower_half_and_a_few_top_codes():
+def test_pump_run_measures_the_low_codes_and_both_ends_of_every_bit():
+    print("blocks: codes the pump run measures")
     codes = blocks.measured_codes()
-    assert codes[:63] == list(range(1, 64))
-    assert set(codes[63:]) == {64, 80, 96, 112, 127}
+    assert codes == sorted(set(codes))
+    assert codes[:7] == list(range(1, 8))
+    assert set(codes[7:]) == {8, 12, 15, 16, 24, 31, 32, 40, 48, 56, 63, 64, 80, 96, 112, 127}
+    for bit in (8, 16, 32, 64):
+        assert bit in codes and 2 * bit - 1 in codes
 
 
-def test_pump_top_codes_keep_the_bit_weights():
+def test_pump_codes_keep_the_bit_weights():
     print("blocks: pump table from unequal bit weights")
     # An up DAC whose bits are 1% off in turn, and a down DAC that compresses with current
     up_weights = [1.25e-6 * (1 << bit) * (1.01 if bit % 2 else 0.99) for bit in range(7)]
     up, down = blocks.pump_currents(pump_values(up=lambda code: weighted(code, up_weights),
                                                 down=lambda code: 1.25e-6 * code * (1 - 1e-4 * code)))
-    for code in (1, 63, 64, 65, 79, 81, 100, 126, 127):
+    for code in range(1, 128):
         assert up[code - 1] == pytest.approx(weighted(code, up_weights), rel=1e-9), code
     truth = [1.25e-6 * code * (1 - 1e-4 * code) for code in range(1, 128)]
     assert np.max(np.abs(np.array(down) / truth - 1)) < 1e-3
     assert down[95] == pytest.approx(truth[95], rel=1e-9)
+
+    # A code of a bit's range follows the code below it, not a straight line between the anchors
+    assert up[20] - up[4] == pytest.approx(up_weights[4], rel=1e-9)
+    assert up[9] - up[7] == pytest.approx(up_weights[1], rel=1e-9)
 
 
 def test_pump_table_short_or_garbled_fails():
@@ -118,8 +126,8 @@ def test_pump_table_short_or_garbled_fails():
     with pytest.raises(MeasureError):
         blocks.pump_currents(values)
     values = pump_values()
-    values["icp_up_33"], values["icp_up_32"] = values["icp_up_32"], values["icp_up_33"]
-    with pytest.raises(MeasureError, match="falls from code 32"):
+    values["icp_up_32"], values["icp_up_31"] = values["icp_up_31"], values["icp_up_32"]
+    with pytest.raises(MeasureError, match="falls from code 31"):
         blocks.pump_currents(values)
 
 

@@ -14,10 +14,18 @@ from txpll.model.blocks import BlockData
 from txpll.model.noise import JITTER_CASES
 
 CODES = calibration.CODE_RANGE[1]
-TOP_BIT = 1 << (calibration.CODE_BITS - 1)
 
-# Codes of the top bit's half that the pump run measures, the rest built from the lower half
-TOP_CODES = (64, 80, 96, 112, 127)
+# Go straight to gmin stepping in steps of 2, because Newton from zero fails on the ring and pump
+# decks. Steps of 10 took 400 iterations an operating point of the pump deck, steps of 2 took 280,
+# with every current the same to six digits (ff_cold).
+OPERATING_POINT = ".options noopiter gminfactor=2"
+
+# Codes 1 to 7 and these anchors of each higher bit are measured, and every other code of a bit's
+# range is built from the code below it plus that bit's share interpolated between the anchors.
+# Against every code of the lower half measured (ff_cold, schematic) no code moved by more than
+# 8e-5 of its current, in 23 runs a direction against 68.
+LOW_CODES = 7
+ANCHORS = {8: (8, 12, 15), 16: (16, 24, 31), 32: (32, 40, 48, 56, 63), 64: (64, 80, 96, 112, 127)}
 CONTROL = 0.80
 LOCK_HZ = 850e6
 
@@ -62,8 +70,8 @@ def code_levels(code, vdd):
 
 
 def measured_codes():
-    """Every code below the top bit, and TOP_CODES."""
-    return list(range(1, TOP_BIT)) + list(TOP_CODES)
+    """Codes 1 to LOW_CODES and the anchors of every higher bit, in rising order."""
+    return list(range(1, LOW_CODES + 1)) + [code for bit in sorted(ANCHORS) for code in ANCHORS[bit]]
 
 
 # Band table
@@ -78,6 +86,7 @@ def band_deck(header, netlist, vdd, points):
     lines = ["* ring band table", ".include %s" % header, ".include %s" % netlist]
     lines.extend(ring.ring_lines("", vdd, 0, "dc %g" % CONTROL))
     lines.append(".options klu")
+    lines.append(OPERATING_POINT)
     lines.append(".control")
     for band in range(ring.BANDS):
         for index, control in enumerate(points):
@@ -187,9 +196,7 @@ def pump_deck(header, netlist, vdd):
     lines = ["* pump current and noise", ".include %s" % header, ".include %s" % netlist]
     lines.extend(pump_lines(vdd, 1, True, False))
 
-    # Go straight to gmin stepping, because Newton from zero never converges on this deck and each
-    # failed attempt cost a third of the run
-    lines.append(".options noopiter")
+    lines.append(OPERATING_POINT)
     lines.append(".control")
     lines.append("set sqrnoise")
     lines.append("set filetype=ascii")
@@ -217,10 +224,10 @@ def pump_currents(values):
     """icp_up and icp_down for codes 1..127 in A, both positive, from the pump run's printed values.
 
     Up current flows into the held node and down current out of it, so the sense
-    source reads them with opposite signs. A code above 63 that the run did not
-    measure takes the current of the same code less 64, plus the top bit's share
-    interpolated between the measured TOP_CODES, so the lower bits keep their
-    measured steps and the top bit follows the mirror's compression.
+    source reads them with opposite signs. A code of bit B's range (B to 2B - 1) that
+    the run did not measure takes the current of the code less B, plus bit B's share
+    interpolated between its ANCHORS, so the lower bits keep their steps and each
+    higher bit follows the mirror's compression.
     """
     tables = {}
     for direction, sign in (("up", 1.0), ("down", -1.0)):
@@ -233,11 +240,13 @@ def pump_currents(values):
             if not (math.isfinite(current) and current > 0):
                 raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
             measured[code] = current
-        lower = [0.0] + [measured[code] for code in range(1, TOP_BIT)]
-        shares = [measured[code] - lower[code - TOP_BIT] for code in TOP_CODES]
-        currents = lower[1:]
-        for code in range(TOP_BIT, CODES + 1):
-            currents.append(lower[code - TOP_BIT] + float(np.interp(code, TOP_CODES, shares)))
+        currents = [0.0] + [measured[code] for code in range(1, LOW_CODES + 1)]
+        for bit in sorted(ANCHORS):
+            anchors = ANCHORS[bit]
+            shares = [measured[code] - currents[code - bit] for code in anchors]
+            for code in range(bit, 2 * bit):
+                currents.append(currents[code - bit] + float(np.interp(code, anchors, shares)))
+        currents = currents[1:]
         steps = np.diff(currents)
         if np.any(steps <= 0):
             code = int(np.flatnonzero(steps <= 0)[0]) + 1
