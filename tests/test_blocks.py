@@ -425,6 +425,76 @@ def test_band_points_hold_the_calibration_levels():
     assert blocks.band_points(1.71)[-1] == pytest.approx(1.26)
 
 
+def test_band_runs_last_five_periods_of_the_band_below():
+    print("blocks: band run lengths")
+    assert blocks.band_stops(None, 5) == [14e-9] * 5
+    stops = blocks.band_stops([500e6, 1e9, 2e9], 3)
+    assert stops == pytest.approx([14e-9, 10.5e-9, 8e-9])
+    for below in ([1e9, float("nan"), 1e9], [1e9, 0.0, 1e9], [1e9, 1e9]):
+        with pytest.raises(MeasureError):
+            blocks.band_stops(below, 3)
+
+
+def test_band_commands_set_band_and_control_before_each_run():
+    print("blocks: band run commands")
+    lines = blocks.band_commands(1.8, 5, [(0, 0.4, 14e-9), (3, 1.0, 9e-9)])
+    assert lines[:4] == ["alter vband0 dc=1.8", "alter vband1 dc=0", "alter vband2 dc=1.8", "alter vctrl dc=0.4"]
+    assert lines[4] == "tran 2e-11 1.4e-08 0 2e-11"
+    assert lines[5] == "wrdata band_5_0.txt v(out) i(vreg)"
+    assert lines[11:13] == ["tran 2e-11 9e-09 0 2e-11", "wrdata band_5_3.txt v(out) i(vreg)"]
+    deck = blocks.band_deck("h.spice", "n.spice", 1.8)
+    assert "ven ens 0 pwl(0 0 5e-11 1.8)" in deck.splitlines()
+    assert ".control" not in deck
+
+
+class FakeRing:
+    """Stands in for the interactive band run, writing a sine at FREQUENCY(band, control) for each run."""
+
+    runs = []
+
+    def __init__(self, deck, folder, name, cpu_limit_s):
+        self.folder = folder
+        self.levels = {}
+
+    def send(self, commands, label):
+        for line in commands:
+            words = line.split()
+            if words[0] == "alter":
+                self.levels[words[1]] = float(words[2].split("=")[1])
+            elif words[0] == "tran":
+                stop = float(words[2])
+            elif words[0] == "wrdata":
+                band = sum(1 << bit for bit in range(3) if self.levels["vband%d" % bit] > 0)
+                time = np.arange(0.0, stop + 1e-15, 20e-12)
+                out = 0.9 + 0.9 * np.sin(2 * np.pi * FakeRing.frequency(band, self.levels["vctrl"]) * time - 0.1)
+                current = np.full_like(time, -1e-3 * (1 + band))
+                np.savetxt(self.folder / words[1], np.column_stack([time, out, time, current]))
+                FakeRing.runs.append((band, self.levels["vctrl"], stop))
+
+    def close(self):
+        pass
+
+
+def test_band_table_runs_a_slow_point_again(monkeypatch, tmp_path):
+    print("blocks: band table from synthetic runs, one point slower than the band below")
+
+    def frequency(band, control):
+        if band == 3 and control == 0.4:
+            return 500e6
+        return 1e9 + 50e6 * band + 100e6 * control
+
+    FakeRing.frequency, FakeRing.runs = staticmethod(frequency), []
+    monkeypatch.setattr(blocks.ngspice, "Interactive", FakeRing)
+    table, currents = blocks.measure_bands("h.spice", "n.spice", tmp_path, 1.8)
+    for band in range(8):
+        controls, freqs = table[band]
+        assert freqs == pytest.approx([frequency(band, control) for control in controls], rel=2e-4), band
+        assert currents[band] == pytest.approx([1e-3 * (1 + band)] * 5)
+    slow = [run for run in FakeRing.runs if run[:2] == (3, 0.4)]
+    assert [stop for _, _, stop in slow] == pytest.approx([5.5e-9 + 5 / frequency(2, 0.4), 14e-9])
+    assert len(FakeRing.runs) == 41
+
+
 def test_lock_point_picks_the_nearest_band():
     print("blocks: lock band and control voltage")
     table = linear_table()

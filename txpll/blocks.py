@@ -15,10 +15,7 @@ from txpll.model.noise import JITTER_CASES
 
 CODES = calibration.CODE_RANGE[1]
 
-# Go straight to gmin stepping in steps of 2, because Newton from zero fails on the ring and pump
-# decks. Steps of 10 took 400 iterations an operating point of the pump deck, steps of 2 took 280,
-# with every current the same to six digits (ff_cold).
-OPERATING_POINT = ".options noopiter gminfactor=2"
+OPERATING_POINT = blocks_ring.OPERATING_POINT
 
 # Codes 1 to 7 and these anchors of each higher bit are measured, and every other code of a bit's
 # range is built from the code below it plus that bit's share interpolated between the anchors.
@@ -29,12 +26,18 @@ ANCHORS = {8: (8, 12, 15), 16: (16, 24, 31), 32: (32, 40, 48, 56, 63), 64: (64, 
 CONTROL = 0.80
 LOCK_HZ = 850e6
 
-# Run each band point for 15 ns at 20 ps steps. Against 20 ns at 10 ps this reads every frequency
-# within 0.15% and every 0.60 to 1.00 V secant within 0.5% (tt, ss_hot) in a third of the CPU time.
-BAND_STOP_S = 15e-9
-BAND_SETTLE_S = 6.5e-9
+# Run each band point for 14 ns at 20 ps steps, the ring enabled at the start. Against 20 ns at 10 ps,
+# enabled after 1 ns, this reads every frequency within 0.15% and every 0.60 to 1.00 V secant within
+# 0.5% (tt, ss_hot) in a third of the CPU time.
+BAND_STOP_S = 14e-9
+BAND_SETTLE_S = 5.5e-9
+BAND_ENABLE_S = 50e-12
 BAND_STEP_S = 20e-12
 BAND_LEAST_CYCLES = 3
+
+# Run each band above the first for five periods of the band below after BAND_SETTLE_S, at most
+# BAND_STOP_S. This read every frequency within 0.05% of the full runs (ff_cold) in 78% of their time.
+BAND_WINDOW_CYCLES = 5
 
 # Ramp the ring's control input at 20 ps steps, which reads its capacitance within 0.01% of 10 ps
 # steps (tt) in 58% of the iterations
@@ -82,39 +85,85 @@ def band_points(vdd):
     return sorted({round(low, 4), 0.60, CONTROL, 1.00, round(high, 4)})
 
 
-def band_deck(header, netlist, vdd, points):
+def band_deck(header, netlist, vdd):
+    """One ring at band 0 and 0.80 V, to be run by band_commands."""
     lines = ["* ring band table", ".include %s" % header, ".include %s" % netlist]
-    lines.extend(ring.ring_lines("", vdd, 0, "dc %g" % CONTROL))
+    for line in ring.ring_lines("", vdd, 0, "dc %g" % CONTROL):
+        lines.append("ven ens 0 pwl(0 0 %g %g)" % (BAND_ENABLE_S, vdd) if line.startswith("ven ") else line)
     lines.append(".options klu")
     lines.append(OPERATING_POINT)
-    lines.append(".control")
-    for band in range(ring.BANDS):
-        for index, control in enumerate(points):
-            lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
-            lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (BAND_STEP_S, BAND_STOP_S, BAND_STEP_S))
-            lines.append("wrdata band_%d_%d.txt v(out) i(vreg)" % (band, index))
-            lines.append("destroy all")
-    lines.extend([".endc", ".end", ""])
+    lines.extend([".end", ""])
     return "\n".join(lines)
 
 
+def band_commands(vdd, band, runs):
+    """Commands that run BAND for each (index, control, stop time) of RUNS."""
+    lines = []
+    for index, control, stop in runs:
+        lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd)))
+        lines.append("alter vctrl dc=%g" % control)
+        lines.append("tran %g %g 0 %g" % (BAND_STEP_S, stop, BAND_STEP_S))
+        lines.append("wrdata band_%d_%d.txt v(out) i(vreg)" % (band, index))
+        lines.append("destroy all")
+    return lines
+
+
+def band_stops(below, count):
+    """Stop time of each of COUNT points from the frequencies of the band below, BAND_STOP_S without them."""
+    if below is None:
+        return [BAND_STOP_S] * count
+    if len(below) != count or not all(math.isfinite(freq) and freq > 0 for freq in below):
+        raise waveform.MeasureError("band below runs at %s Hz" % list(below))
+    return [min(BAND_STOP_S, BAND_SETTLE_S + BAND_WINDOW_CYCLES / freq) for freq in below]
+
+
+def band_point(folder, vdd, band, index):
+    """Frequency and mean vreg current of one band run."""
+    waves = ngspice.read_wrdata(folder / ("band_%d_%d.txt" % (band, index)), ["out", "ireg"])
+    first, last = whole_cycles(waves["time"], waves["out"], vdd / 2)
+    frequency = waveform.frequency(waves["time"], waves["out"], vdd / 2, start=BAND_SETTLE_S,
+                                   least_cycles=BAND_LEAST_CYCLES)
+    return frequency, -waveform.window_mean(waves["time"], waves["ireg"], first, last)
+
+
 def measure_bands(header, netlist, folder, vdd):
-    """Band table {band: (controls, frequencies)} and the ring's vreg current at each point."""
+    """Band table {band: (controls, frequencies)} and the ring's vreg current at each point.
+
+    A band normally runs faster than the one below it, so five of the lower band's
+    periods hold five of its own. A point whose shorter run holds too few cycles
+    runs again for BAND_STOP_S.
+    """
     points = band_points(vdd)
-    ngspice.run(band_deck(header, netlist, vdd, points), folder, "bands", cpu_limit_s=300)
+    folder = Path(folder)
+    spice = ngspice.Interactive(band_deck(header, netlist, vdd), folder, "bands", cpu_limit_s=300)
     table, currents = {}, {}
-    for band in range(ring.BANDS):
-        freqs, amps = [], []
-        for index in range(len(points)):
-            waves = ngspice.read_wrdata(folder / ("band_%d_%d.txt" % (band, index)), ["out", "ireg"])
-            first, last = whole_cycles(waves["time"], waves["out"], vdd / 2)
-            freqs.append(waveform.frequency(waves["time"], waves["out"], vdd / 2, start=BAND_SETTLE_S,
-                                           least_cycles=BAND_LEAST_CYCLES))
-            amps.append(-waveform.window_mean(waves["time"], waves["ireg"], first, last))
-        table[band] = (list(points), freqs)
-        currents[band] = amps
-        print("blocks: band %d  %s MHz" % (band, " ".join("%.1f" % (freq / 1e6) for freq in freqs)), flush=True)
+    below = None
+    try:
+        for band in range(ring.BANDS):
+            stops = band_stops(below, len(points))
+            spice.send(band_commands(vdd, band, zip(range(len(points)), points, stops)), "band %d" % band)
+            results = []
+            for index, control in enumerate(points):
+                try:
+                    results.append(band_point(folder, vdd, band, index))
+                except waveform.MeasureError:
+                    if stops[index] >= BAND_STOP_S:
+                        raise
+                    print("blocks: band %d at %.2f V holds too few cycles in %.1f ns, run again for %.1f ns"
+                          % (band, control, stops[index] * 1e9, BAND_STOP_S * 1e9), flush=True)
+                    stops[index] = BAND_STOP_S
+                    spice.send(band_commands(vdd, band, [(index, control, BAND_STOP_S)]),
+                               "band %d at %.2f V" % (band, control))
+                    results.append(band_point(folder, vdd, band, index))
+            freqs, amps = (list(values) for values in zip(*results))
+            table[band] = (list(points), freqs)
+            currents[band] = amps
+            below = freqs
+            print("blocks: band %d  %s MHz, runs of %s ns"
+                  % (band, " ".join("%.1f" % (freq / 1e6) for freq in freqs),
+                     " ".join("%.1f" % (stop * 1e9) for stop in stops)), flush=True)
+    finally:
+        spice.close()
     ring.check_table(table)
     return table, currents
 
@@ -386,7 +435,8 @@ def pfd_deck(header, netlist, vdd):
         lines.append("vicp%d icp%d 0 %g" % (bit, bit, level))
     lines.extend(pfd_lines("lead", vdd, LEAD_S))
     lines.extend(pfd_lines("zero", vdd, 0.0))
-    lines.append(".options method=trap noopiter")
+    lines.append(".options method=trap")
+    lines.append(OPERATING_POINT)
     lines.append(".control")
     lines.append("tran %g %g 0 %g" % (PFD_STEP_S, PFD_STOP_S, PFD_STEP_S))
     lines.append("wrdata pfd.txt v(ref_lead) v(up_lead) v(dn_lead) v(ref_zero) v(up_zero) v(dn_zero)")

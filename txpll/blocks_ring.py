@@ -25,6 +25,11 @@ SENSE_OHM = 1.0
 NOISE_SWEEP = "dec 3 1e3 1e8"
 STAGES = 3
 
+# Go straight to gmin stepping in steps of 2, because Newton from zero fails on the ring and pump
+# decks. Steps of 10 took 400 iterations an operating point of the pump deck, steps of 2 took 280,
+# with every current the same to six digits (ff_cold).
+OPERATING_POINT = ".options noopiter gminfactor=2"
+
 # Device groups by the ring's nets, so that an extracted netlist, whose devices are renumbered,
 # is grouped as the schematic is. A device on none of these nets counts as bias chain.
 RESTORER_NETS = {"rx", "ry", "rz", "rh", "out"}
@@ -74,6 +79,7 @@ def kick_deck(header, netlist, vdd, band, control, period):
     lines.append("vkick_kick drive_kick 0 %s" % kick_wave(times, KICK_V))
     lines.append("vkick_ref drive_ref 0 0")
     lines.append(".options method=trap")
+    lines.append(OPERATING_POINT)
     lines.append(".control")
     lines.append("tran %g %g 0 %g" % (step, stop, step))
     lines.append("wrdata kick.txt v(out_kick) v(out_ref) i(vkick_kick) i(vkick_ref) "
@@ -200,6 +206,7 @@ def noise_deck(header, netlist, vdd, band, control, holds):
     for node in range(1, STAGES + 1):
         lines.append("vhold%d hold%d 0 %g" % (node, node, holds[0][node - 1]))
         lines.append("rsense%d hold%d xring.n%d %g noisy=0" % (node, node, node, SENSE_OHM))
+    lines.append(OPERATING_POINT)
     lines.append(".control")
     lines.append("set sqrnoise")
     lines.append("set filetype=ascii")

@@ -42,7 +42,7 @@ def noise_deck(header, netlist, vdd, points):
         lines.extend(line.format("", index) for line in ring.LOAD)
     for node in ("vref", "vreg", "vctrl", "out"):
         lines.append("cw_%s %s 0 %g" % (node, node, pump.WIRES[node]))
-    lines += [".control", "set sqrnoise", "set filetype=ascii"]
+    lines += [blocks_ring.OPERATING_POINT, ".control", "set sqrnoise", "set filetype=ascii"]
     for index, (band, control) in enumerate(points):
         lines += ["alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(ring.band_levels(band, vdd))]
         lines += ["alter vctrl dc=%g" % control, "op", "echo vreg_%d = $&v(vreg)" % index]
@@ -133,7 +133,7 @@ def gain_deck(header, netlist, vdd, points):
             if line.startswith("vreg%s " % suffix):
                 line = "vreg%s vregs%s 0 %g" % (suffix, suffix, ring.VREG + sign * GAIN_STEP_V)
             lines.append(line)
-    lines += [".options klu", ".control"]
+    lines += [".options klu", blocks_ring.OPERATING_POINT, ".control"]
     for index, (band, control) in enumerate(points):
         for suffix in ("_low", "_high"):
             lines += ["alter vband%d%s dc=%g" % (bit, suffix, level)
