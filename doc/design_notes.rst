@@ -868,6 +868,31 @@ Loop model and behavioural loop
        8.69 against 8.96 ps. A loop that damped parts the two models by itself.
      - The check holds only for a case with at least 45 degrees of margin, and the bench says when it
        is not applied. The fault now reads 15.5 degrees at ss_hot.
+   * - The model bench took 252 CPU-s at ff_cold (schematic, on a host shared with other runs), and its
+       block measurements run again in the loop bench and in two faults at every corner.
+     - The pump deck solved 137 operating points from zero, each through about 400 iterations of gmin
+       stepping, and the ring kick run took 24 kicks. Every band point ran for 15 ns, and the ring
+       decks' operating points first spent up to 100 iterations on plain Newton, which fails on them.
+     - The pump is solved at codes 1 to 7 and at the ends of each higher bit's range and a few codes
+       between them, 23 codes a direction, and every other code is the code below it plus that bit's
+       share (no code moved by more than 1.1e-4 of its current at ff_cold and tt). Operating points go
+       straight to gmin stepping in steps of 2 (280 iterations, every current the same to six digits).
+       The ring takes 16 kicks, and the band table runs in one interactive ngspice with the ring enabled
+       at the start, each band above the first for five periods of the band below (every frequency
+       within 0.05%). Run back to back at ff_cold the bench took 186 against 252 CPU-s (pump 14 against
+       54, ring noise 40 against 58, band table 39 against 49), and 192 against 237 CPU-s at tt. The
+       charge curve's run, whose deck is the fractional-spur bench's, is now the largest at 54 to 60
+       CPU-s. L(1 MHz) of the ring moved by 0.07 dB at ff_cold and 0.06 dB at tt, its jitter term by
+       0.02 ps, the total jitter by under 0.01 ps and the phase margin by 0.01 degrees at most (model
+       bench, schematic).
+   * - Cuts of the model bench that were tried and dropped.
+     - A dc sweep of the pump code took twice as long, because ngspice in HSPICE compatibility solves
+       every sweep point from zero. Steps of the code in a transient left the pump up to 6% off after 50
+       ns. Starting the band runs from zero with uic moved frequencies by up to 0.34%, because the bank
+       plates start from 0 V. One run a band with v(ctrl) stepped moved band 7 by up to 0.3%. Kicks 4.6
+       periods apart moved L(1 MHz) by 0.18 dB. Leaving the points at 1 ns out of the measured charge
+       curve moved its step from 12.58 to 13.41 ps (ff_cold), before any change their run would make.
+     - Not used.
 
 Controller
 ----------
