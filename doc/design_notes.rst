@@ -868,8 +868,8 @@ Loop model and behavioural loop
        8.69 against 8.96 ps. A loop that damped parts the two models by itself.
      - The check holds only for a case with at least 45 degrees of margin, and the bench says when it
        is not applied. The fault now reads 15.5 degrees at ss_hot.
-   * - The model bench took 252 CPU-s at ff_cold (schematic, on a host shared with other runs), and its
-       block measurements run again in the loop bench and in two faults at every corner.
+   * - The model bench took 129 CPU-s at ff_cold (schematic), and its block measurements run again in
+       the loop bench and in two faults at every corner.
      - The pump deck solved 137 operating points from zero, each through about 400 iterations of gmin
        stepping, and the ring kick run took 24 kicks. Every band point ran for 15 ns, and the ring
        decks' operating points first spent up to 100 iterations on plain Newton, which fails on them.
@@ -879,10 +879,11 @@ Loop model and behavioural loop
        straight to gmin stepping in steps of 2 (280 iterations, every current the same to six digits).
        The ring takes 16 kicks, and the band table runs in one interactive ngspice with the ring enabled
        at the start, each band above the first for five periods of the band below (every frequency
-       within 0.05%). Run back to back at ff_cold the bench took 186 against 252 CPU-s (pump 14 against
-       54, ring noise 40 against 58, band table 39 against 49), and 192 against 237 CPU-s at tt. The
-       charge curve's run, whose deck is the fractional-spur bench's, is now the largest at 54 to 60
-       CPU-s. L(1 MHz) of the ring moved by 0.07 dB at ff_cold and 0.06 dB at tt, its jitter term by
+       within 0.05%). Run back to back at ff_cold the bench took 103 against 129 CPU-s (pump 8 against
+       26, ring noise 18 against 26, band table 23 against 29), and 186 against 252 CPU-s when the host
+       was more loaded. At tt it took 192 against 237 CPU-s, not back to back. The charge curve's run,
+       whose deck is the fractional-spur bench's, is now the largest part (27 to 32 CPU-s in the first
+       pair). L(1 MHz) of the ring moved by 0.07 dB at ff_cold and 0.06 dB at tt, its jitter term by
        0.02 ps, the total jitter by under 0.01 ps and the phase margin by 0.01 degrees at most (model
        bench, schematic).
    * - Cuts of the model bench that were tried and dropped.
