@@ -80,23 +80,31 @@ def test_pump_currents_are_positive_and_in_code_order():
     assert up[99] == pytest.approx(100 * 1.25e-6) and down[126] == pytest.approx(127 * 1.26e-6)
 
 
-def test_pump_run_measures_the_lower_half_and_a_few_top_codes():
+def test_pump_run_measures_the_low_codes_and_both_ends_of_every_bit():
+    print("blocks: codes the pump run measures")
     codes = blocks.measured_codes()
-    assert codes[:63] == list(range(1, 64))
-    assert set(codes[63:]) == {64, 80, 96, 112, 127}
+    assert codes == sorted(set(codes))
+    assert codes[:7] == list(range(1, 8))
+    assert set(codes[7:]) == {8, 12, 15, 16, 24, 31, 32, 40, 48, 56, 63, 64, 80, 96, 112, 127}
+    for bit in (8, 16, 32, 64):
+        assert bit in codes and 2 * bit - 1 in codes
 
 
-def test_pump_top_codes_keep_the_bit_weights():
+def test_pump_codes_keep_the_bit_weights():
     print("blocks: pump table from unequal bit weights")
     # An up DAC whose bits are 1% off in turn, and a down DAC that compresses with current
     up_weights = [1.25e-6 * (1 << bit) * (1.01 if bit % 2 else 0.99) for bit in range(7)]
     up, down = blocks.pump_currents(pump_values(up=lambda code: weighted(code, up_weights),
                                                 down=lambda code: 1.25e-6 * code * (1 - 1e-4 * code)))
-    for code in (1, 63, 64, 65, 79, 81, 100, 126, 127):
+    for code in range(1, 128):
         assert up[code - 1] == pytest.approx(weighted(code, up_weights), rel=1e-9), code
     truth = [1.25e-6 * code * (1 - 1e-4 * code) for code in range(1, 128)]
     assert np.max(np.abs(np.array(down) / truth - 1)) < 1e-3
     assert down[95] == pytest.approx(truth[95], rel=1e-9)
+
+    # A code of a bit's range follows the code below it, not a straight line between the anchors
+    assert up[20] - up[4] == pytest.approx(up_weights[4], rel=1e-9)
+    assert up[9] - up[7] == pytest.approx(up_weights[1], rel=1e-9)
 
 
 def test_pump_table_short_or_garbled_fails():
@@ -118,8 +126,8 @@ def test_pump_table_short_or_garbled_fails():
     with pytest.raises(MeasureError):
         blocks.pump_currents(values)
     values = pump_values()
-    values["icp_up_33"], values["icp_up_32"] = values["icp_up_32"], values["icp_up_33"]
-    with pytest.raises(MeasureError, match="falls from code 32"):
+    values["icp_up_32"], values["icp_up_31"] = values["icp_up_31"], values["icp_up_32"]
+    with pytest.raises(MeasureError, match="falls from code 31"):
         blocks.pump_currents(values)
 
 
@@ -415,6 +423,76 @@ def linear_table(base=700e6, ratio=1.07, gain=400e6):
 def test_band_points_hold_the_calibration_levels():
     assert blocks.band_points(1.8) == [0.4, 0.6, 0.8, 1.0, 1.35]
     assert blocks.band_points(1.71)[-1] == pytest.approx(1.26)
+
+
+def test_band_runs_last_five_periods_of_the_band_below():
+    print("blocks: band run lengths")
+    assert blocks.band_stops(None, 5) == [14e-9] * 5
+    stops = blocks.band_stops([500e6, 1e9, 2e9], 3)
+    assert stops == pytest.approx([14e-9, 10.5e-9, 8e-9])
+    for below in ([1e9, float("nan"), 1e9], [1e9, 0.0, 1e9], [1e9, 1e9]):
+        with pytest.raises(MeasureError):
+            blocks.band_stops(below, 3)
+
+
+def test_band_commands_set_band_and_control_before_each_run():
+    print("blocks: band run commands")
+    lines = blocks.band_commands(1.8, 5, [(0, 0.4, 14e-9), (3, 1.0, 9e-9)])
+    assert lines[:4] == ["alter vband0 dc=1.8", "alter vband1 dc=0", "alter vband2 dc=1.8", "alter vctrl dc=0.4"]
+    assert lines[4] == "tran 2e-11 1.4e-08 0 2e-11"
+    assert lines[5] == "wrdata band_5_0.txt v(out) i(vreg)"
+    assert lines[11:13] == ["tran 2e-11 9e-09 0 2e-11", "wrdata band_5_3.txt v(out) i(vreg)"]
+    deck = blocks.band_deck("h.spice", "n.spice", 1.8)
+    assert "ven ens 0 pwl(0 0 5e-11 1.8)" in deck.splitlines()
+    assert ".control" not in deck
+
+
+class FakeRing:
+    """Stands in for the interactive band run, writing a sine at FREQUENCY(band, control) for each run."""
+
+    runs = []
+
+    def __init__(self, deck, folder, name, cpu_limit_s):
+        self.folder = folder
+        self.levels = {}
+
+    def send(self, commands, label):
+        for line in commands:
+            words = line.split()
+            if words[0] == "alter":
+                self.levels[words[1]] = float(words[2].split("=")[1])
+            elif words[0] == "tran":
+                stop = float(words[2])
+            elif words[0] == "wrdata":
+                band = sum(1 << bit for bit in range(3) if self.levels["vband%d" % bit] > 0)
+                time = np.arange(0.0, stop + 1e-15, 20e-12)
+                out = 0.9 + 0.9 * np.sin(2 * np.pi * FakeRing.frequency(band, self.levels["vctrl"]) * time - 0.1)
+                current = np.full_like(time, -1e-3 * (1 + band))
+                np.savetxt(self.folder / words[1], np.column_stack([time, out, time, current]))
+                FakeRing.runs.append((band, self.levels["vctrl"], stop))
+
+    def close(self):
+        pass
+
+
+def test_band_table_runs_a_slow_point_again(monkeypatch, tmp_path):
+    print("blocks: band table from synthetic runs, one point slower than the band below")
+
+    def frequency(band, control):
+        if band == 3 and control == 0.4:
+            return 500e6
+        return 1e9 + 50e6 * band + 100e6 * control
+
+    FakeRing.frequency, FakeRing.runs = staticmethod(frequency), []
+    monkeypatch.setattr(blocks.ngspice, "Interactive", FakeRing)
+    table, currents = blocks.measure_bands("h.spice", "n.spice", tmp_path, 1.8)
+    for band in range(8):
+        controls, freqs = table[band]
+        assert freqs == pytest.approx([frequency(band, control) for control in controls], rel=2e-4), band
+        assert currents[band] == pytest.approx([1e-3 * (1 + band)] * 5)
+    slow = [run for run in FakeRing.runs if run[:2] == (3, 0.4)]
+    assert [stop for _, _, stop in slow] == pytest.approx([5.5e-9 + 5 / frequency(2, 0.4), 14e-9])
+    assert len(FakeRing.runs) == 41
 
 
 def test_lock_point_picks_the_nearest_band():
