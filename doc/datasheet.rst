@@ -428,7 +428,7 @@ taken at the corner and shaped by the loop fitted there.
    * - Source
      - How it is measured
    * - Ring
-     - Impulse sensitivity from 24 charge kicks in one transient of the extracted ring, and .noise at
+     - Impulse sensitivity from 20 charge kicks in one transient of the extracted ring, and .noise at
        twelve points of its cycle
    * - Regulator and bias
      - .noise of the bias and regulator on vreg, loaded by the extracted ring at the jitter case's band

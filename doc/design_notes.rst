@@ -909,15 +909,16 @@ Loop model and behavioural loop
        between them, 23 codes a direction, and every other code is the code below it plus that bit's
        share (no code moved by more than 1.1e-4 of its current at ff_cold and tt). Operating points go
        straight to gmin stepping in steps of 2 (280 iterations, every current the same to six digits).
-       The ring takes 16 kicks, and the band table runs in one interactive ngspice with the ring enabled
+       The ring takes 20 kicks, and the band table runs in one interactive ngspice with the ring enabled
        at the start, each band above the first for five periods of the band below (every frequency
        within 0.05%). Run back to back at ff_cold the bench took 103 against 129 CPU-s (pump 8 against
-       26, ring noise 18 against 26, band table 23 against 29), and 186 against 252 CPU-s when the host
+       26, ring noise 18 against 26 with 16 kicks, band table 23 against 29), and 186 against 252 CPU-s when the host
        was more loaded. At tt it took 192 against 237 CPU-s, not back to back. The charge curve's run,
        whose deck is the fractional-spur bench's, is now the largest part (27 to 32 CPU-s in the first
        pair). L(1 MHz) of the ring moved by 0.07 dB at ff_cold and 0.06 dB at tt, its jitter term by
        0.02 ps, the total jitter by under 0.01 ps and the phase margin by 0.01 degrees at most (model
-       bench, schematic).
+       bench, extracted ring and pump, other blocks from their schematics). The kept bench takes 20
+       kicks, the low end of the 20 to 50 that an impulse sensitivity fit usually takes.
    * - Cuts of the model bench that were tried and dropped.
      - A dc sweep of the pump code took twice as long, because ngspice in HSPICE compatibility solves
        every sweep point from zero. Steps of the code in a transient left the pump up to 6% off after 50

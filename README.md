@@ -75,7 +75,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | Slack of div_clk's Gray count into the lock detector's samplers against 2.3 ns, latency included | 1.920 ns (slow) | at least 0 (project row) | flow bench, CI | layout |
 | Controller area | 97 278 um² core, 3632 cells | | flow bench, CI | layout |
 
-Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The jitter counts the ring (impulse sensitivity from 24 charge kicks in one transient and .noise at twelve points of its cycle), the bias and regulator noise on vreg (.noise with the drawn ring as load) times the ring's supply gain measured on its extracted netlist, the pump (.noise), R1, R3, and the modulator's bit-exact sequence through the sampled loop with the detector and pump's charge curve measured at the corner. The model bench prints each term and the total through a linear loop beside the row's figure:
+Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The jitter counts the ring (impulse sensitivity from 20 charge kicks in one transient and .noise at twelve points of its cycle), the bias and regulator noise on vreg (.noise with the drawn ring as load) times the ring's supply gain measured on its extracted netlist, the pump (.noise), R1, R3, and the modulator's bit-exact sequence through the sampled loop with the detector and pump's charge curve measured at the corner. The model bench prints each term and the total through a linear loop beside the row's figure:
 
 | Term, k = 254, worst N (estimate) | tt | ss_hot | ff_cold |
 |---|---|---|---|
