@@ -161,3 +161,31 @@ def test_deck_turns_on_the_bypass_after_the_operating_point():
     lines = text.splitlines()
     assert lines.index("run") < lines.index("option bypass=1") < lines.index("resume")
     assert lines.index("stop after %d" % divider.BYPASS_AFTER_STEPS) < lines.index("run")
+
+
+def test_deck_without_control_leaves_the_run_to_the_caller():
+    text = divider.deck("pairs divider run", "h.spice", "n.spice", 1.8, 1e-9, [], [9], 20e-9,
+                        ["v(clk)", "v(out)"], control=False)
+    assert ".control" not in text and "wrdata" not in text
+    assert text.rstrip().endswith(".end")
+    assert "vr0 rs0 0 pwl(0 1.8)" in text and "vr1 rs1 0 pwl(0 0)" in text
+
+
+def test_bit_alter_loads_only_changing_bits():
+    words = [9, 13, 9]
+    times = [20e-9, 30e-9]
+    assert divider.bit_alter(0, times, words, 1.8) is None
+    assert divider.bit_alter(3, times, words, 1.8) is None
+    line = divider.bit_alter(2, times, words, 1.8)
+    assert line.startswith("alter @vr2[pwl] = [ 0 0 2e-08 0 2.005e-08 1.8 3e-08 1.8 3.005e-08 0")
+    assert line.endswith(" ]")
+
+
+def test_bit_alter_matches_the_source_it_replaces():
+    words = [5, 6, 12, 7]
+    times = [10e-9, 21e-9, 33e-9]
+    for bit in range(4):
+        source = divider.bit_source(bit, times, words, 1.8)
+        line = divider.bit_alter(bit, times, words, 1.8)
+        values = source[source.index("(") + 1:-1]
+        assert line is None and len(values.split()) == 2 or line.endswith("[ %s ]" % values)

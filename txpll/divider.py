@@ -20,17 +20,19 @@ CHUNK_CYCLES = 700
 SUPPLY_CLOCK_HZ = 1e9
 SUPPLY_RATIO = 10
 
-# The opening run holds the first word for the start-up and two whole output periods. The first
-# output edge came 3.4 to 3.7 input cycles after the start at tt and ss_hot.
+# Each run holds the first word for the start-up and one whole output period, and the word
+# changes are placed from the output edge that follows. The first output edge came 3.4 to 3.7
+# input cycles after the start at tt and ss_hot.
 LEAD_START_CYCLES = 8
-LEAD_PERIODS = 2
+LEAD_PERIODS = 1
 EDGE_S = 50e-12
 
-# Solver settings of the divider runs. A 100 ps step cap with trtol=2 lets the truncation error
+# Solver settings of the divider runs. A 100 ps step cap with trtol=3 lets the truncation error
 # place the points, and abstol=10 nA with vntol=1 mV lets the device bypass skip idle devices.
-# Against a 10 ps step cap the output edges moved by 2 to 3 ps, as with the former 25 ps cap.
+# Against a 10 ps step cap the output edges of the pairs moved by up to 7.5 ps (3.7 ps at
+# trtol=2), far inside the 0.1 ns between GAP_S and MARGIN_S.
 STEP_S = 100e-12
-SOLVER = "method=trap klu trtol=2 abstol=1e-8 vntol=1e-3"
+SOLVER = "method=trap klu trtol=3 abstol=1e-8 vntol=1e-3"
 
 # The bypass is switched on only after the first steps, because with it the operating point
 # converged falsely (the clock inverter's output at 1.0 V).
@@ -146,7 +148,8 @@ def stream_changes(first_edge, words, period, ref_period):
     return start + ref_period * np.arange(len(words) - 1), edges[-1]
 
 
-def bit_source(bit, change_times, words, vdd):
+def bit_points(bit, change_times, words, vdd):
+    """Time and value pairs of ratio bit BIT, with a ramp of EDGE_S at each change that flips it."""
     if len(change_times) > 1 and np.min(np.diff(change_times)) <= EDGE_S:
         raise measure.MeasureError("word changes closer than one edge apart")
     points = ["0 %g" % (vdd * ((words[0] >> bit) & 1))]
@@ -154,10 +157,23 @@ def bit_source(bit, change_times, words, vdd):
         if (before >> bit) & 1 != (after >> bit) & 1:
             points.append("%.12g %g %.12g %g" % (time, vdd * ((before >> bit) & 1),
                                                 time + EDGE_S, vdd * ((after >> bit) & 1)))
-    return "vr%d rs%d 0 pwl(%s)" % (bit, bit, " ".join(points))
+    return points
 
 
-def deck(title, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False):
+def bit_source(bit, change_times, words, vdd):
+    return "vr%d rs%d 0 pwl(%s)" % (bit, bit, " ".join(bit_points(bit, change_times, words, vdd)))
+
+
+def bit_alter(bit, change_times, words, vdd):
+    """Command that loads a new waveform into ratio bit BIT; None where the bit never changes."""
+    points = bit_points(bit, change_times, words, vdd)
+    if len(points) == 1:
+        return None
+    return "alter @vr%d[pwl] = [ %s ]" % (bit, " ".join(points))
+
+
+def deck(title, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False,
+         control=True):
     lines = ngspice.deck_head("* %s" % title, header, netlist) + [
              "vdd vdd 0 %g" % vdd,
              "vdiv vdd vdiv 0",
@@ -180,17 +196,18 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
                   "cpre pre 0 5f"]
     lines += [".option %s" % SOLVER,
               ".save %s" % " ".join(probes),
-              ".tran %g %.12g" % (STEP_S, stop),
-              ".control",
-              "stop after %d" % BYPASS_AFTER_STEPS,
-              "run",
-              "delete all",
-              "option bypass=1",
-              "resume",
-              "wrdata %s.txt %s" % (title.split()[0], " ".join(probes)),
-              ".endc",
-              ".end"]
+              ".tran %g %.12g" % (STEP_S, stop)]
+    if control:
+        lines += [".control"] + start_commands() + [
+                  "resume",
+                  "wrdata %s.txt %s" % (title.split()[0], " ".join(probes)),
+                  ".endc"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def start_commands():
+    return ["stop after %d" % BYPASS_AFTER_STEPS, "run", "delete all", "option bypass=1"]
 
 
 def simulate(name, folder, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False):
@@ -202,24 +219,50 @@ def simulate(name, folder, header, netlist, vdd, period, change_times, words, st
     return waves
 
 
-def first_edge(name, folder, header, netlist, vdd, period, word, prescaler=False):
-    """Last output edge of an opening run at constant WORD, from a short run identical up to that time."""
-    stop = (LEAD_START_CYCLES + LEAD_PERIODS * word) * period
-    waves = simulate(name + "_lead", folder, header, netlist, vdd, period, [], [word], stop,
-                     ["v(clk)", "v(out)"], prescaler)
-    edges = measure.crossings(waves["time"], waves["v(out)"], LEVEL * vdd / 1.8)
-    if edges.size < LEAD_PERIODS + 1:
-        raise measure.MeasureError("%s: divider gave %d output edges in its opening run" % (name, edges.size))
-    return edges[-1]
+def check(name, folder, header, netlist, vdd, period, words, place, prescaler=False):
+    """Run a word sequence and return the count of wrong periods and of wrong prescaler periods.
 
-
-def check(name, folder, header, netlist, vdd, period, words, changes, prescaler=False):
-    """Run a word sequence and return the count of wrong periods."""
-    start, times, last = changes
-    stop = last + words[-1] * period + 2e-9
+    The opening word is held for the start-up and LEAD_PERIODS whole output periods. The run then
+    pauses, PLACE turns the next output edge into the word changes, and the same run goes on with
+    them loaded into the ratio-bit sources.
+    """
     probes = ["v(clk)", "v(out)"] + (["v(pre)"] if prescaler else [])
-    waves = simulate(name, folder, header, netlist, vdd, period, times, words, stop, probes, prescaler)
+    opening = (LEAD_START_CYCLES + LEAD_PERIODS * words[0]) * period
+    bound = opening + (sum(words) + 3 * words[0]) * period + 3e-9
+    text = deck("%s divider run" % name, header, netlist, vdd, period, [], [words[0]], bound, probes,
+                prescaler, control=False)
+    session = ngspice.Interactive(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
     level = LEVEL * vdd / 1.8
+    try:
+        # hold the opening word and find the anchor edge
+        session.send(start_commands() + ["stop when time = %.12g" % opening, "resume",
+                                         "wrdata %s_lead.txt v(out)" % name], "opening")
+        lead = ngspice.read_wrdata(folder / ("%s_lead.txt" % name), ["v(out)"])
+        if lead["time"][-1] < 0.99 * opening:
+            raise ngspice.SimulationError("%s: opening stopped at %g s of %g s" % (name, lead["time"][-1], opening))
+        edges = measure.crossings(lead["time"], lead["v(out)"], level)
+        if edges.size < LEAD_PERIODS + 1:
+            raise measure.MeasureError("%s: divider gave %d output edges in its opening" % (name, edges.size))
+        # anchor on the next edge, which the held word puts one whole period after the last
+        start = edges[-1] + words[0] * period
+        times, last = place(start)
+        while times.size and times[0] <= lead["time"][-1] + EDGE_S:
+            start += words[0] * period
+            times, last = place(start)
+
+        # load the word changes and run on
+        stop = last + words[-1] * period + 2e-9
+        loads = [bit_alter(bit, times, words, vdd) for bit in range(4)]
+        session.send(["delete all"] + [line for line in loads if line] +
+                     ["stop when time = %.12g" % stop, "resume",
+                      "wrdata %s.txt %s" % (name, " ".join(probes))], "word sequence")
+    finally:
+        session.close()
+    waves = ngspice.read_wrdata(folder / ("%s.txt" % name), probes)
+    if waves["time"][-1] < 0.99 * stop:
+        raise ngspice.SimulationError("%s stopped at %g s of %g s" % (name, waves["time"][-1], stop))
+
+    # count each period against the word it took
     clock = measure.crossings(waves["time"], waves["v(clk)"], level)
     edges = measure.crossings(waves["time"], waves["v(out)"], level)
     edges = edges[edges > start - period / 2]
@@ -298,9 +341,8 @@ def main():
         if not 4 <= low < high <= 15:
             raise measure.MeasureError("pair ratios %s lie outside 4..15" % args.pair_ratios)
         words = debruijn(range(low, high + 1))
-        edge = first_edge("pairs", folder, header, netlist, vdd, period, words[0], True)
-        times, last = pair_changes(edge, words, period)
-        errors, prescale = check("pairs", folder, header, netlist, vdd, period, words, (edge, times, last), True)
+        errors, prescale = check("pairs", folder, header, netlist, vdd, period, words,
+                                 lambda edge: pair_changes(edge, words, period), True)
         figures["pair_errors"] = errors
         figures["prescaler_errors"] = prescale
 
@@ -315,9 +357,8 @@ def main():
             for index in range(chunks):
                 words = ratios[index * size:(index + 1) * size]
                 name = "stream_k%d_%d" % (k, index)
-                edge = first_edge(name, folder, header, netlist, vdd, period, words[0])
-                times, last = stream_changes(edge, words, period, 1 / REF_HZ)
-                errors, _ = check(name, folder, header, netlist, vdd, period, words, (edge, times, last))
+                errors, _ = check(name, folder, header, netlist, vdd, period, words,
+                                  lambda edge: stream_changes(edge, words, period, 1 / REF_HZ))
                 stream += errors
         figures["stream_errors"] = stream
 
