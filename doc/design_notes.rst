@@ -596,6 +596,41 @@ Divider
        24 ps against the 10 ps run, where the bench's settings move them by 2 to 5 ps.
      - The divider runs keep trtol 2 and the default reltol and chgtol. For the streams, trtol 4 and 7
        gave as many iterations as trtol 2, and a smooth clock source without breakpoints gave more.
+   * - The divider bench took 6.8 to 7.6 CPU-min a corner in the last CI, about 22 of the 105 that the
+       whole sign-off may take on this host.
+     - Each word sequence was preceded by a run of its own to find the anchor edge, with its own
+       netlist read, operating point and opening cycles, and trtol 2 held the step at 20 to 35 ps
+       through most of every clock cycle.
+     - Each word sequence is one interactive ngspice run. The opening word is held for the start-up
+       and one output period, the run pauses, the word changes are placed from the next output edge
+       and loaded into the ratio-bit sources with ``alter``, and the run resumes. The solver uses
+       trtol 3. The check's tolerance is unchanged: each output edge must lie within a quarter input
+       period of its launching clock edge (0.17 ns at the tt pair clock), and a change placed 0.4 ns
+       from an edge counts as wrong within 0.3 ns of it, so an edge can move by 0.1 ns before a count
+       changes. On a 150 ns stretch of the pairs run at tt (schematic) the output edges lie within
+       7.5 ps of a run with a 10 ps step cap (3.7 ps at trtol 2). Both runs were made on one host
+       shared with other runs. Alone, trtol 3 cut the Newton iterations on that stretch by 12%, and
+       by 6% on a stretch of the k = 1 stream, whose edges moved by 1.9 ps. The whole bench took 599
+       CPU-s at tt against 774 for the unchanged bench, with 16% fewer time points (27 949 against
+       33 175 in the pairs, 29 033 against 34 286 in the k = 1 stream), and 536 CPU-s at ff_cold,
+       where the unchanged bench was not run on this host. The figures are those of the unchanged
+       bench: ring top 1324 MHz and pair clock 1456 MHz at tt (1737 and 1910 MHz at ff_cold), and
+       0 wrong periods and 0 prescaler errors at both corners.
+   * - A clock source without breakpoints (a B source with tanh edges of the pulse's mid-swing slope)
+       cut the Newton iterations on the 150 ns stretch of the pairs by 26% at the 100 ps cap and by
+       38% with a 40 ps cap and trtol 3, but the output edges moved by up to 26 and 14 ps against a
+       10 ps run with the same clock. In the k = 1 stream they moved by up to 42 ps against the pulse
+       run.
+     - Without a breakpoint at each clock corner, trapezoidal steps run across the clock inverter's
+       edge at full order.
+     - The pulse clock stays.
+   * - Other settings on the same stretch: trtol 4 and 7 cut the iterations by 15% and 20% and moved
+       the edges by up to 10 and 19 ps; gear took 24% more; vntol 3 mV and abstol 100 nA changed the
+       iterations by 2% or less; a 250 ps step cap saved under 1% in the streams; ``gminsteps=10`` cut
+       the pairs' operating point from about 7 to 3 CPU-s but left the prescaler's counter flop in
+       its other state.
+     - The steps are set by truncation error and by the clock's breakpoints, not by Newton tolerance.
+     - None was taken.
 
 Closed loop
 -----------
