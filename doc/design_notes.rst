@@ -613,9 +613,9 @@ Divider
        by 6% on a stretch of the k = 1 stream, whose edges moved by 1.9 ps. The whole bench took 599
        CPU-s at tt against 774 for the unchanged bench, with 16% fewer time points (27 949 against
        33 175 in the pairs, 29 033 against 34 286 in the k = 1 stream), and 536 CPU-s at ff_cold,
-       where the unchanged bench was not run on this host. The figures are those of the unchanged
-       bench: ring top 1324 MHz and pair clock 1456 MHz at tt (1737 and 1910 MHz at ff_cold), and
-       0 wrong periods and 0 prescaler errors at both corners.
+       where the unchanged bench was not run on this host. At tt every figure equals the unchanged
+       bench's (ring top 1324 MHz, pair clock 1456 MHz, 0 wrong periods, 0 prescaler errors). At
+       ff_cold the ring top is 1737 MHz, the pair clock 1910 MHz, and no period is wrong.
    * - A clock source without breakpoints (a B source with tanh edges of the pulse's mid-swing slope)
        cut the Newton iterations on the 150 ns stretch of the pairs by 26% at the 100 ps cap and by
        38% with a 40 ps cap and trtol 3, but the output edges moved by up to 26 and 14 ps against a
