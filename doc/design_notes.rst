@@ -601,21 +601,23 @@ Divider
      - Each word sequence was preceded by a run of its own to find the anchor edge, with its own
        netlist read, operating point and opening cycles, and trtol 2 held the step at 20 to 35 ps
        through most of every clock cycle.
-     - Each word sequence is one interactive ngspice run. The opening word is held for the start-up
-       and one output period, the run pauses, the word changes are placed from the next output edge
-       and loaded into the ratio-bit sources with ``alter``, and the run resumes. The solver uses
-       trtol 3. The check's tolerance is unchanged: each output edge must lie within a quarter input
-       period of its launching clock edge (0.17 ns at the tt pair clock), and a change placed 0.4 ns
-       from an edge counts as wrong within 0.3 ns of it, so an edge can move by 0.1 ns before a count
-       changes. On a 150 ns stretch of the pairs run at tt (schematic) the output edges lie within
-       7.5 ps of a run with a 10 ps step cap (3.7 ps at trtol 2). Both runs were made on one host
-       shared with other runs. Alone, trtol 3 cut the Newton iterations on that stretch by 12%, and
-       by 6% on a stretch of the k = 1 stream, whose edges moved by 1.9 ps. The whole bench took 599
-       CPU-s at tt against 774 for the unchanged bench, with 16% fewer time points (27 949 against
-       33 175 in the pairs, 29 033 against 34 286 in the k = 1 stream), and 536 CPU-s at ff_cold,
-       where the unchanged bench was not run on this host. At tt every figure equals the unchanged
-       bench's (ring top 1324 MHz, pair clock 1456 MHz, 0 wrong periods, 0 prescaler errors). At
-       ff_cold the ring top is 1737 MHz, the pair clock 1910 MHz, and no period is wrong.
+     - Each word sequence is one interactive ngspice run. The opening word is held for the start-up and
+       one output period, the run pauses, the word changes are placed from the next output edge and
+       loaded into the ratio-bit sources with ``alter``, and the run resumes. Sources altered in a
+       paused run set no breakpoints, so the steps no longer land on the bit ramps (the nearest points
+       lie 1 to 13 ps away), which settle 0.3 ns or more before the edge that takes them. The solver
+       uses trtol 3. The check's tolerance is unchanged: each output edge must lie within a quarter
+       input period of its launching clock edge (0.17 ns at the tt pair clock), and a change placed 0.4
+       ns from an edge counts as wrong within 0.3 ns of it, so an edge can move by 0.1 ns before a count
+       changes. On a 150 ns stretch of the pairs run at tt (schematic) the output edges lie within 7.5
+       ps of a run with a 10 ps step cap (3.7 ps at trtol 2). Alone, trtol 3 cut the Newton iterations
+       on that stretch by 12%, and by 6% on a stretch of the k = 1 stream, whose edges moved by 1.9 ps.
+       The whole bench took 599 CPU-s at tt against 774 for the unchanged bench, both on one host shared
+       with other runs, with 16% fewer time points (27 949 against 33 175 in the pairs, 29 033 against
+       34 286 in the k = 1 stream), and 536 CPU-s at ff_cold, where the unchanged bench was not run on
+       this host. At tt every figure equals the unchanged bench's (ring top 1324 MHz, pair clock 1456
+       MHz, 0 wrong periods, 0 prescaler errors). At ff_cold the ring top is 1737 MHz, the pair clock
+       1910 MHz, and no period is wrong.
    * - A clock source without breakpoints (a B source with tanh edges of the pulse's mid-swing slope)
        cut the Newton iterations on the 150 ns stretch of the pairs by 26% at the 100 ps cap and by
        38% with a 40 ps cap and trtol 3, but the output edges moved by up to 26 and 14 ps against a

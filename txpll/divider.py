@@ -250,7 +250,8 @@ def check(name, folder, header, netlist, vdd, period, words, place, prescaler=Fa
             start += words[0] * period
             times, last = place(start)
 
-        # load the word changes and run on
+        # Load the word changes and run on. Sources altered in a paused run set no breakpoints, so
+        # the steps need not land on the bit ramps, which settle long before the edge that takes them.
         stop = last + words[-1] * period + 2e-9
         loads = [bit_alter(bit, times, words, vdd) for bit in range(4)]
         session.send(["delete all"] + [line for line in loads if line] +
