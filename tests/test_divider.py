@@ -189,3 +189,12 @@ def test_bit_alter_matches_the_source_it_replaces():
         line = divider.bit_alter(bit, times, words, 1.8)
         values = source[source.index("(") + 1:-1]
         assert line is None and len(values.split()) == 2 or line.endswith("[ %s ]" % values)
+
+
+def test_deck_sets_the_truncation_tolerance_given():
+    text = divider.deck("stream divider run", "h.spice", "n.spice", 1.8, 1e-9, [], [9], 20e-9,
+                        ["v(clk)", "v(out)"], control=False, trtol=divider.STREAM_TRTOL)
+    option = [line for line in text.splitlines() if line.startswith(".option")]
+    assert option == [".option %s trtol=4" % divider.SOLVER]
+    assert "trtol=3" in divider.deck("pairs divider run", "h.spice", "n.spice", 1.8, 1e-9, [], [9], 20e-9,
+                                     ["v(clk)", "v(out)"])

@@ -19,6 +19,7 @@ STREAM_CYCLES = 1000
 CHUNK_CYCLES = 700
 SUPPLY_CLOCK_HZ = 1e9
 SUPPLY_RATIO = 10
+SUPPLY_TRTOL = 2
 
 # Each run holds the first word for the start-up and one whole output period, and the word
 # changes are placed from the output edge that follows. The first output edge came 3.4 to 3.7
@@ -27,12 +28,14 @@ LEAD_START_CYCLES = 8
 LEAD_PERIODS = 1
 EDGE_S = 50e-12
 
-# Solver settings of the divider runs. A 100 ps step cap with trtol=3 lets the truncation error
-# place the points, and abstol=10 nA with vntol=1 mV lets the device bypass skip idle devices.
-# Against a 10 ps step cap the output edges of the pairs moved by up to 7.5 ps (3.7 ps at
-# trtol=2), far inside the 0.1 ns between GAP_S and MARGIN_S.
+# Solver settings of the divider runs. A 100 ps step cap lets the truncation error place the
+# points, and abstol=10 nA with vntol=1 mV lets the device bypass skip idle devices. Against a
+# 10 ps step cap the output edges moved by up to 7.5 ps in the pairs at trtol=3 and 7.3 ps in a
+# stream at trtol=4 (3.7 and 3.1 ps at trtol=2), far inside the 0.1 ns between GAP_S and MARGIN_S.
 STEP_S = 100e-12
-SOLVER = "method=trap klu trtol=3 abstol=1e-8 vntol=1e-3"
+SOLVER = "method=trap klu abstol=1e-8 vntol=1e-3"
+PAIR_TRTOL = 3
+STREAM_TRTOL = 4
 
 # The bypass is switched on only after the first steps, because with it the operating point
 # converged falsely (the clock inverter's output at 1.0 V).
@@ -173,7 +176,7 @@ def bit_alter(bit, change_times, words, vdd):
 
 
 def deck(title, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False,
-         control=True):
+         control=True, trtol=PAIR_TRTOL):
     lines = ngspice.deck_head("* %s" % title, header, netlist) + [
              "vdd vdd 0 %g" % vdd,
              "vdiv vdd vdiv 0",
@@ -194,7 +197,7 @@ def deck(title, header, netlist, vdd, period, change_times, words, stop, probes,
                   "xcount pre qd 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1",
                   "xqd q 0 0 vdd vdd qd sky130_fd_sc_hd__inv_1",
                   "cpre pre 0 5f"]
-    lines += [".option %s" % SOLVER,
+    lines += [".option %s trtol=%g" % (SOLVER, trtol),
               ".save %s" % " ".join(probes),
               ".tran %g %.12g" % (STEP_S, stop)]
     if control:
@@ -211,7 +214,8 @@ def start_commands():
 
 
 def simulate(name, folder, header, netlist, vdd, period, change_times, words, stop, probes, prescaler=False):
-    text = deck("%s divider run" % name, header, netlist, vdd, period, change_times, words, stop, probes, prescaler)
+    text = deck("%s divider run" % name, header, netlist, vdd, period, change_times, words, stop, probes, prescaler,
+                trtol=SUPPLY_TRTOL)
     ngspice.run(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
     waves = ngspice.read_wrdata(folder / ("%s.txt" % name), probes)
     if waves["time"][-1] < 0.99 * stop:
@@ -219,7 +223,7 @@ def simulate(name, folder, header, netlist, vdd, period, change_times, words, st
     return waves
 
 
-def check(name, folder, header, netlist, vdd, period, words, place, prescaler=False):
+def check(name, folder, header, netlist, vdd, period, words, place, prescaler=False, trtol=PAIR_TRTOL):
     """Run a word sequence and return the count of wrong periods and of wrong prescaler periods.
 
     The opening word is held for the start-up and LEAD_PERIODS whole output periods. The run then
@@ -230,7 +234,7 @@ def check(name, folder, header, netlist, vdd, period, words, place, prescaler=Fa
     opening = (LEAD_START_CYCLES + LEAD_PERIODS * words[0]) * period
     bound = opening + (sum(words) + 3 * words[0]) * period + 3e-9
     text = deck("%s divider run" % name, header, netlist, vdd, period, [], [words[0]], bound, probes,
-                prescaler, control=False)
+                prescaler, control=False, trtol=trtol)
     session = ngspice.Interactive(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
     level = LEVEL * vdd / 1.8
     try:
@@ -359,7 +363,8 @@ def main():
                 words = ratios[index * size:(index + 1) * size]
                 name = "stream_k%d_%d" % (k, index)
                 errors, _ = check(name, folder, header, netlist, vdd, period, words,
-                                  lambda edge: stream_changes(edge, words, period, 1 / REF_HZ))
+                                  lambda edge: stream_changes(edge, words, period, 1 / REF_HZ),
+                                  trtol=STREAM_TRTOL)
                 stream += errors
         figures["stream_errors"] = stream
 
