@@ -605,19 +605,19 @@ Divider
        one output period, the run pauses, the word changes are placed from the next output edge and
        loaded into the ratio-bit sources with ``alter``, and the run resumes. Sources altered in a
        paused run set no breakpoints, so the steps no longer land on the bit ramps (the nearest points
-       lie 1 to 13 ps away), which settle 0.3 ns or more before the edge that takes them. The solver
-       uses trtol 3. The check's tolerance is unchanged: each output edge must lie within a quarter
-       input period of its launching clock edge (0.17 ns at the tt pair clock), and a change placed 0.4
-       ns from an edge counts as wrong within 0.3 ns of it, so an edge can move by 0.1 ns before a count
-       changes. On a 150 ns stretch of the pairs run at tt (schematic) the output edges lie within 7.5
-       ps of a run with a 10 ps step cap (3.7 ps at trtol 2). Alone, trtol 3 cut the Newton iterations
-       on that stretch by 12%, and by 6% on a stretch of the k = 1 stream, whose edges moved by 1.9 ps.
-       The whole bench took 599 CPU-s at tt against 774 for the unchanged bench, both on one host shared
-       with other runs, with 16% fewer time points (27 949 against 33 175 in the pairs, 29 033 against
-       34 286 in the k = 1 stream), and 536 CPU-s at ff_cold, where the unchanged bench was not run on
-       this host. At tt every figure equals the unchanged bench's (ring top 1324 MHz, pair clock 1456
-       MHz, 0 wrong periods, 0 prescaler errors). At ff_cold the ring top is 1737 MHz, the pair clock
-       1910 MHz, and no period is wrong.
+       lie 1 to 13 ps away), which settle 0.3 ns or more before the edge that takes them. The pairs run
+       at trtol 3 and the streams, whose clock is slower, at trtol 4, while the 1 GHz supply run keeps
+       trtol 2. The check's tolerance is unchanged: each output edge must lie within a quarter input
+       period of its launching clock edge (0.17 ns at the tt pair clock), and a change placed 0.4 ns
+       from an edge counts as wrong within 0.3 ns of it, so an edge can move by 0.1 ns before a count
+       changes. Against runs with a 10 ps step cap over 150 ns at tt (schematic), the output edges lie
+       within 7.5 ps in the pairs (3.7 ps at trtol 2) and 7.3 ps in the k = 1 stream (3.1 ps), with 12%
+       fewer Newton iterations in each. Run one after the other on the same host, the whole bench took
+       278 CPU-s at tt against 364 for the unchanged bench, with 16 to 21% fewer time points (27 949
+       against 33 175 in the pairs, 27 905 and 28 210 against 34 286 and 35 514 in the two streams), and
+       315 CPU-s at ff_cold. At tt every figure equals the unchanged bench's (ring top 1324 MHz, pair
+       clock 1456 MHz, 0 wrong periods, 0 prescaler errors). At ff_cold the ring top is 1737 MHz, the
+       pair clock 1910 MHz, and no period is wrong.
    * - A clock source without breakpoints (a B source with tanh edges of the pulse's mid-swing slope)
        cut the Newton iterations on the 150 ns stretch of the pairs by 26% at the 100 ps cap and by
        38% with a 40 ps cap and trtol 3, but the output edges moved by up to 26 and 14 ps against a
@@ -626,11 +626,11 @@ Divider
      - Without a breakpoint at each clock corner, trapezoidal steps run across the clock inverter's
        edge at full order.
      - The pulse clock stays.
-   * - Other settings on the same stretch: trtol 4 and 7 cut the iterations by 15% and 20% and moved
-       the edges by up to 10 and 19 ps; gear took 24% more; vntol 3 mV and abstol 100 nA changed the
-       iterations by 2% or less; a 250 ps step cap saved under 1% in the streams; ``gminsteps=10`` cut
-       the pairs' operating point from about 7 to 3 CPU-s but left the prescaler's counter flop in
-       its other state.
+   * - Other settings on the same stretch of the pairs: trtol 4 and 7 cut the iterations by 15% and 20%
+       but moved the edges by up to 10 and 19 ps. Gear took 24% more. A vntol of 3 mV or an abstol of
+       100 nA changed the iterations by 2% or less. In the k = 1 stream, trtol 5 moved the edges by 15
+       ps and a 250 ps step cap saved under 1%. ``gminsteps=10`` cut the pairs' operating point from
+       about 7 to 3 CPU-s but left the prescaler's counter flop in its other state.
      - The steps are set by truncation error and by the clock's breakpoints, not by Newton tolerance.
      - None was taken.
 
