@@ -48,9 +48,10 @@ GAP_S = 0.4e-9
 MARGIN_S = 0.3e-9
 LEVEL = 0.9
 
-# CPU allowance of one ngspice run, six times or more what the slowest corner took
+# Stop a stuck run at three times the slowest run seen (322 CPU-s for the pairs on a loaded
+# host) on a host 1.73 times slower
 CPU_BASE_S = 120
-CPU_PER_WORD_S = 10
+CPU_PER_WORD_S = 16
 
 
 def debruijn(symbols, order=2):
