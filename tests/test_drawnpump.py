@@ -22,14 +22,22 @@ def test_worst_code_refuses_no_codes():
         drawnpump.worst_code({})
 
 
-def test_window_deck_drops_only_the_draw_probes(tmp_path):
-    print("drawn pump: the window deck keeps its sweeps and sources, less the schematic's draw probes")
-    deck = drawnpump.window_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 8)
+def test_window_deck_sweeps_every_code_without_draw_probes(tmp_path):
+    print("drawn pump: one window deck sweeps codes 8, 32 and 63, without the schematic's draw probes")
+    deck = drawnpump.window_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, (8, 32, 63))
     assert "echo draw_" not in deck
-    assert deck.count("dc vhold") == 2
-    assert "wrdata window_up.txt" in deck and "wrdata window_down.txt" in deck
+    assert deck.count("dc vhold") == 6
+    for code in (8, 32, 63):
+        assert "wrdata window%d_up.txt" % code in deck and "wrdata window%d_down.txt" % code in deck
     assert "vicp3 icp3_src 0 dc 1.8" in deck and "vicp2 icp2_src 0 dc 0" in deck
     assert "xbias " in deck and "xcp " in deck and "xlf " not in deck
+
+    # Check that each code's bits are set ahead of its own sweeps
+    control = deck.splitlines()
+    for code in (8, 32, 63):
+        sweep = control.index("wrdata window%d_up.txt i(vhold) v(vcp) v(xcp.vidle)" % code)
+        alters = [line for line in control[:sweep] if line.startswith("alter vicp")][-7:]
+        assert alters == ["alter vicp%d dc=%g" % (bit, 1.8 * ((code >> bit) & 1)) for bit in range(7)]
 
 
 def test_cells_file_reads_pump_and_bias(tmp_path, monkeypatch):

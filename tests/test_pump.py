@@ -291,6 +291,26 @@ def test_every_deck_lists_the_blocks_in_one_order():
         assert len(names) >= 2
 
 
+def test_every_deck_saves_what_it_writes():
+    print("pump: each deck saves exactly the vectors its wrdata lines write")
+    header, netlist = Path("header.spice"), Path("cells.spice")
+    settings = {"band": 4, "code": 29, "cal": 0}
+    decks = [pump.window_deck(header, netlist, 1.8, settings),
+             pump.search_deck(header, netlist, 1.8, settings, 0.84, [0.0, 1e-12, 2e-12])[0],
+             pump.spur_deck(header, netlist, 1.8, settings, 0.84, 4e-12)[0]]
+    for deck in decks:
+        lines = deck.splitlines()
+        saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+        written = {tuple(line.split()[2:]) for line in lines if line.startswith("wrdata ")}
+        assert len(saved) == 1 and written == {tuple(saved[0])}
+        assert lines.index("save " + " ".join(saved[0])) < min(index for index, line in enumerate(lines)
+                                                             if line.split()[:1] in (["tran"], ["dc"]))
+    gain = pump.gain_deck(header, netlist, 1.8, 0.8)
+    assert ".save v(out)" in gain.splitlines()
+    written = [line for line in pump.gain_commands(1.8, 3, [0.6, 1.0], "trim") if line.startswith("wrdata")]
+    assert len(written) == 2 and all(line.endswith(" v(out)") for line in written)
+
+
 def test_clock_places_its_offsets():
     print("pump: divider clock 25 ps late in its second cycle")
     text = pump.clock(1.8, 2, [0.0, 25e-12])

@@ -1,7 +1,7 @@
 # Drawn pump mismatch bench
 import sys
 
-from txpll import ngspice, pump
+from txpll import calibration, ngspice, pump
 from txpll import measure as waveform
 
 CODES = (8, 32, 63)
@@ -17,13 +17,22 @@ def cells_file(netlist, folder):
     return path
 
 
-def window_deck(header, cells, vdd, code):
-    """The pump bench's window deck at CODE without its draw probes.
+def window_deck(header, cells, vdd, codes):
+    """The pump bench's window sweeps at each of CODES in one deck, without its draw probes.
 
-    A sample of this bench runs one deck, so there are no draws to compare across decks.
+    A sample of this bench runs one deck, so there are no draws to compare across decks. The
+    sweeps at code C write windowC_up.txt and windowC_down.txt.
     """
-    text = pump.window_deck(header, cells, vdd, {"code": code, "cal": pump.NORMAL_CAL, "band": 0})
-    return "\n".join(line for line in text.splitlines() if not line.startswith("echo draw_")) + "\n"
+    low, _, _ = pump.window_span(vdd)
+    lines = pump.head("* drawn pump currents and idle node over the window", header, cells)
+    lines += pump.bench_lines(vdd, {"code": codes[0], "cal": pump.NORMAL_CAL, "band": 0}, 2, held=low,
+                              drive=pump.WINDOW_DRIVE)
+    lines += [".options klu", ".control", "save i(vhold) v(vcp) v(xcp.vidle)"]
+    for code in codes:
+        lines += ["alter vicp%d dc=%g" % (bit, level * vdd) for bit, level in enumerate(pump.bits(code, calibration.CODE_BITS))]
+        lines += pump.window_sweeps(vdd, "window%d" % code)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def worst_code(results):
@@ -44,12 +53,11 @@ def main():
     cells = cells_file(netlist, folder)
 
     # Sweep up alone and down alone over the window at each code
+    ngspice.run(window_deck(header, cells, vdd, CODES), folder / "window", "window",
+                cpu_limit_s=len(CODES) * pump.WINDOW_CPU_LIMIT_S)
     results = {}
     for code in CODES:
-        name = "window%d" % code
-        ngspice.run(window_deck(header, cells, vdd, code), folder / name, name,
-                    cpu_limit_s=pump.WINDOW_CPU_LIMIT_S)
-        sweeps = [pump.read_window(folder / name / ("window_%s.txt" % direction), vdd)
+        sweeps = [pump.read_window(folder / "window" / ("window%d_%s.txt" % (code, direction)), vdd)
                   for direction in ("up", "down")]
         figures = pump.window_figures(sweeps[0], sweeps[1], (low + high) / 2)
         for direction in ("up", "down"):

@@ -215,7 +215,7 @@ def gain_deck(header, netlist, vdd, level):
         lines.extend(line.format("", index) for line in ring.LOAD)
     for node in ("vref", "vreg", "vctrl", "out"):
         lines.append("cw_%s %s 0 %g" % (node, node, WIRES[node]))
-    lines += [".ic v(xvco.n1)=0", ".options klu method=trap", ".end", ""]
+    lines += [".ic v(xvco.n1)=0", ".options klu method=trap noopiter", ".save v(out)", ".end", ""]
     return "\n".join(lines)
 
 
@@ -240,7 +240,7 @@ def search_deck(header, netlist, vdd, settings, control, offsets):
     lines = head("* detector and pump charge against divider offset", header, netlist)
     lines += bench_lines(vdd, settings, 4, held=control, clocks=clocks)
     lines += start_lines(vdd, control, False)
-    lines += [".options klu method=trap reltol=%g" % SEARCH_RELTOL, ".control"]
+    lines += [".options klu method=trap reltol=%g" % SEARCH_RELTOL, ".control", "save i(vhold) v(ref) v(div)"]
     lines.append("tran %g %g 0 %g" % (SEARCH_MAX_STEP_S, stop, SEARCH_MAX_STEP_S))
     lines.append("wrdata search.txt i(vhold) v(ref) v(div)")
     lines += draw_lines(4) + [".endc", ".end", ""]
@@ -259,7 +259,7 @@ def spur_deck(header, netlist, vdd, settings, control, offset):
     # Loosen reltol and chgtol, as the loop bench does. Against the defaults this cut the run by a
     # fifth and moved the largest ripple term at tt from 7.2 to 5.3 uV, about 3 dB on a spur some
     # 60 dB inside its limit.
-    lines += [".options klu method=trap reltol=4e-3 chgtol=1e-13", ".control"]
+    lines += [".options klu method=trap reltol=4e-3 chgtol=1e-13", ".control", "save v(vctrl) v(vc1) v(ref) v(div)"]
     lines.append("tran %g %g 0 %g" % (step, stop, step))
     lines.append("wrdata spur.txt v(vctrl) v(vc1) v(ref) v(div)")
     lines += draw_lines(len(BLOCK_ORDER)) + [".endc", ".end", ""]
@@ -273,18 +273,33 @@ def window_span(vdd):
     return low, high, (high - low) / count
 
 
-def window_deck(header, netlist, vdd, settings):
-    """Up alone and then down alone into v(ctrl) swept over the window, from sources on the switches."""
+# Switch sources of the window runs, with up alone on
+WINDOW_DRIVE = {"up": 1, "upb": 0, "dn": 0, "dnb": 1}
+
+
+def window_sweeps(vdd, prefix):
+    """Control lines that sweep v(ctrl) over the window with up alone and then down alone.
+
+    They write PREFIX_up.txt and PREFIX_down.txt.
+    """
     low, high, step = window_span(vdd)
-    lines = head("* pump currents and idle node over the window", header, netlist)
-    lines += bench_lines(vdd, settings, 2, held=low, drive={"up": 1, "upb": 0, "dn": 0, "dnb": 1})
-    lines += [".options klu", ".control"]
+    lines = []
     for direction, up, down in (("up", 1, 0), ("down", 0, 1)):
         levels = {"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down}
         lines += ["alter v%s dc=%g" % (name, vdd * level) for name, level in levels.items()]
         lines.append("dc vhold %.6f %.6f %.6f" % (low, high + step / 2, step))
-        lines.append("wrdata window_%s.txt i(vhold) v(vcp) v(xcp.vidle)" % direction)
+        lines.append("wrdata %s_%s.txt i(vhold) v(vcp) v(xcp.vidle)" % (prefix, direction))
         lines.append("destroy all")
+    return lines
+
+
+def window_deck(header, netlist, vdd, settings):
+    """Up alone and then down alone into v(ctrl) swept over the window, from sources on the switches."""
+    low, _, _ = window_span(vdd)
+    lines = head("* pump currents and idle node over the window", header, netlist)
+    lines += bench_lines(vdd, settings, 2, held=low, drive=WINDOW_DRIVE)
+    lines += [".options klu", ".control", "save i(vhold) v(vcp) v(xcp.vidle)"]
+    lines += window_sweeps(vdd, "window")
     lines += draw_lines(2) + [".endc", ".end", ""]
     return "\n".join(lines)
 
