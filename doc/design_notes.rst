@@ -517,6 +517,27 @@ Charge pump
        order, and each run compares seven devices' threshold shifts between its decks and fails if they
        differ.
 
+The pump bench saves only the vectors that it writes (the search, ripple and window runs, and
+v(out) in the ring runs), and its ring runs go straight to gmin stepping as its other decks do. In
+five mismatch samples at ff_cold (``signoff sim signoff/txpll.toml pump --corner ff_cold --samples 5
+-j 1``, extracted pump and ring, the other blocks from their schematics) the bench took 156 CPU-s
+against 188 for the unchanged bench run just before it, and every figure it prints reads the same
+to the printed digits. The drawn pump's bench sweeps its three codes in one deck, which reads the
+models and cells once in place of three times. Its five samples at tt (``cp`` bench, extracted)
+took 59 against 82 CPU-s, with the same figures.
+
+These cuts were tried on the same ff_cold samples and dropped:
+
+- A ripple run bound to 20 steps a ring cycle in place of 25 took more Newton iterations, and the
+  spur moved by up to 18 dB.
+- Reading the ripple over the second and third cycles, so that a three-cycle run would do, gave
+  spurs 1.3 to 3.7 dB higher than over the third and fourth, because the ripple has not settled.
+- Ring runs measured from 2 ns or stopped at 9 or 10 ns read 0.1 to 0.7% faster (read on the
+  bench's own 11 ns waveforms), because the regulator is still settling.
+- Other gmin factors and source stepping did not shorten the ripple run's operating point (1033
+  iterations), and Newton iteration fails at every point of the window sweep, with or without the
+  1 Gohm shunts, so every point keeps its gmin stepping.
+
 
 Spur benches
 ------------
@@ -558,6 +579,30 @@ Spur benches
      - Quantisation noise, not a line: it fell by 3 dB for each doubling of the record.
      - The spur is read on the difference between the run with the sample's pump and a run with a
        matched pump on the same sequence.
+
+The fractional-spur bench leaves out the charge points at -20 and +20 ps, so its charge run holds
+36 reference cycles in place of 42, saves only the vectors that it writes, and runs the sampled loop
+once for all 41 values of k in place of once for each group. Re-read on the printed curves of the
+ten baseline samples at tt, the two points' removal alone moved the largest spur by -0.06 to
++0.01 dB, and the single loop run gives every level to the last digit. In the bench itself each
+event now follows other events at other times of the run, so the tails that it carries differ. Ten
+samples at tt (``signoff sim signoff/txpll.toml fracspur --corner tt --samples 10 -j 1``, extracted
+pump and ring, the other blocks from their schematics) read the step 0.15 to 0.18 ps larger and the
+largest spur 0.02 to 0.21 dB higher (-41.73 to -39.72 dBc against -41.79 to -39.76). They took
+436 CPU-s against 461 for the unchanged bench run just after them, on a host whose load changed
+between the runs. Run back to back on a quieter host, sample 1's charge deck took 24.3 against
+30.7 CPU-s (25774 against 29797 Newton iterations), and its loop model 13.8 against 17.2.
+
+These cuts were tried on the charge run of sample 1 and dropped:
+
+- A 500 ps step bound took 10% fewer iterations but moved the curve's points by up to 0.7 ps.
+- Reltol 3e-4 took 24% fewer iterations but moved the points by up to 2.3 ps.
+- One follower in place of two would leave out up to 0.33 fC (9.6 ps) that the second follower still
+  carries after a 2.4 ns event.
+- Leaving out the points at -1 and +1 ns took a point from each side line, and the spur read about
+  2.5 dB lower. Leaving out the points at -50 and +50 ps moved it by up to 0.12 dB, and both pairs
+  near zero by up to 0.31 dB.
+- Running the modulator's three stages for every k side by side in numpy took 3.0 against 3.4 CPU-s.
 
 
 Divider

@@ -511,4 +511,5 @@ def test_charge_deck_lists_the_blocks_as_the_pump_bench_does():
     assert "vhold hold 0 dc 0.8080" in deck
     assert "wrdata charge.txt i(vhold) v(ref) v(div) v(up) v(dn)" in deck
     assert "error" not in deck.lower()
-    assert len(schedule) == fracspur.CHARGE_WARMUP + 13 * (fracspur.CHARGE_FOLLOWERS + 1)
+    assert "save i(vhold) v(ref) v(div) v(up) v(dn)" in deck
+    assert len(schedule) == fracspur.CHARGE_WARMUP + 11 * (fracspur.CHARGE_FOLLOWERS + 1)

@@ -23,7 +23,7 @@ MISMATCH_AGREEMENT_PCT = 0.01
 # tail rings for about 8 ns, so each event is followed by cycles at zero error and its
 # charge is taken over all of them against the zero-error charge of the warm-up. The end
 # points stay just inside the quarter period at which the pump bench's edge pairing stops.
-CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, -0.02, 0, 0.02, 0.05, 0.1, 0.3, 1, 2.4))
+CHARGE_ERRORS_S = tuple(value * 1e-9 for value in (-2.4, -1, -0.3, -0.1, -0.05, 0, 0.05, 0.1, 0.3, 1, 2.4))
 CHARGE_WARMUP = 3
 CHARGE_FOLLOWERS = 2
 CHARGE_STEP_S = 200e-12
@@ -86,7 +86,7 @@ def charge_deck(header, netlist, vdd, settings, control, schedule):
     # this deck. The truncation error then places the points, and a 200 ps bound read every point of a
     # tt sample within 0.9 ps of a 20 ps bound (a 40 ps bound within 1.3 ps) in 57% of the iterations
     # of the 40 ps bound.
-    lines += [".options klu method=trap reltol=1e-4", ".control"]
+    lines += [".options klu method=trap reltol=1e-4", ".control", "save i(vhold) v(ref) v(div) v(up) v(dn)"]
     lines.append("tran %g %g 0 %g" % (CHARGE_STEP_S, stop, CHARGE_STEP_S))
     lines.append("wrdata charge.txt i(vhold) v(ref) v(div) v(up) v(dn)")
     lines += pump.draw_lines(DETECTOR_BLOCKS) + [".endc", ".end", ""]
@@ -148,19 +148,27 @@ def lock_pump(figures, reset):
 
 # Spur
 
-def group_spurs(params, curve, label):
-    """(Spur at the largest offset, static offset in s) of every k of one group, and the quantisation's largest bin."""
+def spurs(params, curve):
+    """(Spur at the largest offset, static offset in s) of every k of PARAMS, and the quantisation's levels.
+
+    Every k runs in one sampled loop, because the loop's cost is its count of cycles more than
+    its count of rows.
+    """
     excursions = [spur.excursion(p.k, SETTLE_CYCLES + spur.MODULUS * PERIODS) for p in params]
     levels = spur.mismatch_levels(params, excursions, curve, SETTLE_CYCLES, PERIODS)
     rows = []
     for p, row, offset in zip(params, levels.spur, levels.offsets):
         m = int(np.argmax(row)) + 1
         rows.append((spur.Spur(p.k, m, float(row[m - 1])), float(offset)))
+    return rows, np.max(levels.matched, axis=1), levels.floor
+
+
+def group_summary(label, rows, matched, floor, f_ref):
+    """Print the largest spur of one group and its quantisation levels."""
     worst = spur.largest(item[0] for item in rows)
     progress("%s: largest %.2f dBc at k %d, %.3f MHz; quantisation alone reads up to %.1f dBc in an offset's bin,"
-             " median %.1f dBc per bin" % (label, worst.dbc, worst.k, worst.offset_hz(params[0].f_ref) / 1e6,
-                                          np.max(levels.matched), np.max(levels.floor)))
-    return rows, float(np.max(levels.matched))
+             " median %.1f dBc per bin" % (label, worst.dbc, worst.k, worst.offset_hz(f_ref) / 1e6,
+                                          np.max(matched), np.max(floor)))
 
 
 def main():
@@ -197,19 +205,20 @@ def main():
         print("  e %+9.2f ps  Q %+9.4f fC  Q/I - e %+7.2f ps" % (error * 1e12, value * 1e15,
                                                               (value / curve.mean - error) * 1e12), flush=True)
 
-    # Run the sampled loop for every k, one group at a time
-    results = []
-    matched = []
-    for label, ks in GROUPS:
-        # C3 leaves out the ring's control input (about 23 fF at tt). It moves the spur by 0.02 dB,
-        # and its ramp run would cost about 5 CPU-s more.
-        params = [loop.LoopParameters(icp=curve.mean, kvco=kvco, f0=TARGET_HZ, v0=lock, n=N_INT, k=k,
-                                      r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
-                                      c3=values["c3"], f_ref=calibration.REFERENCE_HZ)
-                  for k in ks]
-        rows, bins = group_spurs(params, curve, label)
-        results.extend(rows)
-        matched.append(bins)
+    # Run the sampled loop for every k, then sum up each group
+    # C3 leaves out the ring's control input (about 23 fF at tt). It moves the spur by 0.02 dB,
+    # and its ramp run would cost about 5 CPU-s more.
+    ks = [k for _, group in GROUPS for k in group]
+    params = [loop.LoopParameters(icp=curve.mean, kvco=kvco, f0=TARGET_HZ, v0=lock, n=N_INT, k=k,
+                                  r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
+                                  c3=values["c3"], f_ref=calibration.REFERENCE_HZ)
+              for k in ks]
+    results, matched, floor = spurs(params, curve)
+    first = 0
+    for label, group in GROUPS:
+        part = slice(first, first + len(group))
+        group_summary(label, results[part], matched[part], floor[part], calibration.REFERENCE_HZ)
+        first += len(group)
     worst = spur.largest(item[0] for item in results)
     at_254 = [item[0] for item in results if item[0].k == 254][0]
     offset = [item[1] for item in results if item[0].k == worst.k][0]
@@ -232,7 +241,7 @@ def main():
         "charge_slope_difference_pct": 100 * curve.slope_difference,
         "reset_pulse_ps": reset * 1e12,
         "static_offset_ps": offset * 1e12,
-        "quantisation_bin_dbc": max(matched),
+        "quantisation_bin_dbc": float(np.max(matched)),
     }
     for name, value in figures.items():
         print("%s = %.6g" % (name, value), flush=True)
