@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from txpll import blocks_ring, calibration, ngspice, ring, supplynoise
 from txpll import measure as waveform
@@ -364,6 +363,9 @@ def fit_filter(frequencies, z_in, z_transfer, start=None):
         values = dict(zip(FILTER_NAMES, np.exp(logs)))
         errors = [np.log(model / data) for model, data in zip(filter_response(values, frequencies), measured)]
         return np.concatenate([part for error in errors for part in (error.real, error.imag)])
+
+    # Import scipy here, because the pump, spur and drawn-pump benches load this module for its decks
+    from scipy.optimize import least_squares
 
     result = least_squares(residuals, np.log([start[name] for name in FILTER_NAMES]), xtol=1e-12, ftol=1e-12)
     if not result.success:

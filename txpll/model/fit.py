@@ -3,8 +3,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import CubicSpline
-from scipy.optimize import brentq
 
 from txpll import calibration
 from txpll.model import loop
@@ -83,6 +81,8 @@ def tuning(blocks, band):
     if voltages[0] > min(TRIM_VOLTAGES) or voltages[-1] < max(TRIM_VOLTAGES):
         raise ValueError("band %d covers %.2f to %.2f V, not the trim levels"
                          % (band, voltages[0], voltages[-1]))
+    from scipy.interpolate import CubicSpline
+
     return CubicSpline(voltages, frequencies)
 
 
@@ -117,6 +117,8 @@ def lock_point(spline, voltages, target):
     low, high = voltages[0], voltages[-1]
     if not spline(low) < target < spline(high):
         return None
+    from scipy.optimize import brentq
+
     v_lock = brentq(lambda v: float(spline(v)) - target, low, high, xtol=1e-9)
     return v_lock, float(spline(v_lock, 1))
 

@@ -3,8 +3,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import block_diag, expm
-from scipy.optimize import brentq
 
 from txpll.model import loop
 
@@ -187,6 +185,8 @@ def static_offset(pump, error):
     error = np.asarray(error, dtype=float) - np.mean(error)
     span = np.max(np.abs(error)) + np.max(np.abs(pump.knots)) + 1e-12
     balance = lambda offset: float(np.mean(pump.charge(error + offset)))
+    from scipy.optimize import brentq
+
     return brentq(balance, -span, span, xtol=1e-15)
 
 
@@ -199,6 +199,8 @@ def transition(p):
     a, b = loop.filter_state_space(p)
     a = np.pad(a, ((0, 1), (0, 1)))
     a[3, 2] = p.kvco
+    from scipy.linalg import expm
+
     return expm(a * p.period), np.append(b, 0.0)
 
 
@@ -248,6 +250,8 @@ def simulate(params, excursions, pumps, settle):
 
     # Advance every row in one product with a block-diagonal step and flat segment lookups,
     # because the cost of this loop is the count of numpy calls in each cycle, not their size.
+    from scipy.linalg import block_diag
+
     block = block_diag(*steps)
     kicks = np.einsum("rij,rj->ri", steps, jumps)
     inner = knots[1:-1]
