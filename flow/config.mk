@@ -28,8 +28,16 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
+# Keep a site free on each side of every cell in legalisation, so that the
+# detailed router finds the pins without met1 shorts between neighbours
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Take the access points that global routing stored, because the detailed
+# router would otherwise spend as long again finding the same ones
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # Pad every tie cell before each legalisation, and write the report by corner
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl

@@ -17,7 +17,7 @@ mkdir -p "$WORK"
 # Stop a stuck run after 160 minutes, three times the slowest run seen on a host 1.73 times slower
 echo "running the flow for txpll_ctrl into $WORK"
 timeout -k 30 9600 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" \
-  WORK_HOME="$WORK" NUM_CORES=2 finish > "$WORK/flow.log" 2>&1 || {
+  WORK_HOME="$WORK" NUM_CORES=1 finish > "$WORK/flow.log" 2>&1 || {
   status=$?
   tail -n 30 "$WORK/flow.log"
   echo "flow failed with exit status $status"
