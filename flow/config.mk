@@ -32,7 +32,9 @@ export PLACE_DENSITY = 0.50
 # detailed router finds the pins without met1 shorts between neighbours
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Routing
+# Routing, without met5, which only the power straps use, so that each
+# detailed routing pass searches one layer fewer
+export MAX_ROUTING_LAYER = met4
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Take the access points that global routing stored, because the detailed
