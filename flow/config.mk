@@ -28,12 +28,14 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
-# Keep a site free on each side of every cell in legalisation, so that the
-# detailed router finds the pins without met1 shorts between neighbours
+# Keep a site free on each side of every cell, in placement and in
+# legalisation, so that the detailed router reaches the pins with fewer met1
+# violations between neighbours
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Routing, without met5, which only the power straps use, so that each
-# detailed routing pass searches one layer fewer
+# Routing on met1 to met4, since met5 carried no signal wire and holds the
+# power straps
 export MAX_ROUTING_LAYER = met4
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

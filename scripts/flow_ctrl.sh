@@ -17,7 +17,7 @@ WORK=$(cd "$WORK" && pwd)
 
 # Stop at the final report, because no check reads the GDS. Stop a stuck run
 # after 160 minutes, three times the slowest run seen on a host 1.73 times slower.
-# One thread, since a second one added a third to the CPU time and little speed.
+# One thread, because every thread's CPU time counts and a second one adds to it.
 echo "running the flow for txpll_ctrl into $WORK"
 timeout -k 30 9600 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" \
   WORK_HOME="$WORK" NUM_CORES=1 \
