@@ -313,7 +313,8 @@ flow scripts on sky130hd (``flow/config.mk``, ``flow/constraint.sdc``, ``scripts
 reads the SystemVerilog through slang. Every step from placement on times two corners and repairs for
 both: slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C). The kit has no slow view of this library
 at 1.71 V or 125 °C, so the slow corner is taken at the lower supply. Cells and nets are derated by 5%
-either way, and repair keeps 50 ps of setup and hold margin.
+either way, and repair keeps 50 ps of setup and hold margin. Placement keeps a site free on each side of
+every cell, and signals and clocks are routed on met1 to met4.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +348,7 @@ timing again. The project's own row ``ratio_slack`` holds this path.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (flow bench, CI)
+   * - Figure (flow bench, run of a387872)
      - Slow
      - Fast
      - Limit
@@ -356,30 +357,31 @@ timing again. The project's own row ``ratio_slack`` holds this path.
      -
      - 0
    * - Worst setup slack
-     - 0.110 ns
-     - 1.365 ns
+     - 0.116 ns
+     - 1.357 ns
      - at least 0
    * - Worst hold slack
-     - 0.428 ns
-     - 0.157 ns
+     - 0.306 ns
+     - 0.140 ns
      - at least 0
    * - Slack of the ratio path against its 1.95 ns
-     - 0.110 ns
+     - 0.116 ns
      -
      - at least 0 (project row)
    * - Slack of div_clk's Gray count into the lock detector's samplers against 2.3 ns, clock latency
        included
-     - 1.920 ns
-     - 2.299 ns
+     - 1.889 ns
+     - 2.289 ns
      - at least 0 (project row)
    * - Logic power with the default switching activity
-     - 10.02 mW
-     - 14.45 mW
+     - 10.21 mW
+     - 14.72 mW
      -
 
-The routed controller has 3632 standard cells (34 536 um² by the router's report, 36% utilisation) in a
+The routed controller has 3664 standard cells (34 787 um² by the router's report, 36% utilisation) in a
 core of 97 278 um², with the spread-spectrum profile (about 700 cells in synthesis) and the monitor's
-sum of the ratio words (about 380). The flow used 1417 CPU-s in CI (``flow_cpu_s``).
+sum of the ratio words (about 380). The flow runs on one thread and took 551 CPU-s in that run
+(``flow_cpu_s``). It stops at the final report and writes no GDS.
 
 The lock detector samples div_clk's Gray count on the reference's falling edge, 5 ns from the divider
 edges, and in lock a divider edge lies up to 2.5 ns after the reference's rising edge. The constraints

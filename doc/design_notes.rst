@@ -980,6 +980,24 @@ Controller layout
      - 30% utilisation, density 0.50 and a metal 1 capacity reduction of 80% in global routing (510 to
        565 CPU-s). Density 0.45, one thread and keeping rare complex cells out of synthesis gave nothing
        more.
+   * - With the larger controller the flow script of 4766ce8 took 1194 CPU-s on a lightly loaded host,
+       2142 in the flow bench on a busy one and 1417 to 1805 in CI, over the 25 CPU-minutes a bench run
+       may take on a host 1.73 times slower.
+     - Pin access ran twice, in global routing and again in detailed routing (229 and 236 CPU-s on two
+       threads in the light run), and the detailed router needed seven passes (878, 269, 158, 17, 1, 1
+       and 0 violations, mostly met1), the last of them a stubborn-tile pass for one short.
+     - The detailed router takes the access points that global routing stored (``-no_pin_access``,
+       which gave the same 878 violations after the first pass), the flow runs on one thread, every
+       cell keeps a free site on each side in placement and legalisation, signals are routed on met1
+       to met4, and the flow stops at its final report without the GDS. Pin access then takes 122
+       CPU-s and the router four passes (746, 90, 64 and 0 violations), and the bench took 551 CPU-s in
+       the light run of a387872. Setup and ratio slack moved from 0.110 to 0.116 ns, hold from 0.157
+       to 0.140 ns and the lock sample slack from 1.920 to 1.889 ns, with 3664 cells against 3632.
+   * - Routing without met5 and a second thread gave little.
+     - The router's first pass took 145 against 149 CPU-s without met5, within the spread of the
+       host's load, and 158 on two threads against 150 on one from the same global route.
+     - Routing on met1 to met4 stays, because met5 carried no signal wire, and so does one thread,
+       because every thread's CPU time counts.
 
 
 Logic bench

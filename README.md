@@ -69,11 +69,11 @@ Every figure names the run that made it and whether it comes from the model, the
 | Reference spur after trim, five mismatch samples at each corner | -87.0 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring and pump |
 | Pump up/down mismatch over the window, five mismatch samples at each corner | 0.52% (ss_hot) | at most 1% (project row) | pump bench, CI | extracted pump |
 | Largest fractional spur, k = 1 to 20, 254, 489 to 508, ten mismatch samples at tt | -39.8 dBc (sample 9), missed | at most -50 dBc (stretch) | fractional-spur bench, CI | model fitted to each sample's measured detector and pump charge |
-| Controller routing violations after the stock OpenROAD flow | 0 | 0 | flow bench, CI | layout |
-| Controller setup and hold slack, slow and fast corners, 5% derate | 0.110 ns setup (slow), 0.157 ns hold (fast) | at least 0 | flow bench, CI | layout |
-| Slack of the ratio path against 1.95 ns at the slow corner | 0.110 ns | at least 0 (project row) | flow bench, CI | layout |
-| Slack of div_clk's Gray count into the lock detector's samplers against 2.3 ns, latency included | 1.920 ns (slow) | at least 0 (project row) | flow bench, CI | layout |
-| Controller area | 97 278 um² core, 3632 cells | | flow bench, CI | layout |
+| Controller routing violations after the stock OpenROAD flow | 0 | 0 | flow bench, run of a387872 | layout |
+| Controller setup and hold slack, slow and fast corners, 5% derate | 0.116 ns setup (slow), 0.140 ns hold (fast) | at least 0 | flow bench, run of a387872 | layout |
+| Slack of the ratio path against 1.95 ns at the slow corner | 0.116 ns | at least 0 (project row) | flow bench, run of a387872 | layout |
+| Slack of div_clk's Gray count into the lock detector's samplers against 2.3 ns, latency included | 1.889 ns (slow) | at least 0 (project row) | flow bench, run of a387872 | layout |
+| Controller area | 97 278 um² core, 3664 cells | | flow bench, run of a387872 | layout |
 
 Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The jitter counts the ring (impulse sensitivity from 24 charge kicks in one transient and .noise at twelve points of its cycle), the bias and regulator noise on vreg (.noise with the drawn ring as load) times the ring's supply gain measured on its extracted netlist, the pump (.noise), R1, R3, and the modulator's bit-exact sequence through the sampled loop with the detector and pump's charge curve measured at the corner. The model bench prints each term and the total through a linear loop beside the row's figure:
 
