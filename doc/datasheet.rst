@@ -380,8 +380,8 @@ timing again. The project's own row ``ratio_slack`` holds this path.
 
 The routed controller has 3664 standard cells (34 787 um² by the router's report, 36% utilisation) in a
 core of 97 278 um², with the spread-spectrum profile (about 700 cells in synthesis) and the monitor's
-sum of the ratio words (about 380). The flow runs on one thread and took 551 CPU-s in that run
-(``flow_cpu_s``). It stops at the final report and writes no GDS.
+sum of the ratio words (about 380). The flow runs on one thread and took 551 CPU-s in that run and 514
+in a repeat with the same figures (``flow_cpu_s``). It stops at the final report and writes no GDS.
 
 The lock detector samples div_clk's Gray count on the reference's falling edge, 5 ns from the divider
 edges, and in lock a divider edge lies up to 2.5 ns after the reference's rising edge. The constraints

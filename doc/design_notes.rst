@@ -990,8 +990,8 @@ Controller layout
        which gave the same 878 violations after the first pass), the flow runs on one thread, every
        cell keeps a free site on each side in placement and legalisation, signals are routed on met1
        to met4, and the flow stops at its final report without the GDS. Pin access then takes 122
-       CPU-s and the router four passes (746, 90, 64 and 0 violations), and the bench took 551 CPU-s in
-       the light run of a387872. Setup and ratio slack moved from 0.110 to 0.116 ns, hold from 0.157
+       CPU-s and the router four passes (746, 90, 64 and 0 violations), and the bench took 551 and 514
+       CPU-s in two light runs of a387872. Setup and ratio slack moved from 0.110 to 0.116 ns, hold from 0.157
        to 0.140 ns and the lock sample slack from 1.920 to 1.889 ns, with 3664 cells against 3632.
    * - Routing without met5 and a second thread gave little.
      - The router's first pass took 145 against 149 CPU-s without met5, within the spread of the
