@@ -28,8 +28,20 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
-# Routing
+# Keep a site free on each side of every cell, in placement and in
+# legalisation, so that the detailed router reaches the pins with fewer met1
+# violations between neighbours
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing on met1 to met4, since met5 carried no signal wire and holds the
+# power straps
+export MAX_ROUTING_LAYER = met4
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Take the access points that global routing stored, because the detailed
+# router would otherwise spend as long again finding the same ones
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # Pad every tie cell before each legalisation, and write the report by corner
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
