@@ -41,12 +41,17 @@ CENTRE_CAL = 2
 # the table in four bands at ff_cold, mostly from its coarser time step.
 TABLE_MARGIN = 3e-3
 
+# Without a core run at cal 2 its held level is taken as the mean of cal 1 and cal 3 within this
+# margin. At ff_cold the mean fell 0.7 mV below the level held.
+CENTRE_LEVEL_MARGIN_V = 10e-3
+
 # DC aid on every node, which leaks at most vdd / RSHUNT_OHM from each
 RSHUNT_OHM = 1e9
 FILTER_NODES = 3
 
-# calibration runs
-CAL_STOP_S = 50e-9
+# Calibration runs. The ring settles from its operating point by 30 ns, and at ff_cold its
+# frequency over 30 to 40 ns is within 0.02% of that over 30 to 50 ns.
+CAL_STOP_S = 40e-9
 CAL_MEASURE_S = 30e-9
 CAL_CPU_LIMIT_S = 320
 
@@ -59,7 +64,10 @@ STATE_S = 70e-9
 STATE_DELAY_S = 1e-9
 STATE_CPU_LIMIT_S = 400
 EARLIEST_DIVIDER_S = 5e-9
-STOP_S = 1.25e-6
+
+# Stop where the settling response still holds FINAL_CYCLES + WINDOW_CYCLES reference cycles, and
+# the lock and drift windows lie at least 1 us past a settling time of up to 0.2 us
+STOP_S = 1.22e-6
 LOOP_CPU_LIMIT_S = 5600
 
 # settling and lock windows, in reference cycles
@@ -286,45 +294,104 @@ def search_core(count, table, first, n, k):
     return search_core(count, None, first, n, k)
 
 
-def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s, table=None):
-    """Band, pump code, lock voltage and ring gain of the whole core, found as the controller does.
+def centre_bounds(table, band, low, high):
+    """Lowest and highest search count of every band at the cal 2 level, from the core's runs at BAND at cal 1 and cal 3.
 
-    TABLE is the block data of the same corner. Its band table gives the search
-    counts of the bands the core does not run, where it decides the search
-    within TABLE_MARGIN.
+    LOW and HIGH are (frequency, held v(ctrl)) of those runs. The cal 2 level
+    is taken as their mean within CENTRE_LEVEL_MARGIN_V, and the table is
+    scaled to the core by the mean of its ratios at the two levels.
+    """
+    (f_low, v_low), (f_high, v_high) = low, high
+    if not (v_low < v_high and 0 < f_low < f_high):
+        raise measure.MeasureError("cal 1 and cal 3 runs out of order: %r, %r" % (low, high))
+    curve = fit.tuning(table, band)
+    scale = (f_low / float(curve(v_low)) + f_high / float(curve(v_high))) / 2
+    level = (v_low + v_high) / 2
+    bounds = {}
+    for other in range(calibration.BANDS):
+        tuning = fit.tuning(table, other)
+        lowest = float(tuning(level - CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 - TABLE_MARGIN)
+        highest = float(tuning(level + CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 + TABLE_MARGIN)
+        bounds[other] = tuple(calibration.edge_count(value, calibration.SEARCH_CYCLES) for value in (lowest, highest))
+    return bounds
+
+
+def table_control(table, band, low, high, target):
+    """Control voltage at TARGET and the slope there, on the band table's curve scaled to the core's runs at cal 1 and cal 3.
+
+    The scale runs linearly in v(ctrl) from one run to the other, so the curve
+    passes through both.
+    """
+    (f_low, v_low), (f_high, v_high) = low, high
+    if not v_low < v_high:
+        raise measure.MeasureError("cal 1 level %.4f V is not below cal 3 level %.4f V" % (v_low, v_high))
+    if not f_low <= target <= f_high:
+        raise measure.MeasureError("target %.2f MHz lies outside %.2f..%.2f MHz"
+                                   % (target / 1e6, f_low / 1e6, f_high / 1e6))
+    curve = fit.tuning(table, band)
+    voltages = np.linspace(v_low, v_high, 401)
+    scale = np.interp(voltages, [v_low, v_high], [f_low / float(curve(v_low)), f_high / float(curve(v_high))])
+    estimate = curve(voltages) * scale
+    if np.any(np.diff(estimate) <= 0):
+        raise measure.MeasureError("scaled band %d does not rise with control voltage" % band)
+    voltage = float(np.interp(target, estimate, voltages))
+    return voltage, float(np.interp(voltage, voltages, np.gradient(estimate, voltages)))
+
+
+def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s, table=None):
+    """Band, pump code and a first lock voltage of the whole core, found as the controller does.
+
+    TABLE is the block data of the same corner. The core runs the table's own
+    band at cal 1 and cal 3 first. Its band table then gives every search
+    count at cal 2 where it decides the search within TABLE_MARGIN and
+    CENTRE_LEVEL_MARGIN_V, and otherwise the counts of the bands the core
+    does not run.
     """
     target = target_frequency(n, k)
-    frequencies = {}
+    runs = {}
 
-    # Run a band once, because the search may return to a band already counted
+    # Run a band and level once, because the search may return to a band already counted
+    def level(band, cal):
+        if (band, cal) not in runs:
+            runs[band, cal] = core_frequency(header, netlist, folder, vdd, band, cal, cpu_limit_s)
+        return runs[band, cal]
+
     def count(band):
-        if band not in frequencies:
-            frequencies[band] = core_frequency(header, netlist, folder, vdd, band, CENTRE_CAL, cpu_limit_s)
-        frequency, held = frequencies[band]
+        frequency, held = level(band, CENTRE_CAL)
         return calibration.edge_count(frequency, calibration.SEARCH_CYCLES), frequency, held
 
-    # search the band at 0.80 V
-    first = fit.search(table, n, k) if table is not None else None
-    band, counts = search_core(count, table, first, n, k)
+    # search the band at 0.80 V, from the table's band at 0.60 and 1.00 V where that decides it
+    band, first = None, None
+    if table is not None:
+        first = fit.search(table, n, k)
+        bounds = centre_bounds(table, first, level(first, 1), level(first, 3))
+        if search_outcomes(bounds, {}, n, k) == {first}:
+            band = first
+            counts = "counts %s from the table at band %d's cal 1 and cal 3 runs, against %.2f" % (
+                ", ".join("%d:%s" % (trial, "-".join(map(str, sorted(set(bounds[trial])))))
+                          for trial in range(calibration.BANDS)),
+                first, calibration.target_count(n, k) / calibration.MODULUS)
+    if band is None:
+        band, counts = search_core(count, table, first, n, k)
     print("band search %s: band %d" % (counts, band), flush=True)
 
     # measure the band at 0.60 and 1.00 V for the trim
-    points = {CENTRE_CAL: frequencies[band]}
-    for cal in (1, 3):
-        points[cal] = core_frequency(header, netlist, folder, vdd, band, cal, cpu_limit_s)
-    delta = (calibration.edge_count(points[3][0], calibration.TRIM_CYCLES)
-             - calibration.edge_count(points[1][0], calibration.TRIM_CYCLES))
+    low, high = level(band, 1), level(band, 3)
+    delta = (calibration.edge_count(high[0], calibration.TRIM_CYCLES)
+             - calibration.edge_count(low[0], calibration.TRIM_CYCLES))
     code = calibration.trim_code(delta, n, k)
     if code is None:
         raise LoopError("trim fails: count difference %d gives no code in %d..%d"
                         % (delta, *calibration.CODE_RANGE))
 
-    controls = [points[cal][1] for cal in (1, 2, 3)]
-    tuning = [points[cal][0] for cal in (1, 2, 3)]
-    lock_v, slope = locked_control(controls, tuning, target)
-    return {"band": band, "code": code, "delta": delta, "controls": controls, "tuning": tuning,
-            "vctrl_lock_v": lock_v, "kvco_hz_per_v": slope,
-            "secant_hz_per_v": (tuning[2] - tuning[0]) / (controls[2] - controls[0])}
+    # first lock voltage and gain, on the parabola where the core ran cal 2 and on the scaled table otherwise
+    if (band, CENTRE_CAL) in runs:
+        points = [low, runs[band, CENTRE_CAL], high]
+        estimate, slope = locked_control([point[1] for point in points], [point[0] for point in points], target)
+    else:
+        estimate, slope = table_control(table, band, low, high, target)
+    return {"band": band, "code": code, "delta": delta, "vctrl_estimate_v": estimate, "kvco_hz_per_v": slope,
+            "secant_hz_per_v": (high[0] - low[0]) / (high[1] - low[1])}
 
 
 def phase_errors(time, reference, divided, level, start, strict=True):
@@ -605,16 +672,25 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     target = target_frequency(n, k)
     print("loop bench at %s: N = %d, k = %d, target %.3f MHz" % (corner["name"], n, k, target / 1e6), flush=True)
 
-    # find band, trim, lock voltage and gain on the whole core
+    # find band, trim and a first lock voltage on the whole core
     found = calibrate(header, netlist, folder / "calibration", vdd, n, k, cpu_limit_s=CAL_CPU_LIMIT_S, table=blocks)
     code = found["code"]
     _, leak, static_phase = dc_aid(vdd, code * UNIT_CURRENT_A)
-    print("band %d, trim count difference %d, pump code %d, lock v(ctrl) %.4f V, gain %.0f MHz/V at lock"
-          " (%.0f MHz/V from 0.60 to 1.00 V)" % (found["band"], found["delta"], code, found["vctrl_lock_v"],
+    print("band %d, trim count difference %d, pump code %d, first lock v(ctrl) %.4f V, gain %.0f MHz/V at lock"
+          " (%.0f MHz/V from 0.60 to 1.00 V)" % (found["band"], found["delta"], code, found["vctrl_estimate_v"],
                                                    found["kvco_hz_per_v"] / 1e6, found["secant_hz_per_v"] / 1e6),
           flush=True)
     print("DC aid rshunt %.0e ohm: under %.2f nA a node, %.3f ps of static phase against %.2f uA of pump current"
           % (RSHUNT_OHM, leak * 1e9, static_phase * 1e12, code * UNIT_CURRENT_A * 1e6), flush=True)
+
+    # Measure the ring at the first lock voltage with the pump off and correct the voltage, because
+    # the calibration runs with the pump holding the filter miss the lock by up to 6 mV
+    settings = {"band": found["band"], "code": code, "cal": 0}
+    state, first_div, frequency, held = start_state(header, netlist, folder, vdd, settings, found["vctrl_estimate_v"])
+    lock = refined_lock(held, frequency, target, found["kvco_hz_per_v"])
+    found["vctrl_lock_v"] = lock
+    print("ring at %.4f V with the pump off: %.3f MHz, so lock v(ctrl) %.4f V (%+.2f mV on the calibration)"
+          % (held, frequency / 1e6, lock, (lock - found["vctrl_estimate_v"]) * 1e3), flush=True)
 
     # take the model for the same N, k and pump code
     parameters = fitted if fitted is not None else plan_parameters(found, n, k)
@@ -626,14 +702,6 @@ def main_with_model(header, netlist, folder, corner, blocks, fitted):
     if (parameters.n, parameters.k) != (n, k):
         raise LoopError("model parameters are for N = %d, k = %d, the run for N = %d, k = %d"
                         % (parameters.n, parameters.k, n, k))
-
-    # Measure the ring at the calibrated lock voltage with the pump off and correct the voltage,
-    # because the parabola through the three levels misses the lock by up to 6 mV
-    settings = {"band": found["band"], "code": code, "cal": 0}
-    state, first_div, frequency, held = start_state(header, netlist, folder, vdd, settings, found["vctrl_lock_v"])
-    lock = refined_lock(held, frequency, target, found["kvco_hz_per_v"])
-    print("ring at %.4f V with the pump off: %.3f MHz, so lock v(ctrl) %.4f V (%+.2f mV on the calibration)"
-          % (held, frequency / 1e6, lock, (lock - found["vctrl_lock_v"]) * 1e3), flush=True)
 
     # Place the reference's mid-swing 1 ns ahead of the divider's first edge. The edge moves by
     # under 10 ps from the state run to the lock voltage, and the step is measured as applied.
