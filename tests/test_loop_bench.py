@@ -379,3 +379,70 @@ def test_table_search_falls_back_where_a_count_is_open():
     assert band == full == 0
     assert {4, 2, 1} <= set(calls)
     assert "table" not in words
+
+
+def outer_runs(table, band, scale_low, scale_high):
+    """Core runs at cal 1 (0.60 V) and cal 3 (1.00 V) of BAND, at the given scales of the table."""
+    curve = fit.tuning(table, band)
+    return (float(curve(0.6)) * scale_low, 0.6), (float(curve(1.0)) * scale_high, 1.0)
+
+
+def test_centre_bounds_from_the_outer_runs():
+    table = band_table(EVEN_TABLE)
+    bounds = loop.centre_bounds(table, 1, *outer_runs(table, 1, 0.998, 0.998))
+    assert bounds[1] == (68, 70)
+    assert bounds[2] == (73, 74)
+    assert bounds[0] == (64, 65)
+    assert loop.search_outcomes(bounds, {}, 8, 254) == {1}
+    with pytest.raises(measure.MeasureError):
+        loop.centre_bounds(table, 1, *outer_runs(table, 1, 0.998, 0.998)[::-1])
+
+
+def test_table_control_passes_through_both_runs():
+    table = band_table(EVEN_TABLE)
+    low, high = outer_runs(table, 1, 0.998, 0.994)
+    voltage, slope = loop.table_control(table, 1, low, high, 870e6 * 0.996)
+    assert voltage == pytest.approx(0.8, abs=1e-6)
+    assert slope == pytest.approx(500e6 * 0.996 - 870e6 * 0.01, rel=1e-3)
+    assert loop.table_control(table, 1, low, high, low[0])[0] == pytest.approx(0.6)
+    with pytest.raises(measure.MeasureError):
+        loop.table_control(table, 1, low, high, high[0] * 1.01)
+    with pytest.raises(measure.MeasureError):
+        loop.table_control(table, 1, high, low, 870e6)
+
+
+def fake_core(table, scale, calls):
+    """Core run of a band at a calibration level, SCALE times the table, logging (band, cal)."""
+    def run(header, netlist, folder, vdd, band, cal, cpu_limit_s):
+        calls.append((band, cal))
+        level = loop.CAL_LEVELS[cal]
+        return float(fit.tuning(table, band)(level)) * scale, level
+    return run
+
+
+def test_calibration_skips_the_centre_run_where_the_table_decides(monkeypatch):
+    table = band_table(EVEN_TABLE)
+    calls = []
+    monkeypatch.setattr(loop, "core_frequency", fake_core(table, 0.998, calls))
+    found = loop.calibrate("h", "n", "f", 1.8, 8, 254, 60, table=table)
+    assert found["band"] == 1 and calls == [(1, 1), (1, 3)]
+    assert found["delta"] == 64 and found["code"] == calibration.trim_code(64, 8, 254)
+    assert found["vctrl_estimate_v"] == pytest.approx(0.8 + (loop.target_frequency(8, 254) / 0.998 - 870e6) / 500e6,
+                                                      abs=1e-5)
+    assert found["kvco_hz_per_v"] == pytest.approx(500e6 * 0.998, rel=1e-3)
+
+
+def test_calibration_counts_the_centre_where_the_table_leaves_it_open(monkeypatch):
+    # Band 1 sits on 70 counts, where the last step's choice of band 0 or 1 turns
+    centres = list(EVEN_TABLE)
+    centres[0] = 831.25e6 / 0.998
+    centres[1] = 875.6e6 / 0.998
+    table = band_table(centres)
+    calls = []
+    monkeypatch.setattr(loop, "core_frequency", fake_core(table, 0.998, calls))
+    found = loop.calibrate("h", "n", "f", 1.8, 8, 254, 60, table=table)
+    full = []
+    monkeypatch.setattr(loop, "core_frequency", fake_core(table, 0.998, full))
+    assert loop.calibrate("h", "n", "f", 1.8, 8, 254, 60)["band"] == found["band"] == 0
+    assert (0, 2) in calls and (0, 1) in calls and (0, 3) in calls
+    assert sorted(full) == sorted(set(full))
