@@ -421,15 +421,25 @@ def fake_core(table, scale, calls):
 
 
 def test_calibration_skips_the_centre_run_where_the_table_decides(monkeypatch):
+    table = band_table([795e6 + 60e6 * band for band in range(8)])
+    calls = []
+    monkeypatch.setattr(loop, "core_frequency", fake_core(table, 0.997, calls))
+    found = loop.calibrate("h", "n", "f", 1.8, 8, 254, 60, table=table)
+    assert found["band"] == 1 and calls == [(1, 1), (1, 3)]
+    assert found["delta"] == 64 and found["code"] == 24
+    assert found["vctrl_estimate_v"] == pytest.approx(0.8 + (loop.target_frequency(8, 254) / 0.997 - 855e6) / 500e6,
+                                                      abs=1e-5)
+    assert found["kvco_hz_per_v"] == pytest.approx(500e6 * 0.997, rel=1e-3)
+
+
+def test_calibration_counts_the_centre_first_where_the_unscaled_table_leaves_it_open(monkeypatch):
     table = band_table(EVEN_TABLE)
     calls = []
     monkeypatch.setattr(loop, "core_frequency", fake_core(table, 0.998, calls))
     found = loop.calibrate("h", "n", "f", 1.8, 8, 254, 60, table=table)
-    assert found["band"] == 1 and calls == [(1, 1), (1, 3)]
-    assert found["delta"] == 64 and found["code"] == calibration.trim_code(64, 8, 254)
+    assert found["band"] == 1 and calls == [(1, 2), (1, 1), (1, 3)]
     assert found["vctrl_estimate_v"] == pytest.approx(0.8 + (loop.target_frequency(8, 254) / 0.998 - 870e6) / 500e6,
                                                       abs=1e-5)
-    assert found["kvco_hz_per_v"] == pytest.approx(500e6 * 0.998, rel=1e-3)
 
 
 def test_calibration_counts_the_centre_where_the_table_leaves_it_open(monkeypatch):

@@ -45,13 +45,17 @@ TABLE_MARGIN = 3e-3
 # margin. At ff_cold the mean fell 0.7 mV below the level held.
 CENTRE_LEVEL_MARGIN_V = 10e-3
 
+# Run cal 1 and cal 3 ahead of any band search count only where the band table, unscaled, settles
+# the search within this fraction of frequency. The core ran 0.84% below the table at tt and 0.2%
+# at ff_cold.
+RAW_TABLE_MARGIN = 1.5e-2
+
 # DC aid on every node, which leaks at most vdd / RSHUNT_OHM from each
 RSHUNT_OHM = 1e9
 FILTER_NODES = 3
 
-# Calibration runs. The ring settles from its operating point by 30 ns, and at ff_cold its
-# frequency over 30 to 40 ns is within 0.02% of that over 30 to 50 ns.
-CAL_STOP_S = 40e-9
+# calibration runs
+CAL_STOP_S = 50e-9
 CAL_MEASURE_S = 30e-9
 CAL_CPU_LIMIT_S = 320
 
@@ -294,26 +298,30 @@ def search_core(count, table, first, n, k):
     return search_core(count, None, first, n, k)
 
 
+def level_bounds(table, level, scale, margin):
+    """Lowest and highest search count of every band at LEVEL within CENTRE_LEVEL_MARGIN_V, from TABLE times SCALE within MARGIN."""
+    bounds = {}
+    for band in range(calibration.BANDS):
+        tuning = fit.tuning(table, band)
+        lowest = float(tuning(level - CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 - margin)
+        highest = float(tuning(level + CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 + margin)
+        bounds[band] = tuple(calibration.edge_count(value, calibration.SEARCH_CYCLES) for value in (lowest, highest))
+    return bounds
+
+
 def centre_bounds(table, band, low, high):
     """Lowest and highest search count of every band at the cal 2 level, from the core's runs at BAND at cal 1 and cal 3.
 
     LOW and HIGH are (frequency, held v(ctrl)) of those runs. The cal 2 level
-    is taken as their mean within CENTRE_LEVEL_MARGIN_V, and the table is
-    scaled to the core by the mean of its ratios at the two levels.
+    is taken as their mean, and the table is scaled to the core by the mean
+    of its ratios at the two levels.
     """
     (f_low, v_low), (f_high, v_high) = low, high
     if not (v_low < v_high and 0 < f_low < f_high):
         raise measure.MeasureError("cal 1 and cal 3 runs out of order: %r, %r" % (low, high))
     curve = fit.tuning(table, band)
     scale = (f_low / float(curve(v_low)) + f_high / float(curve(v_high))) / 2
-    level = (v_low + v_high) / 2
-    bounds = {}
-    for other in range(calibration.BANDS):
-        tuning = fit.tuning(table, other)
-        lowest = float(tuning(level - CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 - TABLE_MARGIN)
-        highest = float(tuning(level + CENTRE_LEVEL_MARGIN_V)) * scale * (1.0 + TABLE_MARGIN)
-        bounds[other] = tuple(calibration.edge_count(value, calibration.SEARCH_CYCLES) for value in (lowest, highest))
-    return bounds
+    return level_bounds(table, (v_low + v_high) / 2, scale, TABLE_MARGIN)
 
 
 def table_control(table, band, low, high, target):
@@ -364,13 +372,15 @@ def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s, table=None):
     band, first = None, None
     if table is not None:
         first = fit.search(table, n, k)
-        bounds = centre_bounds(table, first, level(first, 1), level(first, 3))
-        if search_outcomes(bounds, {}, n, k) == {first}:
-            band = first
-            counts = "counts %s from the table at band %d's cal 1 and cal 3 runs, against %.2f" % (
-                ", ".join("%d:%s" % (trial, "-".join(map(str, sorted(set(bounds[trial])))))
-                          for trial in range(calibration.BANDS)),
-                first, calibration.target_count(n, k) / calibration.MODULUS)
+        unscaled = level_bounds(table, CAL_LEVELS[CENTRE_CAL], 1.0, RAW_TABLE_MARGIN)
+        if search_outcomes(unscaled, {}, n, k) == {first}:
+            bounds = centre_bounds(table, first, level(first, 1), level(first, 3))
+            if search_outcomes(bounds, {}, n, k) == {first}:
+                band = first
+                counts = "counts %s from the table at band %d's cal 1 and cal 3 runs, against %.2f" % (
+                    ", ".join("%d:%s" % (trial, "-".join(map(str, sorted(set(bounds[trial])))))
+                              for trial in range(calibration.BANDS)),
+                    first, calibration.target_count(n, k) / calibration.MODULUS)
     if band is None:
         band, counts = search_core(count, table, first, n, k)
     print("band search %s: band %d" % (counts, band), flush=True)
