@@ -709,6 +709,33 @@ Closed loop
      - The 20-cycle window takes it out (12.1% at ss_hot). The delay is worth about 5 degrees of margin
        at ss_hot that the model's phase margin does not see. The worst margin, 52 degrees at ss_hot,
        keeps more than that above the 45 degree row.
+   * - The loop bench took 1664 CPU-s at ff_cold on a loaded host (``signoff sim signoff/txpll.toml
+       loop --corner ff_cold``, schematic with the ring and pump extracted), over the 14.4 CPU-minutes
+       a run may take. Its calibration, state and settling runs took 240795 Newton iterations and
+       1493 CPU-s of it, at about 6 ms an iteration against 2 ms on a quiet core.
+     - The settling run holds 85% of the iterations and was cut only by its stop. A coarser or finer
+       time step cost more (27 and 34 steps a ring cycle took 4.8% and 4.5% more iterations than 30
+       over the first 150 ns), and itl4 = 20 changed nothing, because every rejected step was
+       rejected on truncation error.
+     - Where the band table, unscaled and within 1.5%, already settles the search, the core runs the
+       table's band at cal 1 and cal 3 first. The table, scaled to those runs and read at their mean
+       level within 10 mV, then decides the search without a cal 2 run, and gives the first lock
+       voltage, which the state run's Newton step corrects as before. At ff_cold this leaves out one
+       calibration run, at tt the table leaves the search open and the bench counts as before. The
+       settling run stops at 1.22 us. The same ff_cold run then took 227111 iterations (5.7% fewer) in
+       these runs and 943 CPU-s in all, 870 of them in these runs, on a host less loaded (3.8 ms an
+       iteration). Band 0 and pump code 23 are unchanged. The lock figure
+       moved from 1.825 to 1.843 ns, the drift from 0.107 to 0.021 mV, the model error from 14.3 to
+       13.4%, the settle margin from 1.091 to 1.061 us with the stop, and the step as applied from 0.979
+       to 0.989 ns, because the state run now lies 2.5 mV from the lock in place of 5.4 mV. The final
+       v(ctrl), read over a window that ends 30 ns earlier, came 0.19 mV below the preset in place of
+       0.01 mV.
+   * - Calibration runs of 40 ns in place of 50 cut about 1700 iterations each at ff_cold, where the
+       ring's frequency moved by under 0.02%. At tt band 3 counted 64.99 at 0.80 V over 30 to 40 ns and
+       65.02 over 30 to 50 ns, so the search kept band 4 in place of band 3. The ring there ran 0.1%
+       faster over 35 to 40 ns than over 30 to 35 ns.
+     - The band search at tt turns on 0.01 counts, so a shorter window can move the band it keeps.
+     - The calibration runs stay at 50 ns.
 
 Bias, regulator and output buffer
 ---------------------------------
