@@ -349,11 +349,12 @@ def table_control(table, band, low, high, target):
 def calibrate(header, netlist, folder, vdd, n, k, cpu_limit_s, table=None):
     """Band, pump code and a first lock voltage of the whole core, found as the controller does.
 
-    TABLE is the block data of the same corner. The core runs the table's own
-    band at cal 1 and cal 3 first. Its band table then gives every search
-    count at cal 2 where it decides the search within TABLE_MARGIN and
-    CENTRE_LEVEL_MARGIN_V, and otherwise the counts of the bands the core
-    does not run.
+    TABLE is the block data of the same corner. Where its band table alone
+    settles the search within RAW_TABLE_MARGIN, the core runs the table's band
+    at cal 1 and cal 3 first, and the table scaled to those runs gives every
+    search count at cal 2 where it decides the search within TABLE_MARGIN and
+    CENTRE_LEVEL_MARGIN_V. Otherwise the table gives the counts of the bands
+    the core does not run.
     """
     target = target_frequency(n, k)
     runs = {}
