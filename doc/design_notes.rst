@@ -729,7 +729,8 @@ Closed loop
        13.4%, the settle margin from 1.091 to 1.061 us with the stop, and the step as applied from 0.979
        to 0.989 ns, because the state run now lies 2.5 mV from the lock in place of 5.4 mV. The final
        v(ctrl), read over a window that ends 30 ns earlier, came 0.19 mV below the preset in place of
-       0.01 mV.
+       0.01 mV. At tt (``--corner tt``, same netlists) every row is met with a settle margin of 1.041 us at a
+       settling time of 0.17 us.
    * - Calibration runs of 40 ns in place of 50 cut about 1700 iterations each at ff_cold, where the
        ring's frequency moved by under 0.02%. At tt band 3 counted 64.99 at 0.80 V over 30 to 40 ns and
        65.02 over 30 to 50 ns, so the search kept band 4 in place of band 3. The ring there ran 0.1%
