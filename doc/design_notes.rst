@@ -803,16 +803,17 @@ Closed loop
        table's band at cal 1 and cal 3 first. The table, scaled to those runs and read at their mean
        level within 10 mV, then decides the search without a cal 2 run, and gives the first lock
        voltage, which the state run's Newton step corrects as before. At ff_cold this leaves out one
-       calibration run, at tt the table leaves the search open and the bench counts as before. The
-       settling run stops at 1.22 us. The same ff_cold run then took 227111 iterations (5.7% fewer) in
+       calibration run, at tt the table leaves the search open and the bench counts as before. With
+       the settling run stopped at 1.22 us in place of 1.25 us, the same ff_cold run then took 227111 iterations (5.7% fewer) in
        these runs and 943 CPU-s in all, 870 of them in these runs, on a host less loaded (3.8 ms an
        iteration). Band 0 and pump code 23 are unchanged. The lock figure
        moved from 1.825 to 1.843 ns, the drift from 0.107 to 0.021 mV, the model error from 14.3 to
        13.4%, the settle margin from 1.091 to 1.061 us with the stop, and the step as applied from 0.979
        to 0.989 ns, because the state run now lies 2.5 mV from the lock in place of 5.4 mV. The final
        v(ctrl), read over a window that ends 30 ns earlier, came 0.19 mV below the preset in place of
-       0.01 mV. At tt (``--corner tt``, same netlists) every row is met with a settle margin of 1.041 us at a
-       settling time of 0.17 us.
+       0.01 mV. At tt (``--corner tt``, same netlists) every row was met with a settle margin of 1.041 us at a
+       settling time of 0.17 us. That leaves 41 ns for a corner that settles later, so the stop went
+       back to 1.25 us, which costs about 2% of the settling run.
    * - Calibration runs of 40 ns in place of 50 cut about 1700 iterations each at ff_cold, where the
        ring's frequency moved by under 0.02%. At tt band 3 counted 64.99 at 0.80 V over 30 to 40 ns and
        65.02 over 30 to 50 ns, so the search kept band 4 in place of band 3. The ring there ran 0.1%

@@ -70,8 +70,8 @@ STATE_CPU_LIMIT_S = 400
 EARLIEST_DIVIDER_S = 5e-9
 
 # Stop where the settling response still holds FINAL_CYCLES + WINDOW_CYCLES reference cycles, and
-# the lock and drift windows lie at least 1 us past a settling time of up to 0.2 us
-STOP_S = 1.22e-6
+# the lock and drift windows lie at least 1 us past a settling time of up to 0.25 us
+STOP_S = 1.25e-6
 LOOP_CPU_LIMIT_S = 5600
 
 # settling and lock windows, in reference cycles
