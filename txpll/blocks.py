@@ -248,13 +248,7 @@ def pump_deck(header, netlist, vdd):
     lines.append(".control")
     lines.append("set sqrnoise")
     lines.append("set filetype=ascii")
-    for direction, up, down in (("up", True, False), ("down", False, True)):
-        lines.extend(switch_alters(vdd, up, down))
-        for code in measured_codes():
-            lines.extend("alter vicp%d dc=%g" % (bit, level) for bit, level in enumerate(code_levels(code, vdd)))
-            lines.append("op")
-            lines.append("echo icp_%s_%d = $&i(vhold)" % (direction, code))
-            lines.append("destroy all")
+    lines.extend(code_current_lines(vdd, measured_codes()))
 
     # Both switches on at the nominal code, as in every reference cycle in lock
     lines.extend(switch_alters(vdd, True, True))
@@ -268,26 +262,45 @@ def pump_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
+def code_current_lines(vdd, codes):
+    """Control lines that print the pump current at CODES with up alone and then down alone."""
+    lines = []
+    for direction, up, down in (("up", True, False), ("down", False, True)):
+        lines.extend(switch_alters(vdd, up, down))
+        for code in codes:
+            lines.extend("alter vicp%d dc=%g" % (bit, level) for bit, level in enumerate(code_levels(code, vdd)))
+            lines.append("op")
+            lines.append("echo icp_%s_%d = $&i(vhold)" % (direction, code))
+            lines.append("destroy all")
+    return lines
+
+
+def printed_current(values, direction, code):
+    """Pump current at CODE in A, positive, as code_current_lines printed it.
+
+    Up current flows into the held node and down current out of it, so the sense
+    source reads them with opposite signs.
+    """
+    name = "icp_%s_%d" % (direction, code)
+    if name not in values:
+        raise waveform.MeasureError("pump run printed no %s" % name)
+    current = (1.0 if direction == "up" else -1.0) * values[name]
+    if not (math.isfinite(current) and current > 0):
+        raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
+    return current
+
+
 def pump_currents(values):
     """icp_up and icp_down for codes 1..127 in A, both positive, from the pump run's printed values.
 
-    Up current flows into the held node and down current out of it, so the sense
-    source reads them with opposite signs. A code of bit B's range (B to 2B - 1) that
+    A code of bit B's range (B to 2B - 1) that
     the run did not measure takes the current of the code less B, plus bit B's share
     interpolated between its ANCHORS, so the lower bits keep their steps and each
     higher bit follows the mirror's compression.
     """
     tables = {}
-    for direction, sign in (("up", 1.0), ("down", -1.0)):
-        measured = {}
-        for code in measured_codes():
-            name = "icp_%s_%d" % (direction, code)
-            if name not in values:
-                raise waveform.MeasureError("pump run printed no %s" % name)
-            current = sign * values[name]
-            if not (math.isfinite(current) and current > 0):
-                raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
-            measured[code] = current
+    for direction in ("up", "down"):
+        measured = {code: printed_current(values, direction, code) for code in measured_codes()}
         currents = [0.0] + [measured[code] for code in range(1, LOW_CODES + 1)]
         for bit in sorted(ANCHORS):
             anchors = ANCHORS[bit]

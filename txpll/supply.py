@@ -255,39 +255,17 @@ def pump_deck(header, netlist, vdd, codes):
     lines = ["* pump currents at the calibration codes", ".include %s" % header, ".include %s" % netlist]
     lines.extend(blocks.pump_lines(vdd, codes[0], True, False))
 
-    # Go straight to gmin stepping, as the model bench's pump run does
-    lines.append(".options noopiter")
+    lines.append(blocks.OPERATING_POINT)
     lines.append(".control")
-    for direction, up, down in (("up", True, False), ("down", False, True)):
-        lines.extend(blocks.switch_alters(vdd, up, down))
-        for code in codes:
-            lines.extend("alter vicp%d dc=%g" % (bit, level) for bit, level in enumerate(blocks.code_levels(code, vdd)))
-            lines.append("op")
-            lines.append("echo icp_%s_%d = $&i(vhold)" % (direction, code))
-            lines.append("destroy all")
+    lines.extend(blocks.code_current_lines(vdd, codes))
     lines.extend([".endc", ".end", ""])
     return "\n".join(lines)
 
 
 def pump_currents(values, codes):
-    """{code: (up, down)} in A, both positive, from the pump run's printed values.
-
-    Up current flows into the held node and down current out of it, so the sense source
-    reads them with opposite signs.
-    """
-    currents = {}
-    for code in codes:
-        pair = []
-        for direction, sign in (("up", 1.0), ("down", -1.0)):
-            name = "icp_%s_%d" % (direction, code)
-            if name not in values:
-                raise waveform.MeasureError("pump run printed no %s" % name)
-            current = sign * values[name]
-            if not (math.isfinite(current) and current > 0):
-                raise waveform.MeasureError("%s = %r A is not a positive current" % (name, values[name]))
-            pair.append(current)
-        currents[code] = tuple(pair)
-    return currents
+    """{code: (up, down)} in A, both positive, from the pump run's printed values."""
+    return {code: tuple(blocks.printed_current(values, direction, code) for direction in ("up", "down"))
+            for code in codes}
 
 
 def measure_pump(header, netlist, folder, vdd, codes):
