@@ -217,3 +217,34 @@ def test_sweep_deck_runs_the_bands_and_probes_asked_for():
     assert "point_7_0.txt v(out) i(vreg)\n" in top
     assert "alter vband0 dc=1.89" in top and "alter vband2 dc=1.89" in top
     assert "xring.bb" not in top
+
+
+def test_sweep_circuit_keeps_only_the_read_vectors():
+    print("ring: interactive sweep circuit and one point")
+    circuit = ring.sweep_circuit("h.spice", "n.spice", 1.89)
+    assert ".control" not in circuit and "\ntran " not in circuit
+    assert ".save v(out) vreg#branch v(xring.bb10)" in circuit and "v(xring.bb32)\n" in circuit
+    commands = ring.point_commands(1.89, 5, 2, 0.7, 15e-9, 20e-12, ring.sweep_probes())
+    assert commands[:4] == ["alter vband0 dc=1.89", "alter vband1 dc=0", "alter vband2 dc=1.89",
+                            "alter vctrl dc=0.7"]
+    assert commands[4] == "tran 2e-11 1.5e-08 0 2e-11"
+    assert commands[5].startswith("wrdata point_5_2.txt v(out) i(vreg) v(xring.bb10)")
+
+
+def test_point_stop_leaves_the_cycles_asked_for():
+    print("ring: stop of a point from the band's slowest frequency")
+    stop = ring.point_stop(1e9, 3)
+    assert stop == pytest.approx(ring.SETTLE_S + 4e-9 + 40e-12, abs=ring.SWEEP_STEP_S)
+    assert stop >= ring.SETTLE_S + 4e-9
+    assert ring.point_stop(1e9, 5) == pytest.approx(stop + 2e-9, abs=ring.SWEEP_STEP_S)
+    assert ring.point_stop(500e6, 3) > ring.point_stop(1e9, 3)
+    assert ring.point_stop(100e6, 3) == ring.SWEEP_STOP_S
+    for slowest in (0.0, -1e9, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            ring.point_stop(slowest, 3)
+
+    # Worst phase, a rising edge just after the settling time
+    period = 1 / 1.3e9
+    edges = ring.SETTLE_S + period * (np.arange(-12, 12) + 0.999)
+    time, wave = square(edges, ring.point_stop(1.3e9, 3), step=ring.SWEEP_STEP_S)
+    assert measure.frequency(time, wave, 0.9, start=ring.SETTLE_S, least_cycles=3) == pytest.approx(1.3e9, rel=1e-2)

@@ -18,8 +18,10 @@ SETTLE_S = 10e-9
 MAX_STEP_S = 10e-12
 LEAST_CYCLES = 5
 
-# Runs of the ring bench's own sweep. Against 26 ns runs at a 10 ps step with five cycles, these
-# moved the frequencies by under 0.15%, the gains by under 0.5% and the bank's forward bias by 0.1 mV.
+# Runs of the ring bench's own sweep. A band's lowest control runs to SWEEP_STOP_S and its other points
+# stop once SWEEP_CYCLES whole cycles of that slowest point follow SETTLE_S. Against 26 ns runs at a
+# 10 ps step with five cycles they read the frequencies up to 0.3% low, the gains up to 0.65% low and
+# the bank's forward bias 0.35 mV high (ff_cold, extracted ring).
 SWEEP_STOP_S = 20e-9
 SWEEP_STEP_S = 20e-12
 SWEEP_CYCLES = 3
@@ -83,22 +85,56 @@ def sweep_deck(header, netlist, vdd, points, bands=range(BANDS), stop=STOP_S, pl
 
     The files hold v(out), i(vreg) and, with PLATES, the voltage of every bank plate.
     """
-    probes = "v(out) i(vreg)"
-    if plates:
-        probes += "".join(" v(xring.%s)" % plate for plate in PLATES)
+    probes = sweep_probes(plates)
     lines = ["* ring tuning sweep", ".include %s" % header, ".include %s" % netlist]
     lines.extend(ring_lines("", vdd, 0, "dc %g" % CENTRE))
     lines.append(".options klu")
     lines.append(".control")
     for band in bands:
         for index, control in enumerate(points):
-            lines.extend("alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(band_levels(band, vdd)))
-            lines.append("alter vctrl dc=%g" % control)
-            lines.append("tran %g %g 0 %g" % (step, stop, step))
-            lines.append("wrdata point_%d_%d.txt %s" % (band, index, probes))
-            lines.append("destroy all")
+            lines.extend(point_commands(vdd, band, index, control, stop, step, probes))
     lines.extend([".endc", ".end", ""])
     return "\n".join(lines)
+
+
+def sweep_probes(plates=True):
+    probes = "v(out) i(vreg)"
+    if plates:
+        probes += "".join(" v(xring.%s)" % plate for plate in PLATES)
+    return probes
+
+
+def point_commands(vdd, band, index, control, stop, step, probes):
+    """Commands of one sweep transient, written to point_BAND_INDEX.txt."""
+    lines = ["alter vband%d dc=%g" % (bit, level) for bit, level in enumerate(band_levels(band, vdd))]
+    lines.append("alter vctrl dc=%g" % control)
+    lines.append("tran %g %g 0 %g" % (step, stop, step))
+    lines.append("wrdata point_%d_%d.txt %s" % (band, index, probes))
+    lines.append("destroy all")
+    return lines
+
+
+def sweep_circuit(header, netlist, vdd):
+    """Circuit of the bench's own sweep, read once by an interactive run that is sent each point."""
+    lines = ["* ring tuning sweep", ".include %s" % header, ".include %s" % netlist]
+    lines.extend(ring_lines("", vdd, 0, "dc %g" % CENTRE))
+    lines.append(".options klu")
+    lines.append(".save %s" % sweep_probes().replace("i(vreg)", "vreg#branch"))
+    lines.extend([".end", ""])
+    return "\n".join(lines)
+
+
+def point_stop(slowest_hz, cycles):
+    """Stop of a sweep run whose frequency is at least SLOWEST_HZ, so that CYCLES whole cycles follow SETTLE_S.
+
+    The first rising edge can come up to a period after SETTLE_S, so one period is added, and two
+    steps more for the last edge's crossing. The stop is rounded up to a whole step and never
+    exceeds SWEEP_STOP_S.
+    """
+    if not slowest_hz > 0:
+        raise measure.MeasureError("slowest frequency %r Hz must be positive" % slowest_hz)
+    stop = SETTLE_S + (cycles + 1) / slowest_hz + 2 * SWEEP_STEP_S
+    return min(SWEEP_STOP_S, np.ceil(stop / SWEEP_STEP_S - 1e-6) * SWEEP_STEP_S)
 
 
 def ramp_deck(header, netlist, vdd, step=MAX_STEP_S):
@@ -241,26 +277,37 @@ def main():
                                                         ", ".join("%.2f" % point for point in points)))
 
     # Sweep every band over the window
-    ngspice.run(sweep_deck(header, netlist, vdd, points, stop=SWEEP_STOP_S, step=SWEEP_STEP_S), folder,
-                "ring_sweep", cpu_limit_s=600)
     table = {}
     current = None
     forward = -np.inf
-    for band in range(BANDS):
-        freqs = []
-        band_forward = -np.inf
-        for index, control in enumerate(points):
-            waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"] + PLATES)
-            freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SETTLE_S,
-                                           least_cycles=SWEEP_CYCLES))
-            band_forward = max(band_forward, forward_bias(waves, start=SETTLE_S))
-            if band == CURRENT_BAND and np.isclose(control, CENTRE):
-                first, last = whole_cycles(waves["time"], waves["out"], level, SETTLE_S, SWEEP_STOP_S)
-                current = -measure.window_mean(waves["time"], waves["ireg"], first, last)
-        table[band] = (points, freqs)
-        forward = max(forward, band_forward)
-        print("ring: band %d  %s MHz, bank forward bias %.0f mV"
-              % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs), band_forward * 1e3), flush=True)
+    probes = sweep_probes()
+    spice = ngspice.Interactive(sweep_circuit(header, netlist, vdd), folder, "ring_sweep", cpu_limit_s=600)
+    try:
+        for band in range(BANDS):
+            freqs = []
+            band_forward = -np.inf
+
+            # Run the lowest control first, whose frequency sets how long the others run
+            stop = SWEEP_STOP_S
+            for index, control in enumerate(points):
+                centre = band == CURRENT_BAND and np.isclose(control, CENTRE)
+                if index > 0:
+                    stop = point_stop(freqs[0], LEAST_CYCLES if centre else SWEEP_CYCLES)
+                spice.send(point_commands(vdd, band, index, control, stop, SWEEP_STEP_S, probes),
+                           "band %d at %.2f V" % (band, control))
+                waves = ngspice.read_wrdata(folder / ("point_%d_%d.txt" % (band, index)), ["out", "ireg"] + PLATES)
+                freqs.append(measure.frequency(waves["time"], waves["out"], level, start=SETTLE_S,
+                                               least_cycles=SWEEP_CYCLES))
+                band_forward = max(band_forward, forward_bias(waves, start=SETTLE_S))
+                if centre:
+                    first, last = whole_cycles(waves["time"], waves["out"], level, SETTLE_S, stop)
+                    current = -measure.window_mean(waves["time"], waves["ireg"], first, last)
+            table[band] = (points, freqs)
+            forward = max(forward, band_forward)
+            print("ring: band %d  %s MHz, bank forward bias %.0f mV"
+                  % (band, " ".join("%.0f" % (freq / 1e6) for freq in freqs), band_forward * 1e3), flush=True)
+    finally:
+        spice.close()
     write_table(folder / CSV_NAME, table)
     figures = tuning_figures(table)
     figures["bank_forward_mv"] = forward * 1e3
