@@ -103,16 +103,16 @@ The tuning sweep runs in one interactive ngspice, which reads the kit once and i
 time. Each band's lowest control runs 20 ns, and its other points stop once three whole cycles at that
 slowest frequency follow the 10 ns of settling (five at band 4 and 0.80 V, where the vreg current is
 read). Only v(out), the vreg current and the bank plates are saved. The ring bench went from 56.5 to
-45.1 CPU-s at ff_cold (extracted ring, drawn-ring configuration) and from 52.5 to 41.8 CPU-s at tt
-(full configuration). The frequencies moved by at most 0.04%, the gains by at most 0.17% and the
-bank's forward bias by 0.2 mV (83.69 to 83.48 mV at ff_cold, 99.64 mV unchanged at tt). Against a
-reference sweep of 26 ns points at 10 ps steps with five cycles (ff_cold, extracted ring) the bench now
-reads the frequencies up to 0.30% low, the gains up to 0.64% low and the forward bias 0.34 mV high. The
-20 ps step accounts for most of that, because the sweep before this change read 0.28%, 0.54% and
-0.56 mV. Gmin stepping straight away (``noopiter``) did not shorten the runs (14.3 CPU-s against 13.6
-without it, bands 0 and 7 at ff_cold, extracted ring), because the operating point takes about 5% of a
-point's Newton iterations and its transient the rest, nearly all of it on the 20 ps step cap. Device
-bypass saved only 4% on the same run and was not kept.
+45.1 and 46.1 CPU-s at ff_cold (extracted ring, drawn-ring configuration) and from 52.5 to 41.8 CPU-s
+at tt (full configuration, ring extracted in the build). The frequencies moved by at most 0.04%, the
+gains by at most 0.17% and the bank's forward bias by 0.2 mV (83.69 to 83.48 mV at ff_cold, 99.64 mV
+unchanged at tt). Against a reference sweep of 26 ns points at 10 ps steps with five cycles (ff_cold,
+extracted ring) the bench now reads the frequencies up to 0.30% low, the gains up to 0.64% low and the
+forward bias 0.34 mV high. The 20 ps step accounts for most of that, because the sweep before this
+change read 0.28%, 0.54% and 0.56 mV. Gmin stepping straight away (``noopiter``) did not shorten the
+runs (14.3 CPU-s against 13.6 without it, bands 0 and 7 at ff_cold, extracted ring), because the
+operating point takes about 5% of a point's Newton iterations and its transient the rest, nearly all of
+it on the 20 ps step cap. Device bypass saved only 4% on the same run and was not kept.
 
 
 Ring layout
