@@ -820,6 +820,25 @@ Closed loop
        faster over 35 to 40 ns than over 30 to 35 ns.
      - The band search at tt turns on 0.01 counts, so a shorter window can move the band it keeps.
      - The calibration runs stay at 50 ns.
+   * - The settling run's operating point took 2383 Newton iterations and 59 of the run's 752 CPU-s at
+       ff_cold (``signoff sim signoff/txpll.toml loop --corner ff_cold``, schematic with the ring and pump
+       extracted), 24.6 ms an iteration against 3.4 ms in the transient.
+     - The run holds 185 nodes of the ring, its regulator and the divider (``.ic``), and ngspice clears
+       the row of every held node by a search over all nodes at each load, so the load time is 7 times
+       that of a transient iteration. Plain Newton and dynamic gmin stepping in steps of 10 both failed,
+       and true gmin stepping finished the solution.
+     - The settling run goes straight to dynamic gmin stepping in steps of 1.5 (``.options noopiter
+       gminfactor=1.5``), which took 260 iterations and 6.4 CPU-s on the same deck, with every node
+       voltage ngspice prints the same to six digits. Steps of 2 and 4 took 439 and 435
+       iterations, and noopiter alone 2282. In the whole bench at ff_cold the operating point then took
+       260 iterations and 6.3 CPU-s, the settling run 677 CPU-s in place of 752 and the bench 857 in
+       place of 909 CPU-s. The first divider edge (9.595 ns), v(ctrl) at the start and every figure
+       the bench prints read the same to the printed digits.
+       The calibration and state runs keep the default steps, because their divider and prescaler
+       are free and have more than one DC state. There the option cut the operating point from 1137
+       and 1030 to 721 and 699 iterations, about 1 CPU-s each. A state run stopped at 60 ns in place of
+       70 ns would save about 5 CPU-s and move the lock voltage by 0.03 mV (read on the state run's own
+       waveforms at ff_cold), but it was not run at the other corners.
 
 Bias, regulator and output buffer
 ---------------------------------

@@ -319,6 +319,17 @@ def test_detector_starts_cleared_with_up_and_down_idle(tmp_path):
     assert " ".join(loop.detector_reset(1.8)) in deck
 
 
+def test_only_the_held_start_skips_plain_newton(tmp_path):
+    settings = {"band": 3, "code": 30, "cal": 0}
+    free = loop.core_deck("h.spice", "n.spice", tmp_path, 1.8, settings, 1e-6, 20e-9, 0.8, ["v(ref)"])
+    held = loop.core_deck("h.spice", "n.spice", tmp_path, 1.8, settings, 1e-6, 20e-9, 0.8, ["v(ref)"],
+                          state={"xcore.vreg": 1.35, "xcore.xvco.n1": 0.2})
+    assert loop.HELD_OPERATING_POINT not in free
+    assert held.count(loop.HELD_OPERATING_POINT) == 1
+    assert held.index(loop.HELD_OPERATING_POINT) < held.index(".tran")
+    assert "v(xcore.vreg)=1.3500" in held and ".ic v(xcore.xvco.n1)=0\n" not in held
+
+
 def band_table(centres, slope=500e6):
     """Band table of straight tuning lines through CENTRES (Hz) at 0.80 V."""
     voltages = [0.4, 0.6, 0.8, 1.0, 1.44]

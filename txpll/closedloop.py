@@ -27,6 +27,12 @@ PRESET_OFFSET_V = 0.0
 # at the same step takes up. At 25 steps ff_cold needed more iterations than at 50.
 STEPS_PER_CYCLE = 30
 SOLVER_OPTIONS = "klu method=trap reltol=4e-3 chgtol=1e-13"
+
+# Solve the settling run's operating point by gmin stepping alone, in steps of 1.5. Each of its
+# iterations loads about 185 held nodes, which costs 7 times a transient iteration, and with the
+# default steps plain Newton and dynamic gmin stepping both failed before true gmin stepping
+# (2383 iterations at ff_cold, 260 with these options, the same node voltages).
+HELD_OPERATING_POINT = ".options noopiter gminfactor=1.5"
 UNIT_CURRENT_A = 1.25e-6
 
 # The modulator reads 9 while in reset, up to the first falling edge of the reference
@@ -172,6 +178,8 @@ def core_deck(header, netlist, folder, vdd, settings, stop, first_edge, preset, 
     # Loosen reltol and chgtol to fit the run in its CPU budget. Against reltol 1e-3 and the
     # default chgtol this cut 200 ns of loop from 103 to 55 CPU-s and moved divider edges by under 25 ps.
     lines.append(".options %s" % SOLVER_OPTIONS)
+    if state:
+        lines.append(HELD_OPERATING_POINT)
     lines.append(".tran %g %g 0 %g" % (step, stop, step))
     lines.append(".control\nrun\nrusage all\nwrdata core.txt %s\n.endc\n.end\n" % " ".join(probes))
     return "\n".join(lines)
