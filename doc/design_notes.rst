@@ -833,7 +833,8 @@ Closed loop
        iterations, and noopiter alone 2282. In the whole bench at ff_cold the operating point then took
        260 iterations and 6.3 CPU-s, the settling run 677 CPU-s in place of 752 and the bench 857 in
        place of 909 CPU-s. The first divider edge (9.595 ns), v(ctrl) at the start and every figure
-       the bench prints read the same to the printed digits.
+       the bench prints read the same, apart from the sixth digit of the drift (0.101871 and 0.10187 mV)
+       and of the v(ctrl) step (0.0699776 and 0.0699782 mV).
        The calibration and state runs keep the default steps, because their divider and prescaler
        are free and have more than one DC state. There the option cut the operating point from 1137
        and 1030 to 721 and 699 iterations, about 1 CPU-s each. A state run stopped at 60 ns in place of
