@@ -1065,6 +1065,14 @@ Loop model and behavioural loop
        0.02 ps, the total jitter by under 0.01 ps and the phase margin by 0.01 degrees at most (model
        bench, extracted ring and pump, other blocks from their schematics). The kept bench takes 20
        kicks, the low end of the 20 to 50 that an impulse sensitivity fit usually takes.
+   * - At ss_hot, which no development run of the model bench's cuts covered, the clean-clone CI runs
+       of 41bb58a and 231d134 read a phase margin of 52.4 degrees against 52.1 and a total jitter of
+       9.5 ps against 9.9 (quantisation 8.5 against 8.9 ps) in the CI of 7772130.
+     - Not analysed. The cuts that reach this corner's figures are the pump currents built from each
+       bit's share, the shorter band runs, the 20 ring kicks and the charge curve without its points
+       at -20 and +20 ps.
+     - None needed, since both rows hold with margin at every corner, but the move at ss_hot is larger
+       than the development runs at tt and ff_cold showed.
    * - Cuts of the model bench that were tried and dropped.
      - A dc sweep of the pump code took twice as long, because ngspice in HSPICE compatibility solves
        every sweep point from zero. Steps of the code in a transient left the pump up to 6% off after 50
@@ -1346,4 +1354,12 @@ and 7.98 ps in that of 7772130, with no change to the bench, the circuits or the
 the two (the ring's supply gain at 10 MHz read 16.0 and 18.7 MHz/V). Every other figure of the two
 runs agrees to the printed digits. The cause was not analysed. The figure takes the peak-to-peak of
 the ring's edge-by-edge frequency over three ripple cycles, so it is sensitive to a few edges, and the
-row's limit of 50 ps leaves room. The datasheet gives the run of 7772130.
+row's limit of 50 ps leaves room. It read 7.54 and 6.87 ps in the CI runs of 41bb58a and 231d134,
+with two ripple cycles in place of three, and the datasheet gives the run of 231d134.
+
+CPU time moves more than the host factor shows. The CI runs of 41bb58a and 231d134 ran alone on the
+same 8-core host, and their reference runs read 19.0 and 18.9 CPU-s, yet the unchanged model bench
+took 89.7 to 96.2 CPU-s in the first and 94.9 to 106.1 in the second, and the loop at ss_hot 683 and
+765 CPU-s although the second skipped most of the settling run's operating point (52 CPU-s at
+ff_cold in a development run). The whole sign-off read 112.2 and 118.3
+CPU-minutes. A budget check within 5% of its limit can therefore pass or fail on the same code.

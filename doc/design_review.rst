@@ -296,16 +296,17 @@ before the fix too, and ``o_sample_delay`` was run only after it.
        ss_hot, and the sign-off took 274.6 CPU-minutes, so a 2-core machine of that speed cannot finish
        within 120 minutes.
      - Blocks landing
-     - Every CPU limit of an ngspice run is a guard of at least six times the slowest run seen here (three
-       times the slowest on the slower host). The benches were cut: the loop runs from a phase step at
+     - Every CPU limit of an ngspice run is a guard of at least three times the slowest run seen on the
+       slower host. The benches were cut: the loop runs from a phase step at
        the core's own lock voltage, the divider, duty, supply, ring and model benches stopped computing
        what no row reads and take shorter runs.
      - ``make test`` prints every bench run's CPU time, the same on a host 1.73 times slower, and a host
        factor from a fixed reference ring (``txpll/hostfactor.py``). The sign-off record is
        ``runs/signoff.txt``: 128.3 and 129.0 CPU-minutes with the faults in two runs under CI's own
        load, against 174.4 before. With the drawn pump, the spread-spectrum mode and the larger
-       controller the benches took about 140 CPU-minutes before the faults in the CI run of bad1741,
-       still over the budget (``cpu_margin`` on the pending list).
+       controller, and after a further third was cut, the clean-clone CI run of 231d134 took 118.3
+       CPU-minutes with the faults, 194.7 on the slower host, still over the budget (``cpu_margin`` on
+       the pending list).
    * - R-16
      - The jitter estimate left out the bias and regulator noise on vreg: 329, 206 and 46 nV/√Hz at
        100 kHz, 1 MHz and 10 MHz at tt, times the drawn ring's 928 MHz/V of vreg, is 24.5 to 33.1 ps on
