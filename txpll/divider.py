@@ -236,11 +236,11 @@ def check(name, folder, header, netlist, vdd, period, words, place, prescaler=Fa
     bound = opening + (sum(words) + 3 * words[0]) * period + 3e-9
     text = deck("%s divider run" % name, header, netlist, vdd, period, [], [words[0]], bound, probes,
                 prescaler, control=False, trtol=trtol)
-    session = ngspice.Interactive(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
+    simulator = ngspice.Interactive(text, folder, name, cpu_limit_s=CPU_BASE_S + CPU_PER_WORD_S * len(words))
     level = LEVEL * vdd / 1.8
     try:
         # hold the opening word and find the anchor edge
-        session.send(start_commands() + ["stop when time = %.12g" % opening, "resume",
+        simulator.send(start_commands() + ["stop when time = %.12g" % opening, "resume",
                                          "wrdata %s_lead.txt v(out)" % name], "opening")
         lead = ngspice.read_wrdata(folder / ("%s_lead.txt" % name), ["v(out)"])
         if lead["time"][-1] < 0.99 * opening:
@@ -259,11 +259,11 @@ def check(name, folder, header, netlist, vdd, period, words, place, prescaler=Fa
         # the steps need not land on the bit ramps, which settle long before the edge that takes them.
         stop = last + words[-1] * period + 2e-9
         loads = [bit_alter(bit, times, words, vdd) for bit in range(4)]
-        session.send(["delete all"] + [line for line in loads if line] +
+        simulator.send(["delete all"] + [line for line in loads if line] +
                      ["stop when time = %.12g" % stop, "resume",
                       "wrdata %s.txt %s" % (name, " ".join(probes))], "word sequence")
     finally:
-        session.close()
+        simulator.close()
     waves = ngspice.read_wrdata(folder / ("%s.txt" % name), probes)
     if waves["time"][-1] < 0.99 * stop:
         raise ngspice.SimulationError("%s stopped at %g s of %g s" % (name, waves["time"][-1], stop))
