@@ -29,7 +29,10 @@ RIPPLE_CYCLES = 2
 LEAST_CYCLES = 2
 FREQUENCY_TOLERANCE = 0.02
 ATTEMPTS = 2
-RIPPLE_CPU_LIMIT_S = 460
+
+# Stop a stuck ripple run at three times the slowest seen (177 CPU-s on a loaded host) on a host
+# 1.73 times slower
+RIPPLE_CPU_LIMIT_S = 920
 EDGE_S = 50e-12
 
 # Short run without ripple that finds the regulated ring's own lock voltage. It leaves the idle
@@ -47,7 +50,7 @@ BAND_STOP_S = 15e-9
 BAND_SETTLE_S = 6.5e-9
 BAND_STEP_S = 20e-12
 BAND_CYCLES = 3
-BAND_CPU_LIMIT_S = 300
+BAND_CPU_LIMIT_S = 320
 
 # Pump run at the calibration outcomes' codes alone, with the model bench's allowance
 PUMP_CPU_LIMIT_S = 240
