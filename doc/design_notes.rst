@@ -1066,7 +1066,7 @@ Loop model and behavioural loop
        bench, extracted ring and pump, other blocks from their schematics). The kept bench takes 20
        kicks, the low end of the 20 to 50 that an impulse sensitivity fit usually takes.
    * - At ss_hot, which no development run of the model bench's cuts covered, the clean-clone CI runs
-       of 41bb58a and 231d134 read a phase margin of 52.4 degrees against 52.1 and a total jitter of
+       of 41bb58a and 231d134 read a phase margin (model bench, extracted ring and pump) of 52.4 degrees against 52.1 and a total jitter of
        9.5 ps against 9.9 (quantisation 8.5 against 8.9 ps) in the CI of 7772130.
      - Not analysed. The cuts that reach this corner's figures are the pump currents built from each
        bit's share, the shorter band runs, the 20 ring kicks and the charge curve without its points
