@@ -20,8 +20,8 @@ schematic of SKY130 devices with junction areas and estimated wire loads. The wh
 locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring and pump and the
 modulator acting in the run, and the loop model fitted at each corner agrees with it. The
 controller is placed and routed by the stock OpenROAD flow with no violation and positive slack at the
-slow and fast corners. The reference spur meets its row with mismatch at every corner, and the
-fractional spur misses its stretch row (see the misses below).
+slow and fast corners. The reference spur, taken with the modulator idle, meets its row with mismatch
+at every corner, and the fractional spur misses its stretch row (see the misses below).
 
 Frequency plan
 --------------
@@ -405,7 +405,9 @@ detector's own inputs as the divider offset of zero net charge, and runs the det
 filter and the running ring for four reference cycles from the lock voltage at that offset, with the
 clocks through 50 Ohm and 50 ps edges. The reference spur is the largest sideband of the ripple on
 v(ctrl) over the first five reference harmonics, 20 log10(Kvco V / (2 f)) for a ripple of amplitude V
-at frequency f. Five mismatch samples run at every corner.
+at frequency f. Five mismatch samples run at every corner. The figure is taken with the modulator
+idle. In fractional operation the modulator's phase excursions raise the ripple at the reference
+frequency, and this figure does not cover that case.
 
 The fractional-spur bench calibrates at N = 8, k = 254 through the pump bench's own decks, so each
 mismatch sample draws the same pump in both benches. At the trimmed code and lock voltage it measures
@@ -661,7 +663,8 @@ edge minus the reference edge.
      - 0
      - 0
      - 0
-   * - Reference spur after trim, worst of five mismatch samples (extracted ring and pump)
+   * - Reference spur after trim with the modulator idle (static phase offset), worst of five mismatch
+       samples (extracted ring and pump)
      - -89.8 dBc
      - -91.4 dBc
      - -87.0 dBc

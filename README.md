@@ -66,7 +66,7 @@ Every figure names the run that made it and whether it comes from the model, the
 | 200 ppm offsets that the monitor missed, N = 8, 9, 10 | 0 | 0 | logic bench, CI | RTL and model |
 | Modulator samples that differ from the Python model | 0 of 5 × 10⁶ | 0 | logic bench, verilated RTL, CI | RTL |
 | Modulator sequence length at k = 256 | 131 872 229 | 509³ | logic bench, verilated RTL, CI | RTL |
-| Reference spur after trim, five mismatch samples at each corner | -87.0 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring and pump |
+| Reference spur after trim with the modulator idle (static phase offset), five mismatch samples at each corner | -87.0 dBc (ff_cold) | at most -35 dBc | pump bench, CI | transistors, extracted ring and pump |
 | Pump up/down mismatch over the window, five mismatch samples at each corner | 0.52% (ss_hot) | at most 1% (project row) | pump bench, CI | extracted pump |
 | Largest fractional spur, k = 1 to 20, 254, 489 to 508, ten mismatch samples at tt | -39.7 dBc (sample 9), missed | at most -50 dBc (stretch) | fractional-spur bench, CI | model fitted to each sample's measured detector and pump charge |
 | Controller routing violations after the stock OpenROAD flow | 0 | 0 | flow bench, CI | layout |
