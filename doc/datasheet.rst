@@ -20,8 +20,8 @@ schematic of SKY130 devices with junction areas and estimated wire loads. The wh
 locks and settles in ngspice at tt, ss_hot and ff_cold with the extracted ring and pump and the
 modulator acting in the run, and the loop model fitted at each corner agrees with it. The
 controller is placed and routed by the stock OpenROAD flow with no violation and positive slack at the
-slow and fast corners. The reference spur, taken with the modulator idle, meets its row with mismatch
-at every corner, and the fractional spur misses its stretch row (see the misses below).
+slow and fast corners. The reference spur meets its row with mismatch at every corner, and the
+fractional spur misses its stretch row (see the misses below).
 
 Frequency plan
 --------------
